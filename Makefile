@@ -1,0 +1,31 @@
+# Itera-Guard: two commands do all set-up on a fresh machine.
+#   make lib    build the library: generate, sign off, write views (default configuration)
+#   make test   run every test and gate (builds what it needs first)
+SHELL := /bin/bash
+PY_BOOT ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+export PYTHONHASHSEED := 0
+export OMP_NUM_THREADS := 1
+export PYTHONPATH := $(CURDIR)/src
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+
+.PHONY: lib test setup clean
+
+$(VENV)/.done: requirements.txt
+	$(PY_BOOT) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done
+
+lib: setup
+	$(PY) -m itera_guard.build --jobs $(JOBS)
+
+test: lib
+	$(PY) -m pytest -n $(JOBS) -p xdist --dist loadgroup tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+* TAP: well and substrate tie, no logic. Hand-written schematic.
+* The ties are plain connections in the kit LVS (no ptap1/ntap1 labels), so the cell is empty.
+.SUBCKT TAP VDD VSS
+*.PININFO VDD:P VSS:G
+.ENDS TAP

@@ -1,0 +1,52 @@
+"""Draw the template's frame in klayout.db: prBoundary, Metal1 rails, guard-ring diffusions with their
+contacts, pSD and NWell bands. Every number comes from tech/template.yaml (itera_guard.template)."""
+from __future__ import annotations
+
+import klayout.db as db
+
+from itera_guard.template import Template, um2dbu as d
+
+
+def layer(ly: db.Layout, t: Template, name: str) -> int:
+    ln, dt = t.layer(name)
+    return ly.layer(ln, dt)
+
+
+def draw_frame(ly: db.Layout, cell: db.Cell, t: Template, width_um: float) -> None:
+    w, h = d(width_um), d(t.height)
+    site = d(t.site_width)
+    if w % site:
+        raise ValueError(f"{cell.name}: width {width_um} um is not a multiple of the site width")
+    L = lambda n: cell.shapes(layer(ly, t, n))  # noqa: E731
+    L("prBoundary").insert(db.Box(0, 0, w, h))
+
+    rw = d(t["rails"]["width"])
+    for y in (d(t["rails"]["VSS_y"]), d(t["rails"]["VDD_y"])):
+        L("Metal1").insert(db.Box(0, y - rw // 2, w, y + rw // 2))
+
+    rg = t["rings"]
+    aw = d(rg["activ_width"])
+    cs = d(rg["cont_size"])
+    pitch = d(rg["cont_pitch"])
+    for ring in ("ptap", "ntap"):
+        y = d(rg[ring]["y"])
+        L("Activ").insert(db.Box(0, y - aw // 2, w, y + aw // 2))
+        x = pitch // 2
+        while x < w:
+            L("Cont").insert(db.Box(x - cs // 2, y - cs // 2, x + cs // 2, y + cs // 2))
+            x += pitch
+    wl = t["wells"]
+    px, nx = d(wl["psd_side_ext"]), d(wl["nwell_side_ext"])
+    enc = d(rg["ptap"]["psd_enclosure"])
+    y = d(rg["ptap"]["y"])
+    L("pSD").insert(db.Box(-px, y - aw // 2 - enc, w + px, y + aw // 2 + enc))
+    L("pSD").insert(db.Box(-px, d(wl["psd_bottom"]), w + px, d(wl["psd_top"])))
+    L("NWell").insert(db.Box(-nx, d(wl["nwell_bottom"]), w + nx, h + d(wl["nwell_top_ext"])))
+
+
+def draw_pin(ly: db.Layout, cell: db.Cell, t: Template, metal: str, region: db.Region,
+             name: str) -> None:
+    """Pin shapes on x/2 covering the net's metal, and one x/25 text inside it."""
+    cell.shapes(layer(ly, t, metal + "_pin")).insert(region)
+    box = max(region.each(), key=lambda p: p.area()).bbox()
+    cell.shapes(layer(ly, t, metal + "_label")).insert(db.Text(name, db.Trans(box.center())))
