@@ -1,4 +1,4 @@
-"""Shared fixtures: the kit (or 'nokit'), the build folder, one run folder per xdist worker."""
+"""Shared fixtures: the kit (or 'nokit'), one run folder per xdist worker."""
 from __future__ import annotations
 
 import os
@@ -12,12 +12,17 @@ from itera_guard.kit import NoKit, kit_root
 BUILD = ROOT / "build"
 
 
-@pytest.fixture(scope="session")
-def kit() -> Path:
+def pytest_sessionstart(session):
+    """An unknown or missing kit stops the whole run with one clear message."""
     try:
-        return kit_root()
+        kit_root()
     except NoKit as e:
         pytest.exit(str(e), returncode=3)
+
+
+@pytest.fixture(scope="session")
+def kit() -> Path:
+    return kit_root()
 
 
 @pytest.fixture(scope="session")

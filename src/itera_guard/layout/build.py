@@ -54,14 +54,20 @@ def make_cell(ly: db.Layout, name: str) -> db.Cell:
     return post.finish(ly, t, name, lc, pins, {"VDD": "VDD", "VSS": "VSS"})
 
 
+def write_gds(ly: db.Layout, path: Path) -> Path:
+    """GDS without timestamps, so a rebuild from the same source is byte-identical."""
+    opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    ly.write(str(path), opt)
+    return path
+
+
 def write_cell(name: str, out: Path) -> Path:
     ly = db.Layout()
     ly.dbu = 0.001
     make_cell(ly, name)
     out.mkdir(parents=True, exist_ok=True)
-    p = out / f"{name}.gds"
-    ly.write(str(p))
-    return p
+    return write_gds(ly, out / f"{name}.gds")
 
 
 def merge(paths: list[Path], out: Path) -> Path:
@@ -69,8 +75,7 @@ def merge(paths: list[Path], out: Path) -> Path:
     ly.dbu = 0.001
     for p in paths:
         ly.read(str(p))
-    ly.write(str(out))
-    return out
+    return write_gds(ly, out)
 
 
 def main(argv=None) -> int:

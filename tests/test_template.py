@@ -1,0 +1,128 @@
+"""The template in numbers, and every generated cell judged against it (with planted faults)."""
+from __future__ import annotations
+
+import shutil
+
+import klayout.db as db
+import pytest
+import yaml
+
+from itera_guard.layout import build
+from itera_guard.layout.check import check_cell
+from itera_guard.template import TEMPLATE_FILE, TemplateError, load
+
+T = load()
+
+
+def test_template_numbers():
+    s = T["site"]
+    assert s["height"] == pytest.approx(s["tracks"] * 0.42) and s["height"] > 3.78
+    assert s["width"] == pytest.approx(T["tracks"]["vertical"]["pitch"])
+    assert T["rails"]["VDD_y"] == pytest.approx(s["height"])
+    assert s["name"] != "CoreSite"
+    ls = T["level_shifter"]
+    assert ls["height"] == pytest.approx(2 * s["height"])
+    assert [r["name"] for r in ls["rails"] if r["y"] in (0.0, ls["height"])] == ["VSS", "VSS"]
+    assert ls["vddl"]["layer"] == "Metal3"
+    assert ls["vddl_nwell_to_vddh_nwell"] >= 1.8  # NW.b1
+
+
+@pytest.mark.parametrize("edit, word", [
+    (lambda t: t["site"].update(tracks=9, height=3.78), "above 3.78"),
+    (lambda t: t["site"].update(height=4.21), "tracks*track_pitch"),
+    (lambda t: t["level_shifter"]["rails"][0].update(name="VddL"), "must both be VSS"),
+    (lambda t: t["level_shifter"]["rails"][1].update(name="VddL"), "never on a rail"),
+    (lambda t: t["level_shifter"]["vddl"].update(layer="Metal1"), "Metal3"),
+    (lambda t: t.pop("rails"), "missing"),
+])
+def test_bad_template_is_refused_naming_the_file(tmp_path, edit, word):
+    raw = yaml.safe_load(TEMPLATE_FILE.read_text())
+    edit(raw)
+    p = tmp_path / "template.yaml"
+    p.write_text(yaml.safe_dump(raw))
+    with pytest.raises(TemplateError) as e:
+        load(str(p))
+    assert str(p) in str(e.value) and word in str(e.value)
+
+
+@pytest.fixture(scope="module")
+def gds(worker_dir):
+    out = worker_dir / "template_gds"
+    shutil.rmtree(out, ignore_errors=True)
+    return {n: build.write_cell(n, out) for n in build.cell_names()}
+
+
+def _load(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    return ly, ly.top_cell()
+
+
+@pytest.mark.parametrize("name", build.cell_names())
+def test_cell_conforms_to_template(gds, name):
+    ly, c = _load(gds[name])
+    spec = build.cell_spec(name)
+    assert check_cell(ly, c, T, list(spec["inputs"]) + list(spec["outputs"])) == []
+
+
+def test_build_is_deterministic(gds, tmp_path):
+    for name, p in gds.items():
+        again = build.write_cell(name, tmp_path)
+        assert again.read_bytes() == p.read_bytes(), f"{name}: rebuild differs"
+
+
+def _shift(ly, c, layer, dx=0, dy=0, keep=None):
+    li = ly.find_layer(*T.layer(layer))
+    for s in list(c.shapes(li).each()):
+        if keep is None or keep(s):
+            s.transform(db.Trans(dx, dy))
+
+
+def _mutate_rail(ly, c):       # VSS rail 5 nm narrower at its top edge
+    li = ly.find_layer(*T.layer("Metal1"))
+    r = db.Region(c.shapes(li)) - db.Region(db.Box(-10, 215, 10**5, 220))
+    c.shapes(li).clear()
+    c.shapes(li).insert(r)
+
+
+def _mutate_ring(ly, c):       # ntap ring stops 5 nm short of the right edge
+    li = ly.find_layer(*T.layer("Activ"))
+    w = c.bbox_per_layer(ly.find_layer(*T.layer("prBoundary"))).width()
+    r = db.Region(c.shapes(li)) - db.Region(db.Box(w - 5, 4000, w + 10, 4400))
+    c.shapes(li).clear()
+    c.shapes(li).insert(r)
+
+
+def _mutate_nwell(ly, c):      # NWell edge 5 nm below the template's
+    li = ly.find_layer(*T.layer("NWell"))
+    c.shapes(li).insert(db.Box(0, 1995, 100, 2000))
+
+
+def _mutate_width(ly, c):      # boundary 5 nm off the site grid
+    li = ly.find_layer(*T.layer("prBoundary"))
+    b = c.bbox_per_layer(li)
+    c.shapes(li).clear()
+    c.shapes(li).insert(db.Box(0, 0, b.width() + 5, b.height()))
+
+
+def _mutate_label(ly, c):      # output label removed
+    li = ly.find_layer(*T.layer("Metal1_label"))
+    for s in list(c.shapes(li).each()):
+        if s.is_text() and s.text.string == "Y":
+            s.delete()
+
+
+def _mutate_psd(ly, c):        # pSD touches the ntap ring
+    c.shapes(ly.find_layer(*T.layer("pSD"))).insert(db.Box(0, 4000, 300, 4060))
+
+
+@pytest.mark.parametrize("mutate, word", [
+    (_mutate_rail, "VSS rail"), (_mutate_ring, "ntap ring"), (_mutate_nwell, "NWell below"),
+    (_mutate_width, "site width"), (_mutate_label, "pin Y"), (_mutate_psd, "pSD over the ntap"),
+])
+def test_planted_template_fault_is_caught(gds, mutate, word):
+    ly, c = _load(gds["INV_X1"])
+    assert check_cell(ly, c, T, ["A", "Y"]) == []
+    mutate(ly, c)
+    faults = check_cell(ly, c, T, ["A", "Y"])
+    assert any(word in x for x in faults), faults
