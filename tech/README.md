@@ -22,7 +22,7 @@ its numbers are the kit's rules below, its frame numbers come from `template.yam
 | signal Metal1 from vertical edges | 0.09 | half of M1.b 0.18, so abutted cells keep M1.b |
 | Via1 landing | 0.21 x 0.29 | V1.a 0.19, V1.c 0.01, V1.c1 0.05 end of line |
 | pin access | >= 2 Via1 positions on Metal2 tracks per signal pin | V1.b 0.22 between them |
-| TAP | one site (0.48); ring contacts + a second ptap contact on a tie column (pSD to 0.53) | pSD.k 0.25 um2 for the cell's own pSD; pSD.d 0.18 to a neighbour's NMOS |
+| TAP | one site (0.48); ring contacts + a second ptap contact on a full-width tie (Activ to 0.50, pSD to 0.53) | pSD.k 0.25 um2 for the cell's own pSD; Act.b 0.21 and pSD.d 0.18 to a neighbour's NMOS; abutted TAPs merge |
 | tap distance | 20 | LU.a / LU.b 20 um (every cell also ties itself, so LU.c/LU.d hold anywhere) |
 
 Guard rings and ties: every logic cell carries its ptap ring (along VSS) and ntap ring (along VDD),
