@@ -32,3 +32,16 @@ def worker_dir() -> Path:
     d = BUILD / "tests" / wid
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+@pytest.fixture(scope="module")
+def real_gds(tmp_path_factory) -> Path:
+    """Our cells as built by the layout stage (copied, so a rebuild cannot race the test)."""
+    import shutil
+    d = tmp_path_factory.mktemp("gds")
+    for c in ("INV_X1", "TAP"):
+        f = BUILD / "gds" / f"{c}.gds"
+        if not f.is_file():
+            pytest.fail(f"{f} missing: run `make lib` (the layout stage) first")
+        shutil.copy(f, d)
+    return d

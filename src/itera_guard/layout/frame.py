@@ -47,6 +47,8 @@ def draw_frame(ly: db.Layout, cell: db.Cell, t: Template, width_um: float) -> No
 def draw_pin(ly: db.Layout, cell: db.Cell, t: Template, metal: str, region: db.Region,
              name: str) -> None:
     """Pin shapes on x/2 covering the net's metal, and one x/25 text inside it."""
-    cell.shapes(layer(ly, t, metal + "_pin")).insert(region)
+    # As rectangles: Magic drops a port whose pin shape is not a plain box, and LEF reads them directly.
+    rects = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    cell.shapes(layer(ly, t, metal + "_pin")).insert(rects)
     box = max(region.each(), key=lambda p: p.area()).bbox()
     cell.shapes(layer(ly, t, metal + "_label")).insert(db.Text(name, db.Trans(box.center())))

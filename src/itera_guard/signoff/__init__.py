@@ -1,0 +1,98 @@
+"""Sign-off: kit DRC, kit LVS, Magic PEX and the no-kit-copy check, each judged from its
+result file (never an exit code). signoff_all() runs them all on a build folder."""
+from __future__ import annotations
+
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import ROOT
+from .arrays import ROW_TOP, build_arrays
+from .drc import DrcRunError, run_drc
+from .lvs import LvsInputError, cdl_has_devices, run_lvs, run_row_lvs
+from .nokitcopy import NoKitCopyError, check_no_kit_copy
+from .pex import PexError, cdl_pins, extract
+
+CELLS = ("INV_X1", "TAP")
+LIB_GDS = "ig13.gds"
+
+
+def _drc(top: str, gds: Path, run_dir: Path) -> dict:
+    try:
+        r = run_drc(gds, top, run_dir)
+    except DrcRunError as e:
+        return {"pass": False, "error": str(e)}
+    return {"pass": r.clean, "total": r.total, "per_rule": r.per_rule, "per_cell": r.per_cell,
+            "lyrdb": str(r.lyrdb), "seconds": round(r.seconds, 1),
+            "first_items": [list(i) for i in r.items[:20]]}
+
+
+def _lvs(cell: str, gds: Path, cdl: Path, run_dir: Path) -> dict:
+    try:
+        r = run_lvs(gds, cdl, cell, run_dir)
+    except LvsInputError as e:
+        return {"pass": False, "error": str(e)}
+    return {"pass": r.match, "reasons": r.reasons[:20], "lvsdb": str(r.lvsdb),
+            "seconds": round(r.seconds, 1)}
+
+
+def _row_lvs(gds: Path, cdls: dict, run_dir: Path) -> dict:
+    try:
+        r = run_row_lvs(gds, ROW_TOP, ["TAP", "INV_X1", "TAP"], cdls, run_dir)
+    except LvsInputError as e:
+        return {"pass": False, "error": str(e)}
+    return {"pass": r.match, "reasons": r.reasons[:20], "lvsdb": str(r.lvsdb),
+            "seconds": round(r.seconds, 1)}
+
+
+def _pex(cell: str, gds: Path, cdl: Path, run_dir: Path) -> dict:
+    try:
+        r = extract(gds, cell, run_dir, resistance=True, expected_pins=cdl_pins(cdl, cell))
+    except PexError as e:
+        return {"pass": False, "error": str(e)}
+    return {"pass": True, "path": str(r.path), "pins": r.pins, "resistance": r.resistance,
+            "r_note": r.r_note, "counts": r.counts, "seconds": round(r.seconds, 2)}
+
+
+def signoff_all(build_dir=None, cells=CELLS, jobs: int = 2) -> dict:
+    """DRC of the two array tops, LVS and PEX of every cell, no-kit-copy of the library.
+    Writes <build_dir>/signoff/verdicts.json and returns the same dict ('pass': all passed)."""
+    build = Path(build_dir) if build_dir else ROOT / "build"
+    gds_dir, out_dir = build / "gds", build / "signoff"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    v: dict = {"cells": list(cells)}
+    missing = [str(gds_dir / f"{c}.gds") for c in cells if not (gds_dir / f"{c}.gds").is_file()]
+    if missing:
+        v.update({"pass": False, "error": f"cell GDS missing: {', '.join(missing)}"})
+    else:
+        tops = build_arrays(gds_dir, build / "arrays")
+        cdls = {c: ROOT / "cells" / c / f"{c}.cdl" for c in cells}
+        # the kit deck purges a circuit without devices, so such a cell (TAP) is judged in the row
+        alone = [c for c in cells if cdl_has_devices(cdls[c], c)]
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+            drc = {t: ex.submit(_drc, t, g, out_dir / "drc" / t) for t, g in tops.items()}
+            lvs = {c: ex.submit(_lvs, c, gds_dir / f"{c}.gds", cdls[c], out_dir / "lvs" / c)
+                   for c in alone}
+            row = ex.submit(_row_lvs, tops[ROW_TOP], cdls, out_dir / "lvs" / ROW_TOP)
+            v["drc"] = {t: f.result() for t, f in drc.items()}
+            v["lvs"] = {c: f.result() for c, f in lvs.items()}
+            v["lvs_row"] = row.result()
+        for c in cells:
+            if c not in alone:
+                v["lvs"][c] = {"pass": v["lvs_row"]["pass"], "in_context": ROW_TOP,
+                               "note": "no devices: the kit deck purges it alone; judged in the row"}
+        v["pex"] = {c: _pex(c, gds_dir / f"{c}.gds", cdls[c], build / "pex" / c) for c in cells}
+        try:
+            k = check_no_kit_copy(gds_dir / LIB_GDS, list(cells))
+            v["nokitcopy"] = {"pass": k.ok, "copies": k.copies, "compared": k.compared,
+                              "closest": {c: list(b) for c, b in k.closest.items()}}
+        except NoKitCopyError as e:
+            v["nokitcopy"] = {"pass": False, "error": str(e)}
+        parts = [*v["drc"].values(), *v["lvs"].values(), v["lvs_row"], *v["pex"].values(),
+                 v["nokitcopy"]]
+        v["pass"] = all(p["pass"] for p in parts)
+    v["seconds"] = round(time.monotonic() - t0, 1)
+    (out_dir / "verdicts.json").write_text(json.dumps(v, indent=2, sort_keys=True) + "\n")
+    return v

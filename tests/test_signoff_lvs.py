@@ -1,0 +1,97 @@
+"""LVS judge (kit run_lvs.py, deep): match only when every cross-reference pair in the .lvsdb
+is Match AND the log says the netlists match. Just inside: our untouched INV_X1 (and the
+TAP|INV_X1|TAP row, where the device-less TAP is judged). Just past: planted faults built
+from our own INV_X1/TAP by faults.py, and a 2.7 % wrong W in the schematic."""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from itera_guard import ROOT
+from itera_guard.signoff import faults
+from itera_guard.signoff.arrays import ROW_TOP, row_top
+from itera_guard.signoff.lvs import (LvsInputError, cdl_has_devices, judge_lvsdb, run_lvs,
+                                     run_row_lvs)
+
+CELLS = ("INV_X1", "TAP")
+CDL = {c: ROOT / "cells" / c / f"{c}.cdl" for c in CELLS}
+ROW = ["TAP", "INV_X1", "TAP"]
+pytestmark = pytest.mark.slow
+
+
+def _both_halves_flag(res):
+    """The planted fault is seen by the xref judge and by the log judge, each on its own."""
+    xref = [r for r in res.reasons if "Netlists match" not in r]
+    log = [r for r in res.reasons if "Netlists match" in r]
+    assert xref and log, res.reasons
+
+
+def test_inv_matches(kit, real_gds, tmp_path):
+    res = run_lvs(real_gds / "INV_X1.gds", CDL["INV_X1"], "INV_X1", tmp_path / "run")
+    assert res.match, res.summary()
+    assert res.lvsdb.is_file() and not res.reasons
+
+
+def test_output_contact_removed_fails(kit, real_gds, tmp_path):
+    what = faults.remove_output_contacts(real_gds / "INV_X1.gds", "INV_X1", tmp_path / "INV_X1.gds")
+    res = run_lvs(tmp_path / "INV_X1.gds", CDL["INV_X1"], "INV_X1", tmp_path / "run")
+    assert not res.match, f"{what}: not caught"
+    _both_halves_flag(res)
+
+
+def test_output_metal_cut_fails(kit, real_gds, tmp_path):
+    what = faults.cut_output_metal(real_gds / "INV_X1.gds", "INV_X1", tmp_path / "INV_X1.gds")
+    res = run_lvs(tmp_path / "INV_X1.gds", CDL["INV_X1"], "INV_X1", tmp_path / "run")
+    assert not res.match, f"{what}: not caught"
+    _both_halves_flag(res)
+
+
+def test_wrong_width_in_schematic_fails(kit, real_gds, tmp_path):
+    faults.rewrite_cdl_width(CDL["INV_X1"], tmp_path / "INV_X1.cdl", "W=0.74u", "W=0.72u")
+    res = run_lvs(real_gds / "INV_X1.gds", tmp_path / "INV_X1.cdl", "INV_X1", tmp_path / "run")
+    assert not res.match
+    _both_halves_flag(res)
+
+
+def test_missing_lvsdb_is_a_failure(kit, real_gds, tmp_path):
+    shutil.copy(CDL["INV_X1"], tmp_path / "x.cdl")
+    (tmp_path / "x.cdl").write_text(CDL["INV_X1"].read_text() + "\n.SUBCKT NOPE A\n.ENDS\n")
+    res = run_lvs(real_gds / "INV_X1.gds", tmp_path / "x.cdl", "NOPE", tmp_path / "run")
+    assert not res.match
+    assert any("LVS database missing" in r for r in res.reasons), res.reasons
+
+
+def test_row_with_tap_matches(kit, real_gds, tmp_path):
+    assert not cdl_has_devices(CDL["TAP"], "TAP") and cdl_has_devices(CDL["INV_X1"], "INV_X1")
+    gds = row_top(real_gds, tmp_path / "row.gds")
+    res = run_row_lvs(gds, ROW_TOP, ROW, CDL, tmp_path / "lvs")
+    assert res.match, res.summary()
+
+
+def test_row_with_shorting_tap_fails(kit, real_gds, tmp_path):
+    d = tmp_path / "gds"
+    shutil.copytree(real_gds, d)
+    what = faults.short_rails(real_gds / "TAP.gds", "TAP", d / "TAP.gds")
+    gds = row_top(d, tmp_path / "row.gds")
+    res = run_row_lvs(gds, ROW_TOP, ROW, CDL, tmp_path / "lvs")
+    assert not res.match, f"{what}: not caught"
+    _both_halves_flag(res)
+
+
+def test_bad_inputs_are_named(kit, real_gds, tmp_path):
+    with pytest.raises(LvsInputError, match="none.cdl: schematic netlist file not found"):
+        run_lvs(real_gds / "INV_X1.gds", tmp_path / "none.cdl", "INV_X1", tmp_path / "run")
+    with pytest.raises(LvsInputError, match="none.gds: layout file not found"):
+        run_lvs(tmp_path / "none.gds", CDL["INV_X1"], "INV_X1", tmp_path / "run")
+    with pytest.raises(LvsInputError, match=r"TAP.cdl: no .SUBCKT INV_X1"):
+        run_lvs(real_gds / "INV_X1.gds", CDL["TAP"], "INV_X1", tmp_path / "run")
+
+
+def test_judge_reads_garbage_lvsdb_as_failure(tmp_path):
+    f = tmp_path / "x.lvsdb"
+    f.write_text("garbage")
+    reasons = judge_lvsdb(f, "INV_X1")
+    assert reasons and "x.lvsdb" in reasons[0]
+    assert "LVS database missing" in judge_lvsdb(tmp_path / "none.lvsdb", "INV_X1")[0]
