@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: lib test setup clean
+.PHONY: lib test setup views clean
 
 $(VENV)/.done: requirements.txt
 	$(PY_BOOT) -m venv $(VENV)
@@ -26,6 +26,10 @@ lib: setup
 
 test: lib
 	$(PY) -m pytest -n $(JOBS) -p xdist --dist loadgroup tests
+
+# After a change to a cell: copy the regenerated views into lib/ (committed); the tests compare the two.
+views: lib
+	cp build/lib/ig13.lef build/lib/ig13_typ_1p20V_25C.lib build/lib/ig13.v build/lib/ig13.cdl lib/
 
 clean:
 	rm -rf build

@@ -3,16 +3,20 @@ route the block. `make lib` runs this; results land in build/ (outputs) and lib/
 
 Stages (each reads the previous one's files):
   layout   cells/*/ -> build/gds/<cell>.gds, build/gds/ig13.gds
-  cdl      cells/*/*.cdl -> lib/ig13.cdl
+  cdl      cells/*/*.cdl -> build/lib/ig13.cdl
   signoff  kit DRC/LVS, Magic extraction, no-kit-copy -> build/signoff/verdicts.json
-  char     ngspice on the extracted netlists -> lib/ig13_typ_1p20V_25C.lib, lib/ig13.v
-  lef      build/gds -> lib/ig13.lef
-  block    OpenROAD flow on flow/block -> build/flow/verdict.json, reports/block.md
+  char     ngspice on the extracted netlists -> build/lib/ig13_typ_1p20V_25C.lib, build/lib/ig13.v
+  lef      build/gds -> build/lib/ig13.lef, then the pin-access gate
+  block    OpenROAD flow on flow/block with build/lib -> build/flow/verdict.json, reports/block.md
+
+The views are written to build/lib; `make views` copies them to lib/ (committed). The tests compare the
+committed views with these regenerated ones, so the build never overwrites what it is checked against.
 """
 from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 import time
 from pathlib import Path
@@ -21,7 +25,7 @@ from itera_guard import ROOT
 from itera_guard.kit import NoKit, kit_root
 
 BUILD = ROOT / "build"
-LIB = ROOT / "lib"
+LIB = BUILD / "lib"
 STAGES = ["layout", "cdl", "signoff", "char", "lef", "block"]
 
 
@@ -49,13 +53,19 @@ def stage_char(jobs: int) -> dict:
 
 
 def stage_lef(jobs: int) -> dict:
+    from itera_guard.views import pinaccess
     from itera_guard.views.lef import write_lef
-    return {"lef": str(write_lef(BUILD / "gds", LIB / "ig13.lef"))}
+    lef = write_lef(BUILD / "gds", LIB / "ig13.lef")
+    g = pinaccess.gate(BUILD / "gds", lef)
+    return {"lef": str(lef), "pass": g["ok"], "faults": g["faults"]}
 
 
 def stage_block(jobs: int) -> dict:
     from itera_guard.flow import run_block
-    return run_block(BUILD)
+    os.environ.update(IG_LEF=str(LIB / "ig13.lef"), IG_LIB=str(LIB / "ig13_typ_1p20V_25C.lib"),
+                      IG_CDL=str(LIB / "ig13.cdl"), IG_GDS=str(BUILD / "gds" / "ig13.gds"))
+    v = run_block(BUILD)
+    return {"pass": bool(v.get("ok")), "verdict": str(BUILD / "flow" / "verdict.json")}
 
 
 def main(argv=None) -> int:
@@ -87,6 +97,11 @@ def main(argv=None) -> int:
         summary[s]["seconds"] = round(time.time() - t0, 1)
         print(f"[build] {s} done in {summary[s]['seconds']} s", flush=True)
     (BUILD / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
+    failed = [s for s, v in summary.items() if v.get("pass") is False]
+    if failed:
+        print(f"[build] FAILED gates in: {', '.join(failed)} (see build/summary.json)", file=sys.stderr)
+        return 1
+    print("[build] library built; every build gate passed")
     return 0
 
 

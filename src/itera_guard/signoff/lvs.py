@@ -71,7 +71,8 @@ def judge_lvsdb(lvsdb: Path, top: str) -> list[str]:
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
         cname = f"{_name(a)}/{_name(b)}"
-        if a is not None and b is not None and a.name == top and b.name == top:
+        # KLayout reads CDL names in upper case: compare the top name without case.
+        if a is not None and b is not None and a.name.upper() == top.upper() == b.name.upper():
             seen_top = True
         if cp.status() != ok:
             reasons.append(f"circuit {cname}: {cp.status()}")

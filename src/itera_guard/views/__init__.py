@@ -1,0 +1,1 @@
+"""Physical views written from the final GDS: LEF, pin access."""
