@@ -3,3 +3,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 __all__ = ["ROOT"]
+
+
+def read_yaml(path, error: type[Exception], missing: str = "not found"):
+    """Read a YAML file; a missing or malformed file raises `error` naming the file and the fault."""
+    import yaml
+
+    try:
+        return yaml.safe_load(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: {missing}") from None
+    except yaml.YAMLError as e:
+        raise error(f"{path}: not valid YAML: {e}") from None

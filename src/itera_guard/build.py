@@ -49,7 +49,10 @@ def stage_signoff(jobs: int) -> dict:
 
 def stage_char(jobs: int) -> dict:
     from itera_guard.char import characterize_library
-    return characterize_library(BUILD, LIB)
+    from itera_guard.layout.build import cell_names
+    nets = {c: BUILD / "pex" / c / f"{c}.pex.spice" for c in cell_names() if c != "TAP"}
+    return characterize_library(BUILD, LIB, nets, jobs=min(jobs, 2), require_extracted=True,
+                                report=ROOT / "reports" / "inv_x1_vs_kit.md")
 
 
 def stage_lef(jobs: int) -> dict:

@@ -30,7 +30,7 @@ from pathlib import Path
 
 import yaml
 
-from . import ROOT
+from . import ROOT, read_yaml
 from .kit import flow_home
 from .template import load as load_template
 
@@ -71,12 +71,7 @@ def _num(path, where, v, positive=True):
 
 def load_spec(path: Path = SPEC_FILE) -> dict:
     path = Path(path)
-    try:
-        s = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: spec file not found") from None
-    except yaml.YAMLError as e:
-        raise SpecError(f"{path}: not valid YAML: {e}") from None
+    s = read_yaml(path, SpecError, "spec file not found")
     try:
         if not re.fullmatch(r"[A-Za-z_]\w*", str(s["design"])):
             raise SpecError(f"{path}: design {s['design']!r} is not a plain name")

@@ -5,9 +5,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-import yaml
 
-from . import ROOT
+from . import ROOT, read_yaml
 
 TEMPLATE_FILE = ROOT / "tech" / "template.yaml"
 DBU = 0.001  # um per database unit (1 nm), as the kit's GDS
@@ -68,12 +67,7 @@ def _check(t: dict, path: Path) -> None:
 @lru_cache(maxsize=None)
 def load(path: str | None = None) -> Template:
     p = Path(path) if path else TEMPLATE_FILE
-    try:
-        raw = yaml.safe_load(p.read_text())
-    except FileNotFoundError:
-        raise TemplateError(f"{p}: template file not found") from None
-    except yaml.YAMLError as e:
-        raise TemplateError(f"{p}: not valid YAML: {e}") from None
+    raw = read_yaml(p, TemplateError, "template file not found")
     try:
         _check(raw, p)
     except (KeyError, TypeError) as e:

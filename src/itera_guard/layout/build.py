@@ -6,9 +6,8 @@ import argparse
 from pathlib import Path
 
 import klayout.db as db
-import yaml
 
-from itera_guard import ROOT
+from itera_guard import ROOT, read_yaml
 from itera_guard.layout import lcgen, post
 from itera_guard.layout.tap import make_tap
 from itera_guard.template import load
@@ -22,12 +21,7 @@ class CellSourceError(ValueError):
 
 def cell_spec(name: str) -> dict:
     p = CELLS / name / "cell.yaml"
-    try:
-        spec = yaml.safe_load(p.read_text())
-    except FileNotFoundError:
-        raise CellSourceError(f"{p}: missing") from None
-    except yaml.YAMLError as e:
-        raise CellSourceError(f"{p}: not valid YAML: {e}") from None
+    spec = read_yaml(p, CellSourceError, "missing")
     for k in ("name", "inputs", "outputs", "schematic", "layout"):
         if k not in spec:
             raise CellSourceError(f"{p}: key '{k}' missing")

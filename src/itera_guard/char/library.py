@@ -1,0 +1,92 @@
+"""The build's entry: characterise every logic cell and write the Liberty and Verilog views."""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+from itera_guard import ROOT
+
+from . import nldm, spice
+from .logic import CELLS_DIR, load_cell
+
+LIB_FILE = "ig13_typ_1p20V_25C.lib"
+VERILOG_FILE = "ig13.v"
+
+
+def cell_names(cells_dir: Path = CELLS_DIR) -> list[str]:
+    return sorted(p.parent.name for p in Path(cells_dir).glob("*/cell.yaml"))
+
+
+def pex_path(build_dir: Path, cell: str) -> Path:
+    """Where the sign-off extraction writes a cell's netlist."""
+    return Path(build_dir) / "pex" / cell / f"{cell}.pex.spice"
+
+
+def default_netlists(build_dir: Path, cells=None) -> dict:
+    """{cell: extracted netlist} for every logic cell whose extraction exists; else the CDL."""
+    res = {}
+    for cell in cells or cell_names():
+        if load_cell(cell).outputs:
+            p = pex_path(build_dir, cell)
+            res[cell] = p if p.is_file() else ROOT / "cells" / cell / f"{cell}.cdl"
+    return res
+
+
+def netlist_for(cell: str, path: Path | None, build_dir: Path) -> spice.CellNetlist:
+    """The netlist ngspice simulates: an extracted .spice as given, or a CDL rewritten for ngspice.
+    Its subckt must carry every pin of cells/<cell>/cell.yaml plus VDD and VSS."""
+    if path is None:
+        path = ROOT / "cells" / cell / f"{cell}.cdl"
+    path = Path(path)
+    if path.suffix.lower() == ".cdl":
+        path = spice.cdl_to_spice(path, Path(build_dir) / "char" / "schematic" / f"{cell}.spice")
+    net = spice.read_subckt(path, cell)
+    spec = load_cell(cell)
+    net.require([*spec.inputs, *spec.outputs, "VDD", "VSS"])
+    return net
+
+
+def characterize_library(build_dir: Path, lib_dir: Path, netlists: dict | None = None,
+                         jobs: int = 2, gds_dir: Path | None = None,
+                         require_extracted: bool = False, report: Path | None = None) -> dict:
+    """Characterise every logic cell of cells/ at tt 1.20 V 25 C and write
+    lib_dir/ig13_typ_1p20V_25C.lib and lib_dir/ig13.v.
+
+    netlists: {cell: path} of the netlist to simulate (the extracted build/pex/<cell>/<cell>.pex.spice);
+    None: default_netlists(build_dir), i.e. the extraction where it exists, else the hand-written
+    CDL (the Liberty cell comment names the file). require_extracted: refuse any CDL fallback.
+    report: if given (reports/inv_x1_vs_kit.md), also write the INV_X1-against-kit report there.
+    gds_dir: where <cell>.gds gives the width (default build_dir/gds).
+    Returns {"lib": path, "verilog": path, "seconds": s, "cells": {cell: netlist}}.
+    """
+    from itera_guard.views.liberty import write_liberty
+    from itera_guard.views.verilog import write_verilog
+
+    t0 = time.monotonic()
+    build_dir, lib_dir = Path(build_dir), Path(lib_dir)
+    netlists = dict(default_netlists(build_dir) if netlists is None else netlists)
+    chars, physical, used = [], [], {}
+    for cell in cell_names():
+        spec = load_cell(cell)
+        if not spec.outputs:
+            physical.append(cell)
+            continue
+        path = netlists.get(cell)
+        if require_extracted and (path is None or Path(path).suffix.lower() == ".cdl"):
+            raise spice.SpiceError(f"{cell}: no extracted netlist given ({path}); "
+                                   f"expected {pex_path(build_dir, cell)}")
+        net = netlist_for(cell, path, build_dir)
+        used[cell] = str(net.path)
+        chars.append(nldm.characterize_cell(net, spec, build_dir / "char" / cell, "tt", jobs))
+    lib = write_liberty(lib_dir / LIB_FILE, chars, physical, gds_dir or build_dir / "gds")
+    ver = write_verilog(lib_dir / VERILOG_FILE, lib)
+    res = dict(lib=str(lib), verilog=str(ver), cells=used)
+    if report:
+        from .kit_compare import write_report
+        net = netlist_for("INV_X1", netlists.get("INV_X1"), build_dir)
+        res["report"] = str(write_report(lib, net, build_dir / "char" / "kit_compare", Path(report)))
+    res["seconds"] = round(time.monotonic() - t0, 1)
+    (build_dir / "char").mkdir(parents=True, exist_ok=True)
+    (build_dir / "char" / "library.json").write_text(json.dumps(res, indent=1))
+    return res

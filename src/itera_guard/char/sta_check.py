@@ -1,0 +1,63 @@
+"""OpenSTA reads the Liberty and a small netlist, links with -no_black_boxes and reports each arc.
+
+OpenSTA exits 0 when a cell is unknown unless linking refuses black boxes, so the judge reads its
+output: no Error/Warning line, a linked design, and each reported arc delay equal to the Liberty
+table at the stated (input transition, load) point.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+from itera_guard.kit import tool
+
+SCRIPT = """\
+read_liberty {lib}
+read_verilog {netlist}
+link_design {top} -no_black_boxes
+set_input_transition {slew} [all_inputs]
+set_load {load} [all_outputs]
+report_checks -unconstrained -rise_from [get_ports {inp}] -to [get_ports {out}] -fields {{slew cap input_pins}} -digits 6
+report_checks -unconstrained -fall_from [get_ports {inp}] -to [get_ports {out}] -fields {{slew cap input_pins}} -digits 6
+puts "IG_STA_DONE"
+"""
+TOL = 2e-6  # ns: the report's 6 digits
+
+
+def run_sta(lib: Path, netlist: Path, top: str, inp: str, out: str, slew: float, load: float,
+            run_dir: Path) -> str:
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tcl = run_dir / "sta.tcl"
+    tcl.write_text(SCRIPT.format(lib=Path(lib).resolve(), netlist=Path(netlist).resolve(), top=top,
+                                 slew=slew, load=load, inp=inp, out=out))
+    p = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", tcl.name], cwd=run_dir,
+                       capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    (run_dir / "sta.log").write_text(log)
+    return log
+
+
+def arcs_from_report(log: str, cell: str) -> dict[str, float]:
+    """{output edge 'rise'/'fall': delay ns} of every `<inst>/<pin> (<cell>)` output line."""
+    res = {}
+    for m in re.finditer(rf"^\s*\S+\s+\S+\s+([-0-9.]+)\s+[-0-9.]+\s+([v^])\s+\S+/\S+\s+\({cell}\)\s*$",
+                         log, re.M):
+        res["rise" if m.group(2) == "^" else "fall"] = float(m.group(1))
+    return res
+
+
+def judge(log: str, cell: str, expect: dict[str, float], where: str) -> list[str]:
+    """Faults of one OpenSTA run: errors/warnings, no design, or arcs unlike the Liberty."""
+    faults = [f"{where}: {ln.strip()}" for ln in log.splitlines()
+              if re.match(r"\s*(Error|Warning)\b", ln)]
+    if "IG_STA_DONE" not in log:
+        faults.append(f"{where}: OpenSTA stopped before the end of its script")
+    got = arcs_from_report(log, cell)
+    for edge, want in expect.items():
+        if edge not in got:
+            faults.append(f"{where}: no {edge} arc through {cell} reported")
+        elif abs(got[edge] - want) > TOL:
+            faults.append(f"{where}: {cell} output {edge} delay {got[edge]} ns, Liberty {want:.6f} ns")
+    return faults

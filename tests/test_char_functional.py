@@ -1,0 +1,51 @@
+"""Item 7: the extracted netlist in ngspice (tt 1.20 V 25 C, ss 1.08 V 125 C) and the Verilog model
+in iverilog give the same outputs for the same vectors; planted faults fail."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from itera_guard import ROOT
+from itera_guard.char import functional, spice
+from itera_guard.char.library import default_netlists, netlist_for
+from itera_guard.char.logic import load_cell
+
+CASES = Path(__file__).parent / "cases"
+VERILOG = ROOT / "lib" / "ig13.v"
+CELL = "INV_X1"
+
+
+def test_netlist_matches_verilog_model_tt_and_ss(kit, worker_dir):
+    net = netlist_for(CELL, default_netlists(ROOT / "build")[CELL], worker_dir)
+    assert functional.check(net, load_cell(CELL), VERILOG, worker_dir / "functional") == []
+
+
+def test_pin_order_of_the_netlist_is_honoured(kit, worker_dir):
+    net = spice.read_subckt(CASES / "INV_X1_pins_reordered.spice", CELL)
+    assert functional.check(net, load_cell(CELL), VERILOG, worker_dir / "func_reordered") == []
+
+
+def test_inverted_output_netlist_fails(kit, worker_dir):
+    net = spice.read_subckt(CASES / "INV_X1_output_inverted.spice", CELL)
+    faults = functional.check(net, load_cell(CELL), VERILOG, worker_dir / "func_inverted")
+    assert len(faults) == 2 * len(functional.vectors(load_cell(CELL)))  # every vector, both corners
+
+
+def test_buffer_model_fails(kit, worker_dir):
+    net = netlist_for(CELL, default_netlists(ROOT / "build")[CELL], worker_dir)
+    faults = functional.check(net, load_cell(CELL), CASES / "INV_X1_model_buffer.v",
+                              worker_dir / "func_model", corners=("tt",))
+    assert faults and all("model" in f for f in faults)
+
+
+@pytest.mark.parametrize("case,ok", (("INV_X1_high_0.81", True), ("INV_X1_high_0.79", False),
+                                     ("INV_X1_low_0.19", True), ("INV_X1_low_0.21", False)))
+def test_logic_level_limit(kit, worker_dir, case, ok):
+    """Levels at or beyond 80 % / 20 % of VDD read as 1 / 0; just short of them is a fault."""
+    net = spice.read_subckt(CASES / f"{case}.spice", CELL)
+    if ok:
+        assert functional.check(net, load_cell(CELL), VERILOG, worker_dir / case, ("tt",)) == []
+    else:
+        with pytest.raises(spice.SpiceError, match="neither 0 nor 1"):
+            functional.check(net, load_cell(CELL), VERILOG, worker_dir / case, ("tt",))

@@ -1,0 +1,129 @@
+"""Pure parts of the characterisation judges: limits at their edges, and bad input named clearly."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from itera_guard.char import check, regress, sta_check, spice
+from itera_guard.char.logic import CellSpecError, load_cell
+from itera_guard.views.liberty import LibertyError, read_liberty
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("kind", sorted(check.TOL))
+@pytest.mark.parametrize("side", (+1, -1))
+def test_independent_limit_relative_edge(kind, side):
+    rel, ab = check.TOL[kind]
+    sim = 1000 * ab / rel  # large enough that the relative limit governs
+    assert check.within(sim, sim * (1 + side * rel * 0.999), rel, ab)
+    assert not check.within(sim, sim * (1 + side * rel * 1.001), rel, ab)
+
+
+@pytest.mark.parametrize("kind", sorted(check.TOL))
+@pytest.mark.parametrize("side", (+1, -1))
+def test_independent_limit_absolute_edge(kind, side):
+    rel, ab = check.TOL[kind]
+    sim = 0.1 * ab / rel  # small enough that the absolute limit governs
+    assert check.within(sim, sim + side * ab * 0.999, rel, ab)
+    assert not check.within(sim, sim + side * ab * 1.001, rel, ab)
+
+
+@pytest.mark.parametrize("side", (+1, -1))
+def test_regeneration_limit_edges(side):
+    rel, ab = regress.REL, regress.ABS_TIME
+    big = 10.0   # ns: 1 % governs
+    assert check.within(big, big * (1 + side * rel * 0.999), rel, ab)
+    assert not check.within(big, big * (1 + side * rel * 1.001), rel, ab)
+    small = 0.01  # ns: 0.5 ps governs
+    assert check.within(small, small + side * ab * 0.999, rel, ab)
+    assert not check.within(small, small + side * ab * 1.001, rel, ab)
+
+
+STA_LOG = """\
+   0.00500    0.03662    {rise:.6f}    0.05567 ^ u1/Y (INV_X1)
+   0.00500    0.03013    {fall:.6f}    0.05247 v u1/Y (INV_X1)
+IG_STA_DONE
+"""
+
+
+@pytest.mark.parametrize("edge", ("rise", "fall"))
+@pytest.mark.parametrize("side", (+1, -1))
+def test_sta_judge_limit_edges(edge, side):
+    want = {"rise": 0.055669, "fall": 0.052474}
+    inside = dict(want, **{edge: want[edge] + side * 0.000001})
+    past = dict(want, **{edge: want[edge] + side * 0.000003})
+    assert sta_check.judge(STA_LOG.format(**inside), "INV_X1", want, "t") == []
+    assert sta_check.judge(STA_LOG.format(**past), "INV_X1", want, "t")
+
+
+def test_sta_judge_refuses_errors_and_missing_arcs():
+    want = {"rise": 0.055669, "fall": 0.052474}
+    log = "Warning 199: x.v line 4, module INV_X9 not found for instance u1.\n" \
+          "Error: 1570 No network has been linked.\n"
+    faults = sta_check.judge(log, "INV_X1", want, "t")
+    assert any("INV_X9" in f for f in faults) and any("no rise arc" in f for f in faults)
+
+
+def test_cdl_with_unknown_model_is_named(tmp_path):
+    with pytest.raises(spice.SpiceError, match=r"bad_model\.cdl:3: MOS line"):
+        spice.cdl_to_spice(CASES / "bad_model.cdl", tmp_path / "x.spice")
+
+
+def test_cdl_is_rewritten_as_kit_subckt_calls(tmp_path):
+    out = spice.cdl_to_spice(Path(__file__).parents[1] / "cells/INV_X1/INV_X1.cdl", tmp_path / "i.spice")
+    text = out.read_text()
+    assert "XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u" in text
+    assert "XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u" in text
+
+
+def test_netlist_without_output_pin_is_named():
+    net = spice.read_subckt(CASES / "INV_X1_no_Y.spice", "INV_X1")
+    with pytest.raises(spice.SpiceError, match=r"INV_X1_no_Y\.spice: subckt INV_X1 has no pin Y"):
+        net.require(["A", "Y", "VDD", "VSS"])
+
+
+def test_pin_order_is_read_not_assumed():
+    net = spice.read_subckt(CASES / "INV_X1_pins_reordered.spice", "INV_X1")
+    assert net.pins == ("VSS", "Y", "VDD", "A")
+    assert net.instance("d", {"A": "in", "Y": "out", "VDD": "vdd", "VSS": "vss"}) == \
+        "Xd vss out vdd in INV_X1"
+
+
+def test_missing_subckt_and_file_are_named(tmp_path):
+    with pytest.raises(spice.SpiceError, match=r"no \.subckt NAND9"):
+        spice.read_subckt(CASES / "INV_X1_pins_reordered.spice", "NAND9")
+    with pytest.raises(spice.SpiceError, match="netlist not found"):
+        spice.read_subckt(tmp_path / "nope.spice", "INV_X1")
+
+
+def test_broken_liberty_is_named(tmp_path):
+    p = tmp_path / "broken.lib"
+    p.write_text("library (x) { cell (INV_X1) { area : ; }")
+    with pytest.raises(LibertyError, match=r"broken\.lib: not valid Liberty"):
+        read_liberty(p)
+
+
+def test_cell_function_and_arcs(tmp_path):
+    spec = load_cell("INV_X1")
+    assert [spec.evaluate("Y", {"A": a}) for a in (0, 1)] == [1, 0]
+    assert spec.arcs() == [("A", "Y", "negative_unate", {})]
+    d = tmp_path / "X"
+    d.mkdir()
+    (d / "cell.yaml").write_text("name: X\ninputs: [A]\noutputs: {Y: '!B'}\n")
+    with pytest.raises(CellSpecError, match=r"cell\.yaml: outputs\.Y: function '!B' uses 'B'"):
+        load_cell("X", tmp_path)
+
+
+def test_build_refuses_schematic_when_extraction_required(tmp_path):
+    from itera_guard.char import characterize_library
+    cdl = Path(__file__).parents[1] / "cells/INV_X1/INV_X1.cdl"
+    with pytest.raises(spice.SpiceError, match=r"INV_X1: no extracted netlist given .*INV_X1\.pex\.spice"):
+        characterize_library(tmp_path, tmp_path / "lib", {"INV_X1": cdl}, require_extracted=True)
+
+
+def test_extracted_netlist_without_an_output_pin_stops_the_build(tmp_path):
+    from itera_guard.char.library import netlist_for
+    with pytest.raises(spice.SpiceError, match=r"INV_X1_no_Y\.spice: subckt INV_X1 has no pin Y"):
+        netlist_for("INV_X1", CASES / "INV_X1_no_Y.spice", tmp_path)

@@ -1,0 +1,83 @@
+"""Item 6: every figure of the committed Liberty lies within 1 % (or 0.5 ps for times) of a fresh
+regeneration from the same netlists; planted faults (a halved delay, figures just past) fail."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from itera_guard import ROOT
+from itera_guard.char import characterize_library, regress
+from itera_guard.char.library import LIB_FILE, default_netlists
+
+LIB = ROOT / "lib" / LIB_FILE
+pytestmark = pytest.mark.xdist_group("char_regen")
+
+
+@pytest.fixture(scope="module")
+def fresh(kit, worker_dir):
+    out = worker_dir / "regen"
+    res = characterize_library(out, out / "lib", default_netlists(ROOT / "build"),
+                               gds_dir=ROOT / "build" / "gds")
+    return out / "lib" / LIB_FILE, res
+
+
+def _table_entry(text, table, i, j, fn):
+    m = re.search(rf"^(\s*){table} \(\w+\) \{{\n.*?^\1\}}", text, re.M | re.S)
+    blk = m.group(0)
+    rows = re.findall(r'"([^"]*)"', blk.split("values", 1)[1])
+    vals = [x.strip() for x in rows[i].split(",")]
+    vals[j] = f"{fn(float(vals[j])):.9g}"
+    new_row = ", ".join(vals)
+    pos = blk.index("values")
+    blk2 = blk[:pos] + blk[pos:].replace(f'"{rows[i]}"', f'"{new_row}"', 1)
+    return text[:m.start()] + blk2 + text[m.end():]
+
+
+def test_committed_liberty_matches_regeneration(fresh):
+    lib, _res = fresh
+    assert regress.compare_libs(LIB, lib) == []
+
+
+def test_halved_delay_fails(fresh, tmp_path):
+    lib, _ = fresh
+    p = tmp_path / "halved.lib"
+    p.write_text(_table_entry(LIB.read_text(), "cell_rise", 3, 3, lambda v: v / 2))
+    faults = regress.compare_libs(p, lib)
+    assert len(faults) == 1 and "cell_rise[3,3]" in faults[0]
+
+
+@pytest.mark.parametrize("table", ("cell_rise", "fall_transition", "rise_power"))
+@pytest.mark.parametrize("side", (+1, -1))
+def test_relative_limit_edges(fresh, tmp_path, table, side):
+    """An entry 0.99 % off passes, 1.01 % off fails (an entry large enough that 1 % > 0.5 ps)."""
+    lib, _ = fresh
+    base = lib.read_text()
+    for k, ok in ((0.0099, True), (0.0101, False)):
+        p = tmp_path / f"{k}.lib"
+        p.write_text(_table_entry(base, table, 6, 6, lambda v: v * (1 + side * k)))
+        assert (regress.compare_libs(p, lib) == []) == ok, (table, side, k)
+
+
+@pytest.mark.parametrize("table", ("cell_fall", "rise_transition"))
+@pytest.mark.parametrize("side", (+1, -1))
+def test_absolute_time_limit_edges(fresh, tmp_path, table, side):
+    """A small time entry (1 % < 0.5 ps) 0.49 ps off passes, 0.51 ps off fails."""
+    lib, _ = fresh
+    base = lib.read_text()
+    for d, ok in ((0.00049, True), (0.00051, False)):
+        p = tmp_path / f"{d}.lib"
+        p.write_text(_table_entry(base, table, 0, 0, lambda v: v + side * d))
+        assert (regress.compare_libs(p, lib) == []) == ok, (table, side, d)
+
+
+def test_other_figures_are_compared(fresh, tmp_path):
+    lib, _ = fresh
+    base = lib.read_text()
+    for pat, rep in ((r"(\brise_capacitance : )([0-9.e-]+)", 1.02), (r"(\bcell_leakage_power : )([0-9.e-]+)", 0.97),
+                     (r"(\barea : )([0-9.e-]+)", 1.5)):
+        p = tmp_path / "x.lib"
+        p.write_text(re.sub(pat, lambda m: f"{m.group(1)}{float(m.group(2)) * rep:.6g}", base, count=1))
+        assert regress.compare_libs(p, lib), pat
+    p.write_text(base.replace("negative_unate", "positive_unate"))
+    assert any("timing_sense" in f for f in regress.compare_libs(p, lib))

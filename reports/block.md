@@ -10,8 +10,8 @@ Overall: **pass**
 | logic utilisation of the core | 0.5 |
 | TAP from tapcell / as filler | 4 / 140 |
 | period (virtual clock) | 1.0 ns |
-| WNS / setup slack | 0.0 / 0.46032 ns |
-| worst transition / cap / fanout | 0.050367 ns / 0.010235 pF / 1.0 |
+| WNS / setup slack | 0.0 / 0.442872 ns |
+| worst transition / cap / fanout | 0.050417 ns / 0.010235 pF / 1.0 |
 
 | gate | verdict | result |
 |---|---|---|
