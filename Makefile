@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PY_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 export PYTHONHASHSEED := 0
 export OMP_NUM_THREADS := 1
 export PYTHONPATH := $(CURDIR)/src
@@ -30,6 +30,7 @@ test: lib
 # After a change to a cell: copy the regenerated views into lib/ (committed); the tests compare the two.
 views: lib
 	cp build/lib/ig13.lef build/lib/ig13_typ_1p20V_25C.lib build/lib/ig13.v build/lib/ig13.cdl lib/
+	cp build/reports/inv_x1_vs_kit.md build/reports/block.md reports/
 
 clean:
 	rm -rf build

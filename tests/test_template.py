@@ -126,3 +126,21 @@ def test_planted_template_fault_is_caught(gds, mutate, word):
     mutate(ly, c)
     faults = check_cell(ly, c, T, ["A", "Y"])
     assert any(word in x for x in faults), faults
+
+
+def test_build_is_repeatable_across_processes(tmp_path):
+    """lclayout's own placer orders by object identity; the pinned placement makes runs repeatable."""
+    import hashlib
+    import os
+    import subprocess
+    import sys
+
+    from itera_guard import ROOT
+    sums = set()
+    for i in range(3):
+        out = tmp_path / str(i)
+        env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PYTHONHASHSEED=str(i))
+        subprocess.run([sys.executable, "-m", "itera_guard.layout.build", "--out", str(out), "INV_X1"],
+                       env=env, check=True, capture_output=True, timeout=300)
+        sums.add(hashlib.md5((out / "INV_X1.gds").read_bytes()).hexdigest())
+    assert len(sums) == 1

@@ -13,10 +13,11 @@ def test_committed_cdl_is_the_cell_schematics(tmp_path):
     assert (ROOT / "lib" / "ig13.cdl").read_text() == fresh.read_text()
 
 
-@pytest.mark.parametrize("name", ["ig13.v", "ig13.lef", "ig13.cdl"])
+@pytest.mark.parametrize("name", ["lib/ig13.v", "lib/ig13.lef", "lib/ig13.cdl",
+                                  "reports/inv_x1_vs_kit.md", "reports/block.md"])
 def test_committed_view_equals_build(name):
-    built = ROOT / "build" / "lib" / name
+    built = ROOT / "build" / name
     if not built.is_file():
         pytest.fail(f"{built} missing: run `make lib` first")
-    assert (ROOT / "lib" / name).read_text() == built.read_text(), \
-        f"lib/{name} differs from the regenerated build/lib/{name}: run `make views` and commit"
+    assert (ROOT / name).read_text() == built.read_text(), \
+        f"{name} differs from the regenerated build/{name}: run `make views` and commit"

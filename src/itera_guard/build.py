@@ -7,10 +7,11 @@ Stages (each reads the previous one's files):
   signoff  kit DRC/LVS, Magic extraction, no-kit-copy -> build/signoff/verdicts.json
   char     ngspice on the extracted netlists -> build/lib/ig13_typ_1p20V_25C.lib, build/lib/ig13.v
   lef      build/gds -> build/lib/ig13.lef, then the pin-access gate
-  block    OpenROAD flow on flow/block with build/lib -> build/flow/verdict.json, reports/block.md
+  block    OpenROAD flow on flow/block with build/lib -> build/flow/verdict.json, build/reports/block.md
 
-The views are written to build/lib; `make views` copies them to lib/ (committed). The tests compare the
-committed views with these regenerated ones, so the build never overwrites what it is checked against.
+Views go to build/lib and reports to build/reports; `make views` copies them to lib/ and reports/
+(committed). The tests compare the committed files with these regenerated ones, so the build never
+overwrites what it is checked against.
 """
 from __future__ import annotations
 
@@ -52,7 +53,7 @@ def stage_char(jobs: int) -> dict:
     from itera_guard.layout.build import cell_names
     nets = {c: BUILD / "pex" / c / f"{c}.pex.spice" for c in cell_names() if c != "TAP"}
     return characterize_library(BUILD, LIB, nets, jobs=min(jobs, 2), require_extracted=True,
-                                report=ROOT / "reports" / "inv_x1_vs_kit.md")
+                                report=BUILD / "reports" / "inv_x1_vs_kit.md")
 
 
 def stage_lef(jobs: int) -> dict:
@@ -67,7 +68,7 @@ def stage_block(jobs: int) -> dict:
     from itera_guard.flow import run_block
     os.environ.update(IG_LEF=str(LIB / "ig13.lef"), IG_LIB=str(LIB / "ig13_typ_1p20V_25C.lib"),
                       IG_CDL=str(LIB / "ig13.cdl"), IG_GDS=str(BUILD / "gds" / "ig13.gds"))
-    v = run_block(BUILD)
+    v = run_block(BUILD, report=BUILD / "reports" / "block.md")
     return {"pass": bool(v.get("ok")), "verdict": str(BUILD / "flow" / "verdict.json")}
 
 

@@ -43,7 +43,8 @@ def make_cell(ly: db.Layout, name: str) -> db.Cell:
     if gen != "lclayout":
         raise CellSourceError(f"{CELLS / name / 'cell.yaml'}: unknown layout generator '{gen}'")
     cdl = CELLS / name / spec["schematic"]
-    _, _, shapes, lc = lcgen.place_and_route(cdl, name)
+    placement = spec["layout"].get("placement")
+    _, _, shapes, lc = lcgen.place_and_route(cdl, name, CELLS / name / placement if placement else None)
     pins = list(spec["inputs"]) + list(spec["outputs"])
     return post.finish(ly, t, name, lc, pins, {"VDD": "VDD", "VSS": "VSS"})
 
