@@ -10,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import read_gds
 from ..kit import kit_root
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
@@ -49,15 +50,7 @@ def _cell_regions(ly: db.Layout, c: db.Cell, src: str, mirror: bool) -> dict[str
 
 
 def _read(gds) -> db.Layout:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise NoKitCopyError(f"{gds}: library GDS not found")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise NoKitCopyError(f"{gds}: unreadable GDS: {e}") from None
-    return ly
+    return read_gds(gds, NoKitCopyError, "library GDS")
 
 
 def check_no_kit_copy(our_gds, cells: list[str] | None = None, kit_gds=None) -> CopyVerdict:

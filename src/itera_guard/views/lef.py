@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
-from .. import ROOT
+from .. import ROOT, read_gds
 from ..template import load as load_template
 
 GDS_DIR = ROOT / "build" / "gds"
@@ -102,13 +102,7 @@ def read_cell(gds: Path, meta: dict) -> CellView:
     t = load_template()
     name = meta["name"]
     gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"{gds}: GDS of cell {name} not found")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise LefError(f"{gds}: unreadable GDS: {e}") from None
+    ly = read_gds(gds, LefError, f"GDS of cell {name}")
     if abs(ly.dbu - 0.001) > 1e-12:
         raise LefError(f"{gds}: database unit {ly.dbu} um, expected 0.001")
     tops = [c.name for c in ly.top_cells()]
