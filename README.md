@@ -22,6 +22,28 @@ Python packages are pinned in `requirements.txt` and installed from PyPI into `.
 three for the kit's `run_drc.py`/`run_lvs.py`). No package named in the brief was unavailable, so
 none is replaced.
 
+## Versions and where they come from
+
+- Python packages: `requirements.txt` (PyPI, pinned; `pip freeze` of the working venv).
+- Tools: the `chip` machine's KLayout 0.30.8 binary (used by the kit's `run_drc.py`/`run_lvs.py`;
+  our own code uses the pinned `klayout==0.30.12` module), Magic 8.3, ngspice 45, OpenROAD 26Q2,
+  OpenSTA 3.1, Yosys 0.69, Icarus Verilog 13, IHP SG13G2 kit 0.3.0 in `$PDK_ROOT`.
+- lclayout is driven through its API and patched from `src/itera_guard/layout/lcgen.py`, never copied:
+  NMOS/PMOS decided from the kit device name; notch filling made to work with klayout 0.30; I/O nets
+  routed as internal nets (its virtual pin passed split outputs); its weak taps replaced by the
+  template's rings. Its placer orders by object identity, so each cell's placement is pinned in
+  `cells/<cell>/placement.json` (written on the first generation of a new cell, then committed).
+
+## Conventions worth knowing
+
+- `make lib` writes views to `build/lib` and reports to `build/reports`; `make views` copies them to
+  `lib/` and `reports/` for a commit. The tests compare the committed files with the regenerated ones
+  (LEF byte for byte, Liberty within 1 % or 0.5 ps).
+- TAP has no devices: the kit LVS drops a circuit without devices, so TAP is LVS-checked inside the
+  TAP | INV_X1 | TAP row (and in the routed block), where a TAP shorting VDD to VSS fails.
+- The block has no flip-flops yet: its I/O paths are timed against a virtual clock; Yosys/ABC cannot
+  map onto a one-cell library, so the block instantiates INV_X1 directly.
+
 ## What is where
 
     tech/        template.yaml (the template in numbers), lclayout_sg13g2.py, README (rule table)
