@@ -4,7 +4,11 @@ lclayout is driven, never copied; its defects met on SG13G2 are patched here fro
   * lccommon.net_util decides NMOS by a model name starting with 'n' (sg13_lv_nmos became PMOS):
     we set the channel type from the kit device name after loading.
   * its notch filler does `region += shape`, which klayout 0.30 refuses for shapes with properties:
-    Region.__iadd__ is given a fallback that inserts the shape's polygon.
+    Region.__iadd__ is given a fallback that inserts the shape (in this process only).
+  * it routes I/O nets to a virtual pin touching every node, so a split output passed as routed:
+    every net is routed as an internal net and post.py draws the pins.
+  * its taps (Metal1 keep-out, no Activ) are switched off: the template's rings replace them.
+  * its placer orders by object identity: the placement is pinned in cells/<cell>/placement.json.
 """
 from __future__ import annotations
 
@@ -32,8 +36,6 @@ def _patch_lclayout():
     if getattr(sa, "_ig_patched", False):
         return
 
-    orig_load = net_util.load_transistor_netlist
-
     def load_transistor_netlist(path, circuit_name, force_lowercase=False):
         netlist, circuit = net_util.load_subcircuit(path, circuit_name)
         if circuit is None:
@@ -51,7 +53,6 @@ def _patch_lclayout():
         return transistors, pins
 
     sa.load_transistor_netlist = load_transistor_netlist
-    _ = orig_load
 
     orig_iadd = db.Region.__iadd__
 
@@ -67,7 +68,8 @@ def _patch_lclayout():
 
 
 def place_and_route(cdl: Path, cell: str, placement_file: Path | None = None):
-    """Run lclayout on one cell. Returns (layout, top_cell, shapes: {lclayout layer name: db.Shapes})."""
+    """Run lclayout on one cell. Returns (layout, top_cell, shapes: {lclayout layer name: db.Shapes},
+    the LcLayout object, whose transistor layouts post.py reads to name the nets)."""
     _patch_lclayout()
     from lclayout import tech_util
     from lclayout.graphrouter.hv_router import HVGraphRouter

@@ -71,14 +71,20 @@ def _drain_contacts(ly, c, metal: db.Region) -> list[db.Region]:
     return [g for _, _, g in groups]
 
 
-def remove_output_contacts(gds, cell: str, out, pin: str = "Y") -> str:
-    """Remove every Cont joining `pin`'s Metal1 to the NMOS drain (the output's only link to it)."""
+def _output_drains(gds, cell: str, pin: str):
+    """Open the cell flat; return (layout, cell, pin Metal1, label, drain-contact groups), two expected."""
     ly, c = _open(gds, cell)
     c.flatten(True)
-    metal, _ = _pin_metal(ly, c, pin)
+    metal, label = _pin_metal(ly, c, pin)
     groups = _drain_contacts(ly, c, metal)
     if len(groups) < 2:
         raise FaultError(f"{gds}: {cell}.{pin} Metal1 reaches {len(groups)} drain(s), expected 2")
+    return ly, c, metal, label, groups
+
+
+def remove_output_contacts(gds, cell: str, out, pin: str = "Y") -> str:
+    """Remove every Cont joining `pin`'s Metal1 to the NMOS drain (the output's only link to it)."""
+    ly, c, metal, _, groups = _output_drains(gds, cell, pin)
     victim = groups[0]
     li = _li(ly, "Cont")
     _replace(c, li, db.Region(c.shapes(li)) - victim)
@@ -89,12 +95,7 @@ def remove_output_contacts(gds, cell: str, out, pin: str = "Y") -> str:
 def cut_output_metal(gds, cell: str, out, pin: str = "Y", gap: float = 0.20) -> str:
     """Cut `pin`'s Metal1 between the NMOS and PMOS drain contacts; keep the label and the pin
     shape on one side only."""
-    ly, c = _open(gds, cell)
-    c.flatten(True)
-    metal, label = _pin_metal(ly, c, pin)
-    groups = _drain_contacts(ly, c, metal)
-    if len(groups) < 2:
-        raise FaultError(f"{gds}: {cell}.{pin} Metal1 reaches {len(groups)} drain(s), expected 2")
+    ly, c, metal, label, groups = _output_drains(gds, cell, pin)
     n, p = groups[0], groups[-1]
     g, step = um2dbu(gap), um2dbu(load()["grid"])
     bb = metal.bbox()
