@@ -39,7 +39,8 @@ def real_gds(tmp_path_factory) -> Path:
     """Our cells as built by the layout stage (copied, so a rebuild cannot race the test)."""
     import shutil
     d = tmp_path_factory.mktemp("gds")
-    for c in ("INV_X1", "TAP"):
+    from itera_guard.layout.build import cell_names
+    for c in cell_names():
         f = BUILD / "gds" / f"{c}.gds"
         if not f.is_file():
             pytest.fail(f"{f} missing: run `make lib` (the layout stage) first")

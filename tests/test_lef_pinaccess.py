@@ -25,7 +25,8 @@ def test_kit_via1_rules(kit):
 def test_library_passes(kit):
     r = gate(kit=kit)
     assert r["ok"], r["faults"]
-    assert set(r["points"]) == {"INV_X1/A", "INV_X1/Y"}
+    assert set(r["points"]) == {f"{c}/{p}" for c in ("INV_X1", "LS_DIODE_X1", "LS_DIODE_NOTD_X1")
+                                for p in ("A", "Y")}
     for k, pts in r["points"].items():
         assert len(pts) >= 2, (k, pts)
         assert all((x - 240) % 480 == 0 for x, _ in pts), pts

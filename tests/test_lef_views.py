@@ -80,7 +80,7 @@ def test_committed_lef_content(kit):
     L = read_lef(LEF_FILE)
     s = T["site"]
     assert L["sites"] == {s["name"]: (round(s["width"] * 1000), round(s["height"] * 1000))}
-    assert set(L["macros"]) == {"INV_X1", "TAP"}
+    assert set(L["macros"]) == {"INV_X1", "TAP", "LS_DIODE_X1", "LS_DIODE_NOTD_X1"}
     inv, tap = L["macros"]["INV_X1"], L["macros"]["TAP"]
     assert inv["class"] == "CORE" and tap["class"] == "CORE WELLTAP"
     assert inv["size"] == (1440, 4200) and tap["size"] == (480, 4200)
@@ -91,7 +91,28 @@ def test_committed_lef_content(kit):
         assert (0, -220, m["size"][0], 220) in m["pins"]["VSS"]["rects"]["Metal1"]
         assert (0, 3980, m["size"][0], 4420) in m["pins"]["VDD"]["rects"]["Metal1"]
     text = LEF_FILE.read_text()
-    assert text.count("SHAPE ABUTMENT ;") == 4
+    assert text.count("SHAPE ABUTMENT ;") == 4 + 2 * 2     # the shifters' VSS and VddH rails
+
+
+@pytest.mark.parametrize("cell", ["LS_DIODE_X1", "LS_DIODE_NOTD_X1"])
+def test_committed_lef_shifter(kit, cell):
+    """A double-height macro on IgCoreSite: VSS on both outer rails, VddH on the middle one, VddL on
+    Metal3 only, A and Y on Metal1."""
+    m = read_lef(LEF_FILE)["macros"][cell]
+    s, ls = T["site"], T["level_shifter"]
+    h = round(ls["height"] * 1000)
+    assert m["site"] == s["name"] and m["size"][1] == h == 2 * round(s["height"] * 1000)
+    assert m["size"][0] % round(s["width"] * 1000) == 0
+    w = m["size"][0]
+    assert {p: (v["direction"], v["use"]) for p, v in m["pins"].items()} == {
+        "A": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL"), "VddH": ("INOUT", "POWER"),
+        "VddL": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+    assert sorted(m["pins"]["VSS"]["rects"]["Metal1"]) == [(0, -220, w, 220), (0, h - 220, w, h + 220)]
+    assert m["pins"]["VddH"]["rects"] == {"Metal1": [(0, h // 2 - 220, w, h // 2 + 220)]}
+    v = ls["vddl"]
+    assert m["pins"]["VddL"]["rects"] == {"Metal3": [(0, round((v["y"] - v["width"] / 2) * 1000), w,
+                                                      round((v["y"] + v["width"] / 2) * 1000))]}
+    assert set(m["pins"]["A"]["rects"]) == set(m["pins"]["Y"]["rects"]) == {"Metal1"}
 
 
 @pytest.mark.parametrize("old, new", [

@@ -95,7 +95,7 @@ def test_wrong_height_cell_is_refused(real_gds, tmp_path):
     c.shapes(li).clear()
     c.shapes(li).insert(db.Box(0, 0, 480, 3780))
     ly.write(str(d / "TAP.gds"))
-    with pytest.raises(ArrayError, match=r"TAP.gds: TAP prBoundary .* 4.2 um high"):
+    with pytest.raises(ArrayError, match=r"TAP.gds: TAP prBoundary .* 4.2 or 8.4 um high"):
         abutment_top(d, tmp_path / "abut.gds")
 
 

@@ -17,9 +17,12 @@ LIB = ROOT / "build" / "gds" / "ig13.gds"
 def test_our_library_has_no_kit_cell(kit):
     if not LIB.is_file():
         pytest.fail(f"{LIB} missing: run `make lib` first")
-    v = check_no_kit_copy(LIB, ["INV_X1", "TAP"])
+    from itera_guard.layout.build import cell_names
+    cells = cell_names()
+    assert {"LS_DIODE_X1", "LS_DIODE_NOTD_X1", "INV_X1", "TAP"} <= set(cells)
+    v = check_no_kit_copy(LIB, cells)
     assert v.ok, v.copies
-    assert v.compared >= 2 * 2 * 80   # 2 cells x ~84 kit cells x (N, FN)
+    assert v.compared >= len(cells) * 2 * 80   # cells x ~84 kit cells x (N, FN)
     assert all(best[2] > 0 for best in v.closest.values())
 
 

@@ -60,9 +60,8 @@ def _load(path):
 
 @pytest.mark.parametrize("name", build.cell_names())
 def test_cell_conforms_to_template(gds, name):
-    ly, c = _load(gds[name])
-    spec = build.cell_spec(name)
-    assert check_cell(ly, c, T, list(spec["inputs"]) + list(spec["outputs"])) == []
+    from itera_guard.signoff import template_faults
+    assert template_faults(gds[name], name) == []
 
 
 def test_build_is_deterministic(gds, tmp_path):

@@ -5,6 +5,8 @@ Stages (each reads the previous one's files):
   layout   cells/*/ -> build/gds/<cell>.gds, build/gds/ig13.gds
   cdl      cells/*/*.cdl -> build/lib/ig13.cdl
   signoff  kit DRC/LVS, Magic extraction, no-kit-copy -> build/signoff/verdicts.json
+  shifters the level shifters' conversion bench on their extracted netlists -> build/shifters/verdict.json,
+           build/reports/shifters.md
   char     ngspice on the extracted netlists -> build/lib/ig13_typ_1p20V_25C.lib, build/lib/ig13.v
   lef      build/gds -> build/lib/ig13.lef, then the pin-access gate
   block    OpenROAD flow on flow/block with build/lib -> build/flow/verdict.json, build/reports/block.md
@@ -27,7 +29,7 @@ from itera_guard.kit import NoKit, kit_root
 
 BUILD = ROOT / "build"
 LIB = BUILD / "lib"
-STAGES = ["layout", "cdl", "signoff", "char", "lef", "block"]
+STAGES = ["layout", "cdl", "signoff", "shifters", "char", "lef", "block"]
 
 
 def stage_layout(jobs: int) -> dict:
@@ -45,13 +47,22 @@ def stage_cdl(jobs: int) -> dict:
 
 def stage_signoff(jobs: int) -> dict:
     from itera_guard.signoff import signoff_all
-    return signoff_all(BUILD)
+    return signoff_all(BUILD, jobs=jobs)
+
+
+def stage_shifters(jobs: int) -> dict:
+    from itera_guard.layout.build import cell_names, is_level_shifter
+    from itera_guard.shifters.accept import run_all
+    v = run_all(BUILD, [c for c in cell_names() if is_level_shifter(c)], BUILD / "reports" / "shifters.md")
+    return {"pass": v["pass"], "verdict": str(BUILD / "shifters" / "verdict.json")}
 
 
 def stage_char(jobs: int) -> dict:
     from itera_guard.char import characterize_library
     from itera_guard.layout.build import cell_names
-    nets = {c: BUILD / "pex" / c / f"{c}.pex.spice" for c in cell_names() if c != "TAP"}
+    from itera_guard.layout.build import is_level_shifter
+    nets = {c: BUILD / "pex" / c / f"{c}.pex.spice" for c in cell_names()
+            if c != "TAP" and not is_level_shifter(c)}
     return characterize_library(BUILD, LIB, nets, jobs=min(jobs, 2), require_extracted=True,
                                 report=BUILD / "reports" / "inv_x1_vs_kit.md")
 

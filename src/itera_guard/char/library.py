@@ -15,7 +15,11 @@ VERILOG_FILE = "ig13.v"
 
 
 def cell_names(cells_dir: Path = CELLS_DIR) -> list[str]:
-    return sorted(p.parent.name for p in Path(cells_dir).glob("*/cell.yaml"))
+    """Cells of the single-supply Liberty: every cell but the level shifters (two supplies; their
+    characterisation is itera_guard.shifters)."""
+    import yaml
+    return sorted(p.parent.name for p in Path(cells_dir).glob("*/cell.yaml")
+                  if (yaml.safe_load(p.read_text()) or {}).get("kind") != "level_shifter")
 
 
 def pex_path(build_dir: Path, cell: str) -> Path:

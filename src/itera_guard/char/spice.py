@@ -18,7 +18,8 @@ from pathlib import Path
 from itera_guard import ROOT
 from itera_guard.kit import kit_root, tool
 
-SLOTS = int(os.environ.get("IG_NGSPICE_SLOTS", "2"))  # our share: two ngspice runs at once
+# our share: half the cores (at least two) run ngspice at once, machine-wide
+SLOTS = int(os.environ.get("IG_NGSPICE_SLOTS", str(max(2, (os.cpu_count() or 2) // 2))))
 SLOT_DIR = ROOT / "build" / "ngspice_slots"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")  # as the kit's .spiceinit
 

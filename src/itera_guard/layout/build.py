@@ -34,17 +34,37 @@ def cell_names() -> list[str]:
     return sorted(p.parent.name for p in CELLS.glob("*/cell.yaml"))
 
 
-def make_cell(ly: db.Layout, name: str) -> db.Cell:
+def is_level_shifter(name: str) -> bool:
+    """A double-height, two-supply cell (cell.yaml kind: level_shifter), drawn by layout/ls.py."""
+    return cell_spec(name).get("kind") == "level_shifter"
+
+
+def make_cell(ly: db.Layout, name: str, cdl: Path | None = None) -> db.Cell:
+    """Generate cell `name` from cells/<name>/; `cdl` replaces its schematic (a second sizing)."""
     t = load()
     spec = cell_spec(name)
     gen = spec["layout"]["generator"]
     if name == "TAP":
         return make_tap(ly, t, name)
+    if gen == "ls":
+        from itera_guard.layout.ls import make_ls
+        return make_ls(ly, t, name, cdl or CELLS / name / spec["schematic"], spec)
     if gen != "lclayout":
         raise CellSourceError(f"{CELLS / name / 'cell.yaml'}: unknown layout generator '{gen}'")
     cdl = CELLS / name / spec["schematic"]
     placement = spec["layout"].get("placement")
-    _, _, shapes, lc = lcgen.place_and_route(cdl, name, CELLS / name / placement if placement else None)
+    import shutil
+    import tempfile
+    with tempfile.TemporaryDirectory(prefix="ig_place_") as tmp:
+        # lclayout rewrites its placement file after every candidate: it gets a private copy, so
+        # the committed file is never written and parallel builds never read a half-written one
+        pf = Path(tmp) / placement if placement else None
+        pinned = CELLS / name / placement if placement else None
+        if pinned is not None and pinned.is_file():
+            shutil.copy(pinned, pf)
+        _, _, shapes, lc = lcgen.place_and_route(cdl, name, pf)
+        if pinned is not None and not pinned.is_file() and pf.is_file():
+            shutil.copy(pf, pinned)      # a new cell's first placement, to be committed
     pins = list(spec["inputs"]) + list(spec["outputs"])
     return post.finish(ly, t, name, lc, pins, {"VDD": "VDD", "VSS": "VSS"})
 
@@ -57,10 +77,10 @@ def write_gds(ly: db.Layout, path: Path) -> Path:
     return path
 
 
-def write_cell(name: str, out: Path) -> Path:
+def write_cell(name: str, out: Path, cdl: Path | None = None) -> Path:
     ly = db.Layout()
     ly.dbu = 0.001
-    make_cell(ly, name)
+    make_cell(ly, name, cdl)
     out.mkdir(parents=True, exist_ok=True)
     return write_gds(ly, out / f"{name}.gds")
 

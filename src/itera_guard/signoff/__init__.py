@@ -8,14 +8,38 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import ROOT
-from .arrays import ROW_TOP, build_arrays
+from .arrays import ROW_TOP, build_arrays, ls_top, ls_top_name
 from .drc import DrcRunError, run_drc
 from .lvs import LvsInputError, cdl_has_devices, run_lvs, run_row_lvs
 from .nokitcopy import NoKitCopyError, check_no_kit_copy
 from .pex import PexError, cdl_pins, extract
 
-CELLS = ("INV_X1", "TAP")
 LIB_GDS = "ig13.gds"
+
+
+def default_cells() -> list[str]:
+    from ..layout.build import cell_names
+    return cell_names()
+
+
+def template_faults(gds: Path, cell: str) -> list[str]:
+    """The template judge of a built cell (row cell or double-height shifter)."""
+    import klayout.db as kdb
+
+    from ..layout.build import cell_spec, is_level_shifter
+    from ..layout.check import check_cell, check_ls_cell
+    from ..template import load
+
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        return [f"{gds}: no cell {cell}"]
+    spec = cell_spec(cell)
+    pins = list(spec["inputs"]) + list(spec["outputs"])
+    if is_level_shifter(cell):
+        return check_ls_cell(ly, c, load(), pins, spec.get("supplies"))
+    return check_cell(ly, c, load(), pins)
 
 
 def _drc(top: str, gds: Path, run_dir: Path) -> dict:
@@ -55,9 +79,12 @@ def _pex(cell: str, gds: Path, cdl: Path, run_dir: Path) -> dict:
             "r_note": r.r_note, "counts": r.counts, "seconds": round(r.seconds, 2)}
 
 
-def signoff_all(build_dir=None, cells=CELLS, jobs: int = 2) -> dict:
-    """DRC of the two array tops, LVS and PEX of every cell, no-kit-copy of the library.
+def signoff_all(build_dir=None, cells=None, jobs: int = 2) -> dict:
+    """The template judge of every cell; DRC of the row-cell array tops and of each shifter's context
+    top; LVS and PEX of every cell; no-kit-copy of the library.
     Writes <build_dir>/signoff/verdicts.json and returns the same dict ('pass': all passed)."""
+    from ..layout.build import is_level_shifter
+    cells = list(cells or default_cells())
     build = Path(build_dir) if build_dir else ROOT / "build"
     gds_dir, out_dir = build / "gds", build / "signoff"
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -68,6 +95,10 @@ def signoff_all(build_dir=None, cells=CELLS, jobs: int = 2) -> dict:
         v.update({"pass": False, "error": f"cell GDS missing: {', '.join(missing)}"})
     else:
         tops = build_arrays(gds_dir, build / "arrays")
+        for c in cells:
+            if is_level_shifter(c):
+                tops[ls_top_name(c)] = ls_top(gds_dir, build / "arrays" / f"{c}.gds", c)
+        v["template"] = {c: template_faults(gds_dir / f"{c}.gds", c) for c in cells}
         cdls = {c: ROOT / "cells" / c / f"{c}.cdl" for c in cells}
         # the kit deck purges a circuit without devices, so such a cell (TAP) is judged in the row
         alone = [c for c in cells if cdl_has_devices(cdls[c], c)]
@@ -92,7 +123,7 @@ def signoff_all(build_dir=None, cells=CELLS, jobs: int = 2) -> dict:
             v["nokitcopy"] = {"pass": False, "error": str(e)}
         parts = [*v["drc"].values(), *v["lvs"].values(), v["lvs_row"], *v["pex"].values(),
                  v["nokitcopy"]]
-        v["pass"] = all(p["pass"] for p in parts)
+        v["pass"] = all(p["pass"] for p in parts) and not any(v["template"].values())
     v["seconds"] = round(time.monotonic() - t0, 1)
     (out_dir / "verdicts.json").write_text(json.dumps(v, indent=2, sort_keys=True) + "\n")
     return v

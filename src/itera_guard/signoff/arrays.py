@@ -42,7 +42,7 @@ class _Lib:
         site = um2dbu(t.site_width)
         self.ly = db.Layout()
         self.ly.dbu = 0.001
-        self.cells, self.w = {}, {}
+        self.cells, self.w, self.hh = {}, {}, {}
         prb = t.layer("prBoundary")
         for name in cells:
             f = Path(gds_dir) / f"{name}.gds"
@@ -60,20 +60,21 @@ class _Lib:
             bb = bb.bbox()
             if bb.empty():
                 raise ArrayError(f"{f}: {name} has no prBoundary {prb[0]}/{prb[1]}")
-            if (bb.left, bb.bottom) != (0, 0) or bb.height() != self.h:
+            tall = um2dbu(t["level_shifter"]["height"])
+            if (bb.left, bb.bottom) != (0, 0) or bb.height() not in (self.h, tall):
                 raise ArrayError(f"{f}: {name} prBoundary {bb} must start at 0,0 and be "
-                                 f"{t.height} um high (template)")
+                                 f"{t.height} or {t['level_shifter']['height']} um high (template)")
             if bb.width() % site:
                 raise ArrayError(f"{f}: {name} width {bb.width() / 1000} um is not a whole "
                                  f"number of {t.site_width} um sites")
             c = self.ly.create_cell(name)
             c.copy_tree(sc)
-            self.cells[name], self.w[name] = c, bb.width()
+            self.cells[name], self.w[name], self.hh[name] = c, bb.width(), bb.height()
 
     def place(self, top: db.Cell, name: str, orient: str, x: int, y: int) -> int:
         w = self.w[name]
         top.insert(db.CellInstArray(self.cells[name].cell_index(),
-                                    _orient(orient, x, y, w, self.h)))
+                                    _orient(orient, x, y, w, self.hh[name])))
         return x + w
 
 
@@ -113,6 +114,59 @@ def abutment_top(gds_dir, out: Path, cells: list[str] = ("INV_X1", "TAP")) -> Pa
                 x = lib.place(top, tst, mid, 0, y)
                 lib.place(top, nxt, right, x, y)
                 r += 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.ly.write(str(out))
+    return out
+
+
+def ls_top_name(ls: str) -> str:
+    return f"IG_LS_{ls}"
+
+
+def ls_top(gds_dir, out: Path, ls: str, inv: str = "INV_X1", tap: str = "TAP") -> Path:
+    """Every context a double-height cell must be clean in, side by side in one top (clusters
+    6 um apart):
+      1. between TAP columns (a TAP in each of its rows, both sides);
+      2. abutted left and right by INV_X1, then by TAP, in both of its rows, the shifter in N, FN,
+         S and FS (its neighbours mirrored with it);
+      3. a row of row cells (TAP, INV_X1 ...) above and one below, sharing its VSS rails;
+      4. two shifters side by side: N|FN, FN|N and N|N."""
+    lib = _Lib(Path(gds_dir), [ls, inv, tap])
+    top = lib.ly.create_cell(ls_top_name(ls))
+    h, gap = lib.h, 6000
+    row_o = {"N": ("N", "FS"), "FN": ("FN", "S"), "S": ("FN", "S"), "FS": ("N", "FS")}  # rails never move
+    y = 0
+
+    def both_rows(c, o, x, yy):   # a row cell in the shifter's two rows, oriented with it
+        lo, hi = row_o[o]
+        lib.place(top, c, lo, x, yy)
+        return lib.place(top, c, hi, x, yy + h)
+
+    x = both_rows(tap, "N", 0, y)
+    x = lib.place(top, ls, "N", x, y)
+    both_rows(tap, "N", x, y)
+    y += 2 * h + gap
+    for nb in (inv, tap):
+        for o in ("N", "FN", "S", "FS"):
+            x = both_rows(nb, o, 0, y)
+            x = lib.place(top, ls, o, x, y)
+            both_rows(nb, o, x, y)
+            y += 2 * h + gap
+    # rows above and below, sharing the shifter's outer VSS rails
+    span = lib.w[ls] + 2 * lib.w[tap]
+    for yy, o in ((y - h, "FS"), (y + 2 * h, "N")):
+        x = 0
+        while x < span:
+            c = inv if span - x >= lib.w[inv] + lib.w[tap] and (x // lib.w[tap]) % 2 else tap
+            x = lib.place(top, c, o, x, yy)
+    x = both_rows(tap, "N", 0, y)
+    x = lib.place(top, ls, "N", x, y)
+    both_rows(tap, "N", x, y)
+    y += 3 * h + gap
+    for a, b in (("N", "FN"), ("FN", "N"), ("N", "N")):
+        x = lib.place(top, ls, a, 0, y)
+        lib.place(top, ls, b, x, y)
+        y += 2 * h + gap
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.ly.write(str(out))
     return out

@@ -138,11 +138,7 @@ def add_metal1_below_rail(gds, top: str, out, space: float) -> str:
 
 def rewrite_cdl_width(cdl, out, old: str = "W=0.74u", new: str = "W=0.72u") -> str:
     """Copy a CDL with one device width changed."""
-    text = Path(cdl).read_text()
-    if old not in text:
-        raise FaultError(f"{cdl}: '{old}' not found")
-    Path(out).write_text(text.replace(old, new, 1))
-    return f"{Path(cdl).name}: {old} -> {new}"
+    return rewrite_cdl(cdl, out, old, new)
 
 
 def short_rails(gds, cell: str, out, width: float = 0.16) -> str:
@@ -190,3 +186,80 @@ def copy_kit_cell(kit_gds, kit_cell: str, new_name: str, out, mirror: bool = Fal
     c.transform(t)
     ly.write(str(out))
     return f"{new_name}: copy of kit {kit_cell}{' mirrored FN' if mirror else ''} at {offset}"
+
+
+# ---------------------------------------------------------------- double-height shifters
+
+def _boundary(ly, c) -> db.Box:
+    b = db.Region(c.begin_shapes_rec(_li(ly, "prBoundary"))).bbox()
+    if b.empty():
+        raise FaultError(f"{c.name}: no prBoundary")
+    return b
+
+
+def join_vddl_to_vddh(gds, cell: str, out) -> str:
+    """Join the VddL Metal3 strap to the VddH middle rail on the cell's free right margin track:
+    Metal3 up from the strap, Via2, a Metal2 pad, Via1 onto the rail."""
+    ly, c = _open(gds, cell)
+    t = load()
+    b = _boundary(ly, c)
+    v = t["level_shifter"]["vddl"]
+    x = b.right - um2dbu(t["tracks"]["vertical"]["offset"])
+    ys, ym = um2dbu(v["y"]), b.height() // 2
+    c.shapes(_li(ly, "Metal3")).insert(db.Box(x - 145, ys, x + 145, ym + 145))
+    for name in ("Via2", "Via1"):
+        c.shapes(_li(ly, name)).insert(db.Box(x - 95, ym - 95, x + 95, ym + 95))
+    c.shapes(_li(ly, "Metal2")).insert(db.Box(x - 145, ym - 145, x + 145, ym + 145))
+    ly.write(str(out))
+    return f"{cell}: VddL strap joined to the VddH rail at x={x / 1000}"
+
+
+def add_metal1_above_rail(gds, cell: str, out, space: float) -> str:
+    """A 0.30 x 0.40 um Metal1 box `space` um above the bottom VSS rail, inside the cell, where no
+    other Metal1 lies within 1 um (the first such place from the left edge)."""
+    ly, c = _open(gds, cell)
+    b = _boundary(ly, c)
+    t = load()
+    m1 = _region(c, _li(ly, "Metal1"))
+    y0 = um2dbu(t["rails"]["VSS_y"] + t["rails"]["width"] / 2 + space)
+    box = None
+    for x in range(b.left + 500, b.right - 800, 5):
+        cand = db.Box(x, y0, x + 300, y0 + 400)
+        near = m1 & db.Region(cand.enlarged(1000, 1000))
+        rail = db.Region(db.Box(b.left, -10**5, b.right, y0 - um2dbu(space) + 1))
+        if (near - rail).is_empty():
+            box = cand
+            break
+    if box is None:
+        raise FaultError(f"{gds}: no free place for a Metal1 box above the VSS rail of {cell}")
+    c.shapes(_li(ly, "Metal1")).insert(box)
+    ly.write(str(out))
+    return f"{cell}: Metal1 box {box} {space:.3f} um above the VSS rail"
+
+
+def vddl_onto_rail(gds, cell: str, out, vddl: str = "VddL") -> str:
+    """Move the low supply's pin from its Metal3 strap onto the middle Metal1 rail."""
+    ly, c = _open(gds, cell)
+    b = _boundary(ly, c)
+    moved = 0
+    for lname in ("Metal3_label", "Metal3_pin"):
+        sh = c.shapes(_li(ly, lname))
+        for s in list(sh.each()):
+            if lname.endswith("pin") or (s.is_text() and s.text_string == vddl):
+                sh.erase(s)
+                moved += 1
+    if not moved:
+        raise FaultError(f"{gds}: {cell} has no {vddl} Metal3 pin")
+    c.shapes(_li(ly, "Metal1_label")).insert(db.Text(vddl, db.Trans(db.Vector(b.center().x + 500,
+                                                                              b.height() // 2))))
+    ly.write(str(out))
+    return f"{cell}: {vddl} pin moved from Metal3 onto the middle Metal1 rail"
+
+
+def rewrite_cdl(cdl, out, old: str, new: str) -> str:
+    """Copy a CDL with one text replaced (a device's net or size)."""
+    text = Path(cdl).read_text()
+    if old not in text:
+        raise FaultError(f"{cdl}: '{old}' not found")
+    Path(out).write_text(text.replace(old, new, 1))
+    return f"{Path(cdl).name}: '{old}' -> '{new}'"

@@ -24,7 +24,8 @@ GDS_DIR = ROOT / "build" / "gds"
 CELLS_DIR = ROOT / "cells"
 LEF_FILE = ROOT / "lib" / "ig13.lef"
 METALS = ("Metal1", "Metal2", "Metal3")  # metal layers of the template that may carry pins or OBS
-SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}       # row cells' supplies (their rails: SHAPE ABUTMENT)
+ROLE_USE = {"VDD": "POWER", "VSS": "GROUND", "VDDL": "POWER"}  # cell.yaml supplies roles
 
 
 class LefError(ValueError):
@@ -41,6 +42,8 @@ class CellView:
     obs: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
     cls: str = "CORE"
     directions: dict[str, str] = field(default_factory=dict)
+    uses: dict[str, str] = field(default_factory=dict)      # supply pin -> POWER/GROUND
+    rails: tuple[str, ...] = ("VDD", "VSS")                  # supply pins on Metal1 rails
 
 
 def fmt(v: int) -> str:
@@ -78,11 +81,21 @@ def _directions(d: dict) -> dict[str, str]:
         if p in dirs:
             raise LefError(f"{d['_file']}: pin {p} is both input and output")
         dirs[p] = "OUTPUT"
-    for p in SUPPLIES:
+    for p in supplies(d):
         if p in dirs:
             raise LefError(f"{d['_file']}: supply {p} listed as a signal")
         dirs[p] = "INOUT"
     return dirs
+
+
+def supplies(d: dict) -> dict[str, str]:
+    """{supply pin: LEF USE} of a cell: VDD/VSS, or the names its cell.yaml `supplies` gives the
+    roles VSS, VDD (output domain, on the rail) and VDDL (input domain, on Metal3)."""
+    roles = d.get("supplies") or {"VDD": "VDD", "VSS": "VSS"}
+    bad = sorted(set(roles) - set(ROLE_USE))
+    if bad:
+        raise LefError(f"{d['_file']}: unknown supply roles {bad} (known: {sorted(ROLE_USE)})")
+    return {name: ROLE_USE[role] for role, name in roles.items()}
 
 
 def _rects(region: db.Region) -> list[tuple[int, int, int, int]]:
@@ -127,13 +140,18 @@ def read_cell(gds: Path, meta: dict) -> CellView:
     if (b.left, b.bottom) != (0, 0):
         raise LefError(f"{gds}: cell {name} prBoundary lower-left is ({fmt(b.left)}, {fmt(b.bottom)}), expected (0, 0)")
     sw, sh = round(t.site_width * 1000), round(t.height * 1000)
+    if meta.get("kind") == "level_shifter":
+        sh = round(t["level_shifter"]["height"] * 1000)
     if b.height() != sh:
-        raise LefError(f"{gds}: cell {name} height {fmt(b.height())} differs from the site height {fmt(sh)}")
+        raise LefError(f"{gds}: cell {name} height {fmt(b.height())} differs from its template height {fmt(sh)}")
     if b.width() <= 0 or b.width() % sw:
         raise LefError(f"{gds}: cell {name} width {fmt(b.width())} is not a multiple of the site width {fmt(sw)}")
 
     dirs = _directions(meta)
-    cv = CellView(name, gds, b.width(), b.height(), directions=dirs)
+    uses = supplies(meta)
+    roles = meta.get("supplies") or {}
+    rails = tuple(n for r, n in roles.items() if r != "VDDL") if roles else ("VDD", "VSS")
+    cv = CellView(name, gds, b.width(), b.height(), directions=dirs, uses=uses, rails=rails)
     if name == t["taps"]["cell"]:
         cv.cls = "CORE WELLTAP"
     for m in METALS:
@@ -173,8 +191,8 @@ def read_cell(gds: Path, meta: dict) -> CellView:
 
 
 def _order(cv: CellView) -> list[str]:
-    sig = [p for p in cv.directions if p not in SUPPLIES]
-    return sig + [p for p in SUPPLIES]
+    sig = [p for p in cv.directions if p not in cv.uses]
+    return sig + sorted(cv.uses, key=lambda p: (p not in cv.rails, p))
 
 
 def lef_text(gds_dir: Path = GDS_DIR, cells_dir: Path = CELLS_DIR) -> str:
@@ -208,8 +226,8 @@ def lef_text(gds_dir: Path = GDS_DIR, cells_dir: Path = CELLS_DIR) -> str:
         ]
         for pin in _order(cv):
             out += [f"  PIN {pin}", f"    DIRECTION {cv.directions[pin]} ;",
-                    f"    USE {SUPPLIES.get(pin, 'SIGNAL')} ;"]
-            if pin in SUPPLIES:
+                    f"    USE {cv.uses.get(pin, 'SIGNAL')} ;"]
+            if pin in cv.rails:
                 out.append("    SHAPE ABUTMENT ;")
             out.append("    PORT")
             for m in METALS:

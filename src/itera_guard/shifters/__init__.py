@@ -1,0 +1,1 @@
+"""Level shifters: conversion benches for the VddL -> VddH up-converters."""

@@ -3,11 +3,14 @@
 Cells for the digital side of a detector read-out ASIC on the open IHP SG13G2 kit
 (`$PDK_ROOT/ihp-sg13g2`): generated in Python around LibreCell's `lclayout`, finished in
 `klayout.db`, signed off with the kit's own KLayout DRC and LVS, extracted with Magic, characterised
-with ngspice and routed in a real OpenROAD block. This issue's library: `INV_X1` and `TAP`.
+with ngspice and routed in a real OpenROAD block. The library so far: `INV_X1`, `TAP`, and the
+double-height level shifters `LS_DIODE_X1` (the diode-limited up-converter of the 28 nm FDSOI paper)
+and `LS_DIODE_NOTD_X1` (the same without its top diodes, the paper's comparison).
 
 ## Set-up and use (two commands on a fresh machine)
 
-    make lib     # build the library: venv + pinned packages, generate, sign off, write views, route the block
+    make lib     # build the library: venv + pinned packages, generate, sign off, characterise, write views,
+                 # route the block
     make test    # run every test and gate (runs `make lib` first)
 
 `make lib` needs the kit (`PDK_ROOT`, default `/opt/pdk`) and the tools of the `chip` machine
@@ -44,19 +47,41 @@ none is replaced.
 - The block has no flip-flops yet: its I/O paths are timed against a virtual clock; Yosys/ABC cannot
   map onto a one-cell library, so the block instantiates INV_X1 directly.
 
+## Level shifters (double height, two supplies)
+
+- One source of truth per shifter: `cells/<cell>/<cell>.cdl` holds every device and size (one comment
+  line per device: the paper's device, its role, why its W and L); `cell.yaml` holds only the layout
+  recipe (which devices share a diffusion in which band, which terminals line up) and the claims.
+- `src/itera_guard/layout/ls.py` draws the cell in klayout.db from those two: the double-height template
+  of `tech/template.yaml` (VSS on both outer rails, VddH on the shared middle rail, VddL on a Metal3 strap,
+  the VddL PMOS in a NWell of its own NW.b1 from every VddH NWell), every contact column and gate on a
+  Metal2 track (`layout/devices.py`), gate contacts next to their diffusion or in the channel, and the
+  nets routed on Metal2/Metal3 by a small grid router (`layout/route.py`) whose grid only allows
+  rule-clean wires. A changed W, L or finger count rebuilds a clean cell (`tests/cases/LS_DIODE_X1_sizing2.cdl`).
+- Sign-off: the shifter judge of the template, kit DRC in every context (`signoff/arrays.ls_top`: between
+  TAP columns, abutted by INV_X1 and TAP in N/FN/S/FS, under and over rows of row cells, two shifters
+  side by side), kit LVS with VddL and VddH distinct, Magic RC extraction.
+- `src/itera_guard/shifters/`: the conversion bench (1 MHz, 10 us holds in each state, INV_X1 load) and the
+  acceptance on the extracted netlist: tt 0.40 V, tt at the claimed floor, ss 0.40 V hot (125 C, 1.08 V)
+  and cold (25 C, 1.2 V); the floor and the issue's goals are measured and written to `reports/shifters.md`.
+- The shifters have no Liberty entry yet (two-supply characterisation is the next issue); the LEF has
+  them (double-height macros on `IgCoreSite`, VddL on Metal3).
+
 ## What is where
 
     tech/        template.yaml (the template in numbers), lclayout_sg13g2.py, README (rule table)
     cells/<c>/   cell.yaml (function, pins, generator) and the hand-written CDL schematic
     src/itera_guard/
-      layout/    lclayout driver and patches (lcgen), klayout.db frame, post-processing, TAP, template judge
+      layout/    lclayout driver and patches (lcgen), klayout.db frame, post-processing, TAP, template judge;
+                 devices/ls/route: the double-height two-supply generator
+      shifters/  level-shifter conversion bench and acceptance
       signoff/   kit DRC and LVS wrappers and judges, abutment arrays, Magic extraction, no-kit-copy XOR
       char/      ngspice benches (NLDM tables, independent re-simulation, functional check)
       views/     CDL, Liberty, Verilog, LEF writers; pin-access judge
       flow.py    the OpenROAD block and its judges
     flow/        spec.yaml (clock, I/O delays, derates, limits, corner-RC), platform overrides, block
     lib/         committed views: ig13.lef, ig13_typ_1p20V_25C.lib, ig13.v, ig13.cdl
-    reports/     short committed reports
+    reports/     short committed reports (inv_x1_vs_kit.md, block.md, shifters.md)
     tests/       test_*.py; cases/ (our inputs), fixtures/ (taken from elsewhere)
 
 Build outputs (GDS, DRC/LVS databases, extracted netlists, flow runs) go to `build/` and are never
