@@ -62,6 +62,270 @@ MACRO INV_X1
   END
 END INV_X1
 
+MACRO LS_DIODE_NOTD_X1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN LS_DIODE_NOTD_X1 0 0 ;
+  SIZE 16.8 BY 8.4 ;
+  SYMMETRY X Y ;
+  SITE IgCoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.975 1.535 4.185 2.245 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 11.175 0.6 11.385 3.7 ;
+    END
+  END Y
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 16.8 0.22 ;
+        RECT 0 8.18 16.8 8.62 ;
+    END
+  END VSS
+  PIN VddH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.98 16.8 4.42 ;
+    END
+  END VddH
+  PIN VddL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 0.84 16.8 1.68 ;
+    END
+  END VddL
+  OBS
+    LAYER Metal1 ;
+      RECT 12.135 0.22 12.345 0.86 ;
+      RECT 2.535 0.875 2.745 1.475 ;
+      RECT 3.495 0.875 3.705 1.475 ;
+      RECT 4.455 0.875 4.665 3.48 ;
+      RECT 5.415 0.875 5.625 1.475 ;
+      RECT 6.375 0.875 6.585 3.48 ;
+      RECT 7.335 0.875 7.545 1.475 ;
+      RECT 11.655 1.255 11.865 1.685 ;
+      RECT 5.895 1.675 6.105 2.105 ;
+      RECT 10.695 2.935 10.905 3.365 ;
+      RECT 5.415 3.005 5.625 3.48 ;
+      RECT 10.215 3.44 10.425 3.98 ;
+      RECT 0.615 4.42 0.825 4.96 ;
+      RECT 5.415 4.42 5.625 4.96 ;
+      RECT 1.575 4.85 1.785 5.395 ;
+      RECT 2.535 4.85 2.745 7.9 ;
+      RECT 3.495 4.85 3.705 5.395 ;
+      RECT 4.455 4.85 4.665 5.395 ;
+      RECT 1.095 5.035 1.305 5.465 ;
+      RECT 4.935 5.035 5.145 5.465 ;
+      RECT 2.055 5.455 2.265 5.885 ;
+      RECT 3.975 5.455 4.185 5.885 ;
+      RECT 1.575 7.135 1.785 7.565 ;
+      RECT 9.255 7.135 9.465 7.565 ;
+      RECT 6.375 7.205 6.585 7.9 ;
+      RECT 10.215 7.205 10.425 7.9 ;
+      RECT 14.055 7.205 14.265 7.9 ;
+      RECT 0.615 7.64 0.825 8.18 ;
+      RECT 4.455 7.64 4.665 8.18 ;
+      RECT 8.295 7.64 8.505 8.18 ;
+      RECT 12.135 7.64 12.345 8.18 ;
+      RECT 15.975 7.64 16.185 8.18 ;
+    LAYER Metal2 ;
+      RECT 4.895 0.015 5.185 0.215 ;
+      RECT 4.935 0.215 5.145 3.295 ;
+      RECT 2.535 0.905 2.745 1.615 ;
+      RECT 3.495 0.905 3.705 1.615 ;
+      RECT 5.415 0.905 5.625 1.615 ;
+      RECT 7.335 0.905 7.545 1.615 ;
+      RECT 11.655 1.325 11.865 7.495 ;
+      RECT 5.895 1.745 6.105 2.455 ;
+      RECT 3.015 2.165 3.225 7.495 ;
+      RECT 4.455 2.165 4.665 2.875 ;
+      RECT 5.415 3.005 5.625 8.185 ;
+      RECT 6.375 3.005 6.585 4.975 ;
+      RECT 10.695 3.005 10.905 4.555 ;
+      RECT 1.095 4.265 1.305 5.395 ;
+      RECT 4.455 4.265 4.665 5.395 ;
+      RECT 1.575 4.685 1.785 5.395 ;
+      RECT 4.935 4.685 5.145 5.395 ;
+      RECT 9.255 4.685 9.465 7.495 ;
+      RECT 3.495 5.105 3.705 5.815 ;
+      RECT 3.975 5.105 4.185 7.495 ;
+      RECT 2.055 5.525 2.265 6.235 ;
+      RECT 2.535 5.525 2.745 6.235 ;
+      RECT 6.375 5.525 6.585 7.495 ;
+      RECT 1.575 7.205 1.785 7.915 ;
+      RECT 10.215 7.205 10.425 7.915 ;
+      RECT 14.055 7.205 14.265 7.915 ;
+      RECT 5.375 8.185 5.665 8.385 ;
+    LAYER Metal3 ;
+      RECT 2.975 2.21 6.145 2.41 ;
+      RECT 4.895 3.05 5.665 3.25 ;
+      RECT 1.055 4.31 10.945 4.51 ;
+      RECT 1.535 4.73 5.185 4.93 ;
+      RECT 6.335 4.73 9.505 4.93 ;
+      RECT 3.455 5.15 4.225 5.35 ;
+      RECT 2.015 5.57 6.625 5.77 ;
+      RECT 1.535 7.25 3.265 7.45 ;
+      RECT 3.935 7.25 14.305 7.45 ;
+  END
+END LS_DIODE_NOTD_X1
+
+MACRO LS_DIODE_X1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN LS_DIODE_X1 0 0 ;
+  SIZE 16.8 BY 8.4 ;
+  SYMMETRY X Y ;
+  SITE IgCoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.975 1.535 4.185 2.245 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 11.175 0.6 11.385 3.7 ;
+    END
+  END Y
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 16.8 0.22 ;
+        RECT 0 8.18 16.8 8.62 ;
+    END
+  END VSS
+  PIN VddH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.98 16.8 4.42 ;
+    END
+  END VddH
+  PIN VddL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 0.84 16.8 1.68 ;
+    END
+  END VddL
+  OBS
+    LAYER Metal1 ;
+      RECT 12.135 0.22 12.345 0.86 ;
+      RECT 2.535 0.875 2.745 1.475 ;
+      RECT 3.495 0.875 3.705 1.475 ;
+      RECT 4.455 0.875 4.665 3.48 ;
+      RECT 5.415 0.875 5.625 1.475 ;
+      RECT 6.375 0.875 6.585 3.48 ;
+      RECT 7.335 0.875 7.545 1.475 ;
+      RECT 11.655 1.255 11.865 1.685 ;
+      RECT 5.895 1.675 6.105 2.105 ;
+      RECT 13.575 2.515 13.785 2.945 ;
+      RECT 10.695 2.935 10.905 3.365 ;
+      RECT 5.415 3.005 5.625 3.48 ;
+      RECT 15.015 3.005 15.225 3.67 ;
+      RECT 12.135 3.07 12.345 3.98 ;
+      RECT 10.215 3.44 10.425 3.98 ;
+      RECT 0.615 4.42 0.825 5.33 ;
+      RECT 8.295 4.7 8.505 5.395 ;
+      RECT 3.495 4.73 3.705 5.395 ;
+      RECT 4.455 4.85 4.665 5.395 ;
+      RECT 5.415 4.85 5.625 5.395 ;
+      RECT 6.375 4.85 6.585 5.395 ;
+      RECT 7.335 4.85 7.545 5.395 ;
+      RECT 3.975 5.035 4.185 5.465 ;
+      RECT 7.815 5.035 8.025 5.465 ;
+      RECT 2.055 5.455 2.265 5.885 ;
+      RECT 4.935 5.455 5.145 5.885 ;
+      RECT 6.855 5.455 7.065 5.885 ;
+      RECT 1.575 7.135 1.785 7.565 ;
+      RECT 9.255 7.135 9.465 7.565 ;
+      RECT 2.535 7.205 2.745 7.9 ;
+      RECT 6.375 7.205 6.585 7.9 ;
+      RECT 10.215 7.205 10.425 7.9 ;
+      RECT 14.055 7.205 14.265 7.9 ;
+      RECT 0.615 7.64 0.825 8.18 ;
+      RECT 4.455 7.64 4.665 8.18 ;
+      RECT 8.295 7.64 8.505 8.18 ;
+      RECT 12.135 7.64 12.345 8.18 ;
+      RECT 15.975 7.64 16.185 8.18 ;
+    LAYER Metal2 ;
+      RECT 4.895 0.015 5.185 0.215 ;
+      RECT 4.935 0.215 5.145 3.295 ;
+      RECT 2.535 0.905 2.745 1.615 ;
+      RECT 3.495 0.905 3.705 1.615 ;
+      RECT 5.415 0.905 5.625 1.615 ;
+      RECT 7.335 0.905 7.545 1.615 ;
+      RECT 11.655 1.325 11.865 7.495 ;
+      RECT 5.895 1.745 6.105 2.455 ;
+      RECT 1.575 2.165 1.785 7.495 ;
+      RECT 4.455 2.165 4.665 2.875 ;
+      RECT 13.575 2.585 13.785 3.295 ;
+      RECT 5.415 3.005 5.625 3.715 ;
+      RECT 5.895 3.005 6.105 8.185 ;
+      RECT 6.375 3.005 6.585 4.555 ;
+      RECT 8.295 3.005 8.505 5.395 ;
+      RECT 10.695 3.005 10.905 4.975 ;
+      RECT 15.015 3.005 15.225 3.715 ;
+      RECT 9.255 4.265 9.465 7.495 ;
+      RECT 3.975 4.685 4.185 5.395 ;
+      RECT 7.335 4.685 7.545 5.395 ;
+      RECT 3.495 5.105 3.705 5.815 ;
+      RECT 4.455 5.105 4.665 6.235 ;
+      RECT 5.415 5.105 5.625 7.075 ;
+      RECT 6.375 5.105 6.585 5.815 ;
+      RECT 6.855 5.105 7.065 7.495 ;
+      RECT 7.815 5.105 8.025 6.235 ;
+      RECT 2.055 5.525 2.265 6.235 ;
+      RECT 4.935 5.525 5.145 6.235 ;
+      RECT 2.535 6.785 2.745 7.495 ;
+      RECT 6.375 6.785 6.585 7.495 ;
+      RECT 10.215 7.205 10.425 7.915 ;
+      RECT 14.055 7.205 14.265 7.915 ;
+      RECT 5.855 8.185 6.145 8.385 ;
+    LAYER Metal3 ;
+      RECT 1.535 2.21 6.145 2.41 ;
+      RECT 4.895 3.05 6.145 3.25 ;
+      RECT 8.255 3.05 15.265 3.25 ;
+      RECT 6.335 4.31 9.505 4.51 ;
+      RECT 3.935 4.73 10.945 4.93 ;
+      RECT 6.335 5.15 7.105 5.35 ;
+      RECT 2.015 5.57 3.745 5.77 ;
+      RECT 4.895 5.57 5.665 5.77 ;
+      RECT 4.415 5.99 8.065 6.19 ;
+      RECT 2.495 6.83 6.625 7.03 ;
+      RECT 6.815 7.25 14.305 7.45 ;
+  END
+END LS_DIODE_X1
+
 MACRO TAP
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

@@ -58,16 +58,22 @@ def test_gate_span(l, m):
     assert gate_span(l) == m
 
 
-@pytest.mark.parametrize("old, new, word", [
-    ("sg13_lv_nmos W=1.2u", "sg13_hv_nmos W=1.2u", "is not one of"),
-    ("W=1.2u L=0.5u ng=4", "W=1.21u L=0.5u ng=4", "off the 0.005 um grid"),
-    ("W=1.2u L=0.5u ng=4 m=1", "W=1.2u L=0.5u ng=4 m=2", "m= other than 1"),
-    ("W=1.2u L=0.5u ng=4", "W=1.2u ng=4", "has no L="),
-    ("W=1.2u L=0.5u ng=4", "W=0.4u L=0.5u ng=4", "below the kit minimum"),
+def _m1_line() -> str:
+    return next(ln for ln in CDL.read_text().splitlines() if ln.startswith("MM1 "))
+
+
+@pytest.mark.parametrize("edit, word", [
+    (lambda t: t[:5] + ["sg13_hv_nmos"] + t[6:], "is not one of"),
+    (lambda t: [x if not x.startswith("W=") else "W=1.213u" for x in t], "off the 0.005 um grid"),
+    (lambda t: [x if not x.startswith("m=") else "m=2" for x in t], "m= other than 1"),
+    (lambda t: [x for x in t if not x.startswith("L=")], "has no L="),
+    (lambda t: [x if not x.startswith("L=") else "L=0.1u" for x in t], "below the kit minimum"),
+    (lambda t: t + ["nf"], "parameter without '='"),
 ])
-def test_bad_cdl_is_refused_naming_file_and_line(tmp_path, old, new, word):
+def test_bad_cdl_is_refused_naming_file_and_line(tmp_path, edit, word):
     bad = tmp_path / "bad.cdl"
-    faults.rewrite_cdl(CDL, bad, old, new)
+    line = _m1_line()
+    faults.rewrite_cdl(CDL, bad, line, " ".join(edit(line.split())))
     with pytest.raises(LayoutError) as e:
         read_devices(bad, LS)
     assert f"{bad}:" in str(e.value) and word in str(e.value)
@@ -112,15 +118,17 @@ def _activ_heights(gds) -> set:
 def test_a_changed_width_changes_the_cell(tmp_path):
     """M9's W in the CDL is the height of its Activ in the layout, nothing else sets it."""
     devs = read_devices(CDL, LS)
-    w9 = round(devs["M9"].w * 1000)
-    new = tmp_path / "w.cdl"
-    faults.rewrite_cdl(CDL, new, f"MM9 Y n2 VSS VSS sg13_lv_nmos W={devs['M9'].w:g}u",
-                       "MM9 Y n2 VSS VSS sg13_lv_nmos W=0.95u")
+    line = next(ln for ln in CDL.read_text().splitlines() if ln.startswith("MM9 "))
     (tmp_path / "a").mkdir()
+    a = _build(tmp_path / "a", CDL)
+    w = next(w for w in (0.85, 0.83, 0.81, 0.79) if round(w * 1000) not in _activ_heights(a))
+    new = tmp_path / "w.cdl"
+    faults.rewrite_cdl(CDL, new, line, " ".join(t if not t.startswith("W=") else f"W={w}u"
+                                                for t in line.split()))
     (tmp_path / "b").mkdir()
-    a, b = _build(tmp_path / "a", CDL), _build(tmp_path / "b", new)
-    assert 950 in _activ_heights(b) and 950 not in _activ_heights(a)
-    assert w9 in _activ_heights(a)
+    b = _build(tmp_path / "b", new)
+    assert round(w * 1000) in _activ_heights(b)
+    assert round(devs["M9"].w * 1000) in _activ_heights(a)
 
 
 @pytest.fixture(scope="module")
@@ -178,3 +186,27 @@ def test_second_sizing_generates(tmp_path):
     g = _build(tmp_path, ROOT / "tests" / "cases" / "LS_DIODE_X1_sizing2.cdl")
     assert _check(g, LS) == []
     shutil.rmtree(tmp_path, ignore_errors=True)
+
+
+def test_generator_refuses_two_nets_touching(tmp_path):
+    """The kit DRC cannot see two nets drawn as one merged polygon: the generator's own check can."""
+    from itera_guard.layout.ls import Builder
+    b = Builder(db.Layout(), T, LS, CDL, build.cell_spec(LS))
+    b.place()
+    b.draw_devices()
+    b.strap = None
+    b.draw_vddl()
+    b.draw_columns()
+    b.check_nets()                                   # as drawn: clean
+    y = b.c.m1["Y"].bbox()
+    b.c.m1["n4"].insert(db.Box(y.left - 300, y.bottom, y.left - 100, y.top))   # 0.10 um from Y
+    with pytest.raises(LayoutError, match="Metal1 of nets Y and n4 closer than 0.18"):
+        b.check_nets()
+
+
+def test_bad_claims_are_refused_naming_the_file(tmp_path):
+    from itera_guard.shifters.accept import AcceptError, claims
+    (tmp_path / "X").mkdir()
+    (tmp_path / "X" / "cell.yaml").write_text("name: X\nclaims: {accept: true}\n")
+    with pytest.raises(AcceptError, match=r"X/cell.yaml: claims.accept needs a number"):
+        claims("X", tmp_path)

@@ -38,8 +38,8 @@ class AcceptError(ValueError):
     pass
 
 
-def claims(cell: str) -> dict:
-    p = ROOT / "cells" / cell / "cell.yaml"
+def claims(cell: str, cells_dir: Path = ROOT / "cells") -> dict:
+    p = Path(cells_dir) / cell / "cell.yaml"
     spec = read_yaml(p, AcceptError)
     c = spec.get("claims") or {}
     if c.get("accept") and not isinstance(c.get("vddl_min_tt"), (int, float)):
