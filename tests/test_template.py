@@ -25,6 +25,12 @@ def test_template_numbers():
     assert [r["name"] for r in ls["rails"] if r["y"] in (0.0, ls["height"])] == ["VSS", "VSS"]
     assert ls["vddl"]["layer"] == "Metal3"
     assert ls["vddl_nwell_to_vddh_nwell"] >= 1.8  # NW.b1
+    # a neighbour's NWell reaches nwell_side_ext past the shared edge
+    assert ls["vddl_nwell_to_cell_edge"] >= ls["vddl_nwell_to_vddh_nwell"] + T["wells"]["nwell_side_ext"]
+    # the VddL NWell keeps NW.b1 under the VddH ring NWell and NW.f above the ptap ring
+    mid = ls["height"] / 2 - T["wells"]["nwell_top_ext"]
+    assert mid - ls["vddl_nwell_y"][1] >= ls["vddl_nwell_to_vddh_nwell"] - 1e-9
+    assert ls["vddl_nwell_y"][0] - T["rings"]["activ_width"] / 2 >= 0.24 - 1e-9
 
 
 @pytest.mark.parametrize("edit, word", [

@@ -31,12 +31,17 @@ contacted at every site, so each cell is LVS-complete on its own and LU.c/LU.d (
 hold whatever the neighbours. TAP cells supply the row's dedicated ties at the tap distance and fill
 every gap (the flow's FILL_CELLS), so NWell, pSD and the rings never break along a row.
 
-## Double-height level-shifter template (numbers only; no cell yet)
+## Double-height level-shifter template (`level_shifter`, drawn by src/itera_guard/layout/ls.py)
 
 | number | value | why |
 |---|---|---|
-| height | 8.40 (two rows) | |
+| height | 8.40 (two rows; the top row is the bottom row mirrored about y = 4.20) | |
 | rails | VSS at y = 0 and y = 8.40 (both outer), VddH at y = 4.20 | ground on both outer rails; the rows' shared middle rail is the 1.2 V domain |
-| VddL | Metal3 strap 0.84 wide centred at y = 2.10, never on a rail | low supply enters on Metal3 |
+| VddL | Metal3 strap 0.84 wide centred at y = 1.26 (0.84 .. 1.68), never on a rail | right over the VddL PMOS source columns: Via1 + Via2, no Metal2 run; blocks Metal3 tracks 0.63 .. 1.89 for other nets |
+| VddL NWell | y 0.39 .. 2.01 | NW.f 0.24 above the ptap ring Activ (0.15); NW.b1 1.80 below the VddH ring NWell (3.81) |
 | VddL NWell to any VddH NWell | >= 1.80 | NW.b1 (PWell between NWells of different nets) |
-| VddL NWell to the left/right cell edge | >= 1.80 | a neighbour's VddH NWell may reach the shared edge |
+| VddL NWell to the left/right cell edge | >= 2.04 | NW.b1 1.80 + the 0.24 a neighbour's NWell reaches past the shared edge |
+| bands (Activ y) | B_N 0.48 .. 1.67, B_P 2.31 .. 3.72, L_P 0.70 .. 1.67, L_N 2.32 .. 3.50, T_P 4.68 .. 6.09, T_N 6.73 .. 7.92 | pSD.j/pSD.i/NW.c/NW.d as the row cells; Cnt.e 0.14 to a channel contact |
+| gate-contact channels | y = 1.89 and 6.51 (Metal1/Metal3 tracks 4 and 15) | a narrower device puts its contact on the first track 0.22 clear of its own Activ |
+| device grid | every contact column on a Metal2 track (0.24 + 0.48 k); a gate of length L takes the least even number m of tracks with 0.48 m - 0.44 >= L | Cnt.f 0.11 + half a contact each side, Gat.d 0.07 to a taller neighbouring diffusion |
+| routing | Metal2 0.21 wide on the Metal2 tracks, Metal3 0.20 on the Metal3 tracks; two nets on one track >= 0.50 apart (node to node) | M2.b/M3.b 0.21 + two 0.145 end caps (V1.c1/V2.c1/M2.c1/M3.c1); M2.d/M3.d by lengthening |
