@@ -66,7 +66,7 @@ MACRO LS_DIODE_NOTD_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN LS_DIODE_NOTD_X1 0 0 ;
-  SIZE 16.8 BY 8.4 ;
+  SIZE 12.96 BY 8.4 ;
   SYMMETRY X Y ;
   SITE IgCoreSite ;
   PIN A
@@ -91,8 +91,8 @@ MACRO LS_DIODE_NOTD_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 16.8 0.22 ;
-        RECT 0 8.18 16.8 8.62 ;
+        RECT 0 -0.22 12.96 0.22 ;
+        RECT 0 8.18 12.96 8.62 ;
     END
   END VSS
   PIN VddH
@@ -101,7 +101,7 @@ MACRO LS_DIODE_NOTD_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.98 16.8 4.42 ;
+        RECT 0 3.98 12.96 4.42 ;
     END
   END VddH
   PIN VddL
@@ -109,7 +109,7 @@ MACRO LS_DIODE_NOTD_X1
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.84 16.8 1.68 ;
+        RECT 0 0.84 12.96 1.68 ;
     END
   END VddL
   OBS
@@ -129,23 +129,24 @@ MACRO LS_DIODE_NOTD_X1
       RECT 0.615 4.42 0.825 4.96 ;
       RECT 5.415 4.42 5.625 4.96 ;
       RECT 1.575 4.85 1.785 5.395 ;
-      RECT 2.535 4.85 2.745 7.9 ;
+      RECT 2.535 4.85 2.745 5.395 ;
       RECT 3.495 4.85 3.705 5.395 ;
       RECT 4.455 4.85 4.665 5.395 ;
       RECT 1.095 5.035 1.305 5.465 ;
       RECT 4.935 5.035 5.145 5.465 ;
       RECT 2.055 5.455 2.265 5.885 ;
       RECT 3.975 5.455 4.185 5.885 ;
-      RECT 1.575 7.135 1.785 7.565 ;
-      RECT 9.255 7.135 9.465 7.565 ;
-      RECT 6.375 7.205 6.585 7.9 ;
-      RECT 10.215 7.205 10.425 7.9 ;
-      RECT 14.055 7.205 14.265 7.9 ;
+      RECT 1.095 7.135 1.305 7.565 ;
+      RECT 6.855 7.135 7.065 7.565 ;
+      RECT 2.055 7.205 2.265 7.9 ;
+      RECT 4.935 7.205 5.145 7.9 ;
+      RECT 7.815 7.205 8.025 7.9 ;
+      RECT 10.695 7.205 10.905 7.9 ;
       RECT 0.615 7.64 0.825 8.18 ;
-      RECT 4.455 7.64 4.665 8.18 ;
-      RECT 8.295 7.64 8.505 8.18 ;
+      RECT 3.495 7.64 3.705 8.18 ;
+      RECT 6.375 7.64 6.585 8.18 ;
+      RECT 9.255 7.64 9.465 8.18 ;
       RECT 12.135 7.64 12.345 8.18 ;
-      RECT 15.975 7.64 16.185 8.18 ;
     LAYER Metal2 ;
       RECT 4.895 0.015 5.185 0.215 ;
       RECT 4.935 0.215 5.145 3.295 ;
@@ -158,32 +159,33 @@ MACRO LS_DIODE_NOTD_X1
       RECT 3.015 2.165 3.225 7.495 ;
       RECT 4.455 2.165 4.665 2.875 ;
       RECT 5.415 3.005 5.625 8.185 ;
-      RECT 6.375 3.005 6.585 4.975 ;
-      RECT 10.695 3.005 10.905 4.555 ;
-      RECT 1.095 4.265 1.305 5.395 ;
-      RECT 4.455 4.265 4.665 5.395 ;
-      RECT 1.575 4.685 1.785 5.395 ;
-      RECT 4.935 4.685 5.145 5.395 ;
-      RECT 9.255 4.685 9.465 7.495 ;
+      RECT 6.375 3.005 6.585 7.075 ;
+      RECT 10.695 3.005 10.905 4.975 ;
+      RECT 1.575 4.265 1.785 5.395 ;
+      RECT 4.935 4.265 5.145 5.395 ;
+      RECT 1.095 4.685 1.305 5.395 ;
+      RECT 4.455 4.685 4.665 5.395 ;
+      RECT 2.535 5.105 2.745 5.815 ;
       RECT 3.495 5.105 3.705 5.815 ;
       RECT 3.975 5.105 4.185 7.495 ;
-      RECT 2.055 5.525 2.265 6.235 ;
-      RECT 2.535 5.525 2.745 6.235 ;
-      RECT 6.375 5.525 6.585 7.495 ;
-      RECT 1.575 7.205 1.785 7.915 ;
-      RECT 10.215 7.205 10.425 7.915 ;
-      RECT 14.055 7.205 14.265 7.915 ;
+      RECT 2.055 5.525 2.265 7.495 ;
+      RECT 4.935 6.785 5.145 7.495 ;
+      RECT 6.855 6.785 7.065 7.495 ;
+      RECT 1.095 7.205 1.305 7.915 ;
+      RECT 7.815 7.205 8.025 7.915 ;
+      RECT 10.695 7.205 10.905 7.915 ;
       RECT 5.375 8.185 5.665 8.385 ;
     LAYER Metal3 ;
       RECT 2.975 2.21 6.145 2.41 ;
       RECT 4.895 3.05 5.665 3.25 ;
-      RECT 1.055 4.31 10.945 4.51 ;
-      RECT 1.535 4.73 5.185 4.93 ;
-      RECT 6.335 4.73 9.505 4.93 ;
+      RECT 1.535 4.31 5.185 4.51 ;
+      RECT 1.055 4.73 10.945 4.93 ;
       RECT 3.455 5.15 4.225 5.35 ;
-      RECT 2.015 5.57 6.625 5.77 ;
-      RECT 1.535 7.25 3.265 7.45 ;
-      RECT 3.935 7.25 14.305 7.45 ;
+      RECT 2.015 5.57 2.785 5.77 ;
+      RECT 2.015 6.83 5.185 7.03 ;
+      RECT 6.335 6.83 7.105 7.03 ;
+      RECT 1.055 7.25 3.265 7.45 ;
+      RECT 3.935 7.25 11.905 7.45 ;
   END
 END LS_DIODE_NOTD_X1
 
@@ -191,7 +193,7 @@ MACRO LS_DIODE_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN LS_DIODE_X1 0 0 ;
-  SIZE 16.8 BY 8.4 ;
+  SIZE 12.96 BY 8.4 ;
   SYMMETRY X Y ;
   SITE IgCoreSite ;
   PIN A
@@ -216,8 +218,8 @@ MACRO LS_DIODE_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 16.8 0.22 ;
-        RECT 0 8.18 16.8 8.62 ;
+        RECT 0 -0.22 12.96 0.22 ;
+        RECT 0 8.18 12.96 8.62 ;
     END
   END VSS
   PIN VddH
@@ -226,7 +228,7 @@ MACRO LS_DIODE_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.98 16.8 4.42 ;
+        RECT 0 3.98 12.96 4.42 ;
     END
   END VddH
   PIN VddL
@@ -234,7 +236,7 @@ MACRO LS_DIODE_X1
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.84 16.8 1.68 ;
+        RECT 0 0.84 12.96 1.68 ;
     END
   END VddL
   OBS
@@ -248,15 +250,13 @@ MACRO LS_DIODE_X1
       RECT 7.335 0.875 7.545 1.475 ;
       RECT 11.655 1.255 11.865 1.685 ;
       RECT 5.895 1.675 6.105 2.105 ;
-      RECT 13.575 2.515 13.785 2.945 ;
       RECT 10.695 2.935 10.905 3.365 ;
       RECT 5.415 3.005 5.625 3.48 ;
-      RECT 15.015 3.005 15.225 3.67 ;
-      RECT 12.135 3.07 12.345 3.98 ;
       RECT 10.215 3.44 10.425 3.98 ;
       RECT 0.615 4.42 0.825 5.33 ;
-      RECT 8.295 4.7 8.505 5.395 ;
+      RECT 11.175 4.42 11.385 5.33 ;
       RECT 3.495 4.73 3.705 5.395 ;
+      RECT 8.295 4.73 8.505 5.395 ;
       RECT 4.455 4.85 4.665 5.395 ;
       RECT 5.415 4.85 5.625 5.395 ;
       RECT 6.375 4.85 6.585 5.395 ;
@@ -266,17 +266,18 @@ MACRO LS_DIODE_X1
       RECT 2.055 5.455 2.265 5.885 ;
       RECT 4.935 5.455 5.145 5.885 ;
       RECT 6.855 5.455 7.065 5.885 ;
-      RECT 1.575 7.135 1.785 7.565 ;
-      RECT 9.255 7.135 9.465 7.565 ;
-      RECT 2.535 7.205 2.745 7.9 ;
-      RECT 6.375 7.205 6.585 7.9 ;
-      RECT 10.215 7.205 10.425 7.9 ;
-      RECT 14.055 7.205 14.265 7.9 ;
+      RECT 9.735 5.455 9.945 5.885 ;
+      RECT 1.095 7.135 1.305 7.565 ;
+      RECT 6.855 7.135 7.065 7.565 ;
+      RECT 2.055 7.205 2.265 7.9 ;
+      RECT 4.935 7.205 5.145 7.9 ;
+      RECT 7.815 7.205 8.025 7.9 ;
+      RECT 10.695 7.205 10.905 7.9 ;
       RECT 0.615 7.64 0.825 8.18 ;
-      RECT 4.455 7.64 4.665 8.18 ;
-      RECT 8.295 7.64 8.505 8.18 ;
+      RECT 3.495 7.64 3.705 8.18 ;
+      RECT 6.375 7.64 6.585 8.18 ;
+      RECT 9.255 7.64 9.465 8.18 ;
       RECT 12.135 7.64 12.345 8.18 ;
-      RECT 15.975 7.64 16.185 8.18 ;
     LAYER Metal2 ;
       RECT 4.895 0.015 5.185 0.215 ;
       RECT 4.935 0.215 5.145 3.295 ;
@@ -286,43 +287,43 @@ MACRO LS_DIODE_X1
       RECT 7.335 0.905 7.545 1.615 ;
       RECT 11.655 1.325 11.865 7.495 ;
       RECT 5.895 1.745 6.105 2.455 ;
-      RECT 1.575 2.165 1.785 7.495 ;
+      RECT 1.095 2.165 1.305 7.495 ;
       RECT 4.455 2.165 4.665 2.875 ;
-      RECT 13.575 2.585 13.785 3.295 ;
       RECT 5.415 3.005 5.625 3.715 ;
       RECT 5.895 3.005 6.105 8.185 ;
       RECT 6.375 3.005 6.585 4.555 ;
-      RECT 8.295 3.005 8.505 5.395 ;
-      RECT 10.695 3.005 10.905 4.975 ;
-      RECT 15.015 3.005 15.225 3.715 ;
-      RECT 9.255 4.265 9.465 7.495 ;
-      RECT 3.975 4.685 4.185 5.395 ;
-      RECT 7.335 4.685 7.545 5.395 ;
+      RECT 10.695 3.005 10.905 5.395 ;
+      RECT 8.775 4.265 8.985 7.075 ;
+      RECT 4.455 4.685 4.665 5.395 ;
+      RECT 7.815 4.685 8.025 5.395 ;
       RECT 3.495 5.105 3.705 5.815 ;
-      RECT 4.455 5.105 4.665 6.235 ;
-      RECT 5.415 5.105 5.625 7.075 ;
-      RECT 6.375 5.105 6.585 5.815 ;
-      RECT 6.855 5.105 7.065 7.495 ;
-      RECT 7.815 5.105 8.025 6.235 ;
+      RECT 3.975 5.105 4.185 5.815 ;
+      RECT 5.415 5.105 5.625 5.815 ;
+      RECT 6.375 5.105 6.585 6.235 ;
+      RECT 7.335 5.105 7.545 5.815 ;
+      RECT 8.295 5.105 8.505 5.815 ;
       RECT 2.055 5.525 2.265 6.235 ;
-      RECT 4.935 5.525 5.145 6.235 ;
-      RECT 2.535 6.785 2.745 7.495 ;
-      RECT 6.375 6.785 6.585 7.495 ;
-      RECT 10.215 7.205 10.425 7.915 ;
-      RECT 14.055 7.205 14.265 7.915 ;
+      RECT 4.935 5.525 5.145 7.495 ;
+      RECT 6.855 5.525 7.065 6.235 ;
+      RECT 9.735 5.525 9.945 6.235 ;
+      RECT 7.815 5.945 8.025 7.495 ;
+      RECT 6.855 6.785 7.065 7.495 ;
+      RECT 2.055 7.205 2.265 7.915 ;
+      RECT 10.695 7.205 10.905 7.915 ;
       RECT 5.855 8.185 6.145 8.385 ;
     LAYER Metal3 ;
-      RECT 1.535 2.21 6.145 2.41 ;
+      RECT 1.055 2.21 6.145 2.41 ;
       RECT 4.895 3.05 6.145 3.25 ;
-      RECT 8.255 3.05 15.265 3.25 ;
-      RECT 6.335 4.31 9.505 4.51 ;
-      RECT 3.935 4.73 10.945 4.93 ;
-      RECT 6.335 5.15 7.105 5.35 ;
+      RECT 6.335 4.31 9.025 4.51 ;
+      RECT 4.415 4.73 8.065 4.93 ;
+      RECT 3.935 5.15 10.945 5.35 ;
       RECT 2.015 5.57 3.745 5.77 ;
       RECT 4.895 5.57 5.665 5.77 ;
-      RECT 4.415 5.99 8.065 6.19 ;
-      RECT 2.495 6.83 6.625 7.03 ;
-      RECT 6.815 7.25 14.305 7.45 ;
+      RECT 8.255 5.57 9.985 5.77 ;
+      RECT 6.335 5.99 8.065 6.19 ;
+      RECT 6.815 6.83 9.025 7.03 ;
+      RECT 2.015 7.25 5.185 7.45 ;
+      RECT 7.775 7.25 11.905 7.45 ;
   END
 END LS_DIODE_X1
 

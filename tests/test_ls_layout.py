@@ -53,7 +53,8 @@ def test_every_device_states_its_role_and_size():
             assert lines[i - 1].startswith(f"* {dev}: paper {dev}"), lines[i - 1]
 
 
-@pytest.mark.parametrize("l, m", [(0.13, 2), (0.52, 2), (0.525, 4), (1.48, 4), (1.485, 6), (2.0, 6)])
+@pytest.mark.parametrize("l, m", [(0.13, 2), (0.52, 2), (0.525, 3), (1.0, 3), (1.48, 4), (1.485, 5),
+                                  (1.96, 5), (2.0, 6)])
 def test_gate_span(l, m):
     assert gate_span(l) == m
 

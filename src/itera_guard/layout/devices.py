@@ -1,7 +1,8 @@
 """Devices of a cell read from its hand-written CDL (the only place sizes live), and stacks of them
 placed on the template's Metal2 track grid: every source/drain contact column sits on a Metal2 track
-(x = offset + k * pitch), every gate midway between two columns an even number of tracks apart, so
-every terminal can take a Via1 on a track. Used by the double-height generator (layout/ls.py)."""
+(x = offset + k * pitch), every gate midway between two columns (on a track or half way between two);
+each device's gate contact sits on a track that is none of its stack's columns, so every terminal can
+take a Via1 on a track. Used by the double-height generator (layout/ls.py)."""
 from __future__ import annotations
 
 import math
@@ -101,10 +102,10 @@ def read_devices(cdl: Path, cell: str) -> dict[str, Device]:
 
 
 def gate_span(l: float, pitch: float = 0.48) -> int:
-    """Tracks between the two contact columns of one gate: the least even number m with
-    m * pitch - 0.44 >= L (Cnt.f 0.11 each side plus the column's half contact, and Gat.d 0.07
-    from the poly to a taller neighbouring diffusion)."""
-    return 2 * max(1, math.ceil((l + 0.44) / (2 * pitch) - 1e-9))
+    """Tracks between the two contact columns of one gate: the least m >= 2 with m * pitch - 0.44 >= L
+    (Cnt.f 0.11 each side plus the column's half contact, and Gat.d 0.07 from the poly to a taller
+    neighbouring diffusion). An odd m puts the gate half way between two tracks."""
+    return max(2, math.ceil((l + 0.44) / pitch - 1e-9))
 
 
 @dataclass
@@ -116,7 +117,7 @@ class Column:
 
 @dataclass
 class Gate:
-    track: int
+    track: float         # x in tracks: a whole or a half track
     net: str
     device: str
     l: float
@@ -130,6 +131,7 @@ class Stack:
     columns: list[Column]
     gates: list[Gate]
     start: int = 0
+    contact: dict = field(default_factory=dict)   # device -> track of its gate contact
 
     @property
     def span(self) -> int:
@@ -141,6 +143,8 @@ class Stack:
             c.track += shift
         for g in self.gates:
             g.track += shift
+        for k in self.contact:
+            self.contact[k] += shift
         self.start = start
 
     def terminal(self, dev: str, term: str) -> int:
@@ -182,9 +186,18 @@ def build_stack(band: str, devs: list[Device], where: str, flips: dict | None = 
         cols[-1].devices.append(d.name)
         m = gate_span(d.l)
         for k in range(d.ng):
-            gates.append(Gate(t + m // 2, d.g, d.name, d.l))
+            gates.append(Gate(t + m / 2, d.g, d.name, d.l))
             t += m
             cols.append(Column(t, seq[k + 1], [d.name]))
     for c in cols:
         c.devices = list(dict.fromkeys(c.devices))
-    return Stack(band, devs, cols, gates)
+    st = Stack(band, devs, cols, gates)
+    taken = {c.track for c in cols}
+    for d in devs:     # the free track nearest its first gate, within half a track of its gates
+        trs = [g.track for g in gates if g.device == d.name]
+        free = [t for t in range(math.floor(min(trs) - 0.5), math.ceil(max(trs) + 0.5) + 1)
+                if t not in taken and min(trs) - 0.5 <= t <= max(trs) + 0.5]
+        if not free:
+            raise LayoutError(f"{where}: {d.name} has no free track for its gate contact")
+        st.contact[d.name] = min(free, key=lambda t: (abs(t - min(trs)), t))
+    return st

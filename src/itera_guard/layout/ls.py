@@ -39,8 +39,9 @@ V_LAND = (105, 145)                # Via1 landing half sizes (V1.c 0.01 / V1.c1 
 SUPPLY_ROLE = {"VSS": "VSS", "VDD": "VddH", "VDDL": "VddL"}
 
 
-def X(i: int) -> int:
-    return OFF_X + PITCH_X * i
+def X(i: float) -> int:
+    """x (nm) of track i; a gate may sit half way between two tracks."""
+    return int(round(OFF_X + PITCH_X * i))
 
 
 class Cell:
@@ -107,7 +108,7 @@ def _pad_spans(stacks: dict[str, list[Stack]], bands: dict, pad_y: dict):
     for band, ss in stacks.items():
         for s in ss:
             for dv in s.devices:
-                trs = [g.track for g in s.gates if g.device == dv.name]
+                trs = [g.track for g in s.gates if g.device == dv.name] + [s.contact[dv.name]]
                 out.append((bands[band]["row"], dv.g, min(trs), max(trs), s, pad_y[dv.name]))
     return out
 
@@ -124,7 +125,7 @@ def _solve(stacks: dict[str, list[Stack]], align: list, where: str, bands: dict,
         clash = None
         for i, a in enumerate(spans):
             for b in spans[i + 1:]:
-                if a[0] == b[0] and a[1] != b[1] and a[2] <= b[3] and b[2] <= a[3] and \
+                if a[0] == b[0] and a[1] != b[1] and a[2] < b[3] + 1 and b[2] < a[3] + 1 and \
                         a[4] is not b[4] and abs(a[5] - b[5]) < PAD_SEP:
                     clash = (a, b)
                     break
@@ -168,8 +169,10 @@ def _solve_once(stacks: dict[str, list[Stack]], align: list, where: str, extra: 
                 raise LayoutError(f"{where}: align names {n}, not a placed device")
         sa, sb = owner[da], owner[db_]
         ra, rb = sa.terminal(da, ta) - sa.start, sb.terminal(db_, tb) - sb.start
-        edges.append((idx[id(sa)], idx[id(sb)], ra - rb))
-        edges.append((idx[id(sb)], idx[id(sa)], rb - ra))
+        if ra != rb and (ra - rb) % 1:
+            raise LayoutError(f"{where}: align {pair}: one lies on a track, the other half way between two")
+        edges.append((idx[id(sa)], idx[id(sb)], int(ra - rb)))
+        edges.append((idx[id(sb)], idx[id(sa)], int(rb - ra)))
     p = list(lo)
     for _ in range(len(allst) + 1):
         changed = False
@@ -269,7 +272,7 @@ class Builder:
                     self.gate_polys[(bd["row"], g.track)].append((band, g, y0, y1))
                 for dv in s.devices:
                     tr = [g.track for g in s.gates if g.device == dv.name]
-                    self.pad_groups.append((dv.name, dv.g, bd["row"], tr))
+                    self.pad_groups.append((dv.name, dv.g, bd["row"], tr, s.contact[dv.name]))
         self._draw_gates()
         self.c.shapes["Activ"].merge()
 
@@ -278,7 +281,6 @@ class Builder:
         contact row (pad_y), or, for two facing gates of one net on one track, through the channel
         as one poly. A device's fingers join on a poly bar at its contact row; one Cont and one
         Metal1 landing per poly-joined group."""
-        self.pads = defaultdict(list)                     # (row, track) -> [(net, y)]
         groups = defaultdict(list)
         for (row, tr), gs in self.gate_polys.items():
             for item in gs:
@@ -299,26 +301,21 @@ class Builder:
                 for r in (box, neck, pad):
                     self.c.add("GatPoly", r)
                     self.poly[net].insert(r)
-                self.pads[(row, tr)].append((net, yp))
         done = set()
-        for dev, net, row, trs in self.pad_groups:
+        for dev, net, row, trs, ct in self.pad_groups:
             yp = self.gate_y[dev]
-            if len(trs) > 1:
-                for tr in range(min(trs) + 1, max(trs)):
-                    for other in self.pads.get((row, tr), []):
-                        if other[0] != net and abs(other[1] - yp) < PAD_SEP:
-                            raise LayoutError(f"{self.where}: the poly bar of {dev} crosses the gate "
-                                              f"contact of net {other[0]} at track {tr}")
-                bar = db.Box(X(min(trs)) - PAD_HW, yp - PAD_HW, X(max(trs)) + PAD_HW, yp + PAD_HW)
+            if any((row, t, yp) in done for t in trs):
+                continue                      # a facing gate on one poly already has its contact
+            done.update((row, t, yp) for t in trs)
+            lo, hi = min(trs + [ct]), max(trs + [ct])
+            if hi > lo:                       # fingers and contact joined by a poly bar
+                bar = db.Box(X(lo) - PAD_HW, yp - PAD_HW, X(hi) + PAD_HW, yp + PAD_HW)
                 self.c.add("GatPoly", bar)
                 self.poly[net].insert(bar)
-            if any((row, t, yp) in done for t in trs):
-                continue
-            done.update((row, t, yp) for t in trs)
-            x = X(min(trs))
+            x = X(ct)
             self.c.add("Cont", db.Box(x - CONT // 2, yp - CONT // 2, x + CONT // 2, yp + CONT // 2))
             self.c.add("Metal1", db.Box(x - PAD_M1[0], yp - PAD_M1[1], x + PAD_M1[0], yp + PAD_M1[1]), net)
-            self.pad_m1.setdefault((row, min(trs)), []).append((yp - PAD_M1[1], yp + PAD_M1[1]))
+            self.pad_m1.setdefault((row, ct), []).append((yp - PAD_M1[1], yp + PAD_M1[1]))
 
     # -- source/drain columns, joins, supplies
     def draw_columns(self) -> None:
