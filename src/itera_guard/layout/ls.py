@@ -6,8 +6,9 @@ diffusion in which band, which terminals line up). Numbers: tech/template.yaml (
   top row    (4.20 .. 8.40) VddH rail | T_P PMOS | channel 6.51 | T_N NMOS | VSS rail
 The VddL-domain devices (L_P, L_N) stand in a section of the bottom row: their PMOS in a NWell of its
 own (VddL), NW.b1 from every VddH NWell, tied by an ntap two tracks left of it; VddL enters on a
-Metal3 strap. Every source/drain column and gate sits on a Metal2 track (devices.py); gate contacts
-sit in the row's channel; same-net columns facing each other across a channel are joined in Metal1;
+Metal3 strap. Every contact column and gate contact sits on a Metal2 track (devices.py); a gate
+contact sits on the first Metal1/Metal3 track clear of its own Activ, or in the row's channel where two
+facing gates share one poly; same-net columns facing each other across a channel are joined in Metal1;
 supply columns run to their rail; everything else is routed on Metal2/Metal3 (route.py).
 """
 from __future__ import annotations
@@ -20,10 +21,11 @@ from itera_guard.layout import route
 from itera_guard.layout.devices import Device, Stack, build_stack, read_devices
 from itera_guard.layout.frame import layer
 from itera_guard.layout.lcgen import LayoutError
-from itera_guard.template import Template, um2dbu as d
+from itera_guard.template import Template, load, um2dbu as d
 
-PITCH_X, OFF_X = 480, 240          # Metal2 tracks (template tracks.vertical)
-PITCH_Y, OFF_Y = 420, 210          # Metal1/Metal3 tracks (template tracks.horizontal)
+_TR = load()["tracks"]
+PITCH_X, OFF_X = d(_TR["vertical"]["pitch"]), d(_TR["vertical"]["offset"])        # Metal2 tracks
+PITCH_Y, OFF_Y = d(_TR["horizontal"]["pitch"]), d(_TR["horizontal"]["offset"])    # Metal1/Metal3
 CONT, CONT_SP, CONT_ENC = 160, 180, 70     # Cnt.a, Cnt.b, Cnt.c
 MIN_COL = CONT + 2 * CONT_ENC              # Activ height of a contact column
 COL_HW = 150                       # Activ half width around a contact column
