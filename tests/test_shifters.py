@@ -80,21 +80,25 @@ def test_stuck_output_is_caught(net, tmp_path):
 
 
 def _independent(net, tmp_path, vddl=0.4, vddh=1.2) -> dict:
-    """A deck of its own: PULSE input (1 MHz, 1 ns edges), delays measured straight on Y at the
-    third edges, VddH charge over the third period; the load on a supply of its own."""
+    """A deck of its own: A held low for 10 us (static VddH power over its last 2 us), then a PULSE
+    (1 MHz, 1 ns edges); delays measured straight on Y at the third edges, VddH charge over the third
+    period; the load on a supply of its own."""
     load = spice.cdl_to_spice(ROOT / "cells" / "INV_X1" / "INV_X1.cdl", tmp_path / "ld.spice")
     conn = {"A": "a", "Y": "y", "VddL": "vl", "VddH": "vh", "VSS": "0"}
     deck = [f"* independent check of {LS}", spice.model_line("mos_tt"), f".include {net.path}",
             f".include {load}", ".temp 25", f"VH vh 0 {vddh}", f"VHL vhl 0 {vddh}", f"VL vl 0 {vddl}",
-            f"VA a 0 PULSE(0 {vddl} 2u 1n 1n 0.499u 1u)",
+            f"VA a 0 PULSE(0 {vddl} 10u 1n 1n 0.499u 1u)",
             "X1 " + " ".join(conn[p] for p in net.pins) + f" {LS}", "X2 y yb vhl 0 INV_X1",
-            ".tran 0.25n 6u",
+            ".tran 0.25n 14u",
             f".meas tran tr TRIG v(a) VAL={vddl / 2} RISE=3 TARG v(y) VAL={vddh / 2} RISE=3",
             f".meas tran tf TRIG v(a) VAL={vddl / 2} FALL=3 TARG v(y) VAL={vddh / 2} FALL=3",
-            ".meas tran q INTEG i(VH) FROM=3.75u TO=4.75u", ".end", ""]
+            ".meas tran q INTEG i(VH) FROM=11.75u TO=12.75u",
+            ".meas tran ist AVG i(VH) FROM=8u TO=9.99u", ".end", ""]
     log = spice.run("\n".join(deck), tmp_path / "indep", "indep")
-    val = {k: float(re.search(rf"^\s*{k}\s*=\s*([-+0-9.eE]+)", log, re.M).group(1)) for k in ("tr", "tf", "q")}
-    return {"rise": val["tr"] * 1e9, "fall": val["tf"] * 1e9, "e_vddh": -val["q"] * vddh * 1e15 / 2}
+    val = {k: float(re.search(rf"^\s*{k}\s*=\s*([-+0-9.eE]+)", log, re.M).group(1))
+           for k in ("tr", "tf", "q", "ist")}
+    return {"rise": val["tr"] * 1e9, "fall": val["tf"] * 1e9, "e_vddh": -val["q"] * vddh * 1e15 / 2,
+            "static_a0_vddh": -val["ist"] * vddh * 1e9}
 
 
 def test_bench_agrees_with_an_independent_deck(net, tmp_path):
@@ -103,6 +107,7 @@ def test_bench_agrees_with_an_independent_deck(net, tmp_path):
     assert r.delays["rise_periodic"] == pytest.approx(ind["rise"], rel=0.05)
     assert r.delays["fall_periodic"] == pytest.approx(ind["fall"], rel=0.05)
     assert r.energy["VddH"] == pytest.approx(ind["e_vddh"], rel=0.10)
+    assert r.static["A=0"]["VddH"] == pytest.approx(ind["static_a0_vddh"], rel=0.25)
     # the two edges differ by more than the tolerance: a swapped edge would be seen
     assert abs(ind["rise"] - ind["fall"]) > 0.2 * min(ind["rise"], ind["fall"])
 
