@@ -195,7 +195,6 @@ def test_generator_refuses_two_nets_touching(tmp_path):
     b = Builder(db.Layout(), T, LS, CDL, build.cell_spec(LS))
     b.place()
     b.draw_devices()
-    b.strap = None
     b.draw_vddl()
     b.draw_columns()
     b.check_nets()                                   # as drawn: clean

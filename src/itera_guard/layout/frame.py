@@ -12,6 +12,16 @@ def layer(ly: db.Layout, t: Template, name: str) -> int:
     return ly.layer(ln, dt)
 
 
+def rail_with_ring(t: Template, w: int, y: int) -> list[tuple[str, db.Box]]:
+    """A Metal1 rail centred on y, full width w (dbu), over its guard-ring diffusion contacted on
+    every site: (layer name, box) pairs. The ring is a ptap or an ntap by the implant drawn over it."""
+    rw, rg = d(t["rails"]["width"]), t["rings"]
+    aw, cs, pitch = d(rg["activ_width"]), d(rg["cont_size"]), d(rg["cont_pitch"])
+    out = [("Metal1", db.Box(0, y - rw // 2, w, y + rw // 2)), ("Activ", db.Box(0, y - aw // 2, w, y + aw // 2))]
+    out += [("Cont", db.Box(x - cs // 2, y - cs // 2, x + cs // 2, y + cs // 2)) for x in range(pitch // 2, w, pitch)]
+    return out
+
+
 def draw_frame(ly: db.Layout, cell: db.Cell, t: Template, width_um: float) -> None:
     w, h = d(width_um), d(t.height)
     site = d(t.site_width)
@@ -20,24 +30,13 @@ def draw_frame(ly: db.Layout, cell: db.Cell, t: Template, width_um: float) -> No
     L = lambda n: cell.shapes(layer(ly, t, n))  # noqa: E731
     L("prBoundary").insert(db.Box(0, 0, w, h))
 
-    rw = d(t["rails"]["width"])
     for y in (d(t["rails"]["VSS_y"]), d(t["rails"]["VDD_y"])):
-        L("Metal1").insert(db.Box(0, y - rw // 2, w, y + rw // 2))
-
-    rg = t["rings"]
-    aw = d(rg["activ_width"])
-    cs = d(rg["cont_size"])
-    pitch = d(rg["cont_pitch"])
-    for ring in ("ptap", "ntap"):
-        y = d(rg[ring]["y"])
-        L("Activ").insert(db.Box(0, y - aw // 2, w, y + aw // 2))
-        x = pitch // 2
-        while x < w:
-            L("Cont").insert(db.Box(x - cs // 2, y - cs // 2, x + cs // 2, y + cs // 2))
-            x += pitch
+        for lname, box in rail_with_ring(t, w, y):
+            L(lname).insert(box)
     wl = t["wells"]
     px, nx = d(wl["psd_side_ext"]), d(wl["nwell_side_ext"])
-    enc = d(rg["ptap"]["psd_enclosure"])
+    rg = t["rings"]
+    aw, enc = d(rg["activ_width"]), d(rg["ptap"]["psd_enclosure"])
     y = d(rg["ptap"]["y"])
     L("pSD").insert(db.Box(-px, y - aw // 2 - enc, w + px, y + aw // 2 + enc))
     L("pSD").insert(db.Box(-px, d(wl["psd_bottom"]), w + px, d(wl["psd_top"])))

@@ -19,7 +19,7 @@ import klayout.db as db
 
 from itera_guard.layout import route
 from itera_guard.layout.devices import Device, Stack, build_stack, read_devices
-from itera_guard.layout.frame import layer
+from itera_guard.layout.frame import layer, rail_with_ring
 from itera_guard.layout.lcgen import LayoutError
 from itera_guard.template import Template, load, um2dbu as d
 
@@ -225,6 +225,7 @@ class Builder:
         self.H = d(self.ls["height"])
         self.chan = [d(v) for v in self.ls["channels"]]
         self.bands = self.ls["bands"]
+        self.strap = None                # the VddL Metal3 strap, drawn with the VddL section
 
     # -- placement and width
     def place(self) -> None:
@@ -388,7 +389,7 @@ class Builder:
 
         def ok(a, b):
             return b - a >= 430 and any(a + V_LAND[1] <= OFF_Y + PITCH_Y * j <= b - V_LAND[1]
-                                        for j in range(40))
+                                        for j in range(self.H // PITCH_Y))
         step = 5
         while not ok(s0, s1):
             if below and s1 + step <= lim_hi:        # toward the channel first
@@ -409,16 +410,12 @@ class Builder:
         W, H, t = self.W, self.H, self.t
         c = self.c
         c.add("prBoundary", db.Box(0, 0, W, H))
-        rw = d(t["rails"]["width"]) // 2
         rail_net = {0: self.supply["VSS"], H // 2: self.supply["VDD"], H: self.supply["VSS"]}
         for y, net in rail_net.items():
-            c.add("Metal1", db.Box(0, y - rw, W, y + rw), net)
+            for lname, box in rail_with_ring(t, W, y):
+                c.add(lname, box, net)
         rg = t["rings"]
-        aw, cs, cp = d(rg["activ_width"]) // 2, d(rg["cont_size"]) // 2, d(rg["cont_pitch"])
-        for y in rail_net:
-            c.add("Activ", db.Box(0, y - aw, W, y + aw))
-            for x in range(cp // 2, W, cp):
-                c.add("Cont", db.Box(x - cs, y - cs, x + cs, y + cs))
+        aw = d(rg["activ_width"]) // 2
         wl = t["wells"]
         px, nx = d(wl["psd_side_ext"]), d(wl["nwell_side_ext"])
         enc = d(rg["ptap"]["psd_enclosure"])
@@ -430,9 +427,8 @@ class Builder:
         if self.stacks.get("L_P"):
             kx = self.vddl_nwell.right + d(self.ls["vddl_nwell_to_vddh_nwell"])
             c.add("NWell", self.vddl_nwell)
-            c.add("NWell", db.Box(-nx, H - nt, W + nx, nt))             # the ntap ring's band
         c.add("NWell", db.Box(kx, nb, W + nx, nt))                      # bottom row PMOS
-        c.add("NWell", db.Box(-nx, H - nt, W + nx, H - nb))             # top row PMOS
+        c.add("NWell", db.Box(-nx, H - nt, W + nx, H - nb))             # top row PMOS and the ntap ring
         c.add("pSD", db.Box(max(kx, -px), pb, W + px, pt))
         c.add("pSD", db.Box(-px, H - pt, W + px, H - pb))
 
@@ -572,7 +568,6 @@ class Builder:
     def build(self) -> db.Cell:
         self.place()
         self.draw_devices()
-        self.strap = None
         self.draw_vddl()
         self.draw_columns()
         self.extend_pin_pads()
