@@ -49,6 +49,9 @@ def make_cell(ly: db.Layout, name: str, cdl: Path | None = None) -> db.Cell:
     if gen == "ls":
         from itera_guard.layout.ls import make_ls
         return make_ls(ly, t, name, cdl or CELLS / name / spec["schematic"], spec)
+    if gen == "row":
+        from itera_guard.layout.row import make_row
+        return make_row(ly, t, name, cdl or CELLS / name / spec["schematic"], spec)
     if gen != "lclayout":
         raise CellSourceError(f"{CELLS / name / 'cell.yaml'}: unknown layout generator '{gen}'")
     cdl = CELLS / name / spec["schematic"]

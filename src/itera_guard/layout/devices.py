@@ -13,6 +13,7 @@ from pathlib import Path
 from itera_guard.layout.lcgen import LayoutError
 
 GRID = 0.005
+CONT, CONT_SP, CONT_ENC = 160, 180, 70     # Cnt.a, Cnt.b, Cnt.c (nm)
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 
@@ -201,3 +202,14 @@ def build_stack(band: str, devs: list[Device], where: str, flips: dict | None = 
             raise LayoutError(f"{where}: {d.name} has no free track for its gate contact")
         st.contact[d.name] = min(free, key=lambda t: (abs(t - min(trs)), t))
     return st
+
+
+def contact_centres(y0: int, y1: int) -> list[int]:
+    """Centres of a contact column in the Activ span y0..y1 (Cnt.c, Cnt.b), centred."""
+    room = y1 - y0 - 2 * CONT_ENC
+    n = max(0, (room - CONT) // (CONT + CONT_SP) + 1)
+    if n == 0:
+        return []
+    used = n * CONT + (n - 1) * CONT_SP
+    first = y0 + CONT_ENC + (room - used) // 2 // 5 * 5 + CONT // 2
+    return [first + k * (CONT + CONT_SP) for k in range(n)]

@@ -18,7 +18,8 @@ from collections import defaultdict
 import klayout.db as db
 
 from itera_guard.layout import route
-from itera_guard.layout.devices import Device, Stack, build_stack, read_devices
+from itera_guard.layout.devices import (CONT, CONT_ENC, CONT_SP, Device, Stack, build_stack, contact_centres,
+                                        read_devices)
 from itera_guard.layout.frame import layer, rail_with_ring
 from itera_guard.layout.lcgen import LayoutError
 from itera_guard.template import Template, load, um2dbu as d
@@ -26,7 +27,6 @@ from itera_guard.template import Template, load, um2dbu as d
 _TR = load()["tracks"]
 PITCH_X, OFF_X = d(_TR["vertical"]["pitch"]), d(_TR["vertical"]["offset"])        # Metal2 tracks
 PITCH_Y, OFF_Y = d(_TR["horizontal"]["pitch"]), d(_TR["horizontal"]["offset"])    # Metal1/Metal3
-CONT, CONT_SP, CONT_ENC = 160, 180, 70     # Cnt.a, Cnt.b, Cnt.c
 MIN_COL = CONT + 2 * CONT_ENC              # Activ height of a contact column
 COL_HW = 150                       # Activ half width around a contact column
 STUB_HW = 105                      # Metal1 over a contact column (0.21: V1.c)
@@ -200,17 +200,6 @@ def _activ_y(band: dict, wf: float) -> tuple[int, int]:
     return (y0, y0 + w) if band["keep"] == "lo" else (y1 - w, y1)
 
 
-def _contacts(y0: int, y1: int) -> list[int]:
-    """Centres of a contact column in the Activ span y0..y1 (Cnt.c, Cnt.b), centred."""
-    room = y1 - y0 - 2 * CONT_ENC
-    n = max(0, (room - CONT) // (CONT + CONT_SP) + 1)
-    if n == 0:
-        return []
-    used = n * CONT + (n - 1) * CONT_SP
-    first = y0 + CONT_ENC + (room - used) // 2 // 5 * 5 + CONT // 2
-    return [first + k * (CONT + CONT_SP) for k in range(n)]
-
-
 class Builder:
     def __init__(self, ly: db.Layout, t: Template, name: str, cdl, spec: dict):
         self.ly, self.t, self.name = ly, t, name
@@ -339,7 +328,7 @@ class Builder:
                         hi = min(hi, pb - M1_SP - M1_CAP)
                     elif not below and pt < y1:
                         lo = max(lo, pt + M1_SP + M1_CAP)
-                cs = _contacts(lo - CONT_ENC, hi + CONT_ENC)
+                cs = contact_centres(lo - CONT_ENC, hi + CONT_ENC)
                 if not cs:
                     raise LayoutError(f"{self.where}: no room for a contact in the {band} column on "
                                       f"track {tr} next to the gate contact; widen the device")
@@ -448,7 +437,7 @@ class Builder:
         tie_x = X(lp[0].columns[0].track - 2)
         ty0, ty1 = d(bd["y"][0]), max(d(bd["y"][0]) + 300, bb.top)
         self.c.add("Activ", db.Box(tie_x - COL_HW, ty0, tie_x + COL_HW, ty1))
-        cs = _contacts(ty0, ty1)
+        cs = contact_centres(ty0, ty1)
         for yy in cs:
             self.c.add("Cont", db.Box(tie_x - CONT // 2, yy - CONT // 2, tie_x + CONT // 2, yy + CONT // 2))
         vddl = self.supply["VDDL"]
