@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: lib test setup views clean
+.PHONY: lib test setup views clean bench
 
 $(VENV)/.done: requirements.txt
 	$(PY_BOOT) -m venv $(VENV)
@@ -31,6 +31,10 @@ test: lib
 views: lib
 	cp build/lib/ig13.lef build/lib/ig13_typ_1p20V_25C.lib build/lib/ig13.v build/lib/ig13.cdl lib/
 	cp build/reports/inv_x1_vs_kit.md build/reports/block.md build/reports/shifters.md reports/
+
+# Benchmark (not a test): generation seconds per cell on one core, widths against the targets.
+bench: setup
+	$(PY) bench/gen_seconds.py
 
 clean:
 	rm -rf build

@@ -49,5 +49,7 @@ def draw_pin(ly: db.Layout, cell: db.Cell, t: Template, metal: str, region: db.R
     # As rectangles: Magic drops a port whose pin shape is not a plain box, and LEF reads them directly.
     rects = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
     cell.shapes(layer(ly, t, metal + "_pin")).insert(rects)
-    box = max(region.each(), key=lambda p: p.area()).bbox()
+    # the label at the centre of the largest rectangle of the pin's own metal: always inside it (the
+    # centre of a bent polygon's bounding box can lie on another net's metal)
+    box = max((p.bbox() for p in rects.each()), key=lambda b: (b.area(), -b.left, -b.bottom))
     cell.shapes(layer(ly, t, metal + "_label")).insert(db.Text(name, db.Trans(box.center())))

@@ -39,7 +39,8 @@ STUB_HW, M1_CAP = 105, 50      # Metal1 over a contact column (0.21), M1.c1
 EDGE_ACT = ACT_B // 2          # Activ from a vertical cell edge (abutment keeps Act.b)
 MIN_AREA = {"Metal1": 90000 * 1000, "Metal2": 144000 * 1000}   # M1.d / M2.d in nm^2
 SUPPLY = ("VDD", "VSS")
-WIDEN = 4                      # sites the generator may add when the router cannot finish
+CHANNEL_STEP = 210            # channel row step (rows start at the first one clear of the NMOS stubs)
+WIDEN = 3                      # sites the generator may add when the router cannot finish
 log = logging.getLogger(__name__)
 
 
@@ -244,6 +245,13 @@ class RowCell:
                     self.stubs.append((net, db.Box(x - STUB_HW, s0, x + STUB_HW, s1)))
         self.shapes["Activ"].merge()
         act = self.shapes["Activ"]
+        # the channel between the rows gets rows at the Metal1 pitch (M1.a + M1.b), from the first
+        # wire clear of the NMOS stubs up to the last clear of the PMOS stubs
+        sp = mroute.SPACING["Metal1"] + mroute.W1
+        lo = max(b.top for _, b in self.stubs if b.top < self.H // 2) + sp
+        hi = min(b.bottom for _, b in self.stubs if b.bottom > self.H // 2) - sp
+        fine = list(range(-(-lo // 5) * 5, hi + 1, CHANNEL_STEP))
+        self.ys = sorted(set(y for y in self.ys if not lo <= y <= hi) | set(fine))
         # gate poly: Gat.c beyond both rows' Activ, through the channel
         for k, x in enumerate(self.gx):
             hl = self.rows["n"].gates[k].hl
@@ -334,6 +342,7 @@ class RowCell:
                     h = mroute.SPACING[ln] // 2
                     r = (r.sized(h).sized(-h) + r).merged()
                 per_net[net][ln] = r
+        self._min_area(per_net)
         self.check(per_net)
         cell = self.ly.create_cell(self.name)
         draw_frame(self.ly, cell, self.t, self.W / 1000)
@@ -350,6 +359,41 @@ class RowCell:
         for net, y in (("VSS", 0), ("VDD", self.H)):
             draw_pin(self.ly, cell, self.t, "Metal1", db.Region(db.Box(0, y - rw, self.W, y + rw)), net)
         return cell
+
+    def _min_area(self, per_net: dict) -> None:
+        """Grow a Metal1 or Metal2 piece below its minimum area (M1.d, M2.d: a lone via landing on a
+        gate contact, say) along one side, where the spacing to every other net allows."""
+        keep = d(self.t["signal_metal1"]["edge_keepout"])
+        for ln in ("Metal1", "Metal2"):
+            sp = mroute.SPACING[ln]
+            for net, layers in per_net.items():
+                r = layers.get(ln, db.Region())
+                for poly in list(r.each()):
+                    if poly.area() * 1000 >= MIN_AREA[ln] or self._on_rail(poly):
+                        continue
+                    others = db.Region()
+                    for n2, l2 in per_net.items():
+                        if n2 != net:
+                            others += l2.get(ln, db.Region())
+                    others = others.merged().sized(sp - 1)
+                    b = poly.bbox()
+                    for side in ("top", "bottom", "right", "left"):
+                        span = b.width() if side in ("top", "bottom") else b.height()
+                        grow = -(-(MIN_AREA[ln] // 1000 - b.area()) // span // 5) * 5 + 5
+                        # the piece's whole bounding box, one side pushed out: no notch left behind
+                        ext = {"top": db.Box(b.left, b.bottom, b.right, b.top + grow),
+                               "bottom": db.Box(b.left, b.bottom - grow, b.right, b.top),
+                               "right": db.Box(b.left, b.bottom, b.right + grow, b.top),
+                               "left": db.Box(b.left - grow, b.bottom, b.right, b.top)}[side]
+                        if ext.left < keep or ext.right > self.W - keep:
+                            continue
+                        if others.interacting(db.Region(ext)).is_empty():
+                            r.insert(ext)
+                            break
+                    else:
+                        raise LayoutError(f"{self.where}: {ln} of net {net} at {b} is below its minimum "
+                                          "area and cannot grow")
+                layers[ln] = r.merged()
 
     def _dump(self, path: str) -> None:
         """Write what a failed route drew (IG_ROW_DEBUG=<file.gds>), to look at where nets fight."""
@@ -415,11 +459,12 @@ class RowCell:
         tr = self.t["tracks"]["horizontal"]
         off, pitch = d(tr["offset"]), d(tr["pitch"])
         half = pitch // 2                 # half-track rows: the router's checks are geometric
-        self.ys = [off + half * k for k in range(2, 2 * (self.H // pitch) - 3)]
+        self.ys0 = [off + half * k for k in range(2, 2 * (self.H // pitch) - 3)]
         site = d(self.t.site_width)
         for attempt in range(WIDEN + 1):
             self.shapes = defaultdict(db.Region)
             self.place()
+            self.ys = list(self.ys0)
             self.draw_devices()
             try:
                 self.route()

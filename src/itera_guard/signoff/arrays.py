@@ -102,8 +102,16 @@ def row_top(gds_dir, out: Path, inv: str = "INV_X1", tap: str = "TAP",
 _ROWS = (("N", "N", "FN"), ("S", "FS", "FS"), ("FN", "FN", "N"), ("FS", "S", "S"))
 
 
-def abutment_top(gds_dir, out: Path, cells: list[str] = ("INV_X1", "TAP")) -> Path:
-    lib = _Lib(Path(gds_dir), list(cells))
+def row_cells() -> list[str]:
+    """Every single-height cell of the library (cell.yaml row_cell: true)."""
+    from ..layout.build import cell_names, cell_spec
+    return [c for c in cell_names() if cell_spec(c).get("row_cell")]
+
+
+def abutment_top(gds_dir, out: Path, cells: list[str] | None = None) -> Path:
+    """Every row cell against every row cell (TAP among them: each cell between TAPs too)."""
+    cells = list(cells or row_cells())
+    lib = _Lib(Path(gds_dir), cells)
     top = lib.ly.create_cell(ABUT_TOP)
     r = 0
     for tst in cells:

@@ -25,8 +25,13 @@ from ..kit import kit_root
 from ..template import load as load_template
 from .lef import CELLS_DIR, GDS_DIR, LEF_FILE, METALS, SUPPLIES, LefError, cell_list, fmt, read_cell, read_lef
 
+M2_B = 210                      # M2.b: the block router's Metal2 landing to the cell's own Metal2
 RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-MIN_POINTS = 2
+
+
+def template_min_points() -> int:
+    """The least access points a signal pin needs: tech/template.yaml signal_metal1.min_access_points."""
+    return int(load_template()["signal_metal1"]["min_access_points"])
 
 
 def via1_rules(kit: Path | None = None) -> dict[str, int]:
@@ -46,8 +51,10 @@ def _region(rects) -> db.Region:
     return r.merged()
 
 
-def access_points(pin: db.Region, width: int, height: int, rules: dict, grid: int = 5) -> list[tuple[int, int]]:
-    """Via1 centres (dbu) on Metal2 tracks whose landing lies inside `pin`, chosen so that every
+def access_points(pin: db.Region, width: int, height: int, rules: dict, grid: int = 5,
+                  m2_obs: db.Region | None = None) -> list[tuple[int, int]]:
+    """Via1 centres (dbu) on Metal2 tracks whose landing lies inside `pin` and whose Metal2 landing
+    (0.21 x 0.29, either way) keeps M2.b from the cell's own Metal2 (OBS), chosen so that every
     pair could hold a via at once (V1.b). Greedy bottom-up per track; tracks are 1 pitch apart."""
     t = load_template()
     pitch = round(t["tracks"]["vertical"]["pitch"] * 1000)
@@ -60,13 +67,15 @@ def access_points(pin: db.Region, width: int, height: int, rules: dict, grid: in
         raise LefError("Metal2 track pitch too small for two Via1 on neighbouring tracks")
     pin = pin.merged()
     bb = pin.bbox()
+    blocked = None if m2_obs is None or m2_obs.is_empty() else m2_obs.merged().sized(M2_B - 1)
     out = []
     x = off
     while x < width:
         ys = []
         for y in range((bb.bottom // grid) * grid, bb.top + grid, grid):
             for dx, dy in landings:
-                if (db.Region(db.Box(x - dx, y - dy, x + dx, y + dy)) - pin).is_empty():
+                if (db.Region(db.Box(x - dx, y - dy, x + dx, y + dy)) - pin).is_empty() and \
+                        (blocked is None or blocked.interacting(db.Region(db.Box(x - dx, y - dy, x + dx, y + dy))).is_empty()):
                     ys.append(y)
                     break
         last = None
@@ -122,8 +131,12 @@ def check_lef_vs_gds(gds_dir: Path = GDS_DIR, lef: Path = LEF_FILE, cells_dir: P
     return faults
 
 
-def check_pin_access(lef: Path = LEF_FILE, kit: Path | None = None, min_points: int = MIN_POINTS) -> tuple[list[str], dict]:
-    """Every signal pin with Metal1 shapes has >= min_points access points. Returns (faults, points)."""
+def check_pin_access(lef: Path = LEF_FILE, kit: Path | None = None,
+                     min_points: int | None = None) -> tuple[list[str], dict]:
+    """Every signal pin with Metal1 shapes has >= min_points access points (default: the template's
+    signal_metal1.min_access_points), none under the macro's own Metal2. Returns (faults, points)."""
+    if min_points is None:
+        min_points = template_min_points()
     rules = via1_rules(kit)
     L = read_lef(lef)
     faults, points = [], {}
@@ -134,7 +147,8 @@ def check_pin_access(lef: Path = LEF_FILE, kit: Path | None = None, min_points: 
                 continue
             if "Metal1" not in p["rects"]:
                 continue  # a pin on a higher layer is reached from above
-            pts = access_points(_region(p["rects"]["Metal1"]), w, h, rules)
+            pts = access_points(_region(p["rects"]["Metal1"]), w, h, rules,
+                                m2_obs=_region(mac["obs"].get("Metal2", [])))
             points[f"{name}/{pin}"] = pts
             if len(pts) < min_points:
                 where = ", ".join(f"({fmt(x)}, {fmt(y)})" for x, y in pts) or "none"
