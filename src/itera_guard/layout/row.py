@@ -32,7 +32,7 @@ from itera_guard.template import Template, um2dbu as d
 
 CF = 110 + CONT // 2           # Cnt.f + half contact: gate edge to contact-column centre
 ACT_HW = CONT // 2 + CONT_ENC  # Activ half width around a contact column (Cnt.c)
-ACT_B, GAT_B, GAT_C = 210, 180, 180
+ACT_B, ACT_C, GAT_B, GAT_C = 210, 230, 180, 180
 PAD_HW = CONT // 2 + 70        # poly pad around a gate contact (Cnt.d)
 CNT_E = 140                    # gate contact to Activ
 STUB_HW, M1_CAP = 105, 50      # Metal1 over a contact column (0.21), M1.c1
@@ -220,6 +220,10 @@ class RowCell:
                     xl = min(xl, self.gx[k] - g.hl - CF)
                 if cols[k + 1][0][2]:
                     xr = max(xr, self.gx[k] + g.hl + CF)
+                # each finger's Activ runs Act.c past its own gate on both sides (a wider finger's
+                # step then stands Gat.d clear of its narrower neighbour's gate)
+                xl = min(xl, self.gx[k] - g.hl - ACT_C)
+                xr = max(xr, self.gx[k] + g.hl + ACT_C)
                 y0, y1 = self._band(kind, g.w)
                 self.shapes["Activ"].insert(db.Box(xl, y0, xr, y1))
             for k, gp in enumerate(cols):
