@@ -99,17 +99,17 @@ def test_netlist_faults(block, worker_dir):
     _, _, _, d = block
     lef = read_lef(ROOT / "lib" / "ig13.lef")
     df = d["results"] / "6_final.def"
-    assert judge_netlist(df, lef)["ok"]
+    assert judge_netlist(df, lef, EXPECTED)["ok"]
 
     def drop_filler(t):
         t = re.sub(r"^\s*- FILLER_\S+ TAP .*\n", "", t, count=1, flags=re.M)
         return re.sub(r"^COMPONENTS (\d+)", lambda m: f"COMPONENTS {int(m.group(1)) - 1}", t, flags=re.M)
-    v = judge_netlist(_copy(df, worker_dir / "gap.def", drop_filler), lef)
+    v = judge_netlist(_copy(df, worker_dir / "gap.def", drop_filler), lef, EXPECTED)
     assert not v["ok"] and v["used_sites"] == v["row_sites"] - 1
-    v = judge_netlist(_copy(df, worker_dir / "foreign.def", lambda t: t.replace(" INV_X1 ", " INV_X2 ", 1)), lef)
+    v = judge_netlist(_copy(df, worker_dir / "foreign.def", lambda t: t.replace(" INV_X1 ", " INV_X2 ", 1)), lef, EXPECTED)
     assert not v["ok"] and any("INV_X2" in f for f in v["faults"])
     v = judge_netlist(_copy(df, worker_dir / "notap.def",
-                            lambda t: re.sub(r"- TAP_(\S+) TAP ", r"- TAPX_\1 INV_X1 ", t)), lef)
+                            lambda t: re.sub(r"- TAP_(\S+) TAP ", r"- TAPX_\1 INV_X1 ", t)), lef, EXPECTED)
     assert not v["ok"]
 
 

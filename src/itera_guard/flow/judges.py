@@ -1,0 +1,202 @@
+"""The block's gates, one function each; every judge reads a result file (the kit tools and ORFS
+exit 0 on many failures) and returns {'gate', 'ok', 'faults', ...}."""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+from .run import NUM_CORES
+
+def judge_route(rpt: Path, route_json: Path) -> dict:
+    """Detailed routing: no 'violation type:' line in the DRC report and drc_errors == 0."""
+    rpt, route_json = Path(rpt), Path(route_json)
+    v = {"gate": "route", "ok": False, "violations": None, "faults": []}
+    if not rpt.is_file():
+        v["faults"].append(f"{rpt}: route DRC report missing")
+        return v
+    n_rpt = sum(1 for line in rpt.read_text(errors="replace").splitlines() if "violation type:" in line)
+    try:
+        metrics = json.loads(route_json.read_text())
+        n_json = int(metrics["detailedroute__route__drc_errors"])
+    except FileNotFoundError:
+        v["faults"].append(f"{route_json}: route metrics missing")
+        return v
+    except (ValueError, KeyError, TypeError) as e:
+        v["faults"].append(f"{route_json}: no readable detailedroute__route__drc_errors ({e})")
+        return v
+    v["violations"] = max(n_rpt, n_json)
+    if n_rpt:
+        v["faults"].append(f"{rpt}: {n_rpt} 'violation type:' lines")
+    if n_json:
+        v["faults"].append(f"{route_json}: detailedroute__route__drc_errors = {n_json}")
+    v["ok"] = not v["faults"]
+    return v
+
+
+def judge_access(logs: list[Path]) -> dict:
+    """Pin access: no DRT-0073 in any log; '#stdCellPinNoAp = N' present and N == 0 everywhere."""
+    v = {"gate": "access", "ok": False, "pins_without_access": None, "faults": []}
+    seen, worst = 0, 0
+    for log in logs:
+        log = Path(log)
+        if not log.is_file():
+            v["faults"].append(f"{log}: log missing")
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            if "DRT-0073" in line:
+                v["faults"].append(f"{log}: {line.strip()[:160]}")
+                worst = max(worst, 1)
+            m = re.search(r"#stdCellPinNoAp\s*=\s*(\d+)", line)
+            if m:
+                seen += 1
+                n = int(m.group(1))
+                worst = max(worst, n)
+                if n:
+                    v["faults"].append(f"{log}: #stdCellPinNoAp = {n}")
+    if not seen:
+        v["faults"].append(f"no '#stdCellPinNoAp' line in {[str(x) for x in logs]} (pin access not run)")
+    v["pins_without_access"] = worst if seen else None
+    v["ok"] = not v["faults"]
+    return v
+
+
+def read_def_cells(def_file: Path) -> dict:
+    """COMPONENTS (name, master, status, x, y) and ROWs (x, y, sites, step) of a DEF."""
+    text = Path(def_file).read_text()
+    comps = re.findall(r"^\s*-\s+(\S+)\s+(\S+)(?:\s+\+\s+SOURCE\s+\w+)?\s+\+\s+(PLACED|FIXED|UNPLACED|COVER)"
+                       r"(?:\s+\(\s*(-?\d+)\s+(-?\d+)\s*\))?", text, re.M)
+    m = re.search(r"^COMPONENTS\s+(\d+)", text, re.M)
+    rows = [(int(x), int(y), int(n), int(step)) for x, y, n, step in
+            re.findall(r"^ROW\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)\s+0",
+                       text, re.M)]
+    u = re.search(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text, re.M)
+    return {"declared": int(m.group(1)) if m else None, "components": comps, "rows": rows,
+            "units": int(u.group(1)) if u else None}
+
+
+def judge_netlist(def_file: Path, lef: dict, expected: dict, required=(), tap: str = "TAP") -> dict:
+    """The routed block holds library cells only: exactly the `expected` logic cells (the block
+    Verilog's instances, spec.block_instances), at least one of every `required` cell (the row
+    cells, spec.row_cells), TAPs from tapcell (TAP_*) and as filler (FILLER_*), and every row site
+    covered (no gap breaks NWell or rings)."""
+    def_file = Path(def_file)
+    v = {"gate": "netlist", "ok": False, "cells": {}, "faults": []}
+    if not def_file.is_file():
+        v["faults"].append(f"{def_file}: routed DEF missing")
+        return v
+    d = read_def_cells(def_file)
+    comps, macros = d["components"], lef["macros"]
+    if d["units"] != 1000:
+        v["faults"].append(f"{def_file}: UNITS DISTANCE MICRONS {d['units']}, expected 1000")
+    if d["declared"] is None or d["declared"] != len(comps):
+        v["faults"].append(f"{def_file}: COMPONENTS declares {d['declared']}, read {len(comps)}")
+    counts: dict[str, int] = {}
+    for name, master, status, *_ in comps:
+        counts[master] = counts.get(master, 0) + 1
+        if master not in macros:
+            v["faults"].append(f"{def_file}: instance {name} of '{master}', not a library cell")
+        if status not in ("PLACED", "FIXED"):
+            v["faults"].append(f"{def_file}: instance {name} is {status}")
+    v["cells"] = dict(sorted(counts.items()))
+    for c, n in expected.items():
+        if counts.get(c, 0) != n:
+            v["faults"].append(f"{def_file}: {counts.get(c, 0)} {c}, expected {n}")
+    for c in required:
+        if not counts.get(c):
+            v["faults"].append(f"{def_file}: no {c} in the routed block (every row cell must be used)")
+    taps = sum(1 for name, master, *_ in comps if master == tap and not name.startswith("FILLER"))
+    fills = sum(1 for name, master, *_ in comps if master == tap and name.startswith("FILLER"))
+    v["taps"], v["fillers"] = taps, fills
+    if not taps:
+        v["faults"].append(f"{def_file}: no {tap} placed by tapcell")
+    if not fills:
+        v["faults"].append(f"{def_file}: no {tap} placed as filler")
+    row_sites = sum(n for _, _, n, _ in d["rows"])
+    site_w = d["rows"][0][3] if d["rows"] else 0
+    used = sum(macros[m]["size"][0] for _, m, *_ in comps if m in macros) // site_w if site_w else 0
+    v["row_sites"], v["used_sites"] = row_sites, used
+    if not row_sites or used != row_sites:
+        v["faults"].append(f"{def_file}: cells cover {used} of {row_sites} row sites (rows not filled)")
+    v["ok"] = not v["faults"]
+    return v
+
+
+def judge_limits(sta_txt: Path, spec: dict) -> dict:
+    """Timing and electrical limits from our STA: setup/hold slack >= 0 at the spec period;
+    worst transition/capacitance/fanout (limit - slack) within the spec limits; no violations."""
+    sta_txt = Path(sta_txt)
+    v = {"gate": "timing", "ok": False, "faults": []}
+    try:
+        s = dict(line.split(None, 1) for line in sta_txt.read_text().splitlines() if line.strip())
+        vals = {k: float(s[k]) for k in ("outputs", "setup_slack", "hold_slack", "max_slew_slack", "max_slew_limit",
+                                         "max_cap_slack", "max_cap_limit", "max_fanout_slack",
+                                         "max_fanout_limit", "slew_violations", "cap_violations",
+                                         "fanout_violations", "unconstrained_endpoints")}
+    except FileNotFoundError:
+        v["faults"].append(f"{sta_txt}: STA result missing")
+        return v
+    except (ValueError, KeyError, TypeError) as e:
+        v["faults"].append(f"{sta_txt}: unreadable STA result ({e})")
+        return v
+    lim = spec["limits"]
+    seen = {
+        "max_transition": vals["max_slew_limit"] - vals["max_slew_slack"],
+        "max_capacitance": vals["max_cap_limit"] - vals["max_cap_slack"],
+        "max_fanout": vals["max_fanout_limit"] - vals["max_fanout_slack"],
+    }
+    v.update(wns=min(0.0, vals["setup_slack"]), setup_slack=vals["setup_slack"], hold_slack=vals["hold_slack"],
+             period=spec["clock"]["period"], **{f"worst_{k.split('_', 1)[1]}": round(x, 6) for k, x in seen.items()})
+    if not vals["outputs"] or not vals["setup_slack"] < 1e29:
+        v["faults"].append(f"{sta_txt}: no constrained path (setup slack {vals['setup_slack']})")
+    if vals["setup_slack"] < 0:
+        v["faults"].append(f"{sta_txt}: setup slack {vals['setup_slack']:.4f} ns < 0 at period {spec['clock']['period']}")
+    if vals["hold_slack"] < 0:
+        v["faults"].append(f"{sta_txt}: hold slack {vals['hold_slack']:.4f} ns < 0")
+    if vals["unconstrained_endpoints"]:
+        v["faults"].append(f"{sta_txt}: {int(vals['unconstrained_endpoints'])} unconstrained endpoints")
+    for k, x in seen.items():
+        if x > lim[k] + 1e-9:
+            v["faults"].append(f"{sta_txt}: worst {k.split('_', 1)[1]} {x:.4g} above spec {k} {lim[k]}")
+    for k in ("slew_violations", "cap_violations", "fanout_violations"):
+        if vals[k]:
+            v["faults"].append(f"{sta_txt}: {int(vals[k])} {k.replace('_', ' ')}")
+    v["ok"] = not v["faults"]
+    return v
+
+
+def judge_drc(gds: Path, top: str, run_dir: Path, threads: int = NUM_CORES) -> dict:
+    from ..signoff.drc import DrcRunError, run_drc
+
+    v = {"gate": "drc", "ok": False, "count": None, "faults": []}
+    try:
+        r = run_drc(gds, top, run_dir, threads=threads)
+    except DrcRunError as e:
+        v["faults"].append(str(e))
+        return v
+    v["count"] = r.total
+    v["per_rule"] = dict(sorted(r.per_rule.items()))
+    v["seconds"] = round(r.seconds, 1)
+    if r.total:
+        v["faults"].append(f"{r.lyrdb}: {r.summary()}")
+    v["ok"] = not v["faults"]
+    return v
+
+
+def judge_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict:
+    """Kit LVS (deep) through the sign-off helper (signoff.lvs.run_lvs): pass only when every pair
+    of the .lvsdb cross-reference matches and the log says 'Netlists match'."""
+    from ..signoff.lvs import LvsInputError, run_lvs
+
+    v = {"gate": "lvs", "ok": False, "match": False, "faults": []}
+    try:
+        r = run_lvs(gds, cdl, top, run_dir)
+    except LvsInputError as e:
+        v["faults"].append(str(e))
+        return v
+    v["match"] = bool(r.match)
+    v["seconds"] = round(r.seconds, 1)
+    v["faults"] += [f"{r.lvsdb or run_dir}: {x}" for x in r.reasons[:20]]
+    v["ok"] = v["match"] and not r.reasons
+    return v
+

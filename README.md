@@ -78,7 +78,7 @@ none is replaced.
       signoff/   kit DRC and LVS wrappers and judges, abutment arrays, Magic extraction, no-kit-copy XOR
       char/      ngspice benches (NLDM tables, independent re-simulation, functional check)
       views/     CDL, Liberty, Verilog, LEF writers; pin-access judge
-      flow.py    the OpenROAD block and its judges
+      flow/      the OpenROAD block: spec (settings), run (ORFS, openroad), judges, block (run_block)
     flow/        spec.yaml (clock, I/O delays, derates, limits, corner-RC), platform overrides, block
     lib/         committed views: ig13.lef, ig13_typ_1p20V_25C.lib, ig13.v, ig13.cdl
     reports/     short committed reports (inv_x1_vs_kit.md, block.md, shifters.md)
