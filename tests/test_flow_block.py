@@ -1,6 +1,7 @@
-"""The IG_SPINE block from Verilog to routed GDS on ig13, every gate judged from its result file:
-the clean run passes every gate (just inside: 0 violations, slack >= 0, limits held), and a
-planted fault in each result (or in the layout / constraints) fails that gate."""
+"""The IG_SPINE block (the hit-sum slice: INV_X1, XOR2_X1, FA_X1, TAP) from Verilog to routed GDS
+on ig13, every gate judged from its result file: the clean run passes every gate (just inside:
+0 violations, slack >= 0, limits held, every row cell used), and a planted fault in each result
+(or in the layout / constraints) fails that gate."""
 from __future__ import annotations
 
 import copy
@@ -13,9 +14,10 @@ import klayout.db as db
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.flow import (DESIGN, EXPECTED, SDC_FILE, judge_access, judge_drc, judge_limits, judge_lvs,
-                              judge_netlist, judge_route, load_spec, result_dirs, run_block, run_sta)
+from itera_guard.flow import (DESIGN, SDC_FILE, block_instances, judge_access, judge_drc, judge_limits, judge_lvs,
+                              judge_netlist, judge_route, load_spec, result_dirs, row_cells, run_block, run_sta)
 from itera_guard.views.lef import read_lef
+from test_flow_function import mismatches, simulate
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("flow_block")]
 SPEC = load_spec()
@@ -28,7 +30,7 @@ def block(kit, worker_dir):
     if gds.exists():
         shutil.rmtree(gds)
     gds.mkdir()
-    for c in ("ig13", "INV_X1", "TAP"):
+    for c in ["ig13"] + row_cells():
         f = ROOT / "build" / "gds" / f"{c}.gds"
         if not f.is_file():
             pytest.fail(f"{f} missing: run `make lib` (the layout stage) first")
@@ -47,8 +49,16 @@ def test_clean_block_passes_every_gate(block):
     assert saved["drc_count"] == 0 and saved["lvs_match"] is True
     assert saved["wns"] == 0.0 and saved["gates"]["timing"]["setup_slack"] >= 0
     n = v["gates"]["netlist"]
-    assert n["cells"]["INV_X1"] == EXPECTED["INV_X1"] and n["taps"] >= 1 and n["fillers"] >= 1
+    for c, k in block_instances().items():
+        assert n["cells"][c] == k
+    assert all(n["cells"].get(c, 0) >= 1 for c in row_cells()) and n["taps"] >= 1 and n["fillers"] >= 1
     assert n["used_sites"] == n["row_sites"]
+
+
+def test_routed_netlist_counts_the_hits(block, worker_dir):
+    """6_final.v, as routed (TAPs and all), still computes the hit sum with the library models."""
+    _, _, _, d = block
+    assert mismatches(simulate(d["results"] / "6_final.v", worker_dir / "routed_function")) == []
 
 
 # ------------------------------------------------------------------ detailed routing
@@ -99,18 +109,24 @@ def test_netlist_faults(block, worker_dir):
     _, _, _, d = block
     lef = read_lef(ROOT / "lib" / "ig13.lef")
     df = d["results"] / "6_final.def"
-    assert judge_netlist(df, lef, EXPECTED)["ok"]
+    want, rows = block_instances(), row_cells()
+    assert judge_netlist(df, lef, want, rows)["ok"]
 
     def drop_filler(t):
         t = re.sub(r"^\s*- FILLER_\S+ TAP .*\n", "", t, count=1, flags=re.M)
         return re.sub(r"^COMPONENTS (\d+)", lambda m: f"COMPONENTS {int(m.group(1)) - 1}", t, flags=re.M)
-    v = judge_netlist(_copy(df, worker_dir / "gap.def", drop_filler), lef, EXPECTED)
+    v = judge_netlist(_copy(df, worker_dir / "gap.def", drop_filler), lef, want, rows)
     assert not v["ok"] and v["used_sites"] == v["row_sites"] - 1
-    v = judge_netlist(_copy(df, worker_dir / "foreign.def", lambda t: t.replace(" INV_X1 ", " INV_X2 ", 1)), lef, EXPECTED)
+    v = judge_netlist(_copy(df, worker_dir / "foreign.def", lambda t: t.replace(" INV_X1 ", " INV_X2 ", 1)), lef, want, rows)
     assert not v["ok"] and any("INV_X2" in f for f in v["faults"])
     v = judge_netlist(_copy(df, worker_dir / "notap.def",
-                            lambda t: re.sub(r"- TAP_(\S+) TAP ", r"- TAPX_\1 INV_X1 ", t)), lef, EXPECTED)
+                            lambda t: re.sub(r"- TAP_(\S+) TAP ", r"- TAPX_\1 INV_X1 ", t)), lef, want, rows)
     assert not v["ok"]
+    # a block without FA_X1 (none in its Verilog either): only the row-cell rule names it
+    no_fa = _copy(df, worker_dir / "no_fa.def", lambda t: re.sub(r"^\s*- \S+ FA_X1 .*\n", "", t, flags=re.M))
+    fewer = {c: k for c, k in want.items() if c != "FA_X1"}
+    v = judge_netlist(no_fa, lef, fewer, rows)
+    assert not v["ok"] and any("no FA_X1 in the routed block" in f for f in v["faults"]), v["faults"]
 
 
 # ------------------------------------------------------------------ timing and limits
@@ -118,11 +134,15 @@ def test_timing_planted(block, worker_dir):
     v, flow, work, d = block
     lib = v["inputs"]
     t = v["gates"]["timing"]
-    # the period tightened until the I/O paths cannot make it
-    sdc = _copy(SDC_FILE, worker_dir / "tight.sdc", lambda s: s.replace("-period 1.0000", "-period 0.4200"))
-    out = run_sta(work, flow, lib, sdc=sdc)
-    r = judge_limits(out, SPEC)
-    assert not r["ok"] and r["setup_slack"] < 0
+    period, slack = SPEC["clock"]["period"], t["setup_slack"]
+    assert f"-period {period:.4f}" in SDC_FILE.read_text()
+    # the period moved to 2 ps past / 2 ps inside the worst I/O path (slack moves with the period)
+    for step, ok in ((-0.002, False), (0.002, True)):
+        new = period - slack + step
+        sdc = _copy(SDC_FILE, worker_dir / f"period_{ok}.sdc",
+                    lambda s: s.replace(f"-period {period:.4f}", f"-period {new:.4f}"))
+        r = judge_limits(run_sta(work, flow, lib, sdc=sdc), SPEC)
+        assert r["ok"] is ok and r["setup_slack"] == pytest.approx(step, abs=6e-4), (step, r)
     # a max_transition just below the worst transition seen: STA counts a violation
     worst = t["worst_transition"]
     sdc = _copy(SDC_FILE, worker_dir / "slew.sdc",
@@ -150,33 +170,54 @@ def test_drc_planted_sliver(block, worker_dir):
     assert not v["ok"] and v["count"] >= 1 and "M2.a" in v["per_rule"], v
 
 
-def _bottom_pins(gds: Path) -> list[tuple[str, int, int]]:
+def _edge_pins(gds: Path) -> list[tuple[str, int, int]]:
+    """Block pins labelled on Metal2 (the bottom and top edges) along one edge holding two or more."""
     ly = db.Layout()
     ly.read(str(gds))
     t = ly.top_cell()
+    top = t.bbox().top
     labels = [(s.text.string, s.text.x, s.text.y) for s in t.shapes(ly.find_layer(10, 25)).each()]
-    return sorted((x for x in labels if x[2] < 1000), key=lambda x: x[1])
+    for edge in ([x for x in labels if x[2] < 1000], [x for x in labels if x[2] > top - 1000]):
+        if len(edge) >= 2:
+            return sorted(edge, key=lambda x: x[1])
+    raise AssertionError(f"{gds}: no edge with two Metal2 pins: {labels}")
+
+
+def _swap_nets(text: str, inst_net: list[tuple[str, str]]) -> str:
+    """Swap the nets of two instance pins in a CDL: inst_net = [(line prefix, net), (line prefix, net)]."""
+    (p1, a1), (p2, a2) = inst_net
+    out = text.replace(f"{p1}{a1} ", f"{p1}@@ ", 1).replace(f"{p2}{a2} ", f"{p2}{a1} ", 1).replace("@@", a2, 1)
+    assert out != text
+    return out
 
 
 def test_lvs_planted_short_and_swap(block, worker_dir):
     v, flow, work, d = block
     gds = d["results"] / "6_final.gds"
-    pins = _bottom_pins(gds)
-    (n1, x1, _), (n2, x2, _) = pins[0], pins[1]
+    pins = _edge_pins(gds)
+    (n1, x1, y1), (n2, x2, _) = pins[0], pins[1]
     ly = db.Layout()
     ly.read(str(gds))
-    ly.top_cell().shapes(ly.layer(10, 0)).insert(db.Box(x1 - 100, 100, x2 + 100, 600))
+    y = 100 if y1 < 1000 else ly.top_cell().bbox().top - 600
+    ly.top_cell().shapes(ly.layer(10, 0)).insert(db.Box(x1 - 100, y, x2 + 100, y + 500))
     short = worker_dir / "lvs_short.gds"
     ly.write(str(short))
     cdl = flow / "lvs_src" / f"{DESIGN}.cdl"
     r = judge_lvs(short, cdl, DESIGN, worker_dir / "lvs_short")
     assert not r["ok"] and not r["match"], (n1, n2)
-    # schematic side: two inverter inputs swapped
     text = cdl.read_text()
-    m = re.findall(r"^(X\S+) (a\[\d+\]) ", text, re.M)
-    (i1, a1), (i2, a2) = m[0], m[1]
-    swapped = text.replace(f"{i1} {a1} ", f"{i1} @@ ", 1).replace(f"{i2} {a2} ", f"{i2} {a1} ", 1).replace("@@", a2, 1)
+    # schematic side: the hit inputs of two INV_X1 swapped
+    m = re.findall(r"^(X\S+ )(hit_n\[\d+\]) ", text, re.M)
     bad = worker_dir / "lvs_swap.cdl"
-    bad.write_text(swapped)
+    bad.write_text(_swap_nets(text, m[:2]))
     r = judge_lvs(gds, bad, DESIGN, worker_dir / "lvs_swap")
+    assert not r["ok"] and not r["match"]
+    # schematic side: A and CI of one FA_X1 swapped (pins in the cell CDL's order A B CI CO S)
+    fa = re.search(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (\S+) VDD VSS FA_X1$", text, re.M)
+    assert fa, "no FA_X1 line in the block CDL"
+    line = fa.group(0)
+    bad = worker_dir / "lvs_fa_swap.cdl"
+    bad.write_text(text.replace(line, " ".join([fa.group(1), fa.group(4), fa.group(3), fa.group(2)] +
+                                               [fa.group(5), fa.group(6), "VDD", "VSS", "FA_X1"]), 1))
+    r = judge_lvs(gds, bad, DESIGN, worker_dir / "lvs_fa_swap")
     assert not r["ok"] and not r["match"]

@@ -131,7 +131,7 @@ def test_bad_spec_names_file_and_fault(worker_dir, edit, word):
 
 
 # ------------------------------------------------------------------ the limits judge
-CLEAN = {"outputs": 16, "setup_slack": 0.46, "hold_slack": 0.47, "max_slew_slack": 0.45,
+CLEAN = {"outputs": 5, "setup_slack": 0.46, "hold_slack": 0.47, "max_slew_slack": 0.45,
          "max_slew_limit": 0.5, "max_cap_slack": 0.04, "max_cap_limit": 0.05, "max_fanout_slack": 7.0,
          "max_fanout_limit": 8.0, "slew_violations": 0, "cap_violations": 0, "fanout_violations": 0,
          "unconstrained_endpoints": 0}

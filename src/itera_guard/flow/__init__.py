@@ -7,8 +7,9 @@
     route   reports/.../5_route_drc.rpt has no 'violation type:' line and
             logs/.../5_2_route.json detailedroute__route__drc_errors == 0
     access  no DRT-0073 in the logs, every '#stdCellPinNoAp = N' line has N == 0 (and one exists)
-    netlist 6_final.def instantiates only library cells, with the expected INV_X1 count, TAPs
-            from tapcell and as filler, every row site covered
+    netlist 6_final.def instantiates only library cells: the block Verilog's instances exactly,
+            every row cell (INV_X1, XOR2_X1, FA_X1, TAP) at least once, TAPs from tapcell and as
+            filler, every row site covered
     timing  our STA (build/flow/sta.txt): setup/hold slack >= 0 at the spec period, worst
             transition/capacitance/fanout within flow/spec.yaml limits, no violation counted
     drc     kit DRC (full deck, --no_density) on 6_final.gds: 0 items in the merged .lyrdb
@@ -20,13 +21,13 @@
     python -m itera_guard.flow sdc|setrc            # rewrite flow/block/constraint.sdc or setRC.tcl
     python -m itera_guard.flow check                # SDC and flow settings against the spec
 """
-from .block import EXPECTED, REPORT_MD, block_area, run_block, write_report
+from .block import REPORT_MD, block_area, run_block, write_report
 from .judges import (judge_access, judge_drc, judge_limits, judge_lvs, judge_netlist, judge_route,
                      read_def_cells)
 from .run import (NUM_CORES, OR_SEED, STOCK, FlowError, prepare_platform, result_dirs, run_orfs, run_sta,
                   signoff_gds, write_block_cdl)
 from .spec import (BLOCK_CONFIG, BLOCK_DIR, DESIGN, OVERRIDES, PLATFORM, SDC_FILE, SETRC_FILE, SPEC_FILE,
-                   SpecError, check_sdc, check_settings, corner, library_files, load_spec, parse_sdc, sdc_text,
-                   setrc_text)
+                   SpecError, block_instances, block_verilog, check_block_cells, check_sdc, check_settings,
+                   corner, library_files, load_spec, parse_sdc, row_cells, sdc_text, setrc_text)
 
 __all__ = [n for n in dir() if not n.startswith("_")]

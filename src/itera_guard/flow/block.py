@@ -12,10 +12,10 @@ from ..template import load as load_template
 from .judges import (judge_access, judge_drc, judge_limits, judge_lvs, judge_netlist, judge_route,
                      read_def_cells)
 from .run import NUM_CORES, result_dirs, run_orfs, run_sta, signoff_gds, write_block_cdl
-from .spec import DESIGN, SpecError, check_sdc, check_settings, library_files, load_spec
+from .spec import (DESIGN, SpecError, block_instances, check_sdc, check_settings, library_files, load_spec,
+                   row_cells)
 
 REPORT_MD = ROOT / "reports" / "block.md"
-EXPECTED = {"INV_X1": 48}  # 16 chains of three (flow/block/ig_spine.v)
 
 
 def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, report: Path | None = REPORT_MD,
@@ -45,7 +45,7 @@ def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, re
     gates["route"] = judge_route(d["reports"] / "5_route_drc.rpt", d["logs"] / "5_2_route.json")
     gates["access"] = judge_access([d["logs"] / "5_1_grt.log", d["logs"] / "5_2_route.log"])
     lef = read_lef(Path(lib["IG_LEF"]))
-    gates["netlist"] = judge_netlist(d["results"] / "6_final.def", lef, EXPECTED)
+    gates["netlist"] = judge_netlist(d["results"] / "6_final.def", lef, block_instances(), row_cells())
     t1 = time.monotonic()
     gates["timing"] = judge_limits(run_sta(work, flow_dir, lib), spec)
     secs["sta"] = round(time.monotonic() - t1, 1)
@@ -59,7 +59,7 @@ def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, re
     secs["lvs"] = round(time.monotonic() - t1, 1)
     secs["total"] = round(time.monotonic() - t0, 1)
     verdict = {
-        "design": DESIGN, "ok": all(g["ok"] for g in gates.values()),
+        "design": DESIGN, "ok": all(g["ok"] for g in gates.values()), "row_cells": row_cells(),
         "route_violations": gates["route"]["violations"],
         "pins_without_access": gates["access"]["pins_without_access"],
         "drc_count": gates["drc"]["count"], "lvs_match": gates["lvs"]["match"],
@@ -119,7 +119,8 @@ def write_report(verdict: dict, path: Path = REPORT_MD) -> Path:
         "| gate | verdict | result |", "|---|---|---|",
         f"| detailed route | {yes(g['route']['ok'])} | {g['route']['violations']} violations |",
         f"| pin access | {yes(g['access']['ok'])} | {g['access']['pins_without_access']} pins without access |",
-        f"| netlist | {yes(g['netlist']['ok'])} | library cells only |",
+        f"| netlist | {yes(g['netlist']['ok'])} | library cells only, the Verilog's instances, every row cell "
+        f"({', '.join(verdict.get('row_cells', []))}) used |",
         f"| timing and limits | {yes(g['timing']['ok'])} | flow/spec.yaml |",
         f"| kit DRC (full, no density) | {yes(g['drc']['ok'])} | {g['drc']['count']} items |",
         f"| kit LVS (deep) | {yes(g['lvs']['ok'])} | match: {g['lvs']['match']} |",

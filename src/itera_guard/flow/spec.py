@@ -257,6 +257,10 @@ def check_settings(spec: dict, overrides: Path = OVERRIDES, block: Path = BLOCK_
     if bc.get("DESIGN_NAME") != spec["design"] or spec["design"] != DESIGN:
         faults.append(f"{block / 'config.mk'}: DESIGN_NAME {bc.get('DESIGN_NAME')!r}, spec design "
                       f"{spec['design']!r}, flow DESIGN {DESIGN!r} must agree")
+    try:
+        faults += check_block_cells(block_verilog(block))
+    except SpecError as e:
+        faults.append(str(e))
     core = [float(v) for v in bc.get("CORE_AREA", "").split()]
     if len(core) != 4:
         faults.append(f"{block / 'config.mk'}: CORE_AREA missing")
@@ -284,4 +288,59 @@ def library_files(gds_dir: Path | None = None) -> dict[str, str]:
     d = {"IG_LEF": ROOT / "lib" / "ig13.lef", "IG_LIB": ROOT / "lib" / "ig13_typ_1p20V_25C.lib",
          "IG_GDS": g / "ig13.gds", "IG_CDL": ROOT / "lib" / "ig13.cdl"}
     return {k: os.environ.get(k, str(v)) for k, v in d.items()}
+
+
+# ----------------------------------------------------------------------------- the block's cells
+
+VERILOG_KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "always",
+                    "initial", "generate", "endgenerate", "genvar", "for", "if", "else", "begin", "end",
+                    "parameter", "localparam", "supply0", "supply1", "tri"}
+
+
+def row_cells() -> list[str]:
+    """The library's row cells (cells/<cell>/cell.yaml row_cell: true): the block must use each."""
+    from ..layout.build import cell_names, cell_spec
+    return [c for c in cell_names() if cell_spec(c).get("row_cell")]
+
+
+def physical_only(cell: str) -> bool:
+    """A cell without outputs (TAP): placed by tapcell and as filler, never written in the Verilog."""
+    from ..layout.build import cell_spec
+    return not cell_spec(cell)["outputs"]
+
+
+def block_verilog(block: Path = BLOCK_DIR) -> Path:
+    """The block's Verilog: VERILOG_FILES of <block>/config.mk, $(IG_ROOT) being the repository."""
+    cfg = Path(block) / "config.mk"
+    files = _mk_vars(cfg).get("VERILOG_FILES", "").split()
+    if len(files) != 1:
+        raise SpecError(f"{cfg}: VERILOG_FILES must name one file, got {files}")
+    return Path(files[0].replace("$(IG_ROOT)", str(ROOT)))
+
+
+def block_instances(verilog: Path | None = None) -> dict[str, int]:
+    """Instances per master in the hand-instantiated block Verilog (one module, every instance written
+    out as `MASTER name (.PIN(net), ...);`: no generate loops, whose counts a reader cannot see)."""
+    path = Path(verilog) if verilog else block_verilog()
+    if not path.is_file():
+        raise SpecError(f"{path}: block Verilog not found")
+    text = re.sub(r"/\*.*?\*/", " ", path.read_text(), flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    if re.search(r"\b(generate|genvar|for)\b", text):
+        raise SpecError(f"{path}: generate loops hide the instance count; write every instance out")
+    counts: dict[str, int] = {}
+    for stmt in text.split(";"):
+        m = re.match(r"\s*([A-Za-z_]\w*)\s+([A-Za-z_]\w*|\\\S+)\s*\(\s*\.", stmt)
+        if m and m.group(1) not in VERILOG_KEYWORDS:
+            counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    if not counts:
+        raise SpecError(f"{path}: no cell instance (MASTER name (.PIN(net), ...);) found")
+    return dict(sorted(counts.items()))
+
+
+def check_block_cells(verilog: Path) -> list[str]:
+    """The block Verilog instantiates every row cell that has a function (TAP comes from the flow)."""
+    have = block_instances(verilog)
+    return [f"{verilog}: instantiates no {c} (the block must use every row cell)"
+            for c in row_cells() if not physical_only(c) and not have.get(c)]
 

@@ -44,8 +44,11 @@ none is replaced.
   (LEF byte for byte, Liberty within 1 % or 0.5 ps).
 - TAP has no devices: the kit LVS drops a circuit without devices, so TAP is LVS-checked inside the
   TAP | INV_X1 | TAP row (and in the routed block), where a TAP shorting VDD to VSS fails.
-- The block has no flip-flops yet: its I/O paths are timed against a virtual clock; Yosys/ABC cannot
-  map onto a one-cell library, so the block instantiates INV_X1 directly.
+- The block (`flow/block/ig_spine.v`) is a slice of the hit-sum logic that uses every row cell: a 7:3
+  counter of FA_X1, an XOR2_X1 parity tree cross-checking it, INV_X1 on the active-low hits. It has no
+  flip-flops yet: its I/O paths are timed against a virtual clock. Yosys/ABC cannot map onto INV_X1 +
+  XOR2_X1 + FA_X1 (the single-output cells are linear, not a complete basis; FA_X1 has two outputs),
+  so the block instantiates its cells by hand, and the flow counts them from that file.
 
 ## Level shifters (double height, two supplies)
 
