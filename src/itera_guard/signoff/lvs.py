@@ -126,9 +126,9 @@ def _subckt_pins(text: str, cell: str, src) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
-def cdl_has_devices(cdl, cell: str) -> bool:
-    """True when `.SUBCKT cell` in `cdl` holds a device or instance line."""
-    inside = False
+def cdl_devices(cdl, cell: str) -> int:
+    """Number of device and instance lines in `.SUBCKT cell` of `cdl` (0 if it has none or no such subckt)."""
+    inside, n = False, 0
     for ln in Path(cdl).read_text().splitlines():
         tok = ln.split()
         if not tok:
@@ -138,8 +138,13 @@ def cdl_has_devices(cdl, cell: str) -> bool:
         elif tok[0].upper() == ".ENDS":
             inside = False
         elif inside and tok[0][0].upper() in "MXRCDQ":
-            return True
-    return False
+            n += 1
+    return n
+
+
+def cdl_has_devices(cdl, cell: str) -> bool:
+    """True when `.SUBCKT cell` in `cdl` holds a device or instance line."""
+    return cdl_devices(cdl, cell) > 0
 
 
 def write_row_cdl(out, top: str, row: list[str], cdls: dict[str, Path]) -> Path:

@@ -4,6 +4,10 @@ Magic exits 0 when it wrote nothing, so every run is judged by its output file: 
 exist, hold `.subckt <cell>` ... `.ends`, and (for R) resistor lines. The netlist always
 lands at <run_dir>/<cell>.pex.spice; the pin order is parsed from its .subckt line
 (Magic's own order, never assumed).
+
+`extract` takes our cell GDS (one top cell); `extract_cell` takes one named cell out of a library
+GDS (e.g. the kit's sg13g2_stdcell.gds, read in place) through the same Magic R+C flow, and judges
+its netlist against that cell's schematic: the same pins and the same number of devices.
 """
 from __future__ import annotations
 
@@ -98,10 +102,11 @@ def read_netlist(path, cell: str) -> tuple[list[str], dict]:
     return pins, counts
 
 
-def _magic_copy(gds: Path, cell: str, out: Path) -> Path:
+def _magic_copy(gds: Path, cell: str, out: Path, only_cell: bool = False) -> Path:
     """Run-time copy of `cell` for Magic with every pin (x/2) polygon split into rectangles:
     Magic makes a port only from a label on a rectangular pin shape (a label on an L-shaped
-    pin polygon silently becomes an internal node). The geometry is unchanged."""
+    pin polygon silently becomes an internal node). The geometry is unchanged.
+    only_cell: write only `cell` and the cells below it (a library GDS holds many top cells)."""
     import klayout.db as db
 
     ly = db.Layout()
@@ -121,7 +126,12 @@ def _magic_copy(gds: Path, cell: str, out: Path) -> Path:
             for poly in polys:
                 for piece in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                     sh.insert(piece.bbox() if piece.is_box() else piece)
-    ly.write(str(out))
+    if only_cell:
+        opt = db.SaveLayoutOptions()
+        opt.select_cell(c.cell_index())  # the cell and its hierarchy, nothing else
+        ly.write(str(out), opt)
+    else:
+        ly.write(str(out))
     return out
 
 
@@ -148,9 +158,11 @@ def cdl_pins(cdl, cell: str) -> list[str]:
 
 
 def extract(gds, cell: str, run_dir, resistance: bool = True,
-            expected_pins: list[str] | None = None) -> PexResult:
+            expected_pins: list[str] | None = None, only_cell: bool = False,
+            expected_devices: int | None = None) -> PexResult:
     """Extract `cell` of `gds` into <run_dir>/<cell>.pex.spice (C, plus R if asked and it holds).
-    With `expected_pins` (e.g. from the cell's CDL), the netlist must have exactly those pins."""
+    With `expected_pins` (e.g. from the cell's CDL), the netlist must have exactly those pins;
+    with `expected_devices`, exactly that many transistors (X lines). only_cell: see _magic_copy."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise PexError(f"{gds}: layout file not found")
@@ -158,7 +170,7 @@ def extract(gds, cell: str, run_dir, resistance: bool = True,
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    gds = _magic_copy(gds, cell, run_dir / f"{cell}.magic.gds")
+    gds = _magic_copy(gds, cell, run_dir / f"{cell}.magic.gds", only_cell)
     out = run_dir / f"{cell}.pex.spice"
     t0 = time.monotonic()
     r_ok, note = False, ""
@@ -186,4 +198,23 @@ def extract(gds, cell: str, run_dir, resistance: bool = True,
         extra = sorted(set(pins) - set(expected_pins))
         raise PexError(f"{out}: pins {pins} differ from the schematic {list(expected_pins)} "
                        f"(missing {miss}, extra {extra}); a pin label off its pin shape?")
+    if expected_devices is not None and counts["X"] != expected_devices:
+        raise PexError(f"{out}: {counts['X']} devices extracted, the schematic has {expected_devices}")
     return PexResult(cell, out, pins, r_ok, note, counts, time.monotonic() - t0)
+
+
+def extract_cell(gds, cell: str, run_dir, cdl, resistance: bool = True) -> PexResult:
+    """Extract the named `cell` out of a library GDS (read in place, never written) by the same
+    Magic flow as our cells, into <run_dir>/<cell>.pex.spice. Judged by its output file: the
+    netlist must carry the pins and the device count of `.SUBCKT cell` in `cdl`. A missing GDS,
+    a cell not in it or not in the CDL, or a run folder inside the kit raises PexError."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if not Path(cdl).is_file():
+        raise PexError(f"{cdl}: schematic (CDL) not found")
+    if run_dir.is_relative_to(kit_root().resolve()) or run_dir.is_relative_to(gds.parent):
+        raise PexError(f"{run_dir}: extraction run folder inside the kit or beside {gds.name}; "
+                       "use a folder under build/")
+    from .lvs import cdl_devices
+    pins, devices = cdl_pins(cdl, cell), cdl_devices(cdl, cell)
+    return extract(gds, cell, run_dir, resistance, expected_pins=pins, only_cell=True,
+                   expected_devices=devices)
