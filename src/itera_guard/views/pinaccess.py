@@ -46,12 +46,15 @@ def _region(rects) -> db.Region:
     return r.merged()
 
 
-def access_points(pin: db.Region, width: int, height: int, rules: dict, grid: int = 5) -> list[tuple[int, int]]:
+def access_points(pin: db.Region, width: int, height: int, rules: dict, grid: int = 5,
+                  tracks: tuple[int, int] | None = None) -> list[tuple[int, int]]:
     """Via1 centres (dbu) on Metal2 tracks whose landing lies inside `pin`, chosen so that every
-    pair could hold a via at once (V1.b). Greedy bottom-up per track; tracks are 1 pitch apart."""
-    t = load_template()
-    pitch = round(t["tracks"]["vertical"]["pitch"] * 1000)
-    off = round(t["tracks"]["vertical"]["offset"] * 1000)
+    pair could hold a via at once (V1.b). Greedy bottom-up per track; tracks are 1 pitch apart.
+    tracks: (pitch, offset) in dbu of another cell's Metal2 grid; default the template's."""
+    if tracks is None:
+        t = load_template()
+        tracks = (round(t["tracks"]["vertical"]["pitch"] * 1000), round(t["tracks"]["vertical"]["offset"] * 1000))
+    pitch, off = tracks
     h = rules["V1_a"] // 2
     landings = ((h + rules["V1_c"], h + rules["V1_c1"]),   # end caps top and bottom
                 (h + rules["V1_c1"], h + rules["V1_c"]))   # end caps left and right
