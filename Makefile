@@ -30,7 +30,7 @@ test: lib
 # After a change to a cell: copy the regenerated views into lib/ (committed); the tests compare the two.
 views: lib
 	cp build/lib/ig13.lef build/lib/ig13_typ_1p20V_25C.lib build/lib/ig13.v build/lib/ig13.cdl lib/
-	cp build/reports/inv_x1_vs_kit.md build/reports/block.md build/reports/shifters.md reports/
+	cp build/reports/cells_vs_kit.md build/reports/block.md build/reports/shifters.md reports/
 
 clean:
 	rm -rf build

@@ -7,7 +7,8 @@ Stages (each reads the previous one's files):
   signoff  kit DRC/LVS, Magic extraction, no-kit-copy -> build/signoff/verdicts.json
   shifters the level shifters' conversion bench on their extracted netlists -> build/shifters/verdict.json,
            build/reports/shifters.md
-  char     ngspice on the extracted netlists -> build/lib/ig13_typ_1p20V_25C.lib, build/lib/ig13.v
+  char     ngspice on the extracted netlists -> build/lib/ig13_typ_1p20V_25C.lib, build/lib/ig13.v,
+           build/reports/cells_vs_kit.md (each cell beside the nearest kit cell, both extracted)
   lef      build/gds -> build/lib/ig13.lef, then the pin-access gate
   block    OpenROAD flow on flow/block with build/lib -> build/flow/verdict.json, build/reports/block.md
 
@@ -64,7 +65,7 @@ def stage_char(jobs: int) -> dict:
     nets = {c: BUILD / "pex" / c / f"{c}.pex.spice" for c in cell_names()
             if c != "TAP" and not is_level_shifter(c)}
     return characterize_library(BUILD, LIB, nets, jobs=min(jobs, 2), require_extracted=True,
-                                report=BUILD / "reports" / "inv_x1_vs_kit.md")
+                                report=BUILD / "reports" / "cells_vs_kit.md")
 
 
 def stage_lef(jobs: int) -> dict:

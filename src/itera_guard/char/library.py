@@ -60,7 +60,8 @@ def characterize_library(build_dir: Path, lib_dir: Path, netlists: dict | None =
     netlists: {cell: path} of the netlist to simulate (the extracted build/pex/<cell>/<cell>.pex.spice);
     None: default_netlists(build_dir), i.e. the extraction where it exists, else the hand-written
     CDL (the Liberty cell comment names the file). require_extracted: refuse any CDL fallback.
-    report: if given (reports/inv_x1_vs_kit.md), also write the INV_X1-against-kit report there.
+    report: if given (build/reports/cells_vs_kit.md), also write the comparison with the nearest kit
+    cells there (itera_guard.char.kit_compare; our side extracted if require_extracted).
     gds_dir: where <cell>.gds gives the width (default build_dir/gds).
     Returns {"lib": path, "verilog": path, "seconds": s, "cells": {cell: netlist}}.
     """
@@ -88,8 +89,7 @@ def characterize_library(build_dir: Path, lib_dir: Path, netlists: dict | None =
     res = dict(lib=str(lib), verilog=str(ver), cells=used)
     if report:
         from .kit_compare import write_report
-        net = netlist_for("INV_X1", netlists.get("INV_X1"), build_dir)
-        res["report"] = str(write_report(lib, net, build_dir / "char" / "kit_compare", Path(report)))
+        res["report"] = str(write_report(build_dir, Path(report), require_extracted))
     res["seconds"] = round(time.monotonic() - t0, 1)
     (build_dir / "char").mkdir(parents=True, exist_ok=True)
     (build_dir / "char" / "library.json").write_text(json.dumps(res, indent=1))

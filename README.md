@@ -81,7 +81,7 @@ none is replaced.
       flow.py    the OpenROAD block and its judges
     flow/        spec.yaml (clock, I/O delays, derates, limits, corner-RC), platform overrides, block
     lib/         committed views: ig13.lef, ig13_typ_1p20V_25C.lib, ig13.v, ig13.cdl
-    reports/     short committed reports (inv_x1_vs_kit.md, block.md, shifters.md)
+    reports/     short committed reports (cells_vs_kit.md, block.md, shifters.md)
     tests/       test_*.py; cases/ (our inputs), fixtures/ (taken from elsewhere)
 
 Build outputs (GDS, DRC/LVS databases, extracted netlists, flow runs) go to `build/` and are never
