@@ -409,3 +409,10 @@ def test_spice_bench_pins_are_mapped():
     with pytest.raises(spice.SpiceError, match="pin"):
         spice.CellNetlist(ROOT / "x.spice", "sg13g2_xor2_1", ("X", "A", "B", "VDD", "VSS")).instance(
             "u", {"A": "a", "B": "b", "Y": "y", "VDD": "vdd", "VSS": "vss"})
+
+
+def test_build_refuses_our_schematic_when_extraction_required(tmp_path):
+    """The build (require_extracted) compares extracted against extracted, never our schematic."""
+    with pytest.raises(kit_compare.KitCompareError, match=r"pex/INV_X1/INV_X1\.pex\.spice: no extracted netlist of INV_X1"):
+        kit_compare.our_netlist("INV_X1", tmp_path, require_extracted=True)
+    assert kit_compare.our_netlist("INV_X1", tmp_path).path.suffix == ".spice"   # the CDL, converted
