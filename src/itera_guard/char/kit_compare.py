@@ -251,8 +251,9 @@ def _net_values(pair: Pair, cells: dict, inputs: dict) -> dict:
 
 
 def kit_path(pair: Pair, arc: Arc, cells: dict | None = None) -> list[tuple]:
-    """The arc's path through the kit netlist: [(inst, input pin, output pin, when)], each stage's
-    timing group the one whose `when` holds for the held inputs (one path, one group, or an error)."""
+    """The arc's path through the kit netlist: [(inst, input pin, output pin, (when, sense, group))],
+    each stage's timing group the one whose `when` holds for the held inputs, else the one without
+    a `when` (one path, one unate group per stage, or an error)."""
     cells = cells or _kit_cells(pair.kit_cells())
     vals = _net_values(pair, cells, {**arc.side, arc.pin: 0})   # nets carry our pin names at the ports
     paths, todo = [], [(arc.pin, [])]
