@@ -285,6 +285,13 @@ def test_kit_path_picks_the_when_that_holds(kit):
 
 # ------------------------------------------------------------ areas
 
+def _our_view(cell):
+    """Our cell as the LEF writer reads it from build/gds (SIZE, pins, OBS; the LEF equals it, gated)."""
+    from itera_guard.views.lef import cell_list, read_cell
+    meta = next(m for m in cell_list() if m["name"] == cell)
+    return read_cell(ROOT / "build" / "gds" / f"{cell}.gds", meta)
+
+
 def _lef_size(path, macro):
     m = re.search(rf"^MACRO {macro}\s*$.*?^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", path.read_text(), re.M | re.S)
     return float(m.group(1)), float(m.group(2))
@@ -307,7 +314,8 @@ def test_area_table(kit):
         if not gds.is_file():
             assert (ours_wh, ours_a, ratio) == ("no layout yet", "-", "-")
             continue
-        w, h = _lef_size(ROOT / "lib" / "ig13.lef", cell)
+        cv = _our_view(cell)
+        w, h = cv.width / 1000, cv.height / 1000
         assert ours_wh == f"{w:.2f} x {h:.2f}" and float(ours_a) == pytest.approx(w * h, abs=6e-5)
         assert float(ratio) == pytest.approx(w * h / (kw * kh), abs=6e-4)
     assert rows["INV_X1"][7] == "1.111"   # same width, 4.20 against 3.78 um
@@ -317,26 +325,39 @@ def test_area_table(kit):
 
 def _rules(kit):
     r = json.loads((kit / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json").read_text())["drc_rules"]
-    return {k: round(float(r[k]) * 1000) for k in ("V1_a", "V1_b", "V1_c", "V1_c1")}
+    return {k: round(float(r[k]) * 1000) for k in ("V1_a", "V1_b", "V1_c", "V1_c1", "Mn_b")}
 
 
-def eroded_count(pin: db.Region, width: int, pitch: int, offset: int, rules: dict, grid: int = 5) -> int:
+def _spans(region: db.Region, x: int, grow_x: int, grow_y: int, grid: int) -> list[tuple[int, int]]:
+    """Closed y intervals (on the grid) where the region grown (or shrunk) by (grow_x, grow_y) meets x."""
+    out = []
+    for poly in region.merged().sized(grow_x, grow_y, 2).each():
+        for t in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            b = t.bbox()
+            if b.left <= x <= b.right:
+                out.append((math.ceil(b.bottom / grid) * grid, b.top // grid * grid))
+    return out
+
+
+def eroded_count(pin: db.Region, width: int, pitch: int, offset: int, rules: dict,
+                 m2: db.Region | None = None, grid: int = 5) -> int:
     """Access points by erosion: the pin region shrunk by each landing's half sizes is where a via
-    centre may go; per track the centres form closed y intervals, taken greedily min_dy apart."""
+    centre may go, the cell's Metal2 grown by M2.b plus the half sizes is where it may not; per
+    track the centres form closed y intervals, taken greedily min_dy apart."""
     h = rules["V1_a"] // 2
     lands = ((h + rules["V1_c"], h + rules["V1_c1"]), (h + rules["V1_c1"], h + rules["V1_c"]))
     step = math.ceil((rules["V1_a"] + rules["V1_b"]) / grid) * grid
     n, x = 0, offset
     while x < width:
-        spans = []
+        ys = set()
         for dx, dy in lands:
             # 1 nm short of the landing, so an exact fit keeps a (thin) region; grid points decide
-            for poly in pin.merged().sized(1 - dx, 1 - dy, 2).each():
-                for t in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-                    b = t.bbox()
-                    if b.left <= x <= b.right:
-                        spans.append((math.ceil(b.bottom / grid) * grid, b.top // grid * grid))
-        ys = sorted({y for lo, hi in spans for y in range(lo, hi + 1, grid)})
+            ok = {y for lo, hi in _spans(pin, x, 1 - dx, 1 - dy, grid) for y in range(lo, hi + 1, grid)}
+            if m2 is not None and not m2.is_empty():   # a landing M2.b - 1 or nearer touches: refused
+                ok -= {y for lo, hi in _spans(m2, x, rules["Mn_b"] - 1 + dx, rules["Mn_b"] - 1 + dy, grid)
+                       for y in range(lo, hi + 1, grid)}
+            ys |= ok
+        ys = sorted(ys)
         last = None
         for y in ys:
             if last is None or y - last >= step:
@@ -360,6 +381,19 @@ def _lef_pin(path, macro, pin) -> db.Region:
     return reg.merged()
 
 
+def _lef_obs_m2(path, macro) -> db.Region:
+    blk = re.search(rf"^MACRO {macro}\s*$(.*?)^END {macro}", path.read_text(), re.M | re.S).group(1)
+    m = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", blk, re.M | re.S)
+    reg, layer = db.Region(), None
+    for ln in (m.group(1) if m else "").splitlines():
+        lm = re.match(r"\s*LAYER (\w+)", ln)
+        layer = lm.group(1) if lm else layer
+        rm = re.match(r"\s*RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)", ln)
+        if rm and layer == "Metal2":
+            reg.insert(db.Box(*[round(float(v) * 1000) for v in rm.groups()]))
+    return reg.merged()
+
+
 def test_access_point_table(kit):
     rows = _table("| our cell | pin | ours | kit cell")
     rules = _rules(kit)
@@ -372,13 +406,15 @@ def test_access_point_table(kit):
             assert (pin, ours) == ("-", "no layout yet")
             continue
         assert (kcell, kpin) == (pair.kit, pair.pinmap[pin])
-        w, _ = _lef_size(ROOT / "lib" / "ig13.lef", cell)
-        assert int(ours) == eroded_count(_lef_pin(ROOT / "lib" / "ig13.lef", cell, pin), round(w * 1000),
-                                         480, 240, rules), (cell, pin)
-        kw, _ = _lef_size(kit_lef, kcell)
-        assert int(k_lef) == eroded_count(_lef_pin(kit_lef, kcell, kpin), round(kw * 1000), 480, 0, rules)
-        gpins = kit_compare.gds_pin_metal1(kit / kit_compare.KIT_GDS, kcell)
-        assert int(k_gds) == eroded_count(gpins[kpin], round(kw * 1000), 480, 0, rules)
+        cv = _our_view(cell)
+        from itera_guard.views.pinaccess import _region
+        assert int(ours) == eroded_count(_region(cv.pins[pin]["Metal1"]), cv.width, 480, 240, rules,
+                                         _region(cv.obs.get("Metal2", []))), (cell, pin)
+        kw = round(_lef_size(kit_lef, kcell)[0] * 1000)
+        assert int(k_lef) == eroded_count(_lef_pin(kit_lef, kcell, kpin), kw, 480, 0, rules,
+                                          _lef_obs_m2(kit_lef, kcell)), (cell, pin)
+        gpins, gm2 = kit_compare.gds_pin_metal1(kit / kit_compare.KIT_GDS, kcell)
+        assert int(k_gds) == eroded_count(gpins[kpin], kw, 480, 0, rules, gm2), (cell, pin)
     assert seen == {c for c, p in PAIRS.items() if p.single}
     assert "pitch 0.48, offset 0.00, `$KIT/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`" in REPORT.read_text()
 
@@ -386,18 +422,37 @@ def test_access_point_table(kit):
 def test_eroded_count_agrees_with_the_judge_on_planted_pins(kit):
     """The two counting methods agree on shapes near the limits (a pin one landing long, one grid
     shorter, an L shape, two pads closer than a via pitch)."""
-    from itera_guard.views.pinaccess import access_points, via1_rules
+    from itera_guard.views.pinaccess import M2_B, access_points, via1_rules
     rules = via1_rules()
-    assert rules == _rules(kit)
-    shapes = [[(155, 100, 325, 390)], [(155, 100, 325, 385)], [(155, 100, 325, 800)],
-              [(100, 100, 900, 310), (700, 100, 900, 1200)], [(150, 100, 330, 390), (150, 500, 330, 790)]]
-    for rects in shapes:
-        reg = db.Region()
-        for r in rects:
-            reg.insert(db.Box(*r))
-        for pitch, off in ((480, 240), (480, 0)):
-            assert len(access_points(reg, 1440, 3780, rules, tracks=(pitch, off))) == \
-                eroded_count(reg, 1440, pitch, off, rules), (rects, off)
+    mine = _rules(kit)
+    assert rules == {k: v for k, v in mine.items() if k != "Mn_b"} and mine["Mn_b"] == M2_B
+    # pins around the track x = 240 (a landing is 210 x 290 or 290 x 210): one landing exactly, one grid
+    # short, two landings exactly 410 apart, an L, two pads one grid too close for two vias, and apart
+    shapes = [[(135, 100, 345, 390)], [(135, 100, 345, 385)], [(135, 100, 345, 800)],
+              [(100, 100, 900, 310), (95, 100, 385, 1200)], [(135, 100, 345, 390), (135, 505, 345, 795)],
+              [(135, 100, 345, 390), (135, 510, 345, 800)]]
+    # the cell's own Metal2: none; M2.b from the landing exactly, and 5 nm nearer; over the landing
+    m2s = [None, [(555, 0, 755, 400)], [(550, 0, 755, 400)], [(200, 200, 300, 300)]]
+    want = {}
+    for k, rects in enumerate(shapes):
+        for j, m2 in enumerate(m2s):
+            for off in (240, 0):   # the same geometry moved onto the track x = 480 of the offset-0 grid
+                dx = 480 - 240 if off == 0 else 0
+                reg = _boxes([(a + dx, b, c + dx, d) for a, b, c, d in rects])
+                obs = None if m2 is None else _boxes([(a + dx, b, c + dx, d) for a, b, c, d in m2])
+                n = len(access_points(reg, 1440, 3780, rules, m2_obs=obs, tracks=(480, off)))
+                assert n == eroded_count(reg, 1440, 480, off, mine, obs), (rects, m2, off)
+                want[(k, j, off)] = n
+    assert [want[(k, 0, 240)] for k in range(len(shapes))] == [1, 0, 2, 4, 1, 2]   # the L: tracks 240 and 720
+    assert [want[(0, j, 240)] for j in range(len(m2s))] == [1, 1, 0, 0]
+    assert all(want[(k, j, 240)] == want[(k, j, 0)] for k in range(len(shapes)) for j in range(len(m2s)))
+
+
+def _boxes(rects) -> db.Region:
+    reg = db.Region()
+    for r in rects:
+        reg.insert(db.Box(*r))
+    return reg
 
 
 def test_spice_bench_pins_are_mapped():

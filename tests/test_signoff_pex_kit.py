@@ -89,11 +89,14 @@ def test_device_count_gate(kit_files, tmp_path, delta, ok):
 
 
 def test_our_cells_unchanged_by_the_library_mode(kit, tmp_path):
-    """For our cell GDS (one top cell) both modes give the same netlist."""
+    """For our cell GDS (one top cell) both modes give the same netlist (the same elements: Magic
+    numbers and orders its coupling capacitors differently from run to run)."""
     src = ROOT / "build" / "gds" / "INV_X1.gds"
     if not src.is_file():
         pytest.fail(f"{src} missing: run `make lib` (the layout stage) first")
     shutil.copy(src, tmp_path / "INV_X1.gds")
     a = extract(tmp_path / "INV_X1.gds", "INV_X1", tmp_path / "a")
     b = extract(tmp_path / "INV_X1.gds", "INV_X1", tmp_path / "b", only_cell=True, expected_devices=2)
-    assert a.path.read_text() == b.path.read_text()
+    def elements(path):
+        return sorted(" ".join(ln.split()[1:]) for ln in path.read_text().splitlines() if ln and ln[0] in "XRC")
+    assert elements(a.path) == elements(b.path) and len(elements(a.path)) == sum(a.counts.values())

@@ -313,14 +313,22 @@ def kit_area(cell: str) -> float:
 
 # ---------------------------------------------------------------- area and pin access
 
-def boundary(gds: Path, cell: str) -> tuple[int, int]:
-    """(width, height) in nm of the prBoundary (189/4) of `cell` in `gds`."""
+def _gds_cell(gds: Path, cell: str):
     ly = read_gds(gds, KitCompareError, f"GDS of {cell}")
     c = ly.cell(cell)
     if c is None:
         raise KitCompareError(f"{gds}: no cell {cell}")
-    li = ly.find_layer(189, 4)
-    r = db.Region() if li is None else db.Region(c.begin_shapes_rec(li)).merged()
+    return ly, c
+
+
+def _layer(ly, c, layer: int, datatype: int) -> db.Region:
+    li = ly.find_layer(layer, datatype)
+    return db.Region() if li is None else db.Region(c.begin_shapes_rec(li)).merged()
+
+
+def boundary(gds: Path, cell: str) -> tuple[int, int]:
+    """(width, height) in nm of the prBoundary (189/4) of `cell` in `gds`."""
+    r = _layer(*_gds_cell(gds, cell), 189, 4)
     if r.count() != 1 or not r[0].is_box():
         raise KitCompareError(f"{gds}: cell {cell} needs one prBoundary (189/4) rectangle, has {r.count()}")
     return r.bbox().width(), r.bbox().height()
@@ -355,13 +363,11 @@ def our_tracks() -> tuple[int, int]:
     return round(v["pitch"] * 1000), round(v["offset"] * 1000)
 
 
-def gds_pin_metal1(gds: Path, cell: str) -> dict[str, db.Region]:
-    """{pin: Metal1 pin-shape region} of `cell` in `gds`: 8/2 shapes named by the 8/25 text inside."""
-    ly = read_gds(gds, KitCompareError, f"GDS of {cell}")
-    c = ly.cell(cell)
-    if c is None:
-        raise KitCompareError(f"{gds}: no cell {cell}")
-    pins = db.Region(c.begin_shapes_rec(ly.layer(8, 2))).merged()
+def gds_pin_metal1(gds: Path, cell: str) -> tuple[dict[str, db.Region], db.Region]:
+    """({pin: Metal1 pin-shape region}, Metal2 drawing) of `cell` in `gds`: the 8/2 shapes named by
+    the 8/25 text inside, and 10/0 (the cell's own Metal2, which a Via1 landing must keep M2.b from)."""
+    ly, c = _gds_cell(gds, cell)
+    pins = _layer(ly, c, 8, 2)
     texts = list(db.Texts(c.begin_shapes_rec(ly.layer(8, 25))).each())
     res: dict[str, db.Region] = {}
     for poly in pins.each():
@@ -369,17 +375,18 @@ def gds_pin_metal1(gds: Path, cell: str) -> dict[str, db.Region]:
         if len(names) != 1:
             raise KitCompareError(f"{gds}: cell {cell} Metal1 pin shape {poly.bbox()} carries labels {sorted(names)}")
         res.setdefault(names.pop(), db.Region()).insert(poly)
-    return {k: v.merged() for k, v in res.items()}
+    return {k: v.merged() for k, v in res.items()}, _layer(ly, c, 10, 0)
 
 
-def count_access(region: db.Region, width: int, height: int, tracks: tuple[int, int]) -> int:
+def count_access(region: db.Region, width: int, height: int, tracks: tuple[int, int], m2: db.Region) -> int:
     from itera_guard.views.pinaccess import access_points, via1_rules
-    return len(access_points(region, width, height, via1_rules(), tracks=tracks))
+    return len(access_points(region, width, height, via1_rules(), m2_obs=m2, tracks=tracks))
 
 
 def pin_access(pair: Pair, build_dir: Path) -> list[dict] | None:
     """Access points per signal pin: ours (GDS pin shapes = LEF pins, gated) on our tracks; the kit
-    cell's LEF pins and its GDS pin shapes on its own tracks. None before our layout exists."""
+    cell's LEF pins (and LEF Metal2 OBS) and its GDS pin shapes (and Metal2) on its own tracks.
+    None before our layout exists."""
     from itera_guard.views.lef import read_lef
     from itera_guard.views.pinaccess import _region
     gds = Path(build_dir) / "gds" / f"{pair.ours}.gds"
@@ -388,9 +395,10 @@ def pin_access(pair: Pair, build_dir: Path) -> list[dict] | None:
     kit = kit_root()
     w, h = boundary(gds, pair.ours)
     kw, kh = kit_lef_size(pair.kit)
-    ours = gds_pin_metal1(gds, pair.ours)
-    kit_gds = gds_pin_metal1(kit / KIT_GDS, pair.kit)
-    kit_lef = read_lef(kit / KIT_LEF)["macros"][pair.kit]["pins"]
+    ours, ours_m2 = gds_pin_metal1(gds, pair.ours)
+    kit_gds, kit_gds_m2 = gds_pin_metal1(kit / KIT_GDS, pair.kit)
+    mac = read_lef(kit / KIT_LEF)["macros"][pair.kit]
+    kit_lef, kit_lef_m2 = mac["pins"], _region(mac["obs"].get("Metal2", []))
     spec = load_cell(pair.ours)
     rows = []
     for p in [*spec.inputs, *spec.outputs]:
@@ -398,9 +406,10 @@ def pin_access(pair: Pair, build_dir: Path) -> list[dict] | None:
         if p not in ours or kp not in kit_gds or "Metal1" not in kit_lef.get(kp, {}).get("rects", {}):
             raise KitCompareError(f"pin {p}/{kp}: no Metal1 pin shape in {gds} or in the kit's {pair.kit}")
         rows.append(dict(pin=p, kit_pin=kp,
-                         ours=count_access(ours[p], w, h, our_tracks()),
-                         kit_lef=count_access(_region(kit_lef[kp]["rects"]["Metal1"]), kw, kh, kit_tracks()),
-                         kit_gds=count_access(kit_gds[kp], kw, kh, kit_tracks())))
+                         ours=count_access(ours[p], w, h, our_tracks(), ours_m2),
+                         kit_lef=count_access(_region(kit_lef[kp]["rects"]["Metal1"]), kw, kh, kit_tracks(),
+                                              kit_lef_m2),
+                         kit_gds=count_access(kit_gds[kp], kw, kh, kit_tracks(), kit_gds_m2)))
     return rows
 
 
@@ -525,8 +534,8 @@ def report_text(results: list[dict], point=POINT) -> str:
                 for i in r["pair"].insts) + ".", ""]
     L += ["## Pin access", "",
           "Access points per signal pin by our pin-access judge (`itera_guard.views.pinaccess`: a Via1 "
-          "centred on a Metal2 track, its Metal1 landing inside the pin, every pair able to hold a via "
-          f"at once). Ours on our Metal2 tracks (pitch {_um(opitch)}, offset {_um(ooff)}, "
+          "centred on a Metal2 track, its Metal1 landing inside the pin, its Metal2 landing M2.b from "
+          f"the cell's own Metal2, every pair able to hold a via at once). Ours on our Metal2 tracks (pitch {_um(opitch)}, offset {_um(ooff)}, "
           "`tech/template.yaml`), on our pin shapes (the LEF equals them, gated); the kit's on its own "
           f"Metal2 tracks (pitch {_um(pitch)}, offset {_um(off)}, `$KIT/{KIT_TECH_LEF}`), once on its LEF "
           "pin rectangles and once on its GDS pin shapes (8/2, smaller than the LEF pins in some cells).", "",

@@ -64,7 +64,7 @@ Composition (KIT_FA): u1 sg13g2_xor2_1 (A=A, B=B, X=P); u2 sg13g2_xor2_1 (A=P, B
 
 ## Pin access
 
-Access points per signal pin by our pin-access judge (`itera_guard.views.pinaccess`: a Via1 centred on a Metal2 track, its Metal1 landing inside the pin, every pair able to hold a via at once). Ours on our Metal2 tracks (pitch 0.48, offset 0.24, `tech/template.yaml`), on our pin shapes (the LEF equals them, gated); the kit's on its own Metal2 tracks (pitch 0.48, offset 0.00, `$KIT/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`), once on its LEF pin rectangles and once on its GDS pin shapes (8/2, smaller than the LEF pins in some cells).
+Access points per signal pin by our pin-access judge (`itera_guard.views.pinaccess`: a Via1 centred on a Metal2 track, its Metal1 landing inside the pin, its Metal2 landing M2.b from the cell's own Metal2, every pair able to hold a via at once). Ours on our Metal2 tracks (pitch 0.48, offset 0.24, `tech/template.yaml`), on our pin shapes (the LEF equals them, gated); the kit's on its own Metal2 tracks (pitch 0.48, offset 0.00, `$KIT/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`), once on its LEF pin rectangles and once on its GDS pin shapes (8/2, smaller than the LEF pins in some cells).
 
 | our cell | pin | ours | kit cell | kit pin | kit, LEF pins | kit, GDS pin shapes |
 |---|---|---|---|---|---|---|
