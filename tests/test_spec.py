@@ -44,8 +44,8 @@ def test_spec_rc_is_the_kit_platform_typical():
 
 
 SDC_EDITS = [  # (what, pattern, replacement): each 1 ps / one step past the spec
-    ("period", r"-period 1\.0000", "-period 1.0010"),
-    ("period", r"-period 1\.0000", "-period 0.9990"),
+    ("period", r"-period 2\.0000", "-period 2.0010"),
+    ("period", r"-period 2\.0000", "-period 1.9990"),
     ("input_delay", r"set_input_delay 0\.2000", "set_input_delay 0.2010"),
     ("output_delay", r"set_output_delay 0\.2000", "set_output_delay 0.1990"),
     ("input_transition", r"set_input_transition 0\.0500", "set_input_transition 0.0510"),
@@ -117,7 +117,7 @@ def test_core_off_the_site_grid_fails(worker_dir):
     (lambda s: s["clock"].__setitem__("period", "1ns"), "clock.period"),
     (lambda s: s["limits"].__setitem__("max_fanout", 8.5), "max_fanout"),
     (lambda s: s["derate"].__setitem__("early", 1.01), "derate"),
-    (lambda s: s["io"].__setitem__("input_delay", 0.9), "io delays"),
+    (lambda s: s["io"].__setitem__("input_delay", 1.8), "io delays"),  # 1.8 + 0.2 = the period
     (lambda s: s["corners"][0]["layers"]["Metal2"].__setitem__("c", 0), "Metal2.c"),
 ])
 def test_bad_spec_names_file_and_fault(worker_dir, edit, word):
@@ -128,6 +128,14 @@ def test_bad_spec_names_file_and_fault(worker_dir, edit, word):
     with pytest.raises(SpecError) as e:
         load_spec(f)
     assert str(f) in str(e.value) and word in str(e.value)
+
+
+def test_io_delays_just_inside_the_period_load(worker_dir):
+    raw = yaml.safe_load(SPEC_FILE.read_text())
+    raw["io"]["input_delay"] = raw["clock"]["period"] - raw["io"]["output_delay"] - 0.001
+    f = worker_dir / "spec_io_inside.yaml"
+    f.write_text(yaml.safe_dump(raw))
+    assert load_spec(f)["io"]["input_delay"] == raw["io"]["input_delay"]
 
 
 # ------------------------------------------------------------------ the limits judge

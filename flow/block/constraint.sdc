@@ -1,7 +1,7 @@
 # IG_SPINE: written by itera_guard.flow from flow/spec.yaml; edit the spec, not this file.
 # No flip-flops yet: the I/O paths are timed against a virtual clock.
 current_design IG_SPINE
-create_clock -name vclk -period 1.0000
+create_clock -name vclk -period 2.0000
 set_input_delay 0.2000 -clock vclk [all_inputs]
 set_output_delay 0.2000 -clock vclk [all_outputs]
 set_input_transition 0.0500 [all_inputs]

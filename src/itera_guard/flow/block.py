@@ -25,7 +25,7 @@ def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, re
     report=None) reports/block.md; returns the verdict dict ('ok' True only if every gate passed)."""
     from ..views.lef import read_lef
 
-    build_dir = Path(build_dir)
+    build_dir = Path(build_dir).resolve()  # ORFS runs in its own folder: relative paths would break
     flow_dir = build_dir / "flow"
     flow_dir.mkdir(parents=True, exist_ok=True)
     verdict_file = flow_dir / "verdict.json"

@@ -51,7 +51,7 @@ def run_orfs(flow_dir: Path, lib: dict, cores: int = NUM_CORES, seed: int = OR_S
     for k, v in lib.items():
         if not Path(v).is_file():
             raise FlowError(f"{v}: library file {k} not found (build the library first)")
-    flow_dir = Path(flow_dir)
+    flow_dir = Path(flow_dir).resolve()
     prepare_platform(flow_dir)
     work = flow_dir / "run"
     if work.exists():

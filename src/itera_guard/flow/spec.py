@@ -287,7 +287,7 @@ def library_files(gds_dir: Path | None = None) -> dict[str, str]:
     g = Path(gds_dir) if gds_dir else ROOT / "build" / "gds"
     d = {"IG_LEF": ROOT / "lib" / "ig13.lef", "IG_LIB": ROOT / "lib" / "ig13_typ_1p20V_25C.lib",
          "IG_GDS": g / "ig13.gds", "IG_CDL": ROOT / "lib" / "ig13.cdl"}
-    return {k: os.environ.get(k, str(v)) for k, v in d.items()}
+    return {k: str(Path(os.environ.get(k, str(v))).resolve()) for k, v in d.items()}  # ORFS runs elsewhere
 
 
 # ----------------------------------------------------------------------------- the block's cells
