@@ -106,8 +106,8 @@ def test_access_faults(block, worker_dir):
 
 
 def test_netlist_faults(block, worker_dir):
-    _, _, _, d = block
-    lef = read_lef(ROOT / "lib" / "ig13.lef")
+    v, _, _, d = block
+    lef = read_lef(Path(v["inputs"]["IG_LEF"]))  # the LEF the flow read
     df = d["results"] / "6_final.def"
     want, rows = block_instances(), row_cells()
     assert judge_netlist(df, lef, want, rows)["ok"]
