@@ -11,7 +11,8 @@ import yaml
 
 from itera_guard import ROOT
 from itera_guard.views.lef import LEF_FILE, lef_text
-from itera_guard.views.pinaccess import check_lef_vs_gds, check_pin_access, gate, via1_rules
+from itera_guard.views.pinaccess import (check_lef_vs_gds, check_pin_access, gate, template_min_points,
+                                         via1_rules)
 
 from test_lef_views import cells_dir, draw_cell
 
@@ -22,14 +23,48 @@ def test_kit_via1_rules(kit):
     assert via1_rules(kit) == {"V1_a": 190, "V1_b": 220, "V1_c": 10, "V1_c1": 50}
 
 
+def _signal_pins():
+    from itera_guard.layout.build import cell_names, cell_spec
+    return {f"{c}/{p}" for c in cell_names() for p in [*cell_spec(c)["inputs"], *cell_spec(c)["outputs"]]}
+
+
 def test_library_passes(kit):
     r = gate(kit=kit)
     assert r["ok"], r["faults"]
-    assert set(r["points"]) == {f"{c}/{p}" for c in ("INV_X1", "LS_DIODE_X1", "LS_DIODE_NOTD_X1")
-                                for p in ("A", "Y")}
+    assert set(r["points"]) == _signal_pins()
     for k, pts in r["points"].items():
-        assert len(pts) >= 2, (k, pts)
+        assert len(pts) >= template_min_points(), (k, pts)
         assert all((x - 240) % 480 == 0 for x, _ in pts), pts
+
+
+def test_minimum_comes_from_the_template(kit, monkeypatch):
+    """signal_metal1.min_access_points is read: one more than the library's fewest fails the gate,
+    the fewest itself passes (a setting no check reads would pass both)."""
+    from itera_guard.template import load
+    _, points = check_pin_access(kit=kit)
+    fewest = min(len(p) for p in points.values())
+    t = load()
+    monkeypatch.setitem(t.raw["signal_metal1"], "min_access_points", fewest)
+    assert check_pin_access(kit=kit)[0] == []
+    monkeypatch.setitem(t.raw["signal_metal1"], "min_access_points", fewest + 1)
+    faults, _ = check_pin_access(kit=kit)
+    assert faults and all(f"need {fewest + 1}" in f for f in faults)
+
+
+def test_access_under_own_metal2_is_not_counted(kit):
+    """A Via1 spot whose Metal2 landing would come within M2.b of the cell's own Metal2 (OBS) is no
+    access point: 0.21 um away counts, 0.205 um does not."""
+    import klayout.db as kdb
+    from itera_guard.views.pinaccess import access_points
+    pin = kdb.Region(kdb.Box(240 - 105, 1000, 240 + 105, 2000))
+    rules = via1_rules(kit)
+    free = access_points(pin, 1440, 4200, rules)
+    assert free
+    lowest = min(y for _, y in free)
+    for gap, kept in ((210, True), (205, False)):
+        obs = kdb.Region(kdb.Box(0, 0, 1440, lowest - 145 - gap))
+        pts = access_points(pin, 1440, 4200, rules, m2_obs=obs)
+        assert ((240, lowest) in pts) == kept, (gap, pts)
 
 
 def _case_lib(root: Path, a_rect) -> tuple[Path, Path, Path]:

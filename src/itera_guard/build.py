@@ -33,12 +33,24 @@ LIB = BUILD / "lib"
 STAGES = ["layout", "cdl", "signoff", "shifters", "char", "lef", "block"]
 
 
+def _write_cell(name: str) -> tuple[str, float]:
+    from itera_guard.layout import build as lb
+    t0 = time.monotonic()
+    p = lb.write_cell(name, BUILD / "gds")
+    return str(p), round(time.monotonic() - t0, 1)
+
+
 def stage_layout(jobs: int) -> dict:
+    """Every cell in its own process (one core each, `jobs` at once); the seconds per cell are kept."""
+    from concurrent.futures import ProcessPoolExecutor
     from itera_guard.layout import build as lb
     out = BUILD / "gds"
-    paths = [lb.write_cell(n, out) for n in lb.cell_names()]
+    names = lb.cell_names()
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(names)))) as ex:
+        done = dict(zip(names, ex.map(_write_cell, names)))
+    paths = [Path(done[n][0]) for n in names]
     lb.merge(paths, out / "ig13.gds")
-    return {"gds": [str(p) for p in paths]}
+    return {"gds": [str(p) for p in paths], "cell_seconds": {n: done[n][1] for n in names}}
 
 
 def stage_cdl(jobs: int) -> dict:

@@ -67,7 +67,12 @@ def make_cell(ly: db.Layout, name: str, cdl: Path | None = None) -> db.Cell:
             shutil.copy(pinned, pf)
         _, _, shapes, lc = lcgen.place_and_route(cdl, name, pf)
         if pinned is not None and not pinned.is_file() and pf.is_file():
-            shutil.copy(pf, pinned)      # a new cell's first placement, to be committed
+            # a new cell's first placement goes to build/, never into cells/: the user commits it
+            fresh = ROOT / "build" / "placements" / f"{name}.json"
+            fresh.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(pf, fresh)
+            print(f"[layout] {name}: no pinned placement {pinned}; lclayout's is in {fresh}: "
+                  "copy it there and commit it to pin it")
     pins = list(spec["inputs"]) + list(spec["outputs"])
     return post.finish(ly, t, name, lc, pins, {"VDD": "VDD", "VSS": "VSS"})
 

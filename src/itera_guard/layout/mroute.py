@@ -35,7 +35,9 @@ COST_M2 = 2                             # per nm, against 1 for Metal1
 COST_M2_OFF = 3                         # per nm of Metal2 off the Metal2 tracks
 COST_M2_H = 1.2                           # per nm of horizontal Metal2 (it blocks the block's tracks)
 COST_VIA = 800
-ROUNDS = 40                             # negotiation rounds at most
+ROUNDS = 60                             # negotiation rounds at most
+PRES_GROWTH = 1.8                       # present-congestion factor per round
+HIST_STEP = 1000.0                      # history cost added to a fought-over element per round
 BUCKET = 1000
 VIA_KINDS = (("v", "v"), ("v", "h"), ("h", "v"), ("h", "h"))
 
@@ -154,14 +156,19 @@ class Router:
                     if f[0] == "via" and _dist(self.shapes[e][0][1], self.shapes[f][0][1]) < SPACING["Via1"]:
                         self.vconf[e].add(f)
         self.hard = defaultdict(set)
-        fixed = [(net, ln, b) for net, shapes in self.fixed.items() for ln, b in shapes]
-        fixed.append(("_edge", "Metal1", (-10 ** 6, -10 ** 6, self.keepout - SPACING["Metal1"], 10 ** 6)))
-        fixed.append(("_edge", "Metal1", (self.width - self.keepout + SPACING["Metal1"], -10 ** 6, 10 ** 6, 10 ** 6)))
+        fixed = [(net, ln, b) for net, shapes in self.fixed.items() for ln, b in shapes] + self._edge_boxes()
         for e, boxes in self.shapes.items():
             for ln, b in boxes:
                 for net, fl, fb in fixed:
                     if fl == ln and _dist(b, fb) < SPACING[ln]:
                         self.hard[e].add(net)
+
+    def _edge_boxes(self) -> list:
+        """The vertical-edge keep-out as fixed Metal1 of no net: kept at M1.b, so signal Metal1 stays
+        `keepout` from each edge."""
+        big, sp = 10 ** 6, SPACING["Metal1"]
+        return [("_edge", "Metal1", (-big, -big, self.keepout - sp, big)),
+                ("_edge", "Metal1", (self.width - self.keepout + sp, -big, big, big))]
 
     def inside(self, box: Box) -> list:
         """Nodes whose point lies inside (or on the edge of) a fixed box."""
@@ -356,17 +363,63 @@ class Router:
                 routes[net] = self.route_net(net, terms[net], owners, hist, pres)
                 for e in routes[net].elems:
                     owners[e].add(net)
-            fights = self.fights(routes)
+            fights = self.fights(routes) or self.gaps(routes)
             if not fights:
                 return routes
             for e in fights:
-                hist[e] += 300.0
-            pres *= 1.8
+                hist[e] += HIST_STEP
+            pres *= PRES_GROWTH
         worst = sorted({n for e in self.fights(routes) for n in owners.get(e, ())})
         err = LayoutError(f"nets {worst} still fight over the same room after {ROUNDS} rounds")
         err.routes = routes
         err.where_x = sorted((b[0] + b[2]) // 2 for e in self.fights(routes) for _, b in self.shapes[e][:1])
         raise err
+
+    def regions(self, routes) -> dict:
+        """{net: {layer: Region}} of every net as drawn: fixed shapes and routed elements."""
+        import klayout.db as db
+        out = {}
+        for net in set(routes) | set(self.fixed):
+            layers = defaultdict(db.Region)
+            for ln, b in self.fixed.get(net, []):
+                layers[ln].insert(db.Box(*b))
+            if net in routes:
+                for ln, bl in self.boxes(routes[net].elems).items():
+                    for b in bl:
+                        layers[ln].insert(db.Box(*b))
+            out[net] = {ln: r.merged() for ln, r in layers.items()}
+        return out
+
+    def gaps(self, routes) -> set:
+        """Elements beside a same-net gap below the spacing rule (a notch, or a near miss of two of
+        the net's own pieces) that cannot be filled without coming too close to another net: they
+        are fought over like a conflict, so the next round routes around them."""
+        import klayout.db as db
+        from itera_guard.layout.frame import close_gaps
+        regs = self.regions(routes)
+        bad = set()
+        for ln in ("Metal1", "Metal2"):
+            sp = SPACING[ln]
+            for net, layers in regs.items():
+                if net not in routes or ln not in layers:
+                    continue
+                others = db.Region()
+                if ln == "Metal1":                   # a fill keeps the edge keep-out too
+                    for _, fl, fb in self._edge_boxes():
+                        others.insert(db.Box(*fb))
+                for n2, l2 in regs.items():
+                    if n2 != net and ln in l2:
+                        others += l2[ln]
+                least = {"Metal1": 160, "Metal2": 200}[ln]                   # M1.a / M2.a
+                done = close_gaps(layers[ln], sp, others, least=least)
+                left = done.space_check(sp, False, db.Metrics.Euclidian) + \
+                    done.width_check(least, False, db.Metrics.Euclidian)
+                for ep in left.each():
+                    probe = (ep.first.bbox() + ep.second.bbox()).enlarged(sp)
+                    for e in routes[net].elems:
+                        if any(l == ln and probe.overlaps(db.Box(*b)) for l, b in self.shapes[e]):
+                            bad.add(e)
+        return bad
 
     def fights(self, routes) -> set:
         own = defaultdict(set)
@@ -384,6 +437,7 @@ class Router:
                     bad.add(e)          # a pin's own Metal2 may not cover its access spot either
             if e[0] == "via" and any(own.get(f) for f in self.vconf.get(e, ())):
                 bad.add(e)
+
         return bad
 
     def boxes(self, elems) -> dict[str, list]:

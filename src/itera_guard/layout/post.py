@@ -6,7 +6,8 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from itera_guard.layout.frame import draw_frame, draw_pin, layer
+from itera_guard.layout.devices import CONT, CONT_SP, contact_centres
+from itera_guard.layout.frame import close_gaps, draw_frame, draw_pin, layer
 from itera_guard.layout.lcgen import LayoutError
 from itera_guard.template import Template, um2dbu as d
 
@@ -76,6 +77,49 @@ def _endcaps(metal: dict[str, db.Region], conts: db.Region) -> None:
             r.insert(ycap)
             r.merge()
             break
+
+
+def _more_contacts(shapes, metal: dict[str, db.Region], conts: db.Region) -> db.Region:
+    """As many contacts as fit on every source/drain column (lclayout draws one): Cnt.a/b/c over the
+    column's Activ span at the contact's x, joined by the net's Metal1 with M1.c1 end caps. A contact
+    whose Metal1 would come within M1.b of another net is left out. Returns the added contacts."""
+    act = (db.Region(shapes["ndiffusion"]) + db.Region(shapes["pdiffusion"])).merged()
+    added = db.Region()
+    for lname in ("ndiff_contact", "pdiff_contact"):
+        for c in db.Region(shapes[lname]).each():
+            b = c.bbox()
+            x = b.center().x
+            net = next((n for n, r in metal.items() if (db.Region(b) - r).is_empty()), None)
+            if net is None:
+                continue
+            piece = [q.bbox() for q in (act & db.Region(db.Box(x - 80, -10**6, x + 80, 10**6))).merged().each()
+                     if q.bbox().overlaps(b)]
+            if not piece:
+                continue
+            others = db.Region()
+            for n, r in metal.items():
+                if n != net:
+                    others += r
+            raw_others = others.merged()
+            others = raw_others.sized(M1_SPACE - 1)
+            new = [y for y in contact_centres(piece[0].bottom, piece[0].top)
+                   if abs(y - b.center().y) >= CONT + CONT_SP]
+            for y in sorted(new, key=lambda y: abs(y - b.center().y)):
+                cb = db.Box(x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
+                if not (conts & db.Region(cb.enlarged(CONT_SP - 1))).is_empty():
+                    continue
+                lo, hi = min(y, b.center().y), max(y, b.center().y)
+                # as wide as the net's Metal1 over the first contact, so no jog is left between them
+                pad = (metal[net] & db.Region(db.Box(-10**6, b.bottom, 10**6, b.top))).merged()
+                pad_b = [q.bbox() for q in pad.each() if q.bbox().overlaps(b)][0]
+                bar = db.Box(min(pad_b.left, x - CONT // 2), lo - CONT // 2 - M1_ENDCAP,
+                             max(pad_b.right, x + CONT // 2), hi + CONT // 2 + M1_ENDCAP)
+                grown = close_gaps(metal[net] + db.Region(bar), M1_SPACE, raw_others)  # no notch
+                if others.interacting(grown - metal[net]).is_empty():
+                    metal[net] = grown
+                    added.insert(cb)
+                    conts = conts + db.Region(cb)
+    return added
 
 
 def _landing(t: Template, net: str, metal: dict[str, db.Region], width: int,
@@ -149,6 +193,10 @@ def finish(ly: db.Layout, t: Template, name: str, lc, signal_pins: list[str],
             if got is not None:
                 metal[p] = got
                 todo.remove(p)
+
+    # then as many contacts as fit on every source/drain column (after the pins' landing columns,
+    # which keep only the first contact's pad of a pin's wire)
+    cell.shapes(layer(ly, t, "Cont")).insert(_more_contacts(lc_shapes, metal, conts))
 
     keep = d(t["signal_metal1"]["edge_keepout"])
     inner = db.Region(db.Box(keep, -10**6, width - keep, 10**6))

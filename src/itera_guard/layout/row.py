@@ -26,7 +26,7 @@ import klayout.db as db
 
 from itera_guard.layout import mroute
 from itera_guard.layout.devices import CONT, CONT_ENC, Device, contact_centres, read_devices
-from itera_guard.layout.frame import draw_frame, draw_pin, layer
+from itera_guard.layout.frame import close_gaps, draw_frame, draw_pin, layer
 from itera_guard.layout.lcgen import LayoutError
 from itera_guard.template import Template, um2dbu as d
 
@@ -36,7 +36,7 @@ ACT_B, ACT_C, GAT_B, GAT_C = 210, 230, 180, 180
 PAD_HW = CONT // 2 + 70        # poly pad around a gate contact (Cnt.d)
 CNT_E = 140                    # gate contact to Activ
 STUB_HW, M1_CAP = 105, 50      # Metal1 over a contact column (0.21), M1.c1
-EDGE_ACT = ACT_B // 2          # Activ from a vertical cell edge (abutment keeps Act.b)
+MIN_WIDTH = {"Metal1": 160, "Metal2": 200}                      # M1.a / M2.a
 MIN_AREA = {"Metal1": 90000 * 1000, "Metal2": 144000 * 1000}   # M1.d / M2.d in nm^2
 SUPPLY = ("VDD", "VSS")
 CHANNEL_STEP = 210            # channel row step (rows start at the first one clear of the NMOS stubs)
@@ -119,12 +119,16 @@ class RowCell:
         dv = t["devices"]
         self.n_bot, self.p_top = d(dv["nmos_activ_bottom"]), d(dv["pmos_activ_top"])
         self.n_top_max, self.p_bot_min = d(dv["nmos_activ_top_max"]), d(dv["pmos_activ_bottom_min"])
+        self.edge_act = d(dv["activ_edge"])      # Activ from a vertical edge (a TAP's tie beside it)
         self.shapes: dict[str, db.Region] = defaultdict(db.Region)
         self.extra: dict[int, int] = {}          # gap index -> added space (nm), from routing retries
 
     # ------------------------------------------------------------ placement
     def place(self) -> None:
         placed = [n for r in ("n", "p") for g in (self.recipe.get(r) or []) for n in g]
+        unknown = [n for n in placed if n not in self.devs]
+        if unknown:
+            raise LayoutError(f"{self.where}: rows name {unknown[0]}, not a device of the CDL")
         dup = [n for n, c in Counter(placed).items() if c > 1]
         if dup:
             raise LayoutError(f"{self.where}: devices {dup} placed twice")
@@ -168,7 +172,7 @@ class RowCell:
             hl = rn.gates[k].hl
             hw = max(hl, PAD_HW)
             if k == 0:
-                x = EDGE_ACT + ACT_HW + CF + hl
+                x = self.edge_act + ACT_HW + CF + hl
             else:
                 ph = rn.gates[k - 1].hl
                 phw = max(ph, PAD_HW)
@@ -183,7 +187,7 @@ class RowCell:
                         need = max(need, ph + GAT_B + hl)
                 x = gx[-1] + need + spread.get(k, 0)
             gx.append(-(-x // 5) * 5)
-        right = gx[-1] + rn.gates[-1].hl + CF + ACT_HW + EDGE_ACT
+        right = gx[-1] + rn.gates[-1].hl + CF + ACT_HW + self.edge_act
         site = d(self.t.site_width)
         self.W = -(-right // site) * site
         shift = (self.W - right) // 2 // 5 * 5
@@ -340,12 +344,20 @@ class RowCell:
                 r = db.Region()
                 for b in boxes.get(ln, []):
                     r.insert(db.Box(*b))
-                r.merge()
-                if ln != "Via1" and not r.is_empty():
-                    # same-net gaps below the spacing rule become metal (no same-net notch)
-                    h = mroute.SPACING[ln] // 2
-                    r = (r.sized(h).sized(-h) + r).merged()
-                per_net[net][ln] = r
+                per_net[net][ln] = r.merged()
+        keep = d(self.t["signal_metal1"]["edge_keepout"])
+        big = 10 ** 6
+        edges = db.Region()                  # a fill keeps the edge keep-out too
+        edges.insert(db.Box(-big, -big, keep - mroute.SPACING["Metal1"], big))
+        edges.insert(db.Box(self.W - keep + mroute.SPACING["Metal1"], -big, big, big))
+        for ln in ("Metal1", "Metal2"):      # same-net gaps become metal (no notch), clear of others
+            for net in nets:
+                others = edges.dup() if ln == "Metal1" and net not in SUPPLY else db.Region()
+                for n2 in nets:
+                    if n2 != net:
+                        others += per_net[n2][ln]
+                per_net[net][ln] = close_gaps(per_net[net][ln], mroute.SPACING[ln], others,
+                                              least=MIN_WIDTH[ln])
         self._min_area(per_net)
         self.check(per_net)
         cell = self.ly.create_cell(self.name)
@@ -443,6 +455,13 @@ class RowCell:
                         if poly.area() * 1000 < MIN_AREA[ln] and not self._on_rail(poly):
                             raise LayoutError(f"{self.where}: {ln} of net {a} at {poly.bbox()} is below its "
                                               f"minimum area")
+                if ln != "Via1":
+                    least = MIN_WIDTH[ln]
+                    bad = ra.space_check(sp, False, db.Metrics.Euclidian) + \
+                        ra.width_check(least, False, db.Metrics.Euclidian)
+                    if not bad.is_empty():
+                        raise LayoutError(f"{self.where}: {ln} of net {a} has a gap below {sp / 1000} um or "
+                                          f"a neck below {least / 1000} um near {bad.polygons(1).bbox()}")
                 for b in nets[i + 1:]:
                     rb = per_net[b].get(ln, db.Region())
                     bad = (ra & rb) + ra.separation_check(rb, sp).polygons()

@@ -263,3 +263,36 @@ def rewrite_cdl(cdl, out, old: str, new: str) -> str:
         raise FaultError(f"{cdl}: '{old}' not found")
     Path(out).write_text(text.replace(old, new, 1))
     return f"{Path(cdl).name}: '{old}' -> '{new}'"
+
+
+def swap_labels(gds, cell: str, out, a: str, b: str) -> str:
+    """Swap the Metal1 labels (and pin shapes stay) of pins `a` and `b`: each names the other's net."""
+    ly, c = _open(gds, cell)
+    sh = c.shapes(_li(ly, "Metal1_label"))
+    texts = {s.text_string: s for s in sh.each() if s.is_text()}
+    for p in (a, b):
+        if p not in texts:
+            raise FaultError(f"{gds}: no Metal1 label '{p}' in {cell}")
+    ta, tb = texts[a].text_trans, texts[b].text_trans
+    texts[a].text_trans, texts[b].text_trans = tb, ta
+    ly.write(str(out))
+    return f"{cell}: labels {a} and {b} swapped"
+
+
+def remove_gate_contact(gds, cell: str, out, column: int) -> str:
+    """Remove the gate contact (Cont on GatPoly) of gate column `column`, counted from the left: the
+    net that reaches that gate is cut from it."""
+    ly, c = _open(gds, cell)
+    li = _li(ly, "Cont")
+    poly = _region(c, _li(ly, "GatPoly"))
+    act = _region(c, _li(ly, "Activ"))
+    gates = [p for p in db.Region(c.shapes(li)).each()
+             if not poly.interacting(db.Region(p)).is_empty() and act.interacting(db.Region(p)).is_empty()]
+    gates.sort(key=lambda p: p.bbox().left)
+    if not 0 <= column < len(gates):
+        raise FaultError(f"{gds}: {cell} has {len(gates)} gate contacts, not a column {column}")
+    victim = gates[column].bbox()
+    keep = db.Region(c.shapes(li)) - db.Region(victim)
+    _replace(c, li, keep)
+    ly.write(str(out))
+    return f"{cell}: gate contact of column {column} at {victim} removed"

@@ -1,0 +1,140 @@
+"""The row-cell generator (layout/row.py + layout/mroute.py): bad recipes stop with the file and the
+fault; built cells meet the issue's widths, hold as many contacts as fit on every source/drain column,
+and planted faults in XOR2_X1 and FA_X1 fail the kit LVS."""
+from __future__ import annotations
+
+import klayout.db as db
+import pytest
+
+from itera_guard import ROOT
+from itera_guard.layout.devices import contact_centres
+from itera_guard.layout.lcgen import LayoutError
+from itera_guard.layout.row import RowCell
+from itera_guard.signoff import faults
+from itera_guard.signoff.lvs import run_lvs
+from itera_guard.template import load
+
+CASES = ROOT / "tests" / "cases" / "row"
+WIDTH_SITES = {"XOR2_X1": 10, "FA_X1": 20}      # issue 6 targets (a miss is a GAPS.md row)
+
+
+def _spec(n, p, inputs=("A",), outputs=None):
+    return {"inputs": list(inputs), "outputs": outputs or {"Y": "A"}, "layout": {"generator": "row", "n": n, "p": p}}
+
+
+def _make(spec, name="TWO_INV", cdl=None):
+    ly = db.Layout()
+    cell = RowCell(ly, load(), name, cdl or CASES / f"{name}.cdl", spec).build()
+    return ly, cell
+
+
+def test_two_inverters_generate():
+    ly, c = _make(_spec([["MN0"], ["MN1"]], [["MP0"], ["MP1"]]))
+    assert c.bbox().width() > 0
+
+
+@pytest.mark.parametrize("n,p,msg", [
+    ([["MN0", "MNX"]], [["MP0", "MP1"]], "MNX, not a device of the CDL"),
+    ([["MN0"]], [["MP0"], ["MP1"]], "devices ['MN1'] of the CDL are in no row"),
+    ([["MN0"], ["MP1"]], [["MP0"], ["MN1"]], "in the NMOS row"),
+    ([["MN1"], ["MN0"]], [["MP0"], ["MP1"]], "a column is one poly of one net"),
+    ([["MN0"], ["MN1"], ["MN0"]], [["MP0"], ["MP1"]], "placed twice"),
+])
+def test_bad_recipe_names_file_and_fault(n, p, msg):
+    with pytest.raises(LayoutError) as e:
+        _make(_spec(n, p))
+    assert "cells/TWO_INV/cell.yaml" in str(e.value) and msg in str(e.value)
+
+
+def test_no_common_diffusion_is_refused():
+    # TWO_INV_noshare: the second inverter's NMOS sits on VSS2-free nets it shares with nothing
+    with pytest.raises(LayoutError, match="cannot share one diffusion"):
+        _make(_spec([["MN0", "MN1"]], [["MP0", "MP1"]]), cdl=CASES / "TWO_INV_noshare.cdl")
+
+
+def _sites(gds, cell):
+    ly = db.Layout()
+    ly.read(str(gds))
+    prb = ly.layer(*load().layer("prBoundary"))
+    return round(ly.cell(cell).bbox_per_layer(prb).width() / (load().site_width * 1000))
+
+
+def width_faults(gds_dir, limits: dict) -> list[str]:
+    return [f"{c}: {_sites(gds_dir / f'{c}.gds', c)} sites > {n}" for c, n in limits.items()
+            if _sites(gds_dir / f"{c}.gds", c) > n]
+
+
+def test_widths_meet_the_targets(real_gds):
+    assert width_faults(real_gds, WIDTH_SITES) == []
+
+
+def test_width_judge_fails_one_site_short(real_gds):
+    tight = {c: _sites(real_gds / f"{c}.gds", c) - 1 for c in WIDTH_SITES}
+    assert len(width_faults(real_gds, tight)) == len(WIDTH_SITES)
+    exact = {c: _sites(real_gds / f"{c}.gds", c) for c in WIDTH_SITES}
+    assert width_faults(real_gds, exact) == []
+
+
+def contact_shortfall(gds, cell) -> list[str]:
+    """Every source/drain contact column (Cont on Activ) holds as many contacts as its Activ height
+    at that x allows (Cnt.a/b/c): an independent count from the GDS."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    reg = {n: db.Region(c.begin_shapes_rec(ly.layer(*load().layer(n)))).merged() for n in ("Activ", "Cont", "GatPoly")}
+    h = round(load().height * 1000)
+    cols = {}
+    for p in reg["Cont"].each():
+        b = p.bbox()
+        if not reg["GatPoly"].interacting(db.Region(b)).is_empty() or b.top < 300 or b.bottom > h - 300:
+            continue          # gate contacts and ring contacts
+        cols.setdefault((b.center().x, b.center().y > h // 2), []).append(b)
+    out = []
+    for (x, top), bs in cols.items():
+        probe = db.Region(db.Box(x - 80, 300, x + 80, h - 300))
+        span = (reg["Activ"] & probe).merged()
+        piece = [q.bbox() for q in span.each() if q.bbox().overlaps(bs[0])][0]
+        want = len(contact_centres(piece.bottom, piece.top))
+        if len(bs) < want:
+            out.append(f"{cell}: column x={x / 1000} has {len(bs)} contacts, {want} fit")
+    return out
+
+
+@pytest.mark.parametrize("cell", ["XOR2_X1", "FA_X1"])
+def test_as_many_contacts_as_fit(real_gds, cell):
+    assert contact_shortfall(real_gds / f"{cell}.gds", cell) == []
+
+
+def test_contact_count_judge_sees_a_missing_contact(real_gds, tmp_path):
+    ly = db.Layout()
+    ly.read(str(real_gds / "XOR2_X1.gds"))
+    c = ly.cell("XOR2_X1")
+    li = ly.layer(*load().layer("Cont"))
+    shapes = sorted((s for s in c.shapes(li).each() if 600 < s.bbox().center().y < 1700),
+                    key=lambda s: (s.bbox().left, s.bbox().bottom))
+    c.shapes(li).erase(shapes[0])
+    ly.write(str(tmp_path / "XOR2_X1.gds"))
+    assert contact_shortfall(tmp_path / "XOR2_X1.gds", "XOR2_X1")
+
+
+@pytest.mark.slow
+def test_fa_a_ci_labels_swapped_fails_lvs(kit, real_gds, tmp_path):
+    what = faults.swap_labels(real_gds / "FA_X1.gds", "FA_X1", tmp_path / "FA_X1.gds", "A", "CI")
+    res = run_lvs(tmp_path / "FA_X1.gds", ROOT / "cells" / "FA_X1" / "FA_X1.cdl", "FA_X1", tmp_path / "run")
+    assert not res.match, f"{what}: not caught"
+
+
+@pytest.mark.slow
+def test_xor2_inner_net_cut_fails_lvs(kit, real_gds, tmp_path):
+    # gate column 0 of XOR2_X1 is the AOI21's z input (cells/XOR2_X1/cell.yaml: MN4/MP4, net z)
+    what = faults.remove_gate_contact(real_gds / "XOR2_X1.gds", "XOR2_X1", tmp_path / "XOR2_X1.gds", 0)
+    res = run_lvs(tmp_path / "XOR2_X1.gds", ROOT / "cells" / "XOR2_X1" / "XOR2_X1.cdl", "XOR2_X1",
+                  tmp_path / "run")
+    assert not res.match, f"{what}: not caught"
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell", ["XOR2_X1", "FA_X1"])
+def test_untouched_cells_match(kit, real_gds, tmp_path, cell):
+    res = run_lvs(real_gds / f"{cell}.gds", ROOT / "cells" / cell / f"{cell}.cdl", cell, tmp_path / "run")
+    assert res.match, res.summary()

@@ -3,7 +3,7 @@
 Cells for the digital side of a detector read-out ASIC on the open IHP SG13G2 kit
 (`$PDK_ROOT/ihp-sg13g2`): generated in Python around LibreCell's `lclayout`, finished in
 `klayout.db`, signed off with the kit's own KLayout DRC and LVS, extracted with Magic, characterised
-with ngspice and routed in a real OpenROAD block. The library so far: `INV_X1`, `TAP`, and the
+with ngspice and routed in a real OpenROAD block. The library so far: `INV_X1`, `XOR2_X1`, `FA_X1`, `TAP`, and the
 double-height level shifters `LS_DIODE_X1` (the diode-limited up-converter of the 28 nm FDSOI paper)
 and `LS_DIODE_NOTD_X1` (the same without its top diodes, the paper's comparison).
 
@@ -12,6 +12,7 @@ and `LS_DIODE_NOTD_X1` (the same without its top diodes, the paper's comparison)
     make lib     # build the library: venv + pinned packages, generate, sign off, characterise, write views,
                  # route the block
     make test    # run every test and gate (runs `make lib` first)
+    make bench   # benchmark, not a gate: generation seconds per cell on one core, widths vs targets
 
 `make lib` needs the kit (`PDK_ROOT`, default `/opt/pdk`) and the tools of the `chip` machine
 (KLayout, Magic, ngspice, iverilog, Yosys, OpenROAD/OpenSTA, OpenROAD-flow-scripts in `FLOW_HOME`,
@@ -50,6 +51,31 @@ none is replaced.
   XOR2_X1 + FA_X1 (the single-output cells are linear, not a complete basis; FA_X1 has two outputs),
   so the block instantiates its cells by hand, and the flow counts them from that file.
 
+## Which generator makes which cell, and why
+
+| cell | generator | why |
+|---|---|---|
+| INV_X1 | lclayout (`layout/lcgen.py` + `post.py`), pinned placement | the spine's path; lclayout places and routes a two-transistor cell on Metal1 in about a second |
+| TAP | klayout.db (`layout/tap.py`) | no devices: template frame plus a tie |
+| XOR2_X1, FA_X1 (and every multi-stage row cell to come) | klayout.db column generator (`layout/row.py` + router `layout/mroute.py`) | measured with lclayout 0.0.18 (issue 6): XOR2 routed only with its SMT placer at 14 sites, HA/FA were given up by its Metal1+poly router, its Euler placer never finished FA; the column generator makes XOR2_X1 in 8 sites (5 s) and FA_X1 in 18 sites (about 60 s) on one core (`make bench`) |
+| LS_DIODE_X1, LS_DIODE_NOTD_X1 | klayout.db double-height generator (`layout/ls.py`, `route.py`) | two supplies, two rows |
+
+The column generator reads the cell's CDL (every device and size) and a two-line recipe in `cell.yaml`:
+the NMOS row and the PMOS row, device names per shared diffusion, left to right; the k-th gate of one row
+stands over the k-th gate of the other as one poly column (so the rows give gates of the same nets in the
+same order, as a complementary cell's Euler paths do). Columns are placed by the kit rules, not on a
+track grid (contacted gate pitch 0.51 um, series nodes 0.48 um, a diffusion break 1.02 um); every
+source/drain column gets as many contacts as fit its diffusion; Activ runs Act.c past every gate. The
+router is a negotiated-congestion (PathFinder) maze router over Metal1 (both ways) and Metal2 (both
+ways, cheaper on its vertical tracks) whose every element is drawn as in the GDS and checked against
+M1.b/M2.b/V1.b to every other net, so a route it accepts is spacing-clean; gate contacts go where the
+route lands in the channel; every pin stays on Metal1 and is routed to `min_access_points` Via1 spots
+on Metal2 tracks whose Metal2 the cell keeps free (the LEF OBS never covers them). Where the router
+cannot finish, the generator adds one site where the nets fought (at most three) and tries again; all
+limits are counts, so a run is repeatable. The generator then proves its own output (no two nets on
+Metal1/Metal2/Via1 closer than the rule, every piece above its minimum area) before the kit DRC and LVS
+see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
+
 ## Level shifters (double height, two supplies)
 
 - One source of truth per shifter: `cells/<cell>/<cell>.cdl` holds every device and size (one comment
@@ -76,6 +102,7 @@ none is replaced.
     cells/<c>/   cell.yaml (function, pins, generator) and the hand-written CDL schematic
     src/itera_guard/
       layout/    lclayout driver and patches (lcgen), klayout.db frame, post-processing, TAP, template judge;
+                 row/mroute: the column generator and its router for multi-stage row cells;
                  devices/ls/route: the double-height two-supply generator
       shifters/  level-shifter conversion bench and acceptance
       signoff/   kit DRC and LVS wrappers and judges, abutment arrays, Magic extraction, no-kit-copy XOR
