@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from itera_guard.char import check, regress, sta_check, spice
-from itera_guard.char.logic import CellSpecError, load_cell
+from itera_guard.char.logic import CellSpecError, load_cell, parse_when
 from itera_guard.views.liberty import LibertyError, read_liberty
 
 CASES = Path(__file__).parent / "cases"
@@ -108,7 +108,8 @@ def test_broken_liberty_is_named(tmp_path):
 def test_cell_function_and_arcs(tmp_path):
     spec = load_cell("INV_X1")
     assert [spec.evaluate("Y", {"A": a}) for a in (0, 1)] == [1, 0]
-    assert spec.arcs() == [("A", "Y", "negative_unate", {})]
+    assert [tuple(a) for a in spec.arcs()] == [("A", "Y", "negative_unate", {}, None)]
+    assert spec.arcs()[0].sdf_cond is None
     d = tmp_path / "X"
     d.mkdir()
     (d / "cell.yaml").write_text("name: X\ninputs: [A]\noutputs: {Y: '!B'}\n")
@@ -127,3 +128,36 @@ def test_extracted_netlist_without_an_output_pin_stops_the_build(tmp_path):
     from itera_guard.char.library import netlist_for
     with pytest.raises(spice.SpiceError, match=r"INV_X1_no_Y\.spice: subckt INV_X1 has no pin Y"):
         netlist_for("INV_X1", CASES / "INV_X1_no_Y.spice", tmp_path)
+
+
+def test_xor2_arcs_split_by_the_other_input():
+    """A->Y of XOR2 is non-unate: one conditional arc per state of B, each unate."""
+    arcs = [tuple(a) + (a.sdf_cond,) for a in load_cell("XOR2_X1").arcs()]
+    assert arcs == [("A", "Y", "positive_unate", {"B": 0}, "!B", "B == 1'b0"),
+                    ("A", "Y", "negative_unate", {"B": 1}, "B", "B == 1'b1"),
+                    ("B", "Y", "positive_unate", {"A": 0}, "!A", "A == 1'b0"),
+                    ("B", "Y", "negative_unate", {"A": 1}, "A", "A == 1'b1")]
+
+
+def test_full_adder_arcs():
+    """S: every input, four states each, the sense alternating with the parity of the others;
+    CO: unate, but two sensitising states per input (the other two differ), one arc each."""
+    arcs = load_cell("FA_X1").arcs()
+    s = [a for a in arcs if a.out == "S"]
+    co = [a for a in arcs if a.out == "CO"]
+    assert len(s) == 12 and len(co) == 6
+    for a in s:
+        assert a.sense == ("negative_unate" if sum(a.side.values()) % 2 else "positive_unate"), a
+    assert {(a.pin, a.when) for a in co} == {("A", "!B&CI"), ("A", "B&!CI"), ("B", "!A&CI"), ("B", "A&!CI"),
+                                             ("CI", "!A&B"), ("CI", "A&!B")}
+    assert all(a.sense == "positive_unate" for a in co)
+    a = next(a for a in co if a.when == "B&!CI")
+    assert a.sdf_cond == "B == 1'b1 && CI == 1'b0"
+    assert parse_when(a.when, ["B", "CI"]) == parse_when(a.sdf_cond, ["B", "CI"]) == a.side
+
+
+@pytest.mark.parametrize("text,fault", (("B|CI", "not a conjunction"), ("X", "names 'X'"),
+                                        ("B&!B", "names 'B' twice"), ("B == 1'b2", "not a conjunction")))
+def test_condition_that_cannot_be_read_is_named(text, fault):
+    with pytest.raises(CellSpecError, match=fault):
+        parse_when(text, ["B", "CI"], "x.lib: FA_X1 A->S when")

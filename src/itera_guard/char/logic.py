@@ -5,6 +5,7 @@ import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 
 from itera_guard import ROOT, read_yaml
@@ -38,6 +39,50 @@ def _to_python(expr: str, names: list[str], where: str) -> str:
     return "".join(out)
 
 
+def when_text(state: dict) -> str:
+    """Liberty `when` of an input state, in the state's order: {"B": 0, "CI": 1} -> "!B&CI"."""
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def sdf_cond_text(state: dict) -> str:
+    """The matching SDF/Verilog condition: {"B": 0, "CI": 1} -> "B == 1'b0 && CI == 1'b1"."""
+    return " && ".join(f"{p} == 1'b{v}" for p, v in state.items())
+
+
+def parse_when(text: str, names, where: str = "when") -> dict:
+    """{pin: 0/1} of a conjunction of literals ("!B&CI", "B == 1'b0 && CI == 1'b1"; parentheses and
+    spaces allowed). Each name must be one of `names` and appear once; anything else is an error."""
+    body = text.replace("(", " ").replace(")", " ").strip()
+    res: dict = {}
+    for lit in re.split(r"\s*&&?\s*", body) if body else []:
+        m = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)|([A-Za-z_]\w*)\s*==\s*1'b([01])", lit.strip())
+        if not m:
+            raise CellSpecError(f"{where}: '{text}' is not a conjunction of input literals ('{lit}')")
+        name, val = (m.group(2), 0 if m.group(1) else 1) if m.group(2) else (m.group(3), int(m.group(4)))
+        if name not in names:
+            raise CellSpecError(f"{where}: '{text}' names '{name}', not one of {list(names)}")
+        if name in res:
+            raise CellSpecError(f"{where}: '{text}' names '{name}' twice")
+        res[name] = val
+    return res
+
+
+class Arc(NamedTuple):
+    """One timing arc as characterised: `pin` switching drives `out` with the other inputs held at
+    `side`. `sense` is the arc's own unateness in that state (never non_unate). `when` is the
+    Liberty condition when the pair (pin, out) has several sensitising side states (one arc each),
+    None when it has one (an unconditional arc)."""
+    pin: str
+    out: str
+    sense: str
+    side: dict
+    when: str | None = None
+
+    @property
+    def sdf_cond(self) -> str | None:
+        return sdf_cond_text(self.side) if self.when is not None else None
+
+
 @dataclass(frozen=True)
 class CellSpec:
     name: str
@@ -54,23 +99,29 @@ class CellSpec:
         for bits in itertools.product((0, 1), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, bits))
 
-    def arcs(self):
-        """(input, output, sense, side-input values) for each input that controls an output."""
+    def sensitising(self, pin: str, out: str) -> list[tuple[dict, str]]:
+        """(side state, sense) for every assignment of the other inputs (counting order) in which
+        `pin` switches `out`; sense is positive_unate if out follows pin there, else negative_unate."""
+        others = [i for i in self.inputs if i != pin]
+        res = []
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            v = dict(zip(others, bits))
+            f0, f1 = self.evaluate(out, {**v, pin: 0}), self.evaluate(out, {**v, pin: 1})
+            if f0 != f1:
+                res.append((v, "positive_unate" if f1 else "negative_unate"))
+        return res
+
+    def arcs(self) -> list[Arc]:
+        """Every arc to characterise: outputs in description order, then inputs, then sensitising
+        states. A pair with several sensitising states (XOR2 A->Y; FA A->S, and A->CO although it is
+        unate in both of its states) gets one conditional arc per state: each state switches the
+        output through other transistors, so each has its own delays."""
         res = []
         for o in self.outputs:
             for p in self.inputs:
-                senses, side = set(), None
-                others = [i for i in self.inputs if i != p]
-                for bits in itertools.product((0, 1), repeat=len(others)):
-                    v = dict(zip(others, bits))
-                    f0 = self.evaluate(o, {**v, p: 0})
-                    f1 = self.evaluate(o, {**v, p: 1})
-                    if f0 != f1:
-                        senses.add("positive_unate" if f1 else "negative_unate")
-                        side = side or v
-                if senses:
-                    sense = senses.pop() if len(senses) == 1 else "non_unate"
-                    res.append((p, o, sense, side))
+                states = self.sensitising(p, o)
+                for side, sense in states:
+                    res.append(Arc(p, o, sense, side, when_text(side) if len(states) > 1 else None))
         return res
 
 
