@@ -51,6 +51,11 @@ def netlist_for(cell: str, path: Path | None, build_dir: Path) -> spice.CellNetl
     return net
 
 
+def _short(p) -> str:
+    p = Path(p).resolve()
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
 def characterize_library(build_dir: Path, lib_dir: Path, netlists: dict | None = None,
                          jobs: int = 2, gds_dir: Path | None = None,
                          require_extracted: bool = False, report: Path | None = None) -> dict:
@@ -62,7 +67,10 @@ def characterize_library(build_dir: Path, lib_dir: Path, netlists: dict | None =
     CDL (the Liberty cell comment names the file). require_extracted: refuse any CDL fallback.
     report: if given (reports/inv_x1_vs_kit.md), also write the INV_X1-against-kit report there.
     gds_dir: where <cell>.gds gives the width (default build_dir/gds).
-    Returns {"lib": path, "verilog": path, "seconds": s, "cells": {cell: netlist}}.
+    Every netlist is checked (present, extracted if required, every pin) before the first
+    simulation; each cell's time is printed. jobs: ngspice runs at once (the build passes 2).
+    Returns {"lib": path, "verilog": path, "seconds": s, "cell_seconds": {cell: s},
+    "cells": {cell: netlist}}.
     """
     from itera_guard.views.liberty import write_liberty
     from itera_guard.views.verilog import write_verilog
@@ -70,19 +78,23 @@ def characterize_library(build_dir: Path, lib_dir: Path, netlists: dict | None =
     t0 = time.monotonic()
     build_dir, lib_dir = Path(build_dir), Path(lib_dir)
     netlists = dict(default_netlists(build_dir) if netlists is None else netlists)
-    chars, physical, used = [], [], {}
-    for cell in cell_names():
-        spec = load_cell(cell)
-        if not spec.outputs:
-            physical.append(cell)
-            continue
-        path = netlists.get(cell)
-        if require_extracted and (path is None or Path(path).suffix.lower() == ".cdl"):
-            raise spice.SpiceError(f"{cell}: no extracted netlist given ({path}); "
-                                   f"expected {pex_path(build_dir, cell)}")
-        net = netlist_for(cell, path, build_dir)
+    chars, used, times = [], {}, {}
+    logic = [c for c in cell_names() if load_cell(c).outputs]
+    physical = [c for c in cell_names() if c not in logic]
+    if require_extracted:   # every netlist checked before the first simulation
+        bad = [f"{cell}: no extracted netlist given ({netlists.get(cell)}); expected {pex_path(build_dir, cell)}"
+               for cell in logic
+               if netlists.get(cell) is None or Path(netlists[cell]).suffix.lower() == ".cdl"]
+        if bad:
+            raise spice.SpiceError("; ".join(bad))
+    nets = {cell: netlist_for(cell, netlists.get(cell), build_dir) for cell in logic}
+    for cell, net in nets.items():
         used[cell] = str(net.path)
-        chars.append(nldm.characterize_cell(net, spec, build_dir / "char" / cell, "tt", jobs))
+        ch = nldm.characterize_cell(net, load_cell(cell), build_dir / "char" / cell, "tt", jobs)
+        chars.append(ch)
+        times[cell] = ch["seconds"]
+        print(f"[char] {cell}: {len(ch['arcs'])} arcs, {ch['transients']} transients ({ch['runs']} ngspice "
+              f"runs) in {ch['seconds']} s (jobs {jobs}; {_short(net.path)})", flush=True)
     lib = write_liberty(lib_dir / LIB_FILE, chars, physical, gds_dir or build_dir / "gds")
     ver = write_verilog(lib_dir / VERILOG_FILE, lib)
     res = dict(lib=str(lib), verilog=str(ver), cells=used)
@@ -91,6 +103,8 @@ def characterize_library(build_dir: Path, lib_dir: Path, netlists: dict | None =
         net = netlist_for("INV_X1", netlists.get("INV_X1"), build_dir)
         res["report"] = str(write_report(lib, net, build_dir / "char" / "kit_compare", Path(report)))
     res["seconds"] = round(time.monotonic() - t0, 1)
+    res["cell_seconds"] = times
+    print(f"[char] characterisation and views in {res['seconds']} s", flush=True)
     (build_dir / "char").mkdir(parents=True, exist_ok=True)
     (build_dir / "char" / "library.json").write_text(json.dumps(res, indent=1))
     return res
