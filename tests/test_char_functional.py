@@ -16,9 +16,11 @@ VERILOG = ROOT / "lib" / "ig13.v"
 CELL = "INV_X1"
 
 
-def test_netlist_matches_verilog_model_tt_and_ss(kit, worker_dir):
-    net = netlist_for(CELL, default_netlists(ROOT / "build")[CELL], worker_dir)
-    assert functional.check(net, load_cell(CELL), VERILOG, worker_dir / "functional") == []
+@pytest.mark.parametrize("cell", ("INV_X1", "XOR2_X1", "FA_X1"))
+def test_netlist_matches_verilog_model_tt_and_ss(kit, worker_dir, cell):
+    """Every input combination (and back to the first), tt 1.20 V 25 C and ss 1.08 V 125 C."""
+    net = netlist_for(cell, default_netlists(ROOT / "build")[cell], worker_dir)
+    assert functional.check(net, load_cell(cell), VERILOG, worker_dir / "functional" / cell) == []
 
 
 def test_pin_order_of_the_netlist_is_honoured(kit, worker_dir):

@@ -1,5 +1,6 @@
 """Item 6: every figure of the committed Liberty lies within 1 % (or 0.5 ps for times) of a fresh
-regeneration from the same netlists; planted faults (a halved delay, figures just past) fail."""
+regeneration from the same netlists (build/lib, written by the build's char stage, which `make test`
+runs first); planted faults (a halved delay, figures just past, a changed condition) fail."""
 from __future__ import annotations
 
 import re
@@ -7,23 +8,25 @@ import re
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.char import characterize_library, regress
-from itera_guard.char.library import LIB_FILE, default_netlists
+from itera_guard.char import regress
+from itera_guard.char.library import LIB_FILE
 
 LIB = ROOT / "lib" / LIB_FILE
-pytestmark = pytest.mark.xdist_group("char_regen")
+FRESH = ROOT / "build" / "lib" / LIB_FILE
 
 
 @pytest.fixture(scope="module")
-def fresh(kit, worker_dir):
-    out = worker_dir / "regen"
-    res = characterize_library(out, out / "lib", default_netlists(ROOT / "build"),
-                               gds_dir=ROOT / "build" / "gds")
-    return out / "lib" / LIB_FILE, res
+def fresh():
+    """The build's regeneration (the char stage of `make lib`, on the extracted netlists)."""
+    if not FRESH.is_file():
+        pytest.fail(f"{FRESH} missing: run `make lib` (the char stage) first")
+    return FRESH, None
 
 
-def _table_entry(text, table, i, j, fn):
-    m = re.search(rf"^(\s*){table} \(\w+\) \{{\n.*?^\1\}}", text, re.M | re.S)
+def _table_entry(text, table, i, j, fn, cell="INV_X1"):
+    """The text with entry [i, j] of the first `table` of `cell` changed by fn."""
+    c0 = text.index(f"  cell ({cell}) {{")
+    m = re.compile(rf"^(\s*){table} \(\w+\) \{{\n.*?^\1\}}", re.M | re.S).search(text, c0)
     blk = m.group(0)
     rows = re.findall(r'"([^"]*)"', blk.split("values", 1)[1])
     vals = [x.strip() for x in rows[i].split(",")]
@@ -81,3 +84,34 @@ def test_other_figures_are_compared(fresh, tmp_path):
         assert regress.compare_libs(p, lib), pat
     p.write_text(base.replace("negative_unate", "positive_unate"))
     assert any("timing_sense" in f for f in regress.compare_libs(p, lib))
+
+
+def test_a_changed_condition_fails(fresh, tmp_path):
+    """The sdf_cond of a conditional arc, or the sense of one, differing from the regeneration fails."""
+    lib, _ = fresh
+    base = lib.read_text()
+    p = tmp_path / "x.lib"
+    p.write_text(base.replace("sdf_cond : \"B == 1'b1\";", "sdf_cond : \"(B == 1'b1)\";", 2))
+    assert any("sdf_cond" in f for f in regress.compare_libs(p, lib))
+    p.write_text(base.replace('when : "B&!CI";', 'when : "!B&CI";', 2))
+    assert regress.compare_libs(p, lib)
+
+
+def test_conditional_tables_are_compared(fresh, tmp_path):
+    lib, _ = fresh
+    base = lib.read_text()
+    a = base.index('when : "!B&CI";', base.index("  cell (FA_X1) {"))
+    p = tmp_path / "x.lib"
+    p.write_text(base[:a] + _cond_entry(base[a:], lambda v: v * 1.0101))
+    faults = regress.compare_libs(p, lib)
+    assert len(faults) == 1 and "when !B&CI cell_rise[6,6]" in faults[0], faults
+
+
+def _cond_entry(text, fn):
+    """Entry [6, 6] of the first cell_rise table in `text` changed by fn."""
+    m = re.search(r"cell_rise \(\w+\) \{\n.*?values \( \\\n(.*?)\);", text, re.S)
+    rows = re.findall(r'"([^"]*)"', m.group(1))
+    vals = [x.strip() for x in rows[6].split(",")]
+    vals[6] = f"{fn(float(vals[6])):.9g}"
+    start = m.start(1) + m.group(1).index(f'"{rows[6]}"')
+    return text[:start] + '"' + ", ".join(vals) + '"' + text[start + len(rows[6]) + 2:]

@@ -1,5 +1,7 @@
 """Item 3: lib/ig13.v compiles with iverilog -g2012 (with and without supply ports), ORFS-style
-netlists with TAP link, and each specify delay is the Liberty's at the stated table point."""
+netlists with TAP link, and each specify delay is the Liberty's at the stated table point.
+Issue 6: conditional Liberty arcs are `if (<sdf_cond>)` paths with an `ifnone` worst case, and a
+simulation with -gspecify follows the path of the state the side inputs are in."""
 from __future__ import annotations
 
 import re
@@ -42,8 +44,14 @@ def test_specify_delays_are_the_liberty_values():
     assert specify_faults(VERILOG, LIB) == []
 
 
+def _module(text, name):
+    m = re.search(rf"^module {name} \(.*?^endmodule", text, re.M | re.S)
+    return m.start(), m.end()
+
+
 def _specify_values(text):
-    m = re.search(r"\(A => Y\) = \(([0-9.]+), ([0-9.]+)\);", text)
+    a, b = _module(text, "INV_X1")
+    m = re.compile(r"\(A => Y\) = \(([0-9.]+), ([0-9.]+)\);").search(text, a, b)
     return m, float(m.group(1)), float(m.group(2))
 
 
@@ -88,3 +96,80 @@ endmodule
     out = subprocess.run(["vvp", "-n", str(tmp_path / "s.vvp")], capture_output=True, text=True).stdout
     got = dict(re.findall(r"^(RISE|FALL) ([0-9.]+)$", out, re.M))
     assert float(got["RISE"]) == pytest.approx(r, abs=0.0011) and float(got["FALL"]) == pytest.approx(f, abs=0.0011)
+
+
+def test_conditional_paths_are_written():
+    text = VERILOG.read_text()
+    xor = text[slice(*_module(text, "XOR2_X1"))]
+    for line in ("if (B == 1'b0) (A => Y) = (", "if (B == 1'b1) (A => Y) = (", "ifnone (A => Y) = (",
+                 "if (A == 1'b0) (B => Y) = (", "if (A == 1'b1) (B => Y) = (", "ifnone (B => Y) = ("):
+        assert line in xor, line
+    fa = text[slice(*_module(text, "FA_X1"))]
+    for line in ("if (B == 1'b0 && CI == 1'b1) (A => CO) = (", "if (B == 1'b1 && CI == 1'b0) (A => CO) = (",
+                 "ifnone (A => CO) = (", "if (A == 1'b1 && B == 1'b1) (CI => S) = (", "ifnone (CI => S) = ("):
+        assert line in fa, line
+    assert len(re.findall(r"=> S\)", fa)) == 3 * 5 and len(re.findall(r"=> CO\)", fa)) == 3 * 3
+
+
+def _path(text, module, prefix):
+    a, b = _module(text, module)
+    m = re.compile(re.escape(prefix) + r" = \(([0-9.]+), ([0-9.]+)\);").search(text, a, b)
+    return m
+
+
+@pytest.mark.parametrize("name", ("conditions swapped", "condition of one path inverted", "ifnone dropped",
+                                  "ifnone given a state's values", "extra path", "rise/fall swapped"))
+def test_planted_specify_faults_fail(tmp_path, name):
+    text = VERILOG.read_text()
+    p0, p1 = _path(text, "XOR2_X1", "if (B == 1'b0) (A => Y)"), _path(text, "XOR2_X1", "if (B == 1'b1) (A => Y)")
+    pn = _path(text, "XOR2_X1", "ifnone (A => Y)")
+    v0, v1 = p0.group(0).split(" = ")[1], p1.group(0).split(" = ")[1]
+    bad = {
+        "conditions swapped": lambda t: t[:p0.start()] + f"if (B == 1'b0) (A => Y) = {v1}" + t[p0.end():p1.start()]
+        + f"if (B == 1'b1) (A => Y) = {v0}" + t[p1.end():],
+        "condition of one path inverted": lambda t: t[:p0.start()] + "if (B == 1'b1) (A => Y) = " + v0 + t[p0.end():],
+        "ifnone dropped": lambda t: t[:pn.start()] + t[pn.end():],
+        "ifnone given a state's values": lambda t: t[:pn.start()] + "ifnone (A => Y) = " + v1 + t[pn.end():],
+        "extra path": lambda t: t[:pn.end()] + "\n    (A => Y) = (0.1000, 0.1000);" + t[pn.end():],
+        "rise/fall swapped": lambda t: t[:p1.start()] + f"if (B == 1'b1) (A => Y) = ({p1.group(2)}, {p1.group(1)});"
+        + t[p1.end():],
+    }[name](text)
+    assert bad != text
+    p = tmp_path / "bad.v"
+    p.write_text(bad)
+    assert specify_faults(p, LIB), name
+
+
+def _sim_delays(tmp_path, tb_body, ports):
+    tb = tmp_path / "tb.v"
+    tb.write_text("`timescale 1ns/1ps\nmodule tb; " + ports + "\n  real t0;\n  initial begin " + tb_body
+                  + " $finish; end\nendmodule\n")
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "s.vvp"), str(tb), str(VERILOG)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "s.vvp")], capture_output=True, text=True).stdout
+    return {k: float(v) for k, v in re.findall(r"^(\w+) ([0-9.]+)$", out, re.M)}
+
+
+def test_simulated_xor2_delays_follow_the_state(tmp_path):
+    """With B = 0 the A->Y delays are those of `if (B == 1'b0)`, with B = 1 those of `if (B == 1'b1)`."""
+    text = VERILOG.read_text()
+    p0, p1 = _path(text, "XOR2_X1", "if (B == 1'b0) (A => Y)"), _path(text, "XOR2_X1", "if (B == 1'b1) (A => Y)")
+    step = ("t0 = $realtime; A = {a}; @(Y); $display(\"{n} %.4f\", $realtime - t0); #5;")
+    body = ("A = 0; B = 0; #5; " + step.format(a=1, n="B0_YRISE") + step.format(a=0, n="B0_YFALL")
+            + "B = 1; #5; " + step.format(a=1, n="B1_YFALL") + step.format(a=0, n="B1_YRISE"))
+    got = _sim_delays(tmp_path, body, "reg A, B; wire Y; XOR2_X1 u (.A(A), .B(B), .Y(Y));")
+    assert got["B0_YRISE"] == pytest.approx(float(p0.group(1)), abs=0.0011)
+    assert got["B0_YFALL"] == pytest.approx(float(p0.group(2)), abs=0.0011)
+    assert got["B1_YRISE"] == pytest.approx(float(p1.group(1)), abs=0.0011)
+    assert got["B1_YFALL"] == pytest.approx(float(p1.group(2)), abs=0.0011)
+
+
+def test_simulated_full_adder_carry_follows_the_state(tmp_path):
+    text = VERILOG.read_text()
+    p = _path(text, "FA_X1", "if (B == 1'b1 && CI == 1'b0) (A => CO)")
+    body = ("A = 0; B = 1; CI = 0; #5; t0 = $realtime; A = 1; @(CO); $display(\"RISE %.4f\", $realtime - t0); #5; "
+            "t0 = $realtime; A = 0; @(CO); $display(\"FALL %.4f\", $realtime - t0); #5;")
+    got = _sim_delays(tmp_path, body, "reg A, B, CI; wire S, CO; FA_X1 u (.A(A), .B(B), .CI(CI), .S(S), .CO(CO));")
+    assert got["RISE"] == pytest.approx(float(p.group(1)), abs=0.0011)
+    assert got["FALL"] == pytest.approx(float(p.group(2)), abs=0.0011)

@@ -1,7 +1,8 @@
 """Gate: a committed Liberty against a fresh regeneration, figure by figure.
 
 Each number must lie within REL (1 %) of the regenerated one, or within ABS_TIME (0.5 ps) for
-times (delays, transitions); indices, senses, functions and the set of cells/pins/arcs must match.
+times (delays, transitions); indices, senses, functions, conditions (when, sdf_cond) and the set of
+cells/pins/arcs must match; pin limits (max_capacitance, max_transition) are compared as numbers.
 """
 from __future__ import annotations
 
@@ -44,36 +45,44 @@ def compare_libs(committed: Path, fresh: Path) -> list[str]:
             faults.append(f"{committed}: {cell} leakage states differ")
         for w in set(ca["leakage"]) & set(cb["leakage"]):
             num(f"{cell} leakage when {w}", ca["leakage"][w], cb["leakage"][w])
-        if ca["pins"].keys() != cb["pins"].keys():
-            faults.append(f"{committed}: {cell} input pins {sorted(ca['pins'])}, regenerated {sorted(cb['pins'])}")
-        for p in set(ca["pins"]) & set(cb["pins"]):
-            for k in set(ca["pins"][p]) | set(cb["pins"][p]):
-                if k not in ca["pins"][p] or k not in cb["pins"][p]:
-                    faults.append(f"{committed}: {cell} pin {p} {k} present in only one file")
-                else:
-                    num(f"{cell} pin {p} {k}", ca["pins"][p][k], cb["pins"][p][k])
-        if ca["arcs"].keys() != cb["arcs"].keys():
-            faults.append(f"{committed}: {cell} arcs {sorted(ca['arcs'])}, regenerated {sorted(cb['arcs'])}")
-        for key in set(ca["arcs"]) & set(cb["arcs"]):
-            ra, rb = ca["arcs"][key], cb["arcs"][key]
-            arc = f"{cell} {key[0]}->{key[1]}"
-            if ra.get("sense") != rb.get("sense"):
-                faults.append(f"{committed}: {arc} timing_sense {ra.get('sense')}, regenerated {rb.get('sense')}")
-            for t in sorted(set(ra) | set(rb)):
-                if t == "sense":
-                    continue
-                if t not in ra or t not in rb:
-                    faults.append(f"{committed}: {arc} {t} present in only one file")
-                    continue
-                ta, tb = ra[t], rb[t]
-                if any(ta[i].shape != tb[i].shape or not np.allclose(ta[i], tb[i], rtol=1e-9, atol=0)
-                       for i in ("index_1", "index_2")):
-                    faults.append(f"{committed}: {arc} {t} indices differ")
-                    continue
-                if ta["values"].shape != tb["values"].shape:
-                    faults.append(f"{committed}: {arc} {t} table shape {ta['values'].shape}, "
-                                  f"regenerated {tb['values'].shape}")
-                    continue
-                for (i, j), va in np.ndenumerate(ta["values"]):
-                    num(f"{arc} {t}[{i},{j}]", float(va), float(tb["values"][i, j]), t in TIME_TABLES)
+        for group in ("pins", "outputs"):
+            if ca[group].keys() != cb[group].keys():
+                faults.append(f"{committed}: {cell} {group} {sorted(ca[group])}, regenerated {sorted(cb[group])}")
+            for p in set(ca[group]) & set(cb[group]):
+                for k in set(ca[group][p]) | set(cb[group][p]):
+                    if k not in ca[group][p] or k not in cb[group][p]:
+                        faults.append(f"{committed}: {cell} pin {p} {k} present in only one file")
+                    else:
+                        num(f"{cell} pin {p} {k}", ca[group][p][k], cb[group][p][k])
+        for group in ("arcs", "cond_arcs"):
+            if ca[group].keys() != cb[group].keys():
+                faults.append(f"{committed}: {cell} {group} {sorted(ca[group])}, regenerated {sorted(cb[group])}")
+            for key in sorted(set(ca[group]) & set(cb[group])):
+                name = f"{cell} {key[0]}->{key[1]}" + (f" when {key[2]}" if len(key) > 2 else "")
+                faults += _arc_faults(committed, name, ca[group][key], cb[group][key], num)
+    return faults
+
+
+def _arc_faults(committed: Path, arc: str, ra: dict, rb: dict, num) -> list[str]:
+    faults = []
+    for key, name in (("sense", "timing_sense"), ("sdf_cond", "sdf_cond")):
+        if ra.get(key) != rb.get(key):
+            faults.append(f"{committed}: {arc} {name} {ra.get(key)}, regenerated {rb.get(key)}")
+    for t in sorted(set(ra) | set(rb)):
+        if t in ("sense", "sdf_cond"):
+            continue
+        if t not in ra or t not in rb:
+            faults.append(f"{committed}: {arc} {t} present in only one file")
+            continue
+        ta, tb = ra[t], rb[t]
+        if any(ta[i].shape != tb[i].shape or not np.allclose(ta[i], tb[i], rtol=1e-9, atol=0)
+               for i in ("index_1", "index_2")):
+            faults.append(f"{committed}: {arc} {t} indices differ")
+            continue
+        if ta["values"].shape != tb["values"].shape:
+            faults.append(f"{committed}: {arc} {t} table shape {ta['values'].shape}, "
+                          f"regenerated {tb['values'].shape}")
+            continue
+        for (i, j), va in np.ndenumerate(ta["values"]):
+            num(f"{arc} {t}[{i},{j}]", float(va), float(tb["values"][i, j]), t in TIME_TABLES)
     return faults

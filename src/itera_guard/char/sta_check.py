@@ -2,7 +2,8 @@
 
 OpenSTA exits 0 when a cell is unknown unless linking refuses black boxes, so the judge reads its
 output: no Error/Warning line, a linked design, and each reported arc delay equal to the Liberty
-table at the stated (input transition, load) point.
+table at the stated (input transition, load) point. Side inputs may be tied by case analysis: then
+OpenSTA times the conditional arc whose `when` holds (and not the unconditional worst case).
 """
 from __future__ import annotations
 
@@ -18,7 +19,7 @@ read_verilog {netlist}
 link_design {top} -no_black_boxes
 set_input_transition {slew} [all_inputs]
 set_load {load} [all_outputs]
-report_checks -unconstrained -rise_from [get_ports {inp}] -to [get_ports {out}] -fields {{slew cap input_pins}} -digits 6
+{case}report_checks -unconstrained -rise_from [get_ports {inp}] -to [get_ports {out}] -fields {{slew cap input_pins}} -digits 6
 report_checks -unconstrained -fall_from [get_ports {inp}] -to [get_ports {out}] -fields {{slew cap input_pins}} -digits 6
 puts "IG_STA_DONE"
 """
@@ -26,12 +27,15 @@ TOL = 2e-6  # ns: the report's 6 digits
 
 
 def run_sta(lib: Path, netlist: Path, top: str, inp: str, out: str, slew: float, load: float,
-            run_dir: Path) -> str:
+            run_dir: Path, case: dict | None = None) -> str:
+    """Run the script; `case` {port: 0/1} ties those ports by set_case_analysis first."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     tcl = run_dir / "sta.tcl"
     tcl.write_text(SCRIPT.format(lib=Path(lib).resolve(), netlist=Path(netlist).resolve(), top=top,
-                                 slew=slew, load=load, inp=inp, out=out))
+                                 slew=slew, load=load, inp=inp, out=out,
+                                 case="".join(f"set_case_analysis {v} [get_ports {p}]\n"
+                                              for p, v in (case or {}).items())))
     p = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", tcl.name], cwd=run_dir,
                        capture_output=True, text=True)
     log = p.stdout + p.stderr

@@ -2,6 +2,11 @@
 
 Writing is plain text from the dicts of itera_guard.char.nldm.characterize_cell. Reading uses the
 liberty-parser package (a separate code path), so a file we cannot read back is caught.
+
+A pair (input, output) with several sensitising states of the other inputs (XOR2 A->Y, FA A->S,
+FA A->CO) is written as an unconditional timing group (non_unate, or the common sense; every entry
+the worst of the states) followed by one timing group per state with `when` and `sdf_cond`, each
+positive_unate or negative_unate; internal_power likewise. A comment before them says why.
 """
 from __future__ import annotations
 
@@ -14,7 +19,9 @@ from itera_guard.char import nldm
 from itera_guard.template import load as load_template
 
 LIB_NAME = "ig13_typ_1p20V_25C"
-EXPECTED_WIDTH = {"INV_X1": 1.44}  # um, used while build/gds/<cell>.gds is absent; TAP: template
+# um, used only while build/gds/<cell>.gds is absent (TAP: template); XOR2_X1 and FA_X1: the width
+# limits of issue 6 (10 and 20 sites of 0.48 um) until their layout generator writes a GDS
+EXPECTED_WIDTH = {"INV_X1": 1.44, "XOR2_X1": 4.80, "FA_X1": 9.60}
 
 
 class LibertyError(ValueError):
@@ -72,6 +79,31 @@ def _pg_pins(ind: str) -> list[str]:
             f"{ind}  voltage_name : VSS;", f"{ind}}}"]
 
 
+def _condition(arc: dict) -> list[str]:
+    if not arc.get("when"):
+        return []
+    return [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["sdf_cond"]}";']
+
+
+def _why(arc: dict, arcs: list[dict]) -> list[str]:
+    """The comment before the unconditional arc of a pair that also has conditional arcs."""
+    if arc.get("when") or not arc.get("states"):
+        return []
+    conds = [a for a in arcs if a.get("when") and (a["related_pin"], a["pin"]) ==
+             (arc["related_pin"], arc["pin"])]
+    names = list(conds[0]["side"])
+    states = ", ".join("".join(str(a["side"][n]) for n in names) for a in conds)
+    pair, who = f"{arc['related_pin']}->{arc['pin']}", f"{','.join(names)} = {states}"
+    if arc["sense"] == "non_unate":
+        why = (f"{pair} is non-unate: split by its sensitising states ({who}) into conditional arcs, "
+               "each unate")
+    else:
+        why = (f"{pair} is {arc['sense']} in each of its sensitising states ({who}), but each state "
+               "switches the output through other transistors (other delays): one conditional arc "
+               "per state")
+    return [f"      /* {why}; this unconditional arc holds the worst of them entry by entry. */"]
+
+
 def liberty_text(chars: list[dict], physical: list[str], gds_dir: Path | None) -> str:
     tpl = load_template()
     h = tpl.height
@@ -91,8 +123,16 @@ def liberty_text(chars: list[dict], physical: list[str], gds_dir: Path | None) -
         " * Conventions: delays 50 % input to 50 % output; transitions 20-80 % (slew_derate 1);",
         " * input stimulus a linear ramp whose 0-100 % time is the 20-80 % transition / 0.6.",
         " * Internal energy per output edge (pJ): (E_VDD + E_VSS)/2 - C_load * VDD^2 / 2 over the",
-        " * edge window. Pin capacitance: charge into the pin during its ramp / VDD at input",
-        f" * transition {cap_s} ns, load {cap_l} pF. Leakage: VDD * I(VDD) at DC per input state. */",
+        f" * edge window: from the edge start for the full ramp + {_num(nldm.SETTLE_BASE)} ns + "
+        f"{_num(nldm.SETTLE_PER_PF)} ns/pF * C_load.",
+        " * Pin capacitance: charge into the pin during its ramp / VDD at input",
+        f" * transition {cap_s} ns, load {cap_l} pF, the largest over the pin's arcs and states.",
+        " * Leakage: VDD * I(VDD) at DC per input state; cell_leakage_power is their mean.",
+        " * Conditional arcs: one per sensitising state of the other inputs (when, sdf_cond), each",
+        " * unate; the unconditional arc of the same pair holds, entry by entry, the largest value of",
+        " * its conditional arcs (delay, transition, internal energy).",
+        " * max_capacitance and max_transition are the largest characterised load and input",
+        " * transition (index_2 and index_1 of the tables): STA never extrapolates past them. */",
         f"library ({LIB_NAME}) {{",
         '  comment : "Itera-Guard radiation-hardened cells for IHP SG13G2";',
         "  delay_model : table_lookup;",
@@ -169,13 +209,16 @@ def liberty_text(chars: list[dict], physical: list[str], gds_dir: Path | None) -
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      max_capacitance : {_num(nldm.LOADS[-1])};"]
             for a in arcs:
-                L += ["      timing () {", f'        related_pin : "{a["related_pin"]}";',
-                      f"        timing_sense : {a['sense']};", "        timing_type : combinational;"]
+                L += _why(a, c["arcs"])
+                L += ["      timing () {", f'        related_pin : "{a["related_pin"]}";']
+                L += _condition(a)
+                L += [f"        timing_sense : {a['sense']};", "        timing_type : combinational;"]
                 for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     L += _table(t, d_tpl, a[t], "        ")
                 L += ["      }"]
             for a in arcs:
                 L += ["      internal_power () {", f'        related_pin : "{a["related_pin"]}";']
+                L += _condition(a)
                 for t in ("rise_power", "fall_power"):
                     L += _table(t, p_tpl, a[t], "        ")
                 L += ["      }"]
@@ -198,13 +241,20 @@ def write_liberty(path: Path, chars: list[dict], physical: list[str], gds_dir: P
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty_text(chars, physical, gds_dir))
     read_liberty(path)  # what we cannot read back we do not keep
+    from itera_guard.char.check import range_faults
+    faults = range_faults(path)
+    if faults:
+        raise LibertyError("; ".join(faults))
     return path
 
 
 # ---------------------------------------------------------------- reading (liberty-parser)
 
 def read_liberty(path: Path) -> dict:
-    """{cell: {area, leakage{when: v}, cell_leakage, pins{pin: {...}}, arcs{(from,to): {...}}}}."""
+    """{cell: {area, leakage{when: v}, cell_leakage, pins{input: {capacitance, rise_capacitance,
+    fall_capacitance, max_transition}}, outputs{output: {max_capacitance}}, functions{output: text},
+    arcs{(from, to): {sense, tables}}, cond_arcs{(from, to, when): {sense, sdf_cond, tables}}}}.
+    `arcs` holds the unconditional timing/internal_power groups, `cond_arcs` those with a `when`."""
     from liberty.parser import parse_liberty
     path = Path(path)
     try:
@@ -217,31 +267,68 @@ def read_liberty(path: Path) -> dict:
     for cg in lib.get_groups("cell"):
         name = str(cg.args[0]).strip('"')
         c = dict(area=float(cg["area"]), cell_leakage=float(cg.get("cell_leakage_power", 0)),
-                 leakage={}, pins={}, arcs={}, functions={},
+                 leakage={}, pins={}, outputs={}, arcs={}, cond_arcs={}, functions={},
                  pg_pins=sorted(str(g.args[0]).strip('"') for g in cg.get_groups("pg_pin")))
         for lg in cg.get_groups("leakage_power"):
-            c["leakage"][str(lg["when"]).strip('"')] = float(lg["value"])
+            c["leakage"][_text(lg["when"])] = float(lg["value"])
         for pg in cg.get_groups("pin"):
             p = str(pg.args[0]).strip('"')
-            d = str(pg["direction"]).strip('"')
+            d = _text(pg["direction"])
             if d == "input":
                 c["pins"][p] = {k: float(pg[k]) for k in
-                                ("capacitance", "rise_capacitance", "fall_capacitance") if k in pg}
+                                ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition")
+                                if k in pg}
+            elif d == "output":
+                c["outputs"][p] = {k: float(pg[k]) for k in ("max_capacitance",) if k in pg}
             if "function" in pg:
-                c["functions"][p] = str(pg["function"]).strip('"')
-            for tg in pg.get_groups("timing"):
-                key = (str(tg["related_pin"]).strip('"'), p)
-                arc = c["arcs"].setdefault(key, {})
-                arc["sense"] = str(tg["timing_sense"]).strip('"')
-                for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    arc[t] = _read_table(tg, t, path)
-            for ig in pg.get_groups("internal_power"):
-                key = (str(ig["related_pin"]).strip('"'), p)
-                arc = c["arcs"].setdefault(key, {})
-                for t in ("rise_power", "fall_power"):
-                    arc[t] = _read_table(ig, t, path)
+                c["functions"][p] = _text(pg["function"])
+            for kind, tables in (("timing", ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),
+                                 ("internal_power", ("rise_power", "fall_power"))):
+                for tg in pg.get_groups(kind):
+                    arc = _arc(c, tg, p, path, name)
+                    if kind == "timing":
+                        arc["sense"] = _text(tg["timing_sense"])
+                    for t in tables:
+                        if t in arc:
+                            raise LibertyError(f"{path}: {name} {_arc_name(tg, p)}: two {t} tables")
+                        arc[t] = _read_table(tg, t, path)
         cells[name] = c
     return cells
+
+
+def _text(v) -> str:
+    return str(v).strip().strip('"')
+
+
+def _arc_name(group, pin: str) -> str:
+    w = f' when "{_text(group["when"])}"' if "when" in group else ""
+    return f"{_text(group['related_pin'])}->{pin}{w}"
+
+
+def _arc(cell: dict, group, pin: str, path: Path, name: str) -> dict:
+    """The arc dict a timing or internal_power group belongs to (unconditional or by its when)."""
+    if "related_pin" not in group:
+        raise LibertyError(f"{path}: {name} pin {pin}: a timing/internal_power group without related_pin")
+    rp = _text(group["related_pin"])
+    if "when" not in group:
+        return cell["arcs"].setdefault((rp, pin), {})
+    arc = cell["cond_arcs"].setdefault((rp, pin, _text(group["when"])), {})
+    if "sdf_cond" in group:
+        sdf = _text(group["sdf_cond"])
+        if arc.setdefault("sdf_cond", sdf) != sdf:
+            raise LibertyError(f"{path}: {name} {_arc_name(group, pin)}: sdf_cond '{sdf}' and "
+                               f"'{arc['sdf_cond']}' in two groups of one arc")
+    return arc
+
+
+def library_attributes(path: Path) -> dict:
+    """Library-level numeric attributes that judges need (default_max_transition)."""
+    from liberty.parser import parse_liberty
+    try:
+        lib = parse_liberty(Path(path).read_text())
+    except Exception as e:
+        raise LibertyError(f"{path}: not valid Liberty: {e}") from None
+    return {k: float(lib[k]) for k in ("default_max_transition",) if k in lib}
 
 
 def _read_table(group, name: str, path: Path) -> dict:
