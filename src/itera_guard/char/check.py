@@ -1,20 +1,30 @@
 """Independent check of a Liberty file against fresh simulations.
 
 A separate code path from the table generator (nldm.py): hand-written decks (decks/*.sp) that
-measure with ngspice .meas, their own time windows and solver tolerances, and the Liberty is
+measure with ngspice .meas, their own time windows, steps and solver tolerances, and the Liberty is
 read back with liberty-parser and interpolated by its index values, as STA would.
 Every Liberty entry type is compared: delay, transition, internal energy, pin capacitance,
 leakage, and the timing sense.
+
+Arcs with conditions: the bench finds the sensitising states of the other inputs itself (from the
+cell function) and simulates each. The judge reads each conditional arc's `when` (and `sdf_cond`),
+sets the other inputs from it and compares that arc with the simulation of that state; every state
+must have exactly one conditional arc; the unconditional arc of the pair must hold, entry by entry,
+the largest simulated value over the states (and their common sense, else non_unate).
+
+range_faults: max_capacitance / max_transition may not exceed the characterised range (the largest
+load and input transition index of the tables they bound).
 """
 from __future__ import annotations
 
+import itertools
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
 from . import nldm, spice
-from .logic import CellSpec
+from .logic import CellSpec, CellSpecError, parse_when
 from .spice import CellNetlist, SpiceError
 
 DECKS = Path(__file__).parent / "decks"
@@ -34,6 +44,10 @@ KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transiti
         "fall_transition": "transition", "rise_power": "power", "fall_power": "power",
         "rise_capacitance": "capacitance", "fall_capacitance": "capacitance",
         "capacitance": "capacitance", "leakage": "leakage"}
+TABLES = nldm.TABLES
+RAMP_POINTS = 50          # PWL segments per input ramp in the bench deck
+WINDOW_STEPS = 2000       # largest bench time step = window / this (finer than the generator's)
+RANGE_REL = 1e-9          # max_capacitance / max_transition: at the largest index passes, past fails
 
 
 def within(sim: float, lib: float, rel: float, abs_: float) -> bool:
@@ -65,12 +79,37 @@ def _sides(side: dict, vdd: float) -> tuple[str, dict]:
     return "\n".join(lines), conn
 
 
+def _ramp(t1: float, t2: float, ramp: float, vdd: float) -> str:
+    up = [(t1 + ramp * k / RAMP_POINTS, vdd * k / RAMP_POINTS) for k in range(RAMP_POINTS + 1)]
+    down = [(t2 + ramp * k / RAMP_POINTS, vdd - vdd * k / RAMP_POINTS) for k in range(RAMP_POINTS + 1)]
+    return " ".join(["0 0"] + [f"{t:.10g}n {v:.10g}" for t, v in up + down])
+
+
+def state_key(side: dict) -> tuple:
+    """A side-input state as a hashable key, independent of order."""
+    return tuple(sorted(side.items()))
+
+
+def states_of(spec: CellSpec, pin: str, out: str) -> list[dict]:
+    """Assignments of the other inputs under which `pin` switches `out` (the bench's own search)."""
+    others = [i for i in spec.inputs if i != pin]
+    res = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        v = dict(zip(others, bits))
+        if spec.evaluate(out, {**v, pin: 0}) != spec.evaluate(out, {**v, pin: 1}):
+            res.append(v)
+    return res
+
+
 def simulate_arc(net: CellNetlist, spec: CellSpec, pin: str, out: str, side: dict, slew: float,
                  load: float, run_dir: Path, corner: str = "tt") -> dict:
     """One arc at one point: every Liberty figure of that point, and the observed sense."""
     section, vdd, temp = spice.CORNERS[corner]
     ramp = slew / 0.6                     # 20-80 % of a linear ramp is 60 % of it
     window = ramp + 1.0 + 60.0 * load      # ns, longer than the generator's
+    energy_window = nldm.energy_window(slew, load)   # the Liberty's definition (stated in its header)
+    if energy_window > window:
+        raise SpiceError(f"energy window {energy_window} ns longer than the bench window {window} ns")
     t1 = 0.2
     t2 = t1 + window
     tstop = t2 + window
@@ -79,10 +118,13 @@ def simulate_arc(net: CellNetlist, spec: CellSpec, pin: str, out: str, side: dic
     for o in spec.outputs:
         conn.setdefault(o, f"nc_{o}")
     deck = _fill("arc_check.sp", MODELS=spice.model_line(section), NETLIST=net.path, TEMP=temp,
-                 VDD=vdd, T1=t1, T1R=t1 + ramp, T2=t2, T2R=t2 + ramp, TSTOP=tstop, TEND=tstop - 0.01,
-                 TMAX=f"{min(ramp / 100, 0.01):.6g}", LOAD=load, SIDES=sides,
-                 INSTANCE=net.instance("chk", conn), VMID=vdd / 2, V20=0.2 * vdd, V80=0.8 * vdd)
-    run_dir = Path(run_dir) / f"{pin}_{out}_{slew:g}_{load:g}"
+                 VDD=vdd, RAMP=_ramp(t1, t2, ramp, vdd), T1=t1, T1R=t1 + ramp, T2=t2, T2R=t2 + ramp,
+                 TSTOP=tstop, TEND=tstop - 0.01, E1=t1 + energy_window, E2=t2 + energy_window,
+                 TMAX=f"{min(window / WINDOW_STEPS, 0.01):.6g}",
+                 LOAD=load, SIDES=sides, INSTANCE=net.instance("chk", conn), VMID=vdd / 2,
+                 V20=0.2 * vdd, V80=0.8 * vdd)
+    state = "".join(f"{k}{v}" for k, v in sorted(side.items()))
+    run_dir = Path(run_dir) / f"{pin}_{out}_{state}_{slew:g}_{load:g}"
     m = _meas(spice.run(deck, run_dir, "arc_check"), run_dir / "arc_check.log")
     need = ("lvl_start", "lvl_mid", "lvl_end", "dly1", "dly2", "t20_1", "t80_1", "t20_2", "t80_2",
             "qvdd1", "qvss1", "qvdd2", "qvss2", "qin1", "qin2")
@@ -108,8 +150,7 @@ def simulate_arc(net: CellNetlist, spec: CellSpec, pin: str, out: str, side: dic
 
 
 def simulate_leakage(net: CellNetlist, spec: CellSpec, run_dir: Path, corner: str = "tt") -> dict:
-    """{when: pW}: for each input pin sweep, every assignment of the others."""
-    import itertools
+    """{state key: pW}: for each input pin sweep, every assignment of the others."""
     section, vdd, temp = spice.CORNERS[corner]
     res = {}
     pin = spec.inputs[0]
@@ -125,21 +166,39 @@ def simulate_leakage(net: CellNetlist, spec: CellSpec, run_dir: Path, corner: st
         d = Path(run_dir) / ("leak_" + "".join(map(str, bits)))
         m = _meas(spice.run(deck, d, "leak_check"), d / "leak_check.log")
         for lvl, key in ((0, "ivdd_lo"), (1, "ivdd_hi")):
-            st = {**side, pin: lvl}
-            when = "&".join(p if st[p] else f"!{p}" for p in spec.inputs)
-            res[when] = -m[key] * vdd * 1e12
+            res[state_key({**side, pin: lvl})] = -m[key] * vdd * 1e12
     return res
 
 
-def simulate_all(net: CellNetlist, spec: CellSpec, run_dir: Path, points=POINTS) -> dict:
-    """Every independent simulation the comparison needs (arcs at points and CAP_POINT, leakage)."""
-    sims = {"arcs": {}, "leakage": simulate_leakage(net, spec, run_dir), "points": tuple(points)}
+def simulate_all(net: CellNetlist, spec: CellSpec, run_dir: Path, points=POINTS, pairs=None) -> dict:
+    """Every independent simulation the comparison needs: for each pair (input, output) of `pairs`
+    (default: every pair of the cell) each sensitising state at `points` and CAP_POINT; leakage.
+    sims["arcs"][(pin, out)][state key][(slew, load)] = figures of simulate_arc."""
+    sims = {"arcs": {}, "leakage": simulate_leakage(net, spec, run_dir), "points": tuple(points),
+            "inputs": tuple(spec.inputs),
+            "pin_states": {p: {state_key(v) for o in spec.outputs for v in states_of(spec, p, o)}
+                           for p in spec.inputs}}
     pts = sorted(set(points) | {CAP_POINT})
+    if pairs is None:
+        pairs = [(p, o) for o in spec.outputs for p in spec.inputs if states_of(spec, p, o)]
+    jobs = [(p, o, side, pt) for p, o in pairs for side in states_of(spec, p, o) for pt in pts]
     with ThreadPoolExecutor(max_workers=spice.SLOTS) as ex:
-        for pin, out, _sense, side in spec.arcs():
-            res = ex.map(lambda p: simulate_arc(net, spec, pin, out, side, p[0], p[1], run_dir), pts)
-            sims["arcs"][(pin, out)] = dict(zip(pts, res))
+        res = ex.map(lambda j: simulate_arc(net, spec, j[0], j[1], j[2], j[3][0], j[3][1], run_dir), jobs)
+        for (p, o, side, pt), r in zip(jobs, res):
+            sims["arcs"].setdefault((p, o), {}).setdefault(state_key(side), {})[pt] = r
     return sims
+
+
+def worst_of_states(by_state: dict) -> dict:
+    """{point: figures}: per point and figure the largest over the states (or runs); sense common or
+    non_unate."""
+    res = {}
+    for pt in set.intersection(*(set(v) for v in by_state.values())):
+        figs = [by_state[k][pt] for k in by_state]
+        senses = {f["sense"] for f in figs}
+        res[pt] = {"sense": senses.pop() if len(senses) == 1 else "non_unate",
+                   **{t: max(f[t] for f in figs) for t in (*TABLES, "rise_capacitance", "fall_capacitance")}}
+    return res
 
 
 def judge(lib_path: Path, cell: str, sims: dict) -> list[str]:
@@ -160,43 +219,181 @@ def judge(lib_path: Path, cell: str, sims: dict) -> list[str]:
             faults.append(f"{lib_path}: {cell} {what}: Liberty {val:.6g}, simulated {sim:.6g} "
                           f"(limit {rel:.0%} or {ab:g})")
 
-    for (pin, out), by_point in sims["arcs"].items():
-        arc = c["arcs"].get((pin, out))
-        if not arc:
-            faults.append(f"{lib_path}: {cell} has no arc {pin}->{out}")
-            continue
+    def compare_arc(name, arc, by_point):
+        senses = {sim["sense"] for sim in by_point.values()}
+        if arc.get("sense") not in senses or len(senses) != 1:
+            faults.append(f"{lib_path}: {cell} {name} timing_sense {arc.get('sense')}, "
+                          f"simulated {'/'.join(sorted(senses))}")
         for (s, l), sim in by_point.items():
-            if arc.get("sense") != sim["sense"]:
-                faults.append(f"{lib_path}: {cell} {pin}->{out} timing_sense {arc.get('sense')}, "
-                              f"simulated {sim['sense']}")
-            if (s, l) in sims["points"]:
-                for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                          "rise_power", "fall_power"):
-                    try:
-                        val = lookup(arc[t], s, l)
-                    except (LibertyError, KeyError) as e:
-                        faults.append(f"{lib_path}: {cell} {pin}->{out} {t}: {e!s}")
-                        continue
-                    check(f"{t} {pin}->{out} at ({s} ns, {l} pF)", sim[t], val)
-            if (s, l) == CAP_POINT:
-                sim = dict(sim, capacitance=(sim["rise_capacitance"] + sim["fall_capacitance"]) / 2)
-                for t in ("rise_capacitance", "fall_capacitance", "capacitance"):
-                    if t not in c["pins"].get(pin, {}):
-                        faults.append(f"{lib_path}: {cell} pin {pin} has no {t}")
-                    else:
-                        check(f"{t} {pin}", sim[t], c["pins"][pin][t])
-    leak = sims["leakage"]
-    for when, v in leak.items():
-        if when not in c["leakage"]:
-            faults.append(f"{lib_path}: {cell} has no leakage_power when \"{when}\"")
+            if (s, l) not in sims["points"]:
+                continue
+            for t in TABLES:
+                try:
+                    val = lookup(arc[t], s, l)
+                except (LibertyError, KeyError) as e:
+                    faults.append(f"{lib_path}: {cell} {name} {t}: {e!s}")
+                    continue
+                check(f"{t} {name} at ({s} ns, {l} pF)", sim[t], val)
+
+    for (pin, out), by_state in sims["arcs"].items():
+        others = [i for i in sims["inputs"] if i != pin]
+        conds = {k[2]: a for k, a in c["cond_arcs"].items() if k[:2] == (pin, out)}
+        if len(by_state) > 1:
+            if not conds:
+                faults.append(f"{lib_path}: {cell} {pin}->{out} has {len(by_state)} sensitising states "
+                              "but no conditional (when) arcs")
+            seen: dict = {}
+            for when, arc in sorted(conds.items()):
+                name = f"{pin}->{out} when \"{when}\""
+                try:
+                    st = parse_when(when, others, f"{lib_path}: {cell} {name}")
+                    sdf = parse_when(arc.get("sdf_cond", ""), others, f"{lib_path}: {cell} {name} sdf_cond")
+                except CellSpecError as e:
+                    faults.append(str(e))
+                    continue
+                if sorted(st) != sorted(others):
+                    faults.append(f"{lib_path}: {cell} {name} does not fix every other input {others}")
+                    continue
+                if sdf != st:
+                    faults.append(f"{lib_path}: {cell} {name}: sdf_cond \"{arc.get('sdf_cond')}\" "
+                                  "names another state")
+                key = state_key(st)
+                if key not in by_state:
+                    faults.append(f"{lib_path}: {cell} {name}: {pin} does not switch {out} in that "
+                                  "state (simulated states: "
+                                  f"{[dict(k) for k in by_state]})")
+                    continue
+                if key in seen:
+                    faults.append(f"{lib_path}: {cell} {name}: the same state as when \"{seen[key]}\"")
+                    continue
+                seen[key] = when
+                compare_arc(name, arc, by_state[key])
+            for key in by_state:
+                if conds and key not in seen:
+                    faults.append(f"{lib_path}: {cell} {pin}->{out} has no conditional arc for "
+                                  f"{dict(key)}")
+            expect = worst_of_states(by_state)
         else:
-            check(f"leakage when {when}", v, c["leakage"][when])
+            if conds:
+                faults.append(f"{lib_path}: {cell} {pin}->{out} has conditional arcs {sorted(conds)} "
+                              "but one sensitising state")
+            expect = next(iter(by_state.values()))
+        if (pin, out) not in c["arcs"]:
+            faults.append(f"{lib_path}: {cell} has no unconditional arc {pin}->{out}")
+        else:
+            compare_arc(f"{pin}->{out}", c["arcs"][(pin, out)], expect)
+    for pin, states in sorted(sims["pin_states"].items()):
+        # pin capacitance is the largest over every arc of the pin: judged where the simulated
+        # pairs of the pin cover every state in which it switches some output
+        runs = {(o, k): by_point for (p, o), by_state in sims["arcs"].items() if p == pin
+                for k, by_point in by_state.items()}
+        if not runs or {k for _o, k in runs} != states:
+            continue
+        at = worst_of_states(runs)[CAP_POINT]
+        at = dict(at, capacitance=(at["rise_capacitance"] + at["fall_capacitance"]) / 2)
+        for t in ("rise_capacitance", "fall_capacitance", "capacitance"):
+            if t not in c["pins"].get(pin, {}):
+                faults.append(f"{lib_path}: {cell} pin {pin} has no {t}")
+            else:
+                check(f"{t} {pin}", at[t], c["pins"][pin][t])
+    leak = sims["leakage"]
+    states = {}
+    for when, v in c["leakage"].items():
+        try:
+            st = parse_when(when, sims["inputs"], f"{lib_path}: {cell} leakage_power when")
+        except CellSpecError as e:
+            faults.append(str(e))
+            continue
+        if state_key(st) not in leak:
+            faults.append(f"{lib_path}: {cell} leakage_power when \"{when}\" is no full input state")
+        elif state_key(st) in states:
+            faults.append(f"{lib_path}: {cell} leakage_power when \"{when}\" repeats a state")
+        else:
+            states[state_key(st)] = when
+            check(f"leakage when {when}", leak[state_key(st)], v)
+    for key in leak:
+        if key not in states:
+            faults.append(f"{lib_path}: {cell} has no leakage_power for the state {dict(key)}")
     check("leakage (cell_leakage_power, mean of states)", sum(leak.values()) / len(leak),
           c["cell_leakage"])
     return faults
 
 
+def agreement(lib_path: Path, cell: str, sims: dict) -> dict:
+    """{figure kind: (largest |lib/sim - 1|, largest |lib - sim|)} over every compared table entry of
+    the simulated arcs (conditional arcs against their state, unconditional against the worst)."""
+    from itera_guard.views.liberty import lookup, read_liberty
+    c = read_liberty(lib_path)[cell]
+    res: dict = {}
+
+    def add(kind, sim, val):
+        r, a = res.get(kind, (0.0, 0.0))
+        res[kind] = (max(r, abs(val / sim - 1) if sim else 0.0), max(a, abs(val - sim)))
+
+    for (pin, out), by_state in sims["arcs"].items():
+        others = [i for i in sims["inputs"] if i != pin]
+        pairs = [(c["arcs"][(pin, out)], worst_of_states(by_state) if len(by_state) > 1
+                  else next(iter(by_state.values())))]
+        for (p, o, when), arc in c["cond_arcs"].items():
+            if (p, o) == (pin, out):
+                pairs.append((arc, by_state[state_key(parse_when(when, others))]))
+        for arc, by_point in pairs:
+            for pt, sim in by_point.items():
+                if pt in sims["points"]:
+                    for t in TABLES:
+                        add(KIND[t], sim[t], lookup(arc[t], *pt))
+    return res
+
+
 def compare(lib_path: Path, cell: str, net: CellNetlist, spec: CellSpec, run_dir: Path,
-            points=POINTS) -> list[str]:
+            points=POINTS, pairs=None) -> list[str]:
     """Re-simulate independently and compare; returns the faults (empty: the Liberty agrees)."""
-    return judge(lib_path, cell, simulate_all(net, spec, run_dir, points))
+    return judge(lib_path, cell, simulate_all(net, spec, run_dir, points, pairs))
+
+
+# ---------------------------------------------------------------- characterised range
+
+def range_faults(lib_path: Path) -> list[str]:
+    """max_capacitance of each output pin may not exceed the largest load (index_2) of any table of
+    the arcs into it, nor max_transition of an input pin (or the library's default_max_transition)
+    the largest input transition (index_1) of the tables of its arcs: past the characterised range
+    STA would extrapolate. A pin limit missing where the pin has tables is a fault too."""
+    from itera_guard.views.liberty import LibertyError, library_attributes, read_liberty
+    try:
+        lib = read_liberty(lib_path)
+        attrs = library_attributes(lib_path)
+    except LibertyError as e:
+        return [str(e)]
+    faults = []
+    top_slews = []
+
+    def past(v, top):
+        return v > top * (1 + RANGE_REL)
+
+    for name, c in sorted(lib.items()):
+        arcs = list(c["arcs"].items()) + [(k[:2], a) for k, a in c["cond_arcs"].items()]
+        for o, lim in sorted(c["outputs"].items()):
+            tabs = [t for (_p, to), a in arcs if to == o for k, t in a.items() if k in TABLES]
+            if not tabs:
+                continue
+            top = min(float(t["index_2"].max()) for t in tabs)
+            if "max_capacitance" not in lim:
+                faults.append(f"{lib_path}: {name} pin {o} has no max_capacitance")
+            elif past(lim["max_capacitance"], top):
+                faults.append(f"{lib_path}: {name} pin {o} max_capacitance {lim['max_capacitance']:g} pF "
+                              f"is past the largest characterised load {top:g} pF")
+        for p, lim in sorted(c["pins"].items()):
+            tabs = [t for (frm, _o), a in arcs if frm == p for k, t in a.items() if k in TABLES]
+            if not tabs:
+                continue
+            top = min(float(t["index_1"].max()) for t in tabs)
+            top_slews.append(top)
+            if "max_transition" not in lim:
+                faults.append(f"{lib_path}: {name} pin {p} has no max_transition")
+            elif past(lim["max_transition"], top):
+                faults.append(f"{lib_path}: {name} pin {p} max_transition {lim['max_transition']:g} ns "
+                              f"is past the largest characterised input transition {top:g} ns")
+    if "default_max_transition" in attrs and top_slews and past(attrs["default_max_transition"], min(top_slews)):
+        faults.append(f"{lib_path}: default_max_transition {attrs['default_max_transition']:g} ns is past "
+                      f"the largest characterised input transition {min(top_slews):g} ns")
+    return faults

@@ -1,13 +1,16 @@
 * Independent arc check (hand-written; not the table generator): one input pin ramps up at T1,
-* back down at T2, into one cell driving a load. ngspice .meas does every measurement here.
-* Placeholders (dollar-brace names) are filled by itera_guard.char.check (values only, no measurement logic).
+* back down at T2, into one cell driving a load; the other inputs are held at the state under test.
+* ngspice .meas does every measurement here.
+* Placeholders (dollar-brace names) are filled by itera_guard.char.check (values only, no measurement
+* logic). RAMP is the input: a linear ramp of the stated 0-100 % time, written as many short PWL
+* segments so that the solver steps finely along it (every PWL corner is a breakpoint).
 ${MODELS}
 .include ${NETLIST}
 .temp ${TEMP}
 .options reltol=1e-4 abstol=1e-14 vntol=1e-7
 Vdd vdd 0 ${VDD}
 Vss vss 0 0
-Vin in 0 PWL(0 0 ${T1}n 0 ${T1R}n ${VDD} ${T2}n ${VDD} ${T2R}n 0)
+Vin in 0 PWL(${RAMP})
 ${SIDES}
 ${INSTANCE}
 Cload out 0 ${LOAD}p
@@ -28,11 +31,13 @@ Cload out 0 ${LOAD}p
 .meas tran t20_2 WHEN v(out)=${V20} CROSS=2
 .meas tran t80_2 WHEN v(out)=${V80} CROSS=2
 
-* charges (A*s) per edge window: supply, ground, and into the input pin during its ramp
-.meas tran qvdd1 INTEG i(vdd) FROM=${T1}n TO=${T2}n
-.meas tran qvss1 INTEG i(vss) FROM=${T1}n TO=${T2}n
-.meas tran qvdd2 INTEG i(vdd) FROM=${T2}n TO=${TSTOP}n
-.meas tran qvss2 INTEG i(vss) FROM=${T2}n TO=${TSTOP}n
+* charges (A*s) per edge: supply and ground over the Liberty's stated energy window from the edge
+* start (E1, E2: internal nodes of a stack still creep after the output settled, so the window is
+* part of the definition), and into the input pin during its ramp
+.meas tran qvdd1 INTEG i(vdd) FROM=${T1}n TO=${E1}n
+.meas tran qvss1 INTEG i(vss) FROM=${T1}n TO=${E1}n
+.meas tran qvdd2 INTEG i(vdd) FROM=${T2}n TO=${E2}n
+.meas tran qvss2 INTEG i(vss) FROM=${T2}n TO=${E2}n
 .meas tran qin1 INTEG i(vin) FROM=${T1}n TO=${T1R}n
 .meas tran qin2 INTEG i(vin) FROM=${T2}n TO=${T2R}n
 .end
