@@ -19,9 +19,7 @@ from itera_guard.char import nldm
 from itera_guard.template import load as load_template
 
 LIB_NAME = "ig13_typ_1p20V_25C"
-# um, used only while build/gds/<cell>.gds is absent (TAP: template); XOR2_X1 and FA_X1: the width
-# limits of issue 6 (10 and 20 sites of 0.48 um) until their layout generator writes a GDS
-EXPECTED_WIDTH = {"INV_X1": 1.44, "XOR2_X1": 4.80, "FA_X1": 9.60}
+EXPECTED_WIDTH = {"INV_X1": 1.44}  # um, used while build/gds/<cell>.gds is absent; TAP: template
 
 
 class LibertyError(ValueError):
