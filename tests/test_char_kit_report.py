@@ -314,8 +314,10 @@ def test_area_table(kit):
         if not gds.is_file():
             assert (ours_wh, ours_a, ratio) == ("no layout yet", "-", "-")
             continue
-        cv = _our_view(cell)
-        w, h = cv.width / 1000, cv.height / 1000
+        ly = db.Layout()
+        ly.read(str(gds))
+        box = db.Region(ly.cell(cell).begin_shapes_rec(ly.layer(189, 4))).bbox()
+        w, h = box.width() / 1000, box.height() / 1000
         assert ours_wh == f"{w:.2f} x {h:.2f}" and float(ours_a) == pytest.approx(w * h, abs=6e-5)
         assert float(ratio) == pytest.approx(w * h / (kw * kh), abs=6e-4)
     assert rows["INV_X1"][7] == "1.111"   # same width, 4.20 against 3.78 um
@@ -405,6 +407,7 @@ def test_access_point_table(kit):
         if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
             assert (pin, ours) == ("-", "no layout yet")
             continue
+        assert not ours.startswith("not counted"), f"{cell}: {ours}"
         assert (kcell, kpin) == (pair.kit, pair.pinmap[pin])
         cv = _our_view(cell)
         from itera_guard.views.pinaccess import _region

@@ -383,19 +383,25 @@ def count_access(region: db.Region, width: int, height: int, tracks: tuple[int, 
     return len(access_points(region, width, height, via1_rules(), m2_obs=m2, tracks=tracks))
 
 
-def pin_access(pair: Pair, build_dir: Path) -> list[dict] | None:
-    """Access points per signal pin: ours (GDS pin shapes = LEF pins, gated) on our tracks; the kit
-    cell's LEF pins (and LEF Metal2 OBS) and its GDS pin shapes (and Metal2) on its own tracks.
-    None before our layout exists."""
-    from itera_guard.views.lef import read_lef
+def pin_access(pair: Pair, build_dir: Path) -> list[dict] | str | None:
+    """Access points per signal pin: ours on our tracks, on our cell as the LEF writer reads it from
+    the GDS (pins and Metal2 OBS); the kit cell's LEF pins (and LEF Metal2 OBS) and its GDS pin shapes
+    (and Metal2) on its own tracks. None before our layout exists; the LEF writer's refusal as text."""
+    from itera_guard.views.lef import LefError, cell_list, read_cell, read_lef
     from itera_guard.views.pinaccess import _region
     gds = Path(build_dir) / "gds" / f"{pair.ours}.gds"
     if not pair.single or not gds.is_file():
         return None
+    try:
+        cv = read_cell(gds, next(m for m in cell_list() if m["name"] == pair.ours))
+    except LefError as e:
+        where, fault = str(e).split(": ", 1)
+        return f"{_short(where)}: {fault}"
     kit = kit_root()
-    w, h = boundary(gds, pair.ours)
+    w, h = cv.width, cv.height
     kw, kh = kit_lef_size(pair.kit)
-    ours, ours_m2 = gds_pin_metal1(gds, pair.ours)
+    ours = {p: _region(v["Metal1"]) for p, v in cv.pins.items() if "Metal1" in v}
+    ours_m2 = _region(cv.obs.get("Metal2", []))
     kit_gds, kit_gds_m2 = gds_pin_metal1(kit / KIT_GDS, pair.kit)
     mac = read_lef(kit / KIT_LEF)["macros"][pair.kit]
     kit_lef, kit_lef_m2 = mac["pins"], _region(mac["obs"].get("Metal2", []))
@@ -535,9 +541,10 @@ def report_text(results: list[dict], point=POINT) -> str:
     L += ["## Pin access", "",
           "Access points per signal pin by our pin-access judge (`itera_guard.views.pinaccess`: a Via1 "
           "centred on a Metal2 track, its Metal1 landing inside the pin, its Metal2 landing M2.b from "
-          f"the cell's own Metal2, every pair able to hold a via at once). Ours on our Metal2 tracks (pitch {_um(opitch)}, offset {_um(ooff)}, "
-          "`tech/template.yaml`), on our pin shapes (the LEF equals them, gated); the kit's on its own "
-          f"Metal2 tracks (pitch {_um(pitch)}, offset {_um(off)}, `$KIT/{KIT_TECH_LEF}`), once on its LEF "
+          "the cell's own Metal2, every pair able to hold a via at once). Ours on our Metal2 tracks "
+          f"(pitch {_um(opitch)}, offset {_um(ooff)}, `tech/template.yaml`), on our cell as the LEF "
+          "writer reads it from the GDS (pins, Metal2 OBS); the kit's on its own Metal2 tracks "
+          f"(pitch {_um(pitch)}, offset {_um(off)}, `$KIT/{KIT_TECH_LEF}`), once on its LEF "
           "pin rectangles and once on its GDS pin shapes (8/2, smaller than the LEF pins in some cells).", "",
           "| our cell | pin | ours | kit cell | kit pin | kit, LEF pins | kit, GDS pin shapes |",
           "|---|---|---|---|---|---|---|"]
@@ -547,6 +554,10 @@ def report_text(results: list[dict], point=POINT) -> str:
             continue
         if r["access"] is None:
             L.append(f"| {p.ours} | - | no layout yet | {p.kit} | - | - | - |")
+            continue
+        if isinstance(r["access"], str):
+            L.append(f"| {p.ours} | - | not counted: the LEF writer refuses the cell ({r['access']}) "
+                     f"| {p.kit} | - | - | - |")
             continue
         for a in r["access"]:
             L.append(f"| {p.ours} | {a['pin']} | {a['ours']} | {p.kit} | {a['kit_pin']} | {a['kit_lef']} "

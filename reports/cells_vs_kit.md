@@ -9,16 +9,16 @@ Both sides take the same path: the layout (ours from `build/gds`, the kit's cell
 | our cell | ours | kit |
 |---|---|---|
 | INV_X1 | `build/pex/INV_X1/INV_X1.pex.spice` (extracted, Magic R+C) | sg13g2_inv_1: `build/kit/pex/sg13g2_inv_1/sg13g2_inv_1.pex.spice` |
-| XOR2_X1 | `build/char/schematic/XOR2_X1.spice` (the CDL schematic: no extraction yet) | sg13g2_xor2_1: `build/kit/pex/sg13g2_xor2_1/sg13g2_xor2_1.pex.spice` |
-| FA_X1 | `build/char/schematic/FA_X1.spice` (the CDL schematic: no extraction yet) | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1: `build/kit/compose/KIT_FA.spice` |
+| XOR2_X1 | `build/pex/XOR2_X1/XOR2_X1.pex.spice` (extracted, Magic R+C) | sg13g2_xor2_1: `build/kit/pex/sg13g2_xor2_1/sg13g2_xor2_1.pex.spice` |
+| FA_X1 | `build/pex/FA_X1/FA_X1.pex.spice` (extracted, Magic R+C) | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1: `build/kit/compose/KIT_FA.spice` |
 
 ## Area
 
 | our cell | kit cell(s) | ours W x H | ours area (um^2) | kit W x H | kit area (um^2) | kit Liberty area (um^2) | ours / kit |
 |---|---|---|---|---|---|---|---|
 | INV_X1 | sg13g2_inv_1 | 1.44 x 4.20 | 6.0480 | 1.44 x 3.78 | 5.4432 | 5.4432 | 1.111 |
-| XOR2_X1 | sg13g2_xor2_1 | no layout yet | - | 3.84 x 3.78 | 14.5152 | 14.5152 | - |
-| FA_X1 | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 | no layout yet | - | 12.00 x 3.78 | 45.3600 | 45.3222 | - |
+| XOR2_X1 | sg13g2_xor2_1 | 3.84 x 4.20 | 16.1280 | 3.84 x 3.78 | 14.5152 | 14.5152 | 1.111 |
+| FA_X1 | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 | 8.64 x 4.20 | 36.2880 | 12.00 x 3.78 | 45.3600 | 45.3222 | 0.800 |
 
 Widths from each cell's prBoundary (189/4), the kit's checked against its LEF SIZE; a composition's width is the sum of its cells' widths. Row heights: ours 4.20 (10 x 0.42 tracks), the kit's 3.78.
 
@@ -31,21 +31,21 @@ Widths from each cell's prBoundary (189/4), the kit's checked against its LEF SI
 | INV_X1 | A->Y | sg13g2_inv_1 A->Y | rise_transition | 104.98 | 104.27 | 110.17 | 1.007 |
 | INV_X1 | A->Y | sg13g2_inv_1 A->Y | fall_transition | 79.08 | 78.63 | 88.91 | 1.006 |
 | INV_X1 | A->Y | sg13g2_inv_1 A->Y | max delay | 119.33 | 118.54 | 127.38 | 1.007 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | cell_rise | 240.35 | 244.29 | 241.83 | 0.984 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | cell_fall | 171.95 | 186.23 | 179.13 | 0.923 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | rise_transition | 219.96 | 216.28 | 210.49 | 1.017 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | fall_transition | 85.62 | 89.51 | 86.62 | 0.957 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | max delay | 240.35 | 244.29 | 241.83 | 0.984 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | cell_rise | 201.27 | 189.51 | 175.17 | 1.062 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | cell_fall | 222.30 | 205.94 | 190.41 | 1.079 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | rise_transition | 111.87 | 109.55 | 105.58 | 1.021 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | fall_transition | 96.01 | 90.93 | 84.03 | 1.056 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | max delay | 222.30 | 205.94 | 190.41 | 1.079 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | cell_rise | 194.08 | 425.36 | 397.39 | 0.456 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | cell_fall | 240.80 | 326.14 | 296.86 | 0.738 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | rise_transition | 106.86 | 216.31 | 210.49 | 0.494 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | fall_transition | 95.46 | 89.58 | 86.33 | 1.066 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | max delay | 240.80 | 425.36 | 397.39 | 0.566 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | cell_rise | 248.22 | 244.29 | 241.83 | 1.016 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | cell_fall | 181.96 | 186.23 | 179.13 | 0.977 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | rise_transition | 226.63 | 216.28 | 210.49 | 1.048 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | fall_transition | 89.43 | 89.51 | 86.62 | 0.999 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | max delay | 248.22 | 244.29 | 241.83 | 1.016 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | cell_rise | 222.54 | 189.51 | 175.17 | 1.174 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | cell_fall | 261.95 | 205.94 | 190.41 | 1.272 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | rise_transition | 117.49 | 109.55 | 105.58 | 1.072 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | fall_transition | 115.46 | 90.93 | 84.03 | 1.270 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | max delay | 261.95 | 205.94 | 190.41 | 1.272 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | cell_rise | 214.98 | 425.36 | 397.39 | 0.505 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | cell_fall | 262.70 | 326.14 | 296.86 | 0.805 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | rise_transition | 112.01 | 216.31 | 210.49 | 0.518 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | fall_transition | 111.07 | 89.58 | 86.33 | 1.240 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | max delay | 262.70 | 425.36 | 397.39 | 0.618 |
 
 - The point is one of the kit tables' own (index_1[1], index_2[1]), so a single kit cell's Liberty value is a table entry: `$KIT/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, the timing group whose `when` matches the held inputs (e.g. `!B` for sg13g2_xor2_1 A->X with B=0).
 - For a composition the Liberty column follows the arc through the kit cells (listed below): at each stage the timing group whose `when` holds for the held inputs, loaded by the next stages' input pin capacitance (rise or fall capacitance by the net's edge; no wires; the load on the measured output only) and driven by the previous stage's output transition.
@@ -64,10 +64,10 @@ Composition (KIT_FA): u1 sg13g2_xor2_1 (A=A, B=B, X=P); u2 sg13g2_xor2_1 (A=P, B
 
 ## Pin access
 
-Access points per signal pin by our pin-access judge (`itera_guard.views.pinaccess`: a Via1 centred on a Metal2 track, its Metal1 landing inside the pin, its Metal2 landing M2.b from the cell's own Metal2, every pair able to hold a via at once). Ours on our Metal2 tracks (pitch 0.48, offset 0.24, `tech/template.yaml`), on our pin shapes (the LEF equals them, gated); the kit's on its own Metal2 tracks (pitch 0.48, offset 0.00, `$KIT/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`), once on its LEF pin rectangles and once on its GDS pin shapes (8/2, smaller than the LEF pins in some cells).
+Access points per signal pin by our pin-access judge (`itera_guard.views.pinaccess`: a Via1 centred on a Metal2 track, its Metal1 landing inside the pin, its Metal2 landing M2.b from the cell's own Metal2, every pair able to hold a via at once). Ours on our Metal2 tracks (pitch 0.48, offset 0.24, `tech/template.yaml`), on our cell as the LEF writer reads it from the GDS (pins, Metal2 OBS); the kit's on its own Metal2 tracks (pitch 0.48, offset 0.00, `$KIT/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`), once on its LEF pin rectangles and once on its GDS pin shapes (8/2, smaller than the LEF pins in some cells).
 
 | our cell | pin | ours | kit cell | kit pin | kit, LEF pins | kit, GDS pin shapes |
 |---|---|---|---|---|---|---|
 | INV_X1 | A | 2 | sg13g2_inv_1 | A | 1 | 1 |
 | INV_X1 | Y | 5 | sg13g2_inv_1 | Y | 6 | 6 |
-| XOR2_X1 | - | no layout yet | sg13g2_xor2_1 | - | - | - |
+| XOR2_X1 | - | not counted: the LEF writer refuses the cell (build/gds/XOR2_X1.gds: cell XOR2_X1 Metal1 pin shape (0.795, 0.55; 1.005, 1.195) touches no Metal1 label) | sg13g2_xor2_1 | - | - | - |
