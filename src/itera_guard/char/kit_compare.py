@@ -182,6 +182,9 @@ def bench(net: spice.CellNetlist, spec, arc: Arc, slew: float, load: float, run_
     spice.run(deck, d, "point")
     res = {}
     for e in nldm.measure_wave(d / "wave.txt", tm, load).values():
+        if e["samples"] < nldm.MIN_EDGE_SAMPLES:   # the table bench would rerun this point refined
+            raise KitCompareError(f"{d}/wave.txt: {e['samples']} time points in an output edge of "
+                                  f"{net.name} (the bench needs {nldm.MIN_EDGE_SAMPLES}); choose another point")
         r = "rise" if e["out_rising"] else "fall"
         res[f"cell_{r}"], res[f"{r}_transition"] = e["delay"], e["trans"]
     if set(res) != set(FIGURES):
@@ -519,7 +522,7 @@ def report_text(results: list[dict], point=POINT) -> str:
                          max(lib["cell_rise"], lib["cell_fall"])))
             for t, vo, vk, vl in rows:
                 L.append(f"| {p.ours} | {a['arc'].text()} | {p.kit} {a['kit_arc'].text()} | {t} | "
-                         f"{vo * 1e3:.2f} | {vk * 1e3:.2f} | {vl * 1e3:.2f} | {vo / vk:.3f} |")
+                         f"{vo * 1e3:.1f} | {vk * 1e3:.1f} | {vl * 1e3:.1f} | {vo / vk:.3f} |")
     L += ["", "- The point is one of the kit tables' own (index_1[1], index_2[1]), so a single kit cell's "
           f"Liberty value is a table entry: `$KIT/{KIT_LIB}`, the timing group whose `when` matches "
           "the held inputs (e.g. `!B` for sg13g2_xor2_1 A->X with B=0).",
