@@ -295,9 +295,15 @@ class Router:
             targets = {}
             entries, costs = {}, {}
             real = [k for k in todo if not terms[k].access]
-            # access spots last, reached on Metal1 only (the block router's via lands there)
+            # access spots last, reached on Metal1 only (the block router's via lands there), and
+            # judged against this route's own Metal2 and vias too
+            own = owners
+            if not real:
+                own = defaultdict(set, {e: set(v) for e, v in owners.items()})
+                for e in r.elems:
+                    own[e].add(net)
             for k in (real or todo[:1]):
-                for n, (c, e) in self._entry(terms[k], net, owners, hist, pres, r.access).items():
+                for n, (c, e) in self._entry(terms[k], net, own, hist, pres, r.access).items():
                     if n not in targets or c < costs[n]:
                         targets[n], entries[n], costs[n] = k, e, c
             end, elems = self._path(tree, targets, net, owners, hist, pres, costs, m1_only=not real)
