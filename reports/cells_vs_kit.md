@@ -10,7 +10,7 @@ Both sides take the same path: the layout (ours from `build/gds`, the kit's cell
 |---|---|---|
 | INV_X1 | `build/pex/INV_X1/INV_X1.pex.spice` (extracted, Magic R+C) | sg13g2_inv_1: `build/kit/pex/sg13g2_inv_1/sg13g2_inv_1.pex.spice` |
 | XOR2_X1 | `build/pex/XOR2_X1/XOR2_X1.pex.spice` (extracted, Magic R+C) | sg13g2_xor2_1: `build/kit/pex/sg13g2_xor2_1/sg13g2_xor2_1.pex.spice` |
-| FA_X1 | `build/char/schematic/FA_X1.spice` (the CDL schematic: no extraction yet) | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1: `build/kit/compose/KIT_FA.spice` |
+| FA_X1 | `build/pex/FA_X1/FA_X1.pex.spice` (extracted, Magic R+C) | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1: `build/kit/compose/KIT_FA.spice` |
 
 ## Area
 
@@ -18,7 +18,7 @@ Both sides take the same path: the layout (ours from `build/gds`, the kit's cell
 |---|---|---|---|---|---|---|---|
 | INV_X1 | sg13g2_inv_1 | 1.44 x 4.20 | 6.0480 | 1.44 x 3.78 | 5.4432 | 5.4432 | 1.111 |
 | XOR2_X1 | sg13g2_xor2_1 | 3.84 x 4.20 | 16.1280 | 3.84 x 3.78 | 14.5152 | 14.5152 | 1.111 |
-| FA_X1 | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 | no layout yet | - | 12.00 x 3.78 | 45.3600 | 45.3222 | - |
+| FA_X1 | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 | 9.12 x 4.20 | 38.3040 | 12.00 x 3.78 | 45.3600 | 45.3222 | 0.844 |
 
 Widths from each cell's prBoundary (189/4), the kit's checked against its LEF SIZE; a composition's width is the sum of its cells' widths. Row heights: ours 4.20 (10 x 0.42 tracks), the kit's 3.78.
 
@@ -31,21 +31,21 @@ Widths from each cell's prBoundary (189/4), the kit's checked against its LEF SI
 | INV_X1 | A->Y | sg13g2_inv_1 A->Y | rise_transition | 105.3 | 104.3 | 110.2 | 1.010 |
 | INV_X1 | A->Y | sg13g2_inv_1 A->Y | fall_transition | 79.3 | 78.6 | 88.9 | 1.009 |
 | INV_X1 | A->Y | sg13g2_inv_1 A->Y | max delay | 119.6 | 118.5 | 127.4 | 1.009 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | cell_rise | 248.3 | 244.3 | 241.8 | 1.016 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | cell_fall | 182.1 | 186.2 | 179.1 | 0.978 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | rise_transition | 226.5 | 216.3 | 210.5 | 1.047 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | fall_transition | 89.2 | 89.5 | 86.6 | 0.997 |
-| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | max delay | 248.3 | 244.3 | 241.8 | 1.016 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | cell_rise | 203.4 | 189.5 | 175.2 | 1.073 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | cell_fall | 238.2 | 205.9 | 190.4 | 1.157 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | rise_transition | 112.1 | 109.5 | 105.6 | 1.023 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | fall_transition | 108.8 | 90.9 | 84.0 | 1.196 |
-| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | max delay | 238.2 | 205.9 | 190.4 | 1.157 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | cell_rise | 198.8 | 425.4 | 397.4 | 0.467 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | cell_fall | 239.6 | 326.1 | 296.9 | 0.735 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | rise_transition | 107.4 | 216.3 | 210.5 | 0.496 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | fall_transition | 105.1 | 89.6 | 86.3 | 1.173 |
-| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | max delay | 239.6 | 425.4 | 397.4 | 0.563 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | cell_rise | 248.6 | 244.3 | 241.8 | 1.018 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | cell_fall | 181.9 | 186.2 | 179.1 | 0.977 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | rise_transition | 227.1 | 216.3 | 210.5 | 1.050 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | fall_transition | 89.4 | 89.5 | 86.6 | 0.999 |
+| XOR2_X1 | A->Y (B=0) | sg13g2_xor2_1 A->X (B=0) | max delay | 248.6 | 244.3 | 241.8 | 1.018 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | cell_rise | 225.1 | 189.5 | 175.2 | 1.188 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | cell_fall | 265.5 | 205.9 | 190.4 | 1.289 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | rise_transition | 117.9 | 109.5 | 105.6 | 1.077 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | fall_transition | 116.2 | 90.9 | 84.0 | 1.278 |
+| FA_X1 | CI->CO (A=1, B=0) | KIT_FA CI->CO (A=1, B=0) | max delay | 265.5 | 205.9 | 190.4 | 1.289 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | cell_rise | 210.2 | 425.4 | 397.4 | 0.494 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | cell_fall | 255.4 | 326.1 | 296.9 | 0.783 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | rise_transition | 111.7 | 216.3 | 210.5 | 0.517 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | fall_transition | 110.0 | 89.6 | 86.3 | 1.228 |
+| FA_X1 | A->S (B=0, CI=0) | KIT_FA A->S (B=0, CI=0) | max delay | 255.4 | 425.4 | 397.4 | 0.600 |
 
 - The point is one of the kit tables' own (index_1[1], index_2[1]), so a single kit cell's Liberty value is a table entry: `$KIT/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, the timing group whose `when` matches the held inputs (e.g. `!B` for sg13g2_xor2_1 A->X with B=0).
 - For a composition the Liberty column follows the arc through the kit cells (listed below): at each stage the timing group whose `when` holds for the held inputs, loaded by the next stages' input pin capacitance (rise or fall capacitance by the net's edge; no wires; the load on the measured output only) and driven by the previous stage's output transition.
@@ -70,6 +70,6 @@ Access points per signal pin by our pin-access judge (`itera_guard.views.pinacce
 |---|---|---|---|---|---|---|
 | INV_X1 | A | 2 | sg13g2_inv_1 | A | 1 | 1 |
 | INV_X1 | Y | 7 | sg13g2_inv_1 | Y | 6 | 6 |
-| XOR2_X1 | A | 2 | sg13g2_xor2_1 | A | 1 | 1 |
+| XOR2_X1 | A | 1 | sg13g2_xor2_1 | A | 1 | 1 |
 | XOR2_X1 | B | 2 | sg13g2_xor2_1 | B | 2 | 2 |
-| XOR2_X1 | Y | 1 | sg13g2_xor2_1 | X | 0 | 0 |
+| XOR2_X1 | Y | 2 | sg13g2_xor2_1 | X | 0 | 0 |
