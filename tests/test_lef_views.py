@@ -91,7 +91,9 @@ def test_committed_lef_content(kit):
         assert (0, -220, m["size"][0], 220) in m["pins"]["VSS"]["rects"]["Metal1"]
         assert (0, 3980, m["size"][0], 4420) in m["pins"]["VDD"]["rects"]["Metal1"]
     text = LEF_FILE.read_text()
-    assert text.count("SHAPE ABUTMENT ;") == 4 + 2 * 2     # the shifters' VSS and VddH rails
+    from itera_guard.signoff.arrays import row_cells
+    # two rails per row cell, three per shifter (VSS twice, VddH)
+    assert text.count("SHAPE ABUTMENT ;") == 2 * len(row_cells()) + 2 * 2
 
 
 @pytest.mark.parametrize("cell", ["LS_DIODE_X1", "LS_DIODE_NOTD_X1"])

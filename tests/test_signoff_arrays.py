@@ -11,11 +11,12 @@ import klayout.db as db
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.signoff.arrays import ABUT_TOP, ROW_TOP, ArrayError, abutment_top, build_arrays, row_top
+from itera_guard.signoff.arrays import (ABUT_TOP, ROW_TOP, ArrayError, abutment_top, build_arrays, row_cells,
+                                        row_top)
 from itera_guard.signoff.drc import run_drc
 from itera_guard.template import load, um2dbu
 
-CELLS = ("INV_X1", "TAP")
+CELLS = row_cells()                 # every row cell: INV_X1, XOR2_X1, FA_X1, TAP
 ORIENT = {(0, False): "N", (2, False): "S", (0, True): "FS", (2, True): "FN"}
 
 

@@ -70,10 +70,13 @@ def test_cell_conforms_to_template(gds, name):
     assert template_faults(gds[name], name) == []
 
 
-def test_build_is_deterministic(gds, tmp_path):
+def test_build_is_deterministic(gds):
+    """This test's build and the library build (`make lib`, another process) are byte-identical."""
+    from itera_guard import ROOT
     for name, p in gds.items():
-        again = build.write_cell(name, tmp_path)
-        assert again.read_bytes() == p.read_bytes(), f"{name}: rebuild differs"
+        made = ROOT / "build" / "gds" / f"{name}.gds"
+        assert made.is_file(), f"{made} missing: run `make lib` first"
+        assert made.read_bytes() == p.read_bytes(), f"{name}: rebuild differs from {made}"
 
 
 def _shift(ly, c, layer, dx=0, dy=0, keep=None):
