@@ -54,8 +54,9 @@ def _region(rects) -> db.Region:
 def access_points(pin: db.Region, width: int, height: int, rules: dict, grid: int = 5,
                   m2_obs: db.Region | None = None,
                   tracks: tuple[int, int] | None = None) -> list[tuple[int, int]]:
-    """Via1 centres (dbu) on Metal2 tracks whose landing lies inside `pin` and whose Metal2 landing
-    (0.21 x 0.29, either way) keeps M2.b from the cell's own Metal2 (OBS), chosen so that every
+    """Via1 centres (dbu) on Metal2 tracks whose Metal1 landing (0.21 x 0.29, either way) lies inside
+    `pin` and whose Metal2 landing (either way, chosen apart from the Metal1 one) keeps M2.b from the
+    cell's own Metal2 (OBS), chosen so that every
     pair could hold a via at once (V1.b). Greedy bottom-up per track; tracks are 1 pitch apart.
     tracks: (pitch, offset) in dbu of another cell's Metal2 grid; default the template's."""
     if tracks is None:
@@ -76,11 +77,14 @@ def access_points(pin: db.Region, width: int, height: int, rules: dict, grid: in
     while x < width:
         ys = []
         for y in range((bb.bottom // grid) * grid, bb.top + grid, grid):
-            for dx, dy in landings:
-                if (db.Region(db.Box(x - dx, y - dy, x + dx, y + dy)) - pin).is_empty() and \
-                        (blocked is None or blocked.interacting(db.Region(db.Box(x - dx, y - dy, x + dx, y + dy))).is_empty()):
-                    ys.append(y)
-                    break
+            # the via's Metal1 landing and its Metal2 landing each take either orientation
+            m1_ok = any((db.Region(db.Box(x - dx, y - dy, x + dx, y + dy)) - pin).is_empty()
+                        for dx, dy in landings)
+            m2_ok = blocked is None or any(
+                blocked.interacting(db.Region(db.Box(x - dx, y - dy, x + dx, y + dy))).is_empty()
+                for dx, dy in landings)
+            if m1_ok and m2_ok:
+                ys.append(y)
         last = None
         for y in ys:
             if last is None or y - last >= min_dy:

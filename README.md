@@ -76,6 +76,24 @@ limits are counts, so a run is repeatable. The generator then proves its own out
 Metal1/Metal2/Via1 closer than the rule, every piece above its minimum area) before the kit DRC and LVS
 see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
 
+## Liberty and Verilog of multi-input cells
+
+- Every input to every output. An input whose effect on an output depends on the other inputs gets one
+  arc per sensitising state of the other inputs, with `when` and a matching `sdf_cond`, each positive or
+  negative unate: XOR2_X1 A->Y (B=0 positive, B=1 negative), FA_X1 A/B/CI->S (four states) and
+  A/B/CI->CO (two states, both positive, whose delays differ by 10-20 %). Beside them one arc without a
+  condition holds the worst value of its states entry by entry (what STA uses with no case analysis).
+- NLDM delay, transition and internal power per arc; input capacitance per pin (the largest over its
+  arcs); leakage per input state with `when`, `cell_leakage_power` their mean. The energy window of
+  internal power is stated in the Liberty header (a floating stack node in XOR2 leaks long after the
+  output settles).
+- `max_capacitance` and `max_transition` never pass the characterised range (a gate on writing).
+- Verilog `specify`: `if (<sdf_cond>)` paths and an `ifnone` path with the worst case, delays from the
+  Liberty at 0.08 ns / 0.005 pF.
+- The independent bench (`char/decks/arc_check.sp`, its own `.meas` deck) re-simulates arcs of each cell
+  with the other inputs set from the arc's `when`; planted faults (a wrong `when`, a halved delay,
+  swapped rise/fall, min written for max) each fail it.
+
 ## Level shifters (double height, two supplies)
 
 - One source of truth per shifter: `cells/<cell>/<cell>.cdl` holds every device and size (one comment
