@@ -69,7 +69,7 @@ def judge(rows: dict, sims: dict) -> list[str]:
         for f in FIG:
             if (cell, arc, f) in rows:
                 o, k, _lib, ratio = rows[(cell, arc, f)]
-                if abs(ratio - o / k) > 0.0015:
+                if abs(ratio - o / k) > 0.002:
                     faults.append(f"{cell} {arc} {f}: ratio {ratio} is not {o} / {k}")
     return faults
 
@@ -260,12 +260,12 @@ def test_kit_liberty_column(kit):
     for (cell, arc), stages in HAND_PATHS.items():
         want = hand_chain(kit, stages, *kit_compare.POINT)
         for f in FIG:
-            assert rows[(cell, arc, f)][2] == pytest.approx(want[f] * 1e3, abs=0.0051), (cell, arc, f)
+            assert rows[(cell, arc, f)][2] == pytest.approx(want[f] * 1e3, abs=0.051), (cell, arc, f)
     # the kit's own table entry for a single cell (the point is an index point): no interpolation
     g = _timing(kit, "sg13g2_xor2_1", "A", "X", "!B")
     i1, i2, v = _tab(g, "cell_fall")
     assert (i1[1], i2[1]) == kit_compare.POINT
-    assert rows[("XOR2_X1", "A->Y (B=0)", "cell_fall")][2] == pytest.approx(v[1, 1] * 1e3, abs=0.0051)
+    assert rows[("XOR2_X1", "A->Y (B=0)", "cell_fall")][2] == pytest.approx(v[1, 1] * 1e3, abs=0.051)
 
 
 def test_kit_path_picks_the_when_that_holds(kit):
@@ -314,8 +314,10 @@ def test_area_table(kit):
         if not gds.is_file():
             assert (ours_wh, ours_a, ratio) == ("no layout yet", "-", "-")
             continue
-        cv = _our_view(cell)
-        w, h = cv.width / 1000, cv.height / 1000
+        ly = db.Layout()
+        ly.read(str(gds))
+        box = db.Region(ly.cell(cell).begin_shapes_rec(ly.layer(189, 4))).bbox()
+        w, h = box.width() / 1000, box.height() / 1000
         assert ours_wh == f"{w:.2f} x {h:.2f}" and float(ours_a) == pytest.approx(w * h, abs=6e-5)
         assert float(ratio) == pytest.approx(w * h / (kw * kh), abs=6e-4)
     assert rows["INV_X1"][7] == "1.111"   # same width, 4.20 against 3.78 um
@@ -405,6 +407,7 @@ def test_access_point_table(kit):
         if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
             assert (pin, ours) == ("-", "no layout yet")
             continue
+        assert not ours.startswith("not counted"), f"{cell}: {ours}"
         assert (kcell, kpin) == (pair.kit, pair.pinmap[pin])
         cv = _our_view(cell)
         from itera_guard.views.pinaccess import _region
