@@ -14,10 +14,13 @@ import klayout.db as db
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.flow import (DESIGN, SDC_FILE, block_instances, judge_access, judge_drc, judge_limits, judge_lvs,
-                              judge_netlist, judge_route, load_spec, result_dirs, row_cells, run_block, run_sta)
+from itera_guard.char.spice import read_subckt
+from itera_guard.flow import (DESIGN, PATH_FLOOR, PATH_TOL, SDC_FILE, block_instances, compare_path, judge_access,
+                              judge_drc, judge_limits, judge_lvs, judge_netlist, judge_route, load_spec, result_dirs,
+                              row_cells, run_block, run_sta)
+from itera_guard.flow.pathsim import read_path, simulate
 from itera_guard.views.lef import read_lef
-from test_flow_function import mismatches, simulate
+from test_flow_function import mismatches, simulate as simulate_block
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("flow_block")]
 SPEC = load_spec()
@@ -35,8 +38,18 @@ def block(kit, worker_dir):
         if not f.is_file():
             pytest.fail(f"{f} missing: run `make lib` (the layout stage) first")
         shutil.copy(f, gds)
+    pex = worker_dir / "block_pex"  # the extracted cells, for the path check
+    if pex.exists():
+        shutil.rmtree(pex)
+    for c in row_cells():
+        f = ROOT / "build" / "pex" / c / f"{c}.pex.spice"
+        if c != "TAP":
+            if not f.is_file():
+                pytest.fail(f"{f} missing: run `make lib` (the signoff stage) first")
+            (pex / c).mkdir(parents=True)
+            shutil.copy(f, pex / c)
     build = worker_dir / "block"
-    v = run_block(build, report=None, gds_dir=gds)
+    v = run_block(build, report=None, gds_dir=gds, pex_dir=pex)
     work = Path(v["run"])
     return v, build / "flow", work, result_dirs(work)
 
@@ -58,7 +71,7 @@ def test_clean_block_passes_every_gate(block):
 def test_routed_netlist_counts_the_hits(block, worker_dir):
     """6_final.v, as routed (TAPs and all), still computes the hit sum with the library models."""
     _, _, _, d = block
-    assert mismatches(simulate(d["results"] / "6_final.v", worker_dir / "routed_function")) == []
+    assert mismatches(simulate_block(d["results"] / "6_final.v", worker_dir / "routed_function")) == []
 
 
 # ------------------------------------------------------------------ detailed routing
@@ -155,6 +168,39 @@ def test_timing_planted(block, worker_dir):
         spec = copy.deepcopy(SPEC)
         spec["limits"]["max_transition"] = worst + delta
         assert judge_limits(out, spec)["ok"] is ok
+
+
+# ------------------------------------------------------------------ the worst paths in ngspice
+def test_path_limits_and_planted(block, worker_dir):
+    """The clean paths pass; at the limits (stage and path) just inside passes and just past fails;
+    the STA delay halved, the edges swapped, and the fastest states simulated for the max path fail."""
+    v, flow, _, _ = block
+    g = v["gates"]["path_max"]
+    rpt, path, sim, late = flow / "sta_path_max.txt", g["path"], g["sim"], SPEC["derate"]["late"]
+    assert g["ok"] and v["gates"]["path_min"]["ok"] and len(path["stages"]) >= 3, g["faults"]
+    # the path limit: |ratio - 1| just inside / just past (stage checks opened wide)
+    r = abs(g["ratio"] - 1)
+    assert not compare_path(rpt, path, sim, late, tol=r + 0.0005, floor=1.0)[0]
+    assert compare_path(rpt, path, sim, late, tol=r - 0.0005, floor=1.0)[0]
+    # the stage limit: the worst stage's difference just inside / just past the floor (no relative part)
+    worst = max(abs(s["delay"] - s["sta"] / late) for s in sim["stages"])
+    assert not compare_path(rpt, path, sim, late, tol=1.0, floor=worst + 1e-4, stage_tol=0.0)[0]
+    assert compare_path(rpt, path, sim, late, tol=1.0, floor=worst - 1e-4, stage_tol=0.0)[0]
+    # the STA's delay halved (arrival moved), stage delays kept
+    half = dict(path, arrival=path["input_delay"] + (path["arrival"] - path["input_delay"]) / 2)
+    assert any("max path" in f for f in compare_path(rpt, half, sim, late)[0])
+    nets = {c: read_subckt(worker_dir / "block_pex" / c / f"{c}.pex.spice", c) for c in ("INV_X1", "XOR2_X1", "FA_X1")}
+    # min for max: the max path simulated with each stage's fastest state
+    fast = simulate(path, nets, worker_dir / "path_fast", "min")
+    assert compare_path(rpt, path, fast, late)[0]
+    # every edge swapped (rise for fall) in the STA report
+    swapped = worker_dir / "sta_path_swapped.txt"
+    swapped.write_text(re.sub(r"(\d) ([v^]) ", lambda m: f"{m.group(1)} {'^' if m.group(2) == 'v' else 'v'} ",
+                              rpt.read_text()))
+    sw = read_path(swapped)
+    assert [s["edge_out"] for s in sw["stages"]] != [s["edge_out"] for s in path["stages"]]
+    assert compare_path(swapped, path, simulate(sw, nets, worker_dir / "path_swapped"), late)[0]
+    assert (PATH_TOL, PATH_FLOOR) == (0.05, 0.002)
 
 
 # ------------------------------------------------------------------ kit DRC and LVS

@@ -1,5 +1,6 @@
 """The block computes what it is for: for all 128 hit patterns, cnt = the number of hits (hit_n active
-low), par = their parity and ok = 1, simulated in iverilog with the library's own models (lib/ig13.v).
+low), par = their parity and ok = 1, simulated in iverilog with the library's own models (ig13.v beside
+the Liberty the flow reads: lib/, or build/lib with IG_LIB set).
 Counted independently in Python; planted wiring faults in a copy of the Verilog must fail."""
 from __future__ import annotations
 
@@ -9,10 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from itera_guard import ROOT
-from itera_guard.flow import block_verilog
+from itera_guard.flow import block_verilog, library_files
 
-MODELS = ROOT / "lib" / "ig13.v"
+MODELS = Path(library_files()["IG_LIB"]).parent / "ig13.v"
 N = 7  # hits
 
 

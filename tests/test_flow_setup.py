@@ -45,7 +45,8 @@ def test_pins_on_datatype_16_are_copied_to_2(worker_dir):
 
 
 def test_missing_library_view_is_named(worker_dir, monkeypatch):
-    monkeypatch.delenv("IG_GDS", raising=False)
+    for k in ("IG_LEF", "IG_LIB", "IG_GDS", "IG_CDL"):
+        monkeypatch.delenv(k, raising=False)
     lib = library_files(worker_dir / "no_gds_here")
     assert lib["IG_GDS"] == str(worker_dir / "no_gds_here" / "ig13.gds")
     assert lib["IG_LEF"] == str(ROOT / "lib" / "ig13.lef")

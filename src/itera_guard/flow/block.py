@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..template import load as load_template
-from .judges import (judge_access, judge_drc, judge_limits, judge_lvs, judge_netlist, judge_route,
+from .judges import (judge_access, judge_drc, judge_limits, judge_lvs, judge_netlist, judge_path, judge_route,
                      read_def_cells)
 from .run import NUM_CORES, result_dirs, run_orfs, run_sta, signoff_gds, write_block_cdl
 from .spec import (DESIGN, SpecError, block_instances, check_sdc, check_settings, library_files, load_spec,
@@ -19,9 +19,10 @@ REPORT_MD = ROOT / "reports" / "block.md"
 
 
 def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, report: Path | None = REPORT_MD,
-              gds_dir: Path | None = None) -> dict:
+              gds_dir: Path | None = None, pex_dir: Path | None = None) -> dict:
     """Flow + every gate on the IG_SPINE block, in <build_dir>/flow, with the library GDS from
-    <gds_dir> (default <build_dir>/gds). Writes <build_dir>/flow/verdict.json and (unless
+    <gds_dir> (default <build_dir>/gds) and the cells' extracted netlists, for the path check, from
+    <pex_dir>/<cell>/<cell>.pex.spice (default <build_dir>/pex). Writes <build_dir>/flow/verdict.json and (unless
     report=None) reports/block.md; returns the verdict dict ('ok' True only if every gate passed)."""
     from ..views.lef import read_lef
 
@@ -33,6 +34,7 @@ def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, re
         verdict_file.unlink()
     spec = load_spec()
     lib = library_files(Path(gds_dir) if gds_dir else build_dir / "gds")
+    pex_dir = Path(pex_dir).resolve() if pex_dir else build_dir / "pex"
     secs = {}
     t0 = time.monotonic()
     pre = check_sdc(spec) + check_settings(spec)
@@ -49,6 +51,11 @@ def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, re
     t1 = time.monotonic()
     gates["timing"] = judge_limits(run_sta(work, flow_dir, lib), spec)
     secs["sta"] = round(time.monotonic() - t1, 1)
+    t1 = time.monotonic()
+    for kind in ("max", "min"):
+        gates[f"path_{kind}"] = judge_path(flow_dir / f"sta_path_{kind}.txt", spec, pex_dir,
+                                           flow_dir / f"path_{kind}", kind)
+    secs["path_spice"] = round(time.monotonic() - t1, 1)
     gds = signoff_gds(d["results"] / "6_final.gds", flow_dir / "6_final_pins.gds")
     t1 = time.monotonic()
     gates["drc"] = judge_drc(gds, DESIGN, flow_dir / "drc", threads=cores)
@@ -113,6 +120,9 @@ def write_report(verdict: dict, path: Path = REPORT_MD) -> Path:
         f"| TAP from tapcell / as filler | {g['netlist'].get('taps')} / {g['netlist'].get('fillers')} |",
         f"| period (virtual clock) | {verdict['period']} ns |",
         f"| WNS / setup slack | {verdict['wns']} / {g['timing'].get('setup_slack')} ns |",
+        *[f"| worst {k} path, STA / ngspice (derate out) | {g[f'path_{k}'].get('start')} -> "
+          f"{g[f'path_{k}'].get('end')}: {g[f'path_{k}'].get('sta_ns')} / {g[f'path_{k}'].get('spice_ns')} ns |"
+          for k in ("max", "min")],
         f"| worst transition / cap / fanout | {g['timing'].get('worst_transition')} ns / "
         f"{g['timing'].get('worst_capacitance')} pF / {g['timing'].get('worst_fanout')} |",
         "",
@@ -122,6 +132,8 @@ def write_report(verdict: dict, path: Path = REPORT_MD) -> Path:
         f"| netlist | {yes(g['netlist']['ok'])} | library cells only, the Verilog's instances, every row cell "
         f"({', '.join(verdict.get('row_cells', []))}) used |",
         f"| timing and limits | {yes(g['timing']['ok'])} | flow/spec.yaml |",
+        *[f"| {k} path in ngspice | {yes(g[f'path_{k}']['ok'])} | every stage within 5 % or 2 ps, the path "
+          f"within 5 % (ratio {g[f'path_{k}'].get('ratio')}) |" for k in ("max", "min")],
         f"| kit DRC (full, no density) | {yes(g['drc']['ok'])} | {g['drc']['count']} items |",
         f"| kit LVS (deep) | {yes(g['lvs']['ok'])} | match: {g['lvs']['match']} |",
         "",

@@ -200,3 +200,47 @@ def judge_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict:
     v["ok"] = v["match"] and not r.reasons
     return v
 
+
+
+PATH_TOL = 0.05     # simulated and STA delay within 5 % (path and stage) ...
+PATH_FLOOR = 0.002  # ... or 2 ps (a stage), as the Liberty's own bench judges an arc
+
+
+def compare_path(rpt: Path, path: dict, sim: dict, derate: float, kind: str = "max", tol: float = PATH_TOL,
+                 floor: float = PATH_FLOOR, stage_tol: float = PATH_TOL) -> tuple[list[str], dict]:
+    """Faults and figures of a simulated path (pathsim.simulate) against the STA's (pathsim.read_path):
+    every stage within stage_tol or floor ns of the STA's cell delay, the path within tol (derate out)."""
+    from .pathsim import sta_delay
+
+    faults = []
+    sta = sta_delay(path, derate)
+    got = sim["cells"] + sim["wires"] / derate
+    for s in sim["stages"]:
+        want = s["sta"] / derate
+        if abs(s["delay"] - want) > max(stage_tol * want, floor):
+            faults.append(f"{rpt}: {s['inst']} ({s['cell']}) {s['arc']}: STA {want:.4f} ns, ngspice "
+                          f"{s['delay']:.4f} ns (more than {stage_tol:.0%} and {floor * 1000:g} ps apart)")
+    if sta <= 0 or abs(got - sta) > tol * sta:
+        faults.append(f"{rpt}: {kind} path {path['start']} -> {path['end']}: STA {sta:.4f} ns, ngspice "
+                      f"{got:.4f} ns on the extracted cells (more than {tol:.0%} apart)")
+    return faults, {"sta_ns": round(sta, 4), "spice_ns": round(got, 4), "ratio": round(got / sta, 4) if sta > 0 else None}
+
+
+def judge_path(rpt: Path, spec: dict, pex_dir: Path, run_dir: Path, kind: str = "max") -> dict:
+    """The STA's worst `kind` path re-simulated stage by stage in ngspice on the extracted cells
+    (flow.pathsim) and compared (compare_path). Keeps the path and the simulation for re-judging."""
+    from ..char.spice import SpiceError, read_subckt
+    from .pathsim import PathError, read_path, simulate
+
+    v = {"gate": f"path_{kind}", "ok": False, "faults": []}
+    try:
+        path = read_path(rpt)
+        nets = {c: read_subckt(Path(pex_dir) / c / f"{c}.pex.spice", c) for c in {s["cell"] for s in path["stages"]}}
+        sim = simulate(path, nets, run_dir, kind)
+    except (PathError, SpiceError) as e:
+        v["faults"].append(str(e))
+        return v
+    faults, figs = compare_path(rpt, path, sim, spec["derate"]["late" if kind == "max" else "early"], kind)
+    v.update(figs, start=path["start"], end=path["end"], faults=faults, path=path, sim=sim)
+    v["ok"] = not faults
+    return v

@@ -122,17 +122,25 @@ puts $f "cap_violations [sta::max_capacitance_violation_count]"
 puts $f "fanout_violations [sta::max_fanout_violation_count]"
 puts $f "unconstrained_endpoints $unconstrained"
 close $f
+foreach {{kind file}} {{max {path_max} min {path_min}}} {{
+  sta::redirect_file_begin $file
+  report_checks -path_delay $kind -fields {{cap slew input_pins}} -digits 4
+  sta::redirect_file_end
+}}
 """
 
 
 def run_sta(work: Path, flow_dir: Path, lib: dict, sdc: Path = SDC_FILE) -> Path:
-    """Our STA on the routed block (spec SDC, spec RC); writes flow_dir/sta.json."""
+    """Our STA on the routed block (spec SDC, spec RC): flow_dir/sta.txt (slacks, limits) and the
+    worst max and min paths in flow_dir/sta_path_max.txt, sta_path_min.txt (read by pathsim)."""
     out = Path(flow_dir) / "sta.txt"
-    if out.exists():
-        out.unlink()
+    paths = {k: Path(flow_dir) / f"sta_path_{k}.txt" for k in ("max", "min")}
+    for f in (out, *paths.values()):
+        if f.exists():
+            f.unlink()
     odb = result_dirs(work)["results"] / "6_final.odb"
-    script = STA_TCL.format(odb=odb, lib=lib["IG_LIB"], sdc=sdc,
-                            setrc=Path(flow_dir) / "platform" / "setRC.tcl", out=out)
+    script = STA_TCL.format(odb=odb, lib=lib["IG_LIB"], sdc=sdc, setrc=Path(flow_dir) / "platform" / "setRC.tcl",
+                            out=out, path_max=paths["max"], path_min=paths["min"])
     _openroad(script, Path(flow_dir) / "sta", "sta")
     if not out.is_file():
         raise FlowError(f"{out}: STA wrote no result")

@@ -126,7 +126,8 @@ see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
       signoff/   kit DRC and LVS wrappers and judges, abutment arrays, Magic extraction, no-kit-copy XOR
       char/      ngspice benches (NLDM tables, independent re-simulation, functional check)
       views/     CDL, Liberty, Verilog, LEF writers; pin-access judge
-      flow/      the OpenROAD block: spec (settings), run (ORFS, openroad), judges, block (run_block)
+      flow/      the OpenROAD block: spec (settings), run (ORFS, openroad), judges, pathsim (worst paths
+                 in ngspice), block (run_block)
     flow/        spec.yaml (clock, I/O delays, derates, limits, corner-RC), platform overrides, block
     lib/         committed views: ig13.lef, ig13_typ_1p20V_25C.lib, ig13.v, ig13.cdl
     reports/     short committed reports (cells_vs_kit.md, block.md, shifters.md)

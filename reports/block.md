@@ -4,21 +4,25 @@ Overall: **pass**
 
 | item | value |
 |---|---|
-| cells | INV_X1 48, TAP 144 |
+| cells | FA_X1 4, INV_X1 8, TAP 132, XOR2_X1 7 |
 | die / core area | 1096.704 / 580.608 um^2 |
-| cell area | INV_X1 290.304, TAP filler 282.24, TAP tapcell 8.064 um^2 |
-| logic utilisation of the core | 0.5 |
-| TAP from tapcell / as filler | 4 / 140 |
-| period (virtual clock) | 1.0 ns |
-| WNS / setup slack | 0.0 / 0.442872 ns |
-| worst transition / cap / fanout | 0.050417 ns / 0.010235 pF / 1.0 |
+| cell area | FA_X1 153.216, INV_X1 48.384, TAP filler 258.048, TAP tapcell 8.064, XOR2_X1 112.896 um^2 |
+| logic utilisation of the core | 0.542 |
+| TAP from tapcell / as filler | 4 / 128 |
+| period (virtual clock) | 2.0 ns |
+| WNS / setup slack | 0.0 / 0.514254 ns |
+| worst max path, STA / ngspice (derate out) | hit_n[3] -> ok: 1.034 / 1.0503 ns |
+| worst min path, STA / ngspice (derate out) | hit_n[6] -> cnt[0]: 0.3056 / 0.3154 ns |
+| worst transition / cap / fanout | 0.16357 ns / 0.029162 pF / 2.0 |
 
 | gate | verdict | result |
 |---|---|---|
 | detailed route | pass | 0 violations |
 | pin access | pass | 0 pins without access |
-| netlist | pass | library cells only |
+| netlist | pass | library cells only, the Verilog's instances, every row cell (FA_X1, INV_X1, TAP, XOR2_X1) used |
 | timing and limits | pass | flow/spec.yaml |
+| max path in ngspice | pass | every stage within 5 % or 2 ps, the path within 5 % (ratio 1.0158) |
+| min path in ngspice | pass | every stage within 5 % or 2 ps, the path within 5 % (ratio 1.0322) |
 | kit DRC (full, no density) | pass | 0 items |
 | kit LVS (deep) | pass | match: True |
 
