@@ -76,7 +76,7 @@ def stage_char(jobs: int) -> dict:
     from itera_guard.layout.build import is_level_shifter
     nets = {c: BUILD / "pex" / c / f"{c}.pex.spice" for c in cell_names()
             if c != "TAP" and not is_level_shifter(c)}
-    return characterize_library(BUILD, LIB, nets, jobs=min(jobs, 2), require_extracted=True,
+    return characterize_library(BUILD, LIB, nets, jobs=jobs, require_extracted=True,
                                 report=BUILD / "reports" / "cells_vs_kit.md")
 
 

@@ -70,6 +70,6 @@ Access points per signal pin by our pin-access judge (`itera_guard.views.pinacce
 |---|---|---|---|---|---|---|
 | INV_X1 | A | 2 | sg13g2_inv_1 | A | 1 | 1 |
 | INV_X1 | Y | 7 | sg13g2_inv_1 | Y | 6 | 6 |
-| XOR2_X1 | A | 1 | sg13g2_xor2_1 | A | 1 | 1 |
+| XOR2_X1 | A | 2 | sg13g2_xor2_1 | A | 1 | 1 |
 | XOR2_X1 | B | 2 | sg13g2_xor2_1 | B | 2 | 2 |
 | XOR2_X1 | Y | 2 | sg13g2_xor2_1 | X | 0 | 0 |
