@@ -351,14 +351,18 @@ def eroded_count(pin: db.Region, width: int, pitch: int, offset: int, rules: dic
     step = math.ceil((rules["V1_a"] + rules["V1_b"]) / grid) * grid
     n, x = 0, offset
     while x < width:
-        ys = set()
+        # the Metal1 landing and the Metal2 landing each take either orientation, independently
+        m1 = set()
         for dx, dy in lands:
             # 1 nm short of the landing, so an exact fit keeps a (thin) region; grid points decide
-            ok = {y for lo, hi in _spans(pin, x, 1 - dx, 1 - dy, grid) for y in range(lo, hi + 1, grid)}
-            if m2 is not None and not m2.is_empty():   # a landing M2.b - 1 or nearer touches: refused
-                ok -= {y for lo, hi in _spans(m2, x, rules["Mn_b"] - 1 + dx, rules["Mn_b"] - 1 + dy, grid)
-                       for y in range(lo, hi + 1, grid)}
-            ys |= ok
+            m1 |= {y for lo, hi in _spans(pin, x, 1 - dx, 1 - dy, grid) for y in range(lo, hi + 1, grid)}
+        ys = m1
+        if m2 is not None and not m2.is_empty():   # a landing M2.b - 1 or nearer touches: refused
+            free = set()
+            for dx, dy in lands:
+                free |= m1 - {y for lo, hi in _spans(m2, x, rules["Mn_b"] - 1 + dx, rules["Mn_b"] - 1 + dy, grid)
+                              for y in range(lo, hi + 1, grid)}
+            ys = free
         ys = sorted(ys)
         last = None
         for y in ys:

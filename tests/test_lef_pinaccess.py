@@ -52,8 +52,8 @@ def test_minimum_comes_from_the_template(kit, monkeypatch):
 
 
 def test_access_under_own_metal2_is_not_counted(kit):
-    """A Via1 spot whose Metal2 landing would come within M2.b of the cell's own Metal2 (OBS) is no
-    access point: 0.21 um away counts, 0.205 um does not."""
+    """A Via1 spot whose Metal2 landing (either way) would come within M2.b of the cell's own Metal2
+    (OBS) is no access point: 0.21 um away counts, 0.205 um does not."""
     import klayout.db as kdb
     from itera_guard.views.pinaccess import access_points
     pin = kdb.Region(kdb.Box(240 - 105, 1000, 240 + 105, 2000))
@@ -62,7 +62,8 @@ def test_access_under_own_metal2_is_not_counted(kit):
     assert free
     lowest = min(y for _, y in free)
     for gap, kept in ((210, True), (205, False)):
-        obs = kdb.Region(kdb.Box(0, 0, 1440, lowest - 145 - gap))
+        # below the spot: the Metal2 landing laid along x (0.21 high) comes nearest at 0.105
+        obs = kdb.Region(kdb.Box(0, 0, 1440, lowest - 105 - gap))
         pts = access_points(pin, 1440, 4200, rules, m2_obs=obs)
         assert ((240, lowest) in pts) == kept, (gap, pts)
 
@@ -110,7 +111,7 @@ def test_lef_off_its_gds_fails(kit, worker_dir, old, new, word):
 def test_committed_lef_pin_moved_fails(kit, worker_dir):
     """A planted fault on the real library: the INV_X1 A pin shifted by one grid step."""
     text = LEF_FILE.read_text()
-    start = text.index("  PIN A")
+    start = text.index("  PIN A", text.index("MACRO INV_X1"))
     end = text.index("  END A", start)
     block = text[start:end]
     import re

@@ -80,7 +80,8 @@ def test_committed_lef_content(kit):
     L = read_lef(LEF_FILE)
     s = T["site"]
     assert L["sites"] == {s["name"]: (round(s["width"] * 1000), round(s["height"] * 1000))}
-    assert set(L["macros"]) == {"INV_X1", "TAP", "LS_DIODE_X1", "LS_DIODE_NOTD_X1"}
+    from itera_guard.layout.build import cell_names
+    assert set(L["macros"]) == set(cell_names())
     inv, tap = L["macros"]["INV_X1"], L["macros"]["TAP"]
     assert inv["class"] == "CORE" and tap["class"] == "CORE WELLTAP"
     assert inv["size"] == (1440, 4200) and tap["size"] == (480, 4200)

@@ -26,7 +26,8 @@ def test_signoff_all_on_our_build(kit, tmp_path):
     assert on_disk["pass"] == v["pass"]
     shifters = ["LS_DIODE_NOTD_X1", "LS_DIODE_X1"]
     assert set(v["drc"]) == {ROW_TOP, ABUT_TOP} | {ls_top_name(c) for c in shifters}
-    assert set(v["lvs"]) == {"INV_X1", "TAP", *shifters} and v["lvs"]["TAP"]["in_context"] == ROW_TOP
+    assert set(v["lvs"]) == {"INV_X1", "XOR2_X1", "FA_X1", "TAP", *shifters}
+    assert v["lvs"]["TAP"]["in_context"] == ROW_TOP
     assert set(v["template"]) == set(v["lvs"]) and not any(v["template"].values())
     assert all(v["pex"][c]["resistance"] and set(v["pex"][c]["pins"]) == {"A", "Y", "VddL", "VddH", "VSS"}
                for c in shifters)
