@@ -112,7 +112,7 @@ def test_contact_count_judge_sees_a_missing_contact(real_gds, tmp_path):
     ly.read(str(real_gds / "XOR2_X1.gds"))
     c = ly.cell("XOR2_X1")
     li = ly.layer(*load().layer("Cont"))
-    shapes = sorted((s for s in c.shapes(li).each() if 600 < s.bbox().center().y < 1700),
+    shapes = sorted((s for s in c.shapes(li).each() if 500 < s.bbox().center().y < 1250),   # NMOS S/D
                     key=lambda s: (s.bbox().left, s.bbox().bottom))
     c.shapes(li).erase(shapes[0])
     ly.write(str(tmp_path / "XOR2_X1.gds"))
