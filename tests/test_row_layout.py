@@ -91,10 +91,10 @@ def contact_shortfall(gds, cell) -> list[str]:
         cols.setdefault((b.center().x, b.center().y > h // 2), []).append(b)
     out = []
     # where a contact centred at x keeps Cnt.c all round: the Activ shrunk by 0.15 in x
-    core = reg["Activ"].sized(-(80 + 70), 0)
+    core = reg["Activ"].sized(-(80 + 70), 0, 2)     # (dx, dy, mode): x only
     for (x, top), bs in cols.items():
         probe = db.Region(db.Box(x - 1, 300, x + 1, h - 300))
-        span = (core & probe).merged().sized(0, 0)
+        span = (core & probe).merged()
         piece = [q.bbox() for q in span.each() if q.bbox().overlaps(bs[0])][0]
         want = len(contact_centres(piece.bottom, piece.top))
         if len(bs) < want:
