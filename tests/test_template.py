@@ -137,18 +137,20 @@ def test_planted_template_fault_is_caught(gds, mutate, word):
 
 
 def test_build_is_repeatable_across_processes(tmp_path):
-    """lclayout's own placer orders by object identity; the pinned placement makes runs repeatable."""
+    """lclayout's own placer orders by object identity (the pinned placement makes runs repeatable);
+    the column generator's router must not depend on the hash seed either."""
     import hashlib
     import os
     import subprocess
     import sys
 
     from itera_guard import ROOT
-    sums = set()
+    sums = {c: set() for c in ("INV_X1", "XOR2_X1")}   # lclayout, and the column generator's router
     for i in range(3):
         out = tmp_path / str(i)
         env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PYTHONHASHSEED=str(i))
-        subprocess.run([sys.executable, "-m", "itera_guard.layout.build", "--out", str(out), "INV_X1"],
+        subprocess.run([sys.executable, "-m", "itera_guard.layout.build", "--out", str(out), *sums],
                        env=env, check=True, capture_output=True, timeout=300)
-        sums.add(hashlib.md5((out / "INV_X1.gds").read_bytes()).hexdigest())
-    assert len(sums) == 1
+        for c in sums:
+            sums[c].add(hashlib.md5((out / f"{c}.gds").read_bytes()).hexdigest())
+    assert all(len(v) == 1 for v in sums.values()), sums
