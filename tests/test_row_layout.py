@@ -90,9 +90,11 @@ def contact_shortfall(gds, cell) -> list[str]:
             continue          # gate contacts and ring contacts
         cols.setdefault((b.center().x, b.center().y > h // 2), []).append(b)
     out = []
+    # where a contact centred at x keeps Cnt.c all round: the Activ shrunk by 0.15 in x
+    core = reg["Activ"].sized(-(80 + 70), 0, 2)     # (dx, dy, mode): x only
     for (x, top), bs in cols.items():
-        probe = db.Region(db.Box(x - 80, 300, x + 80, h - 300))
-        span = (reg["Activ"] & probe).merged()
+        probe = db.Region(db.Box(x - 1, 300, x + 1, h - 300))
+        span = (core & probe).merged()
         piece = [q.bbox() for q in span.each() if q.bbox().overlaps(bs[0])][0]
         want = len(contact_centres(piece.bottom, piece.top))
         if len(bs) < want:
@@ -110,7 +112,7 @@ def test_contact_count_judge_sees_a_missing_contact(real_gds, tmp_path):
     ly.read(str(real_gds / "XOR2_X1.gds"))
     c = ly.cell("XOR2_X1")
     li = ly.layer(*load().layer("Cont"))
-    shapes = sorted((s for s in c.shapes(li).each() if 600 < s.bbox().center().y < 1700),
+    shapes = sorted((s for s in c.shapes(li).each() if 500 < s.bbox().center().y < 1250),   # NMOS S/D
                     key=lambda s: (s.bbox().left, s.bbox().bottom))
     c.shapes(li).erase(shapes[0])
     ly.write(str(tmp_path / "XOR2_X1.gds"))
