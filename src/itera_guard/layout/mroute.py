@@ -1,6 +1,7 @@
-"""In-cell router of the row-cell generator (layout/row.py): Metal1 in both directions and Metal2
-vertical on the Metal2 tracks, joined by Via1, on a grid whose x lines are the cell's contact and gate
-columns plus the Metal2 tracks and whose y lines run at half the horizontal track pitch.
+"""In-cell router of the row-cell generator (layout/row.py): Metal1 and Metal2 in both directions (Metal2
+cheapest vertically on its tracks, since the block router uses those), joined by Via1, on a grid whose
+x lines are the cell's contact and gate columns plus the Metal2 tracks and whose y lines run at half the
+horizontal track pitch (the channel's from the first row clear of the contact columns).
 
 Every piece a route can use is an element drawn as boxes exactly as it will be in the GDS: a Metal1
 wire between two neighbouring nodes (0.16 wide, square ends), a via (Via1 0.19, Metal1 and Metal2
@@ -12,8 +13,10 @@ V1.b 0.22, euclidean) if owned by different nets; that table is computed once pe
 Nets are routed by negotiated congestion (PathFinder): each net as a tree grown by Dijkstra from the
 terminals reached to the nearest one not reached, other nets' elements costing more each round and
 each element's history growing while it is fought over, until no two nets conflict (a bounded number
-of rounds). A terminal is a fixed Metal1 shape (every node inside it) or a gate column (a set of
-candidate contact spots in the channel: the contact goes where the route lands).
+of rounds) and no same-net gap or neck is left that cannot be filled clear of the other nets. A terminal
+is a fixed Metal1 shape (every node inside it), a gate column (a set of candidate contact spots in the
+channel: the contact goes where the route lands), or a pin's access spot (any Via1 spot on a Metal2 track,
+reached on Metal1, whose Metal2 landing no Metal2 of the cell, of any net, comes near).
 """
 from __future__ import annotations
 
@@ -33,7 +36,7 @@ CAP2 = 145                              # Metal2 beyond its last via centre (V1.
 PAD1 = (130, 80)                        # Metal1 over a gate contact: 0.26 x 0.16 (M1.c1 along x)
 COST_M2 = 2                             # per nm, against 1 for Metal1
 COST_M2_OFF = 3                         # per nm of Metal2 off the Metal2 tracks
-COST_M2_H = 1.2                           # per nm of horizontal Metal2 (it blocks the block's tracks)
+COST_M2_H = 1.2                         # per nm of horizontal Metal2
 COST_VIA = 800
 ROUNDS = 60                             # negotiation rounds at most
 PRES_GROWTH = 1.8                       # present-congestion factor per round
@@ -453,107 +456,3 @@ class Router:
                 if e[0] != "acc" or ln == "Metal1":    # an access spot draws its landing only
                     out[ln].append(b)
         return out
-
-    # ------------------------------------------------------------ pin access (after routing)
-    def add_access(self, routes: dict[str, NetRoute], pin: str, want: int, fixed_m1: list) -> None:
-        """Give `pin` `want` Via1 spots on Metal2 tracks that a block router can use: the landing
-        inside the pin's Metal1, the via and its landings clear of every other net, and no Metal2 of
-        the cell (of any net) within M2.b of its Metal2 landing, nor a Via1 within V1.b. Spots its
-        Metal1 already covers come first; else Metal1 is run to a free spot. Raises with where_x."""
-        import klayout.db as db
-        r = routes[pin]
-        owners = defaultdict(set)
-        for net, rr in routes.items():
-            for e in rr.elems:
-                owners[e].add(net)
-        m2_all = [b for rr in routes.values() for e in rr.elems if e[0] != "acc"
-                  for ln, b in self.shapes[e] if ln == "Metal2"]
-        v1_all = [b for rr in routes.values() for e in rr.elems if e[0] == "via"
-                  for ln, b in self.shapes[e] if ln == "Via1"]
-
-        def clear(e) -> bool:
-            h = self.hard.get(e)
-            if h and (len(h) > 1 or pin not in h):
-                return False
-            if any(o != pin for f in self.conf.get(e, ()) for o in owners.get(f, ())):
-                return False
-            _, (_, v1), (_, m2) = self.shapes[e]
-            return all(_dist(m2, b) >= SPACING["Metal2"] for b in m2_all) and \
-                all(_dist(v1, b) >= SPACING["Via1"] for b in v1_all)
-
-        def far(n, chosen):
-            x, y = self.pt(n)
-            return all(abs(x - a) >= 2 * VIA + SPACING["Via1"] or abs(y - b) >= 2 * VIA + SPACING["Via1"]
-                       for a, b in (self.pt(c[1]) for c in chosen))
-
-        def own_m1() -> db.Region:
-            reg = db.Region()
-            for b in fixed_m1 + [b for e in r.elems for ln, b in self.shapes[e] if ln == "Metal1"]:
-                reg.insert(db.Box(*b))
-            return reg.merged()
-
-        chosen = []
-        reg = own_m1()
-        for n in self.acc_nodes:
-            for o in ("v", "h"):
-                e = ("acc", n, o)
-                land = db.Region(db.Box(*self.shapes[e][0][1]))
-                if len(chosen) < want and far(n, chosen) and (land - reg).is_empty() and clear(e):
-                    chosen.append(e)
-                    break
-        while len(chosen) < want:
-            src = {(1,) + n: 0.0 for n in self.nodes_in_region(own_m1())}
-            targets = {}
-            for n in self.acc_nodes:
-                if far(n, chosen) and (1,) + n not in src:
-                    for o in ("v", "h"):
-                        if clear(("acc", n, o)):
-                            targets[(1,) + n] = ("acc", n, o)
-                            break
-            end, elems = self._m1_path(src, targets, pin, owners)
-            if end is None:
-                xs = [self.pt(n[1:])[0] for n in src] or [self.width // 2]
-                err = LayoutError(f"pin {pin}: no free Metal2 track spot for access point "
-                                  f"{len(chosen) + 1} of {want}")
-                err.where_x = sorted(xs)
-                raise err
-            for e in elems:
-                r.elems.add(e)
-                owners[e].add(pin)
-            chosen.append(targets[end])
-        for e in chosen:
-            r.elems.add(e)
-            r.access.append(e[1:])
-
-    def nodes_in_region(self, reg) -> list:
-        import klayout.db as db
-        out = []
-        for i, x in enumerate(self.xs):
-            for j, y in enumerate(self.ys):
-                if not reg.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty():
-                    out.append((i, j))
-        return out
-
-    def _m1_path(self, sources, targets, net, owners):
-        """Metal1 only, no conflict at all with the final routes (the other nets are fixed now)."""
-        dist, prev = dict(sources), {}
-        heap = [(c, n) for n, c in sources.items()]
-        heapq.heapify(heap)
-        while heap:
-            c, n = heapq.heappop(heap)
-            if c > dist.get(n, math.inf):
-                continue
-            if n in targets:
-                elems, m = [targets[n]], n
-                while m in prev:
-                    m, e = prev[m]
-                    elems.append(e)
-                return n, elems
-            for m, w, e in self._steps(n, net, owners, {}, 1e12):
-                if m[0] != 1 or w >= 1e11:
-                    continue
-                nc = c + w
-                if nc < dist.get(m, math.inf):
-                    dist[m], prev[m] = nc, (n, e)
-                    heapq.heappush(heap, (nc, m))
-        return None, None
