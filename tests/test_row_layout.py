@@ -140,3 +140,58 @@ def test_xor2_inner_net_cut_fails_lvs(kit, real_gds, tmp_path):
 def test_untouched_cells_match(kit, real_gds, tmp_path, cell):
     res = run_lvs(real_gds / f"{cell}.gds", ROOT / "cells" / cell / f"{cell}.cdl", cell, tmp_path / "run")
     assert res.match, res.summary()
+
+
+# ---- the generator's own proof (RowCell.check) and its gap filler, at their limits
+
+def _checker():
+    rc = RowCell.__new__(RowCell)
+    rc.where, rc.H = "cells/T/cell.yaml", 4200
+    return rc
+
+
+def _nets(**boxes):
+    return {n: {"Metal1": db.Region(db.Box(*b)) if b else db.Region(), "Metal2": db.Region(), "Via1": db.Region()}
+            for n, b in boxes.items()}
+
+
+@pytest.mark.parametrize("gap, ok", [(180, True), (175, False)])
+def test_check_spacing_between_nets(gap, ok):
+    nets = _nets(a=(0, 1000, 300, 1400), b=(300 + gap, 1000, 600 + gap, 1400))
+    if ok:
+        _checker().check(nets)
+    else:
+        with pytest.raises(LayoutError, match="Metal1 of nets a and b closer than 0.18"):
+            _checker().check(nets)
+
+
+@pytest.mark.parametrize("gap, ok", [(180, True), (175, False)])
+def test_check_same_net_gap(gap, ok):
+    nets = _nets(a=(0, 1000, 300, 1400))
+    nets["a"]["Metal1"].insert(db.Box(300 + gap, 1000, 600 + gap, 1400))
+    if ok:
+        _checker().check(nets)
+    else:
+        with pytest.raises(LayoutError, match="net a has a gap below 0.18"):
+            _checker().check(nets)
+
+
+@pytest.mark.parametrize("side, ok", [(300, True), (295, False)])
+def test_check_minimum_area(side, ok):
+    nets = _nets(a=(1000, 1000, 1000 + side, 1300))      # 0.3 um high: M1.d 0.09 um2 at 0.3 x 0.3
+    if ok:
+        _checker().check(nets)
+    else:
+        with pytest.raises(LayoutError, match="below its minimum area"):
+            _checker().check(nets)
+
+
+def test_close_gaps_fills_own_gap_and_keeps_clear_of_others():
+    from itera_guard.layout.frame import close_gaps
+    two = db.Region(db.Box(0, 0, 300, 400)) + db.Region(db.Box(475, 0, 775, 400))     # a 0.175 gap
+    filled = close_gaps(two, 180)
+    assert filled.count() == 1 and filled.space_check(180).is_empty()
+    other = db.Region(db.Box(300, 580, 475, 900))      # another net 0.18 above the gap: fill would be 0.18
+    assert close_gaps(two, 180, other).count() == 1
+    near = db.Region(db.Box(300, 575, 475, 900))       # 0.175 above: the fill is refused, the gap stays
+    assert close_gaps(two, 180, near).count() == 2
