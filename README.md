@@ -132,6 +132,7 @@ see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
     lib/         committed views: ig13.lef, ig13_typ_1p20V_25C.lib, ig13.v, ig13.cdl
     reports/     short committed reports (cells_vs_kit.md, block.md, shifters.md)
     tests/       test_*.py; cases/ (our inputs), fixtures/ (taken from elsewhere)
+    bench/       benchmarks (not tests): gen_seconds.py, generation seconds and widths per cell (make bench)
 
 Build outputs (GDS, DRC/LVS databases, extracted netlists, flow runs) go to `build/` and are never
 committed. Every sign-off judge reads the tool's result file (the kit tools exit 0 on failure) and is
