@@ -150,6 +150,15 @@ def _checker():
     return rc
 
 
+def _judged(nets, ok: bool, fault: str) -> None:
+    """RowCell.check passes `nets` when ok, else raises a LayoutError saying `fault`."""
+    if ok:
+        _checker().check(nets)
+    else:
+        with pytest.raises(LayoutError, match=fault):
+            _checker().check(nets)
+
+
 def _nets(**boxes):
     return {n: {"Metal1": db.Region(db.Box(*b)) if b else db.Region(), "Metal2": db.Region(), "Via1": db.Region()}
             for n, b in boxes.items()}
@@ -158,32 +167,20 @@ def _nets(**boxes):
 @pytest.mark.parametrize("gap, ok", [(180, True), (175, False)])
 def test_check_spacing_between_nets(gap, ok):
     nets = _nets(a=(0, 1000, 300, 1400), b=(300 + gap, 1000, 600 + gap, 1400))
-    if ok:
-        _checker().check(nets)
-    else:
-        with pytest.raises(LayoutError, match="Metal1 of nets a and b closer than 0.18"):
-            _checker().check(nets)
+    _judged(nets, ok, "Metal1 of nets a and b closer than 0.18")
 
 
 @pytest.mark.parametrize("gap, ok", [(180, True), (175, False)])
 def test_check_same_net_gap(gap, ok):
     nets = _nets(a=(0, 1000, 300, 1400))
     nets["a"]["Metal1"].insert(db.Box(300 + gap, 1000, 600 + gap, 1400))
-    if ok:
-        _checker().check(nets)
-    else:
-        with pytest.raises(LayoutError, match="net a has a gap below 0.18"):
-            _checker().check(nets)
+    _judged(nets, ok, "net a has a gap below 0.18")
 
 
 @pytest.mark.parametrize("side, ok", [(300, True), (295, False)])
 def test_check_minimum_area(side, ok):
     nets = _nets(a=(1000, 1000, 1000 + side, 1300))      # 0.3 um high: M1.d 0.09 um2 at 0.3 x 0.3
-    if ok:
-        _checker().check(nets)
-    else:
-        with pytest.raises(LayoutError, match="below its minimum area"):
-            _checker().check(nets)
+    _judged(nets, ok, "below its minimum area")
 
 
 def test_close_gaps_fills_own_gap_and_keeps_clear_of_others():

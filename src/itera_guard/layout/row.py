@@ -166,7 +166,6 @@ class RowCell:
         self.contacted = lambda net: uses[net] > 1 or net in ext  # noqa: E731
 
         G = len(rn.gates)
-        spread = dict(self.extra)
         gx = []
         for k in range(G):
             hl = rn.gates[k].hl
@@ -185,7 +184,7 @@ class RowCell:
                         need = max(need, ph + 2 * CF + hl)
                     else:
                         need = max(need, ph + GAT_B + hl)
-                x = gx[-1] + need + spread.get(k, 0)
+                x = gx[-1] + need + self.extra.get(k, 0)
             gx.append(-(-x // 5) * 5)
         right = gx[-1] + rn.gates[-1].hl + CF + ACT_HW + self.edge_act
         site = d(self.t.site_width)
