@@ -30,7 +30,10 @@ test: lib
 # After a change to a cell: copy the regenerated views into lib/ (committed); the tests compare the two.
 views: lib
 	cp build/lib/ig13.lef build/lib/ig13_typ_1p20V_25C.lib build/lib/ig13.v build/lib/ig13.cdl lib/
-	cp build/reports/cells_vs_kit.md build/reports/block.md build/reports/shifters.md reports/
+	cp build/lib/ig13_ls_typ_1p20V_0p40V_25C.lib build/lib/ig13_ls_typ_1p20V_0p30V_25C.lib \
+	   build/lib/ig13_ls_typ_1p20V_0p60V_25C.lib build/lib/ig13_ls.v lib/
+	cp build/reports/cells_vs_kit.md build/reports/block.md build/reports/ls_diode.md build/reports/ls_diode.png reports/
+	cp build/shifters/ls_sweep.csv reports/
 
 # Benchmark (not a test): generation seconds per cell on one core, widths against the targets.
 bench: setup

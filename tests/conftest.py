@@ -46,3 +46,29 @@ def real_gds(tmp_path_factory) -> Path:
             pytest.fail(f"{f} missing: run `make lib` (the layout stage) first")
         shutil.copy(f, d)
     return d
+
+
+@pytest.fixture
+def specify_delays(tmp_path):
+    """A function (cell, verilog, wait) -> (ns after A rises, ns after A falls) until Y moves, from
+    iverilog -gspecify running the cell's model (pins A, Y) in `verilog`; A rises `wait` ns after the
+    start and falls `wait` ns later."""
+    import re
+    import subprocess
+
+    def run(cell: str, verilog: Path, wait: float) -> tuple[float, float]:
+        tb = tmp_path / "tb.v"
+        tb.write_text(f"""`timescale 1ns/1ps
+module tb; reg A; wire Y; {cell} u (.A(A), .Y(Y));
+  real t0;
+  initial begin A = 0; #{wait}; t0 = $realtime; A = 1; @(Y); $display("AR %.4f", $realtime - t0);
+    #{wait}; t0 = $realtime; A = 0; @(Y); $display("AF %.4f", $realtime - t0); $finish; end
+endmodule
+""")
+        p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "s.vvp"), str(tb),
+                            str(verilog)], capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+        out = subprocess.run(["vvp", "-n", str(tmp_path / "s.vvp")], capture_output=True, text=True).stdout
+        got = dict(re.findall(r"^(AR|AF) ([0-9.]+)$", out, re.M))
+        return float(got["AR"]), float(got["AF"])
+    return run

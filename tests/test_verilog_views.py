@@ -79,23 +79,11 @@ def test_specify_limit_edges(tmp_path, edge, side):
         assert (specify_faults(p, LIB) == []) == ok, (edge, side, k)
 
 
-def test_simulated_delays_follow_specify(tmp_path):
+def test_simulated_delays_follow_specify(specify_delays):
     """iverilog -gspecify applies the specify delays: the model's Y moves that long after A."""
     _m, r, f = _specify_values(VERILOG.read_text())
-    tb = tmp_path / "tb.v"
-    tb.write_text("""`timescale 1ns/1ps
-module tb; reg A; wire Y; INV_X1 u (.A(A), .Y(Y));
-  real t0;
-  initial begin A = 0; #5; t0 = $realtime; A = 1; @(Y); $display("FALL %.4f", $realtime - t0);
-    #5; t0 = $realtime; A = 0; @(Y); $display("RISE %.4f", $realtime - t0); $finish; end
-endmodule
-""")
-    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "s.vvp"), str(tb), str(VERILOG)],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    out = subprocess.run(["vvp", "-n", str(tmp_path / "s.vvp")], capture_output=True, text=True).stdout
-    got = dict(re.findall(r"^(RISE|FALL) ([0-9.]+)$", out, re.M))
-    assert float(got["RISE"]) == pytest.approx(r, abs=0.0011) and float(got["FALL"]) == pytest.approx(f, abs=0.0011)
+    after_rise, after_fall = specify_delays("INV_X1", VERILOG, 5)
+    assert after_fall == pytest.approx(r, abs=0.0011) and after_rise == pytest.approx(f, abs=0.0011)
 
 
 def test_conditional_paths_are_written():

@@ -5,10 +5,13 @@ Stages (each reads the previous one's files):
   layout   cells/*/ -> build/gds/<cell>.gds, build/gds/ig13.gds
   cdl      cells/*/*.cdl -> build/lib/ig13.cdl
   signoff  kit DRC/LVS, Magic extraction, no-kit-copy -> build/signoff/verdicts.json
-  shifters the level shifters' conversion bench on their extracted netlists -> build/shifters/verdict.json,
-           build/reports/shifters.md
+  shifters the level shifters' acceptance sweep (five corners), acceptance points, independent
+           re-simulation and Monte Carlo check on their extracted netlists -> build/shifters/ls_sweep.csv,
+           verdict.json, indep.json, mc.json; build/reports/ls_diode.md, ls_diode.png
   char     ngspice on the extracted netlists -> build/lib/ig13_typ_1p20V_25C.lib, build/lib/ig13.v,
            build/reports/cells_vs_kit.md (each cell beside the nearest kit cell, both extracted)
+  lslib    the level shifters' Liberty (one file per stated VddL) and Verilog from their extracted netlists
+           -> build/lib/ig13_ls_typ_1p20V_0p{40,30,60}V_25C.lib, build/lib/ig13_ls.v
   lef      build/gds -> build/lib/ig13.lef, then the pin-access gate
   block    OpenROAD flow on flow/block with build/lib -> build/flow/verdict.json, build/reports/block.md
 
@@ -30,7 +33,7 @@ from itera_guard.kit import NoKit, kit_root
 
 BUILD = ROOT / "build"
 LIB = BUILD / "lib"
-STAGES = ["layout", "cdl", "signoff", "shifters", "char", "lef", "block"]
+STAGES = ["layout", "cdl", "signoff", "shifters", "char", "lslib", "lef", "block"]
 
 
 def _write_cell(name: str) -> tuple[str, float]:
@@ -64,10 +67,27 @@ def stage_signoff(jobs: int) -> dict:
 
 
 def stage_shifters(jobs: int) -> dict:
+    """The shifters' sweep (five corners), their acceptance points and claims, the independent
+    re-simulation, the Monte Carlo on-current check, the report and plot."""
     from itera_guard.layout.build import cell_names, is_level_shifter
-    from itera_guard.shifters.accept import run_all
-    v = run_all(BUILD, [c for c in cell_names() if is_level_shifter(c)], BUILD / "reports" / "shifters.md")
-    return {"pass": v["pass"], "verdict": str(BUILD / "shifters" / "verdict.json")}
+    from itera_guard.shifters import accept, indep, mc, report, sweep
+    cells = [c for c in cell_names() if is_level_shifter(c)]
+    t0 = time.monotonic()
+    rows = sweep.run(BUILD, cells, workers=jobs)
+    print(f"[shifters] sweep: {len(rows)} points in {time.monotonic() - t0:.0f} s", flush=True)
+    v = accept.run_all(BUILD, cells, rows)
+    ind = indep.run(BUILD, rows, cells)
+    m = mc.run(BUILD)
+    mc_faults = mc.judge(m)
+    md, png = report.write(rows, report.areas(BUILD / "gds", cells), BUILD / "reports" / "ls_diode.md",
+                           BUILD / "reports" / "ls_diode.png", accept_v=v, indep_lines=indep.report_lines(ind),
+                           mc_lines=mc.report_lines(m))
+    faults = ([x.get("claim_fault") or f"{c}: an acceptance point does not convert"
+               for c, x in v["cells"].items() if not x["pass"]] + ind["faults"] + mc_faults)
+    for f in faults:
+        print(f"[shifters] FAULT {f}", flush=True)
+    return {"pass": not faults, "faults": faults, "csv": str(BUILD / "shifters" / "ls_sweep.csv"),
+            "report": str(md), "plot": str(png), "verdict": str(BUILD / "shifters" / "verdict.json")}
 
 
 def stage_char(jobs: int) -> dict:
@@ -78,6 +98,11 @@ def stage_char(jobs: int) -> dict:
             if c != "TAP" and not is_level_shifter(c)}
     return characterize_library(BUILD, LIB, nets, jobs=jobs, require_extracted=True,
                                 report=BUILD / "reports" / "cells_vs_kit.md")
+
+
+def stage_lslib(jobs: int) -> dict:
+    from itera_guard.char.ls_library import write_ls_views
+    return write_ls_views(BUILD, LIB, jobs=jobs)
 
 
 def stage_lef(jobs: int) -> dict:
@@ -109,6 +134,8 @@ def main(argv=None) -> int:
         return 3
     if a.check_kit:
         return 0
+    # the build's stages run one after the other: its ngspice runs may take `jobs` slots (char/spice.py)
+    os.environ.setdefault("IG_NGSPICE_SLOTS", str(max(1, a.jobs)))
     want = [s.strip() for s in a.stages.split(",") if s.strip()]
     bad = [s for s in want if s not in STAGES]
     if bad:

@@ -289,7 +289,7 @@ def judge(lib_path: Path, cell: str, sims: dict) -> list[str]:
                 for k, by_point in by_state.items()}
         if not runs or {k for _o, k in runs} != states:
             continue
-        at = worst_of_states(runs)[CAP_POINT]
+        at = worst_of_states(runs)[sims.get("cap_point", CAP_POINT)]   # level shifters: their own
         at = dict(at, capacitance=(at["rise_capacitance"] + at["fall_capacitance"]) / 2)
         for t in ("rise_capacitance", "fall_capacitance", "capacitance"):
             if t not in c["pins"].get(pin, {}):

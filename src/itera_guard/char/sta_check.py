@@ -14,7 +14,7 @@ from pathlib import Path
 from itera_guard.kit import tool
 
 SCRIPT = """\
-read_liberty {lib}
+{read_libs}
 read_verilog {netlist}
 link_design {top} -no_black_boxes
 set_input_transition {slew} [all_inputs]
@@ -24,15 +24,26 @@ report_checks -unconstrained -fall_from [get_ports {inp}] -to [get_ports {out}] 
 puts "IG_STA_DONE"
 """
 TOL = 2e-6  # ns: the report's 6 digits
+FLOAT_ULPS = 4  # OpenSTA computes delays in single precision: a delay of d ns is known to a few float32
+                # steps (np.spacing(float32(d)): 7.6e-6 ns at 64 ns, below TOL under 16 ns); the limit is
+                # the larger of TOL and FLOAT_ULPS such steps (level shifters: 14-160 ns)
+
+
+def tolerance(delay: float) -> float:
+    """The judge's limit for a reported delay: the report's digits or OpenSTA's float precision."""
+    import numpy as np
+    return max(TOL, FLOAT_ULPS * float(np.spacing(np.float32(abs(delay)))))
 
 
 def run_sta(lib: Path, netlist: Path, top: str, inp: str, out: str, slew: float, load: float,
-            run_dir: Path, case: dict | None = None) -> str:
-    """Run the script; `case` {port: 0/1} ties those ports by set_case_analysis first."""
+            run_dir: Path, case: dict | None = None, extra_libs=()) -> str:
+    """Run the script; `case` {port: 0/1} ties those ports by set_case_analysis first; extra_libs
+    are read after `lib` (a path through cells of two libraries, e.g. a level shifter and INV_X1)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     tcl = run_dir / "sta.tcl"
-    tcl.write_text(SCRIPT.format(lib=Path(lib).resolve(), netlist=Path(netlist).resolve(), top=top,
+    read_libs = "\n".join(f"read_liberty {Path(p).resolve()}" for p in (lib, *extra_libs))
+    tcl.write_text(SCRIPT.format(read_libs=read_libs, netlist=Path(netlist).resolve(), top=top,
                                  slew=slew, load=load, inp=inp, out=out,
                                  case="".join(f"set_case_analysis {v} [get_ports {p}]\n"
                                               for p, v in (case or {}).items())))
@@ -62,6 +73,6 @@ def judge(log: str, cell: str, expect: dict[str, float], where: str) -> list[str
     for edge, want in expect.items():
         if edge not in got:
             faults.append(f"{where}: no {edge} arc through {cell} reported")
-        elif abs(got[edge] - want) > TOL:
+        elif abs(got[edge] - want) > tolerance(want):
             faults.append(f"{where}: {cell} output {edge} delay {got[edge]} ns, Liberty {want:.6f} ns")
     return faults

@@ -1,11 +1,23 @@
 """Conversion bench for a VddL -> VddH level shifter (pins A Y VddL VddH VSS, Y = A).
 
-One transient per call: A comes from an ideal VddL-domain PWL source, Y drives one INV_X1
-(schematic) on a VddH source of its own, so the shifter's supply currents exclude the load's
-(whose crowbar current during a slow Y edge would otherwise more than double the energy). Timeline: settle with A=0, hold A=0, rising edge, hold A=1, falling
-edge, then `cycles` periods of a 50 % square wave (1 MHz by default). Y is sampled a fixed
-`settle` after every edge and again just before the next one; it must sit within 10 % of the
-right rail. Delays, energy and static currents are ngspice .meas results.
+One transient per call: A comes from an ideal VddL-domain PWL source (linear edges, 10 ns by default),
+Y drives one INV_X1 (the Magic-extracted one of the build, build/pex/INV_X1) on a VddH source of its own,
+so the shifter's supply currents exclude the load's (whose crowbar current during a slow Y edge would
+otherwise more than double the energy); the load's supply energy is measured apart. Timeline: settle with
+A=0, hold A=0 (10 us), rising edge, hold A=1 (10 us), falling edge, then `cycles` periods of a 50 % square
+wave (1 MHz by default).
+
+"Works" (BenchResult.converts): Y is within 10 % of the right rail (>= 0.9 VddH after A rises, <= 0.1 VddH
+after A falls) a fixed `settle` after every edge (0.45 period: inside its half period) and again just
+before the next edge: on the first edge after each 10 us hold (the slowest: the diode-connected nodes
+creep during a hold) and on every edge of the `cycles` (>= 3) periods after them; and before the first edge.
+Figures, all ngspice .meas results:
+  delays   50 % of VddL at A to 50 % of VddH at Y; the hold edges and the last periodic cycle.
+  energy   per transition: supply energy (V * charge) over the last two whole periods / 4; "VddL" and
+           "VddH" of the shifter, "total" their sum (the shifter alone), "load" the INV_X1's own supply,
+           "with_load" = total + load.
+  static   power of each supply over the last 2 us of each hold (A=0, A=1); "pstat" = their mean
+           (shifter's supplies only).
 
 At very low VddL the delay grows towards microseconds: with the default period (1 us) and settle
 (0.45 period) a shifter that is merely slow fails; pass a longer period (e.g. 20 us, settle scales
@@ -22,9 +34,10 @@ from itera_guard.char import spice
 from itera_guard.char.spice import CellNetlist, SpiceError
 
 PINS = ("A", "Y", "VddL", "VddH", "VSS")
-LOAD_CDL = ROOT / "cells" / "INV_X1" / "INV_X1.cdl"
-GRID = tuple(round(0.40 - 0.05 * k, 2) for k in range(8))  # 0.40 ... 0.05 V
-MAX_STEP_DIV = 2000  # time step <= period/2000 (0.5 ns at 1 MHz): agrees with no cap within 1 %;
+LOAD_PEX = ROOT / "build" / "pex" / "INV_X1" / "INV_X1.pex.spice"   # the extracted X1 load
+ENERGY_PERIODS = 2
+MAX_STEP_DIV = 4000  # time step <= period/4000 (0.25 ns at 1 MHz): halving it moves delays and energies
+                     # < 0.5 % (LS_DIODE_X1, tt, 350/450/550 mV); period/2000 moved them up to 1.7 %,
                      # period/200 read the delays 7 % short and the energy 2x high
 
 
@@ -36,6 +49,7 @@ class BenchResult:
     delays: dict[str, float] = field(default_factory=dict)   # rise_hold fall_hold rise_periodic fall_periodic
     energy: dict[str, float] = field(default_factory=dict)   # VddH VddL total, per transition
     static: dict[str, dict[str, float]] = field(default_factory=dict)  # {"A=0"/"A=1": {VddH, VddL}}
+    pstat: float = float("nan")   # nW: mean of the settled A=0 and A=1 states, both supplies
 
 
 def _timeline(trf, hold, settle_t, period, cycles):
@@ -73,20 +87,23 @@ def _deck(net, load, section, vddl, vddh, temp, trf, hold, settle_t, period, cyc
     for k, (_, t, _) in enumerate(checks):
         lines.append(f".meas tran y{k} FIND v(y) AT={t:.6e}")
     for k, (_, t, up) in enumerate(edges):
-        # g{k} follows Y from the end of this input edge to the next edge, pinned to the start
+        # g{k} follows Y from the start of this input edge to the next edge, pinned to the start
         # rail before and the target rail after: the crossing always exists (a failed .meas is
-        # an ngspice "Error"); a Y already switched gives d <= trf/2, a stuck one the window.
+        # an ngspice "Error"); a Y already switched gives d <= -trf/2 (and fails the sample just
+        # before the edge), a stuck one the window. Y may cross before A's 50 % point (a fast
+        # point with 10 ns input edges): pinning g until the edge's end would read that as trf/2.
         s, nxt = ("rise" if up else "fall"), (edges[k + 1][1] if k + 1 < len(edges) else t_end)
         lo, hi = (0, vddh) if up else (vddh, 0)
-        lines += [f"Bg{k} g{k} 0 V = time < {t + trf:.6e} ? {lo} : (time < {nxt - trf:.6e} ? v(y) : {hi})",
+        lines += [f"Bg{k} g{k} 0 V = time < {t:.6e} ? {lo} : (time < {nxt - trf:.6e} ? v(y) : {hi})",
                   f".meas tran d{k} TRIG v(a) VAL={vddl / 2} TD={t - trf:.6e} {s}=1 "
                   f"TARG v(g{k}) VAL={vddh / 2} TD={t - trf:.6e} {s}=1"]
     for st, t in (("a0", edges[0][1]), ("a1", edges[1][1])):  # last 20 % of each hold
         for sup in ("vh", "vl"):
             lines.append(f".meas tran i_{st}_{sup} AVG i({sup}) FROM={t - 0.2 * hold:.6e} TO={t - trf:.6e}")
-    w0 = edges[-2][1] - period / 4  # last full cycle: one rising and one falling edge
-    for sup in ("vh", "vl"):
-        lines.append(f".meas tran q_{sup} INTEG i({sup}) FROM={w0:.6e} TO={w0 + period:.6e}")
+    # the last ENERGY_PERIODS whole periods, each from a quarter period before a rising edge
+    w0 = edges[-2 * ENERGY_PERIODS][1] - period / 4
+    for sup in ("vh", "vl", "vld"):
+        lines.append(f".meas tran q_{sup} INTEG i({sup}) FROM={w0:.6e} TO={w0 + ENERGY_PERIODS * period:.6e}")
     return "\n".join(lines + [".end", ""]), edges, checks, t_end
 
 
@@ -95,15 +112,24 @@ def _meas(log: str, name: str):
     return float(m.group(1)) if m else None
 
 
+def load_netlist(path: Path = LOAD_PEX) -> CellNetlist:
+    """The bench's load: the build's extracted INV_X1 (a clear error if the build has not made it)."""
+    if not Path(path).is_file():
+        raise SpiceError(f"{path}: the extracted INV_X1 load is missing: run `make lib` (signoff stage) first")
+    return spice.read_subckt(path, "INV_X1")
+
+
 def convert(net: CellNetlist, run_dir: Path, section: str = "mos_tt", vddl: float = 0.4,
-            vddh: float = 1.2, temp: float = 25.0, *, trf: float = 1e-9, period: float = 1e-6,
+            vddh: float = 1.2, temp: float = 27.0, *, trf: float = 10e-9, period: float = 1e-6,
             cycles: int = 3, hold: float = 10e-6, settle: float | None = None,
-            name: str = "bench") -> BenchResult:
+            load: CellNetlist | None = None, name: str = "bench") -> BenchResult:
     """Run the conversion transient for `net` in run_dir (the only folder written)."""
     net.require(PINS)
     run_dir = Path(run_dir)
-    load = spice.read_subckt(spice.cdl_to_spice(LOAD_CDL, run_dir / "INV_X1.spice"), "INV_X1")
+    load = load or load_netlist()
     sample = 0.45 * period if settle is None else settle
+    if cycles < max(3, ENERGY_PERIODS):
+        raise SpiceError(f"{run_dir}: {cycles} cycles: the bench needs at least 3 after the holds")
     if not 0 < sample < period / 2 - trf:
         raise SpiceError(f"{run_dir}: settle {sample:g} s must lie inside a half period")
     deck, edges, checks, t_end = _deck(net, load, section, vddl, vddh, temp, trf, hold, 2 * trf + 1e-7,
@@ -133,38 +159,16 @@ def convert(net: CellNetlist, run_dir: Path, section: str = "mos_tt", vddl: floa
         d = need(f"d{k}")
         key = ("rise" if up else "fall") + ("_hold" if k < 2 else "_periodic")
         nxt = edges[k + 1][1] if k + 1 < len(edges) else t_end
-        if not trf / 2 < d < nxt - t - 2 * trf:
+        if not -trf / 2 < d < nxt - t - 2 * trf:
             faults.append(f"{label}: no 50 % crossing of Y in the right sense")
         else:
             delays[key] = d * 1e9  # periodic entries end as the last cycle's
-    energy = {"VddH": -need("q_vh") * vddh * 1e15 / 2, "VddL": -need("q_vl") * vddl * 1e15 / 2}
+    per = 1e15 / (2 * ENERGY_PERIODS)   # J over the window -> fJ per transition
+    energy = {"VddH": -need("q_vh") * vddh * per, "VddL": -need("q_vl") * vddl * per,
+              "load": -need("q_vld") * vddh * per}
     energy["total"] = energy["VddH"] + energy["VddL"]
+    energy["with_load"] = energy["total"] + energy["load"]
     static = {st: {"VddH": -need(f"i_{s}_vh") * vddh * 1e9, "VddL": -need(f"i_{s}_vl") * vddl * 1e9}
               for st, s in (("A=0", "a0"), ("A=1", "a1"))}
-    return BenchResult(not faults, faults, delays, energy, static)
-
-
-def lowest_vddl(net: CellNetlist, section: str, temp: float, vddh: float, grid=GRID, *,
-                run_dir: Path, **bench) -> float | None:
-    """The lowest value of `grid` at which the bench converts, found by bisection (conversion is
-    taken to be monotonic in VddL; the acceptance points are checked directly elsewhere). None if
-    the highest value fails. One sub-folder of run_dir per value tried."""
-    vals = sorted(grid, reverse=True)
-    seen: dict[float, bool] = {}
-
-    def ok(k: int) -> bool:
-        v = vals[k]
-        if v not in seen:
-            seen[v] = convert(net, Path(run_dir) / f"vddl_{v * 1000:.0f}mV", section, v, vddh, temp,
-                              **bench).converts
-        return seen[v]
-
-    if not ok(0):
-        return None
-    hi, lo = 0, len(vals) - 1          # vals[hi] converts; vals[lo] unknown
-    if ok(lo):
-        return vals[lo]
-    while lo - hi > 1:                 # vals[lo] fails
-        mid = (hi + lo) // 2
-        hi, lo = (mid, lo) if ok(mid) else (hi, mid)
-    return vals[hi]
+    pstat = sum(sum(static[st].values()) for st in ("A=0", "A=1")) / 2
+    return BenchResult(not faults, faults, delays, energy, static, pstat)

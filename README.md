@@ -23,7 +23,7 @@ kit stops every run with one `nokit: ...` message.
 Python packages are pinned in `requirements.txt` and installed from PyPI into `.venv`:
 `lclayout==0.0.18` (LibreCell layout; pulls `klayout==0.30.12`, `z3-solver`, `pysmt`, `networkx`,
 `scipy`, `liberty-parser`), `pytest`, `pytest-xdist`, `PyYAML`, `numpy`, `pandas`, `docopt` (the last
-three for the kit's `run_drc.py`/`run_lvs.py`). No package named in the brief was unavailable, so
+three for the kit's `run_drc.py`/`run_lvs.py`), `matplotlib` (the shifters' plot). No package named in the brief was unavailable, so
 none is replaced.
 
 ## Versions and where they come from
@@ -108,11 +108,42 @@ see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
 - Sign-off: the shifter judge of the template, kit DRC in every context (`signoff/arrays.ls_top`: between
   TAP columns, abutted by INV_X1 and TAP in N/FN/S/FS, under and over rows of row cells, two shifters
   side by side), kit LVS with VddL and VddH distinct, Magic RC extraction.
-- `src/itera_guard/shifters/`: the conversion bench (1 MHz, 10 us holds in each state, INV_X1 load) and the
-  acceptance on the extracted netlist: tt 0.40 V, tt at the claimed floor, ss 0.40 V hot (125 C, 1.08 V)
-  and cold (25 C, 1.2 V); the floor and the issue's goals are measured and written to `reports/shifters.md`.
-- The shifters have no Liberty entry yet (two-supply characterisation is the next issue); the LEF has
-  them (double-height macros on `IgCoreSite`, VddL on Metal3).
+- `src/itera_guard/shifters/` (the `shifters` stage of `make lib`), all on the extracted netlists:
+  - `bench.py`: the conversion bench. A: 1 MHz 50 % square wave from 0 to VddL with 10 ns edges, after a
+    10 us hold in each input state; load: the extracted INV_X1 on a VddH supply of its own. **Works**: Y
+    within 10 % of the right rail, in the right sense, inside each half period, on the first edge after
+    each hold and on three cycles after them. Delays 50 % of VddL to 50 % of VddH (last cycle); energy per
+    transition over the last two whole periods / 4 (the shifter alone and with its load); static power the
+    mean of the settled A=0 and A=1 states. ngspice `.meas`, time step <= 0.25 ns (halving it moves every
+    figure < 0.5 %).
+  - `sweep.py`: the acceptance sweep, every shifter at tt, ss, ff, sf, fs (VddH 1.2 V, 27 C as the paper)
+    and VddL 50 ... 600 mV in 50 mV steps (the issue's 50 ... 500 mV, plus 550 and 600 mV where the shifter
+    without top diodes starts to work) -> `reports/ls_sweep.csv` (cell, corner, vddl_mv, works, tplh_ns,
+    tphl_ns, e_ls_fj, e_total_fj, pstat_nw), the lowest working VddL (from which every higher point works)
+    and the issue's goals (GAPS.md holds a row for exactly those not met; a test reads both).
+  - `indep.py`: the independent check, written apart from the bench (its own deck, the waveform read in
+    numpy): at tt the lowest working point, one step below and 300 mV of each shifter; works/fails agree and
+    every figure within 5 %.
+  - `mc.py`: Monte Carlo on-current spread of the input NMOS (M1, the paper's input device, and M11) with
+    `mos_tt_mismatch`, N = 500, seed 7: sigma/mu of Ion against (exp((sigmaVth/(n Vt))^2) - 1)^0.5, n the
+    local sub-threshold slope of the same batch; within 20 %.
+  - `accept.py`: the cell's claims (`cell.yaml`): tt 0.40 V and the claimed floor, ss 0.40 V hot and cold at
+    the library's corners must convert, and the claimed floor may not lie below the sweep's.
+  - `report.py`: `reports/ls_diode.md` (tables, the paper's figures beside ours as references, the goals,
+    the independent check, the Monte Carlo) and `reports/ls_diode.png` (matplotlib, from the CSV).
+- Liberty and Verilog (`char/ls_nldm.py`, `char/ls_library.py`, the `lslib` stage): one level-shifter Liberty
+  file per stated VddL at the library's typical corner (mos_tt, VddH 1.20 V, 25 C), holding every shifter
+  that converts there (checked on the bench first; a cell that does not is refused):
+  `lib/ig13_ls_typ_1p20V_0p40V_25C.lib` and `..._0p30V_...` (LS_DIODE_X1), `..._0p60V_...` (both; the
+  shifter without top diodes converts only from 0.55 V). NLDM delay, transition and internal energy A->Y
+  over input transition (0.1 ... 20 ns, 20-80 % of VddL) and load, pin capacitance, leakage per state and
+  supply; `voltage_map` and `pg_pin` VddL/VddH/VSS, `is_level_shifter`, `level_shifter_type : LH`, on A
+  `level_shifter_data_pin`, `input_signal_level` and `related_power_pin` VddL, on Y `related_power_pin`
+  VddH. Periodic edges after one settling period (the first edge after a long hold is ~3 % slower at
+  0.40 V: the sweep reports it). `lib/ig13_ls.v`: both shifters' models, delays from the 0.40 V file
+  (LS_DIODE_X1) and the 0.60 V file (LS_DIODE_NOTD_X1). An independent bench (`char/ls_check.py`,
+  `decks/ls_arc_check.sp`) re-simulates every point of the 0.40 V file (5 % or 2 ps); OpenSTA reads the
+  files with `link_design -no_black_boxes` and times a path through the shifter into INV_X1.
 
 ## What is where
 
@@ -122,15 +153,16 @@ see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
       layout/    lclayout driver and patches (lcgen), klayout.db frame, post-processing, TAP, template judge;
                  row/mroute: the column generator and its router for multi-stage row cells;
                  devices/ls/route: the double-height two-supply generator
-      shifters/  level-shifter conversion bench and acceptance
+      shifters/  level-shifter bench, acceptance sweep, independent check, Monte Carlo, report
       signoff/   kit DRC and LVS wrappers and judges, abutment arrays, Magic extraction, no-kit-copy XOR
       char/      ngspice benches (NLDM tables, independent re-simulation, functional check)
       views/     CDL, Liberty, Verilog, LEF writers; pin-access judge
       flow/      the OpenROAD block: spec (settings), run (ORFS, openroad), judges, pathsim (worst paths
                  in ngspice), block (run_block)
     flow/        spec.yaml (clock, I/O delays, derates, limits, corner-RC), platform overrides, block
-    lib/         committed views: ig13.lef, ig13_typ_1p20V_25C.lib, ig13.v, ig13.cdl
-    reports/     short committed reports (cells_vs_kit.md, block.md, shifters.md)
+    lib/         committed views: ig13.lef, ig13_typ_1p20V_25C.lib, ig13.v, ig13.cdl; the shifters'
+                 ig13_ls_typ_1p20V_0p{40,30,60}V_25C.lib and ig13_ls.v
+    reports/     short committed reports (cells_vs_kit.md, block.md, ls_diode.md + ls_diode.png, ls_sweep.csv)
     tests/       test_*.py; cases/ (our inputs), fixtures/ (taken from elsewhere)
     bench/       benchmarks (not tests): gen_seconds.py, generation seconds and widths per cell (make bench)
 
