@@ -135,11 +135,11 @@ def plot(rows, path: Path) -> Path:
         ax[0].plot(x, [r["tphl_ns"] for r in ok], "s--", color=line.get_color(), label=f"{c} tpHL")
         ax[1].plot(x, [r["e_ls_fj"] for r in ok], "o-", color=line.get_color(), label=f"{c} shifter")
         ax[1].plot(x, [r["e_total_fj"] for r in ok], "s--", color=line.get_color(), label=f"{c} with load")
-        ax[2].plot([r["vddl_mv"] for r in tt], [r["pstat_nw"] for r in tt], "o-", color=line.get_color(),
-                   label=c)
-    for a, t in zip(ax, ("delay (ns)", "energy per transition (fJ)", "static power (nW, every point)")):
+        ax[2].plot(x, [r["pstat_nw"] for r in ok], "o-", color=line.get_color(), label=c)
+    for a, t in zip(ax, ("delay (ns)", "energy per transition (fJ)", "static power (nW)")):
         a.set_yscale("log")
-        a.set_xlabel("VddL (mV)")
+        a.set_xlabel("VddL (mV); only points that work")
+        a.set_xlim(sweep.GRID_MV[0] - 25, sweep.GRID_MV[-1] + 25)
         a.set_title(t, fontsize=9)
         a.grid(True, which="both", alpha=0.3)
         a.legend(fontsize=6)
