@@ -3,7 +3,7 @@
 (a) The comparison on synthetic rows (tests/cases/ls_sweep_rows.csv: a sweep as this bench measured
     it, tt 27 C): a factor of 2 in any figure, tplh and tphl swapped, a lowest working VddL moved one
     step either way and a works flag that differs all fail; every figure just inside TOL passes and
-    just past it fails; bad rows are named.
+    just past it fails (the rows are read by sweep.read_csv, whose refusals test_shifters_sweep.py proves).
 (b) Slow: the bench on the extracted LS_DIODE_X1 (build/pex): 0.30 V works, 0.20 V does not; a
     shifter with an inverter on Y fails as a swapped sense and one with a stuck output as stuck.
 """
@@ -17,7 +17,7 @@ import pytest
 
 from itera_guard import ROOT
 from itera_guard.char import spice
-from itera_guard.shifters import indep
+from itera_guard.shifters import indep, sweep
 
 CASE = ROOT / "tests" / "cases" / "ls_sweep_rows.csv"
 LS, NOTD = "LS_DIODE_X1", "LS_DIODE_NOTD_X1"
@@ -26,7 +26,7 @@ PEX = ROOT / "build" / "pex"
 
 @pytest.fixture
 def rows():
-    return indep.read_rows(CASE)
+    return sweep.read_csv(CASE)
 
 
 def results_from(rows, pts=None):
@@ -168,26 +168,6 @@ def test_missing_and_failed_results(rows):
     assert any(f"{NOTD}" in f for f in indep.compare(rows, [x for x in res if x["cell"] != NOTD]))
 
 
-def test_bad_csv_is_named(tmp_path):
-    text = CASE.read_text().splitlines()
-    p = tmp_path / "nocol.csv"
-    p.write_text("\n".join(ln.rsplit(",", 1)[0] for ln in text) + "\n")
-    with pytest.raises(indep.IndepError, match=rf"{p}: missing column\(s\) pstat_nw"):
-        indep.read_rows(p)
-    p = tmp_path / "works.csv"
-    p.write_text("\n".join(text[:3] + [text[3].replace(",tt,150,0,", ",tt,150,maybe,")]) + "\n")
-    with pytest.raises(indep.IndepError, match=rf"{p}:4: works must be 1 or 0, not 'maybe'"):
-        indep.read_rows(p)
-    p = tmp_path / "num.csv"
-    p.write_text("\n".join(text[:5] + [text[5].replace("237.65", "fast")]) + "\n")
-    with pytest.raises(indep.IndepError, match=rf"{p}:6: column tplh_ns is not a number: 'fast'"):
-        indep.read_rows(p)
-    with pytest.raises(indep.IndepError, match=rf"{tmp_path / 'none.csv'}: sweep CSV not found"):
-        indep.read_rows(tmp_path / "none.csv")
-    with pytest.raises(indep.IndepError, match="sweep row 1: missing column"):
-        indep.compare([{"cell": LS}], [])
-
-
 def test_report_lines(rows):
     res = results_from(rows)
     row(rows, LS, 300)["e_ls_fj"] *= 1.1
@@ -246,7 +226,7 @@ def ran(tmp_path_factory):
     """run() on the case rows for LS_DIODE_X1: 200, 250 and 300 mV, each in its own folder."""
     build = tmp_path_factory.mktemp("build")
     _pex_copy(build / "pex", [LS, "INV_X1"])
-    rows = [r for r in indep.read_rows(CASE) if r["cell"] == LS]
+    rows = [r for r in sweep.read_csv(CASE) if r["cell"] == LS]
     out = indep.run(build, rows, [LS])
     return build, out
 

@@ -69,6 +69,11 @@ def test_bad_table_is_refused_naming_file_and_line(tmp_path, line, text, msg):
         assert f"{bad}:{line + 1}" in str(e.value)
 
 
+def test_missing_table_is_named(tmp_path):
+    with pytest.raises(sweep.SweepError, match=re.escape(f"{tmp_path / 'none.csv'}: sweep table not found")):
+        sweep.read_csv(tmp_path / "none.csv")
+
+
 def test_csv_round_trip(tmp_path):
     rows = _grid(floor=250)
     back = sweep.read_csv(sweep.write_csv(rows, tmp_path / "t.csv"))
@@ -220,3 +225,26 @@ def test_an_output_faster_than_half_the_input_edge_is_timed(tmp_path):
     pex = ROOT / "build" / "pex" / LS / f"{LS}.pex.spice"
     r = sweep.point(spice.read_subckt(pex, LS), "ff", 600, tmp_path)
     assert r["works"] and 1 < r["tplh_ns"] < 4.9, r
+
+
+def _ideal_shifter(tmp_path, tau_ns: float) -> spice.CellNetlist:
+    """An ideal shifter whose Y follows A (switching as A crosses VddL/2) through an RC of tau: Y
+    reaches 90 % of its swing tau * ln 10 after A's 50 % point."""
+    f = tmp_path / "ideal.spice"
+    f.write_text(".subckt LS_IDEAL A Y VddL VddH VSS\n"
+                 "Bx x VSS V = v(A) > v(VddL) / 2 ? v(VddH) : 0\n"
+                 f"Rx x Y 1k\nCx Y VSS {tau_ns}p\n.ends\n")
+    return spice.read_subckt(f, "LS_IDEAL")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("tau_ns, works", [(193.0, True), (198.0, False)])
+def test_half_period_limit_of_works(tmp_path, tau_ns, works):
+    """Y is sampled 450 ns after A's 50 % point (inside the 500 ns half period): tau 193 ns reaches
+    90.3 % of the swing there (just inside), 198 ns 89.7 % (just past), on both edges."""
+    r = bench.convert(_ideal_shifter(tmp_path, tau_ns), tmp_path / "run", "mos_tt", 0.40)
+    assert r.converts is works, r.faults
+    if not works:
+        late = [f for f in r.faults if "450 ns after the edge" in f]
+        assert any("rise" in f for f in late) and any("fall" in f for f in late), r.faults
+        assert not [f for f in r.faults if "just before the next edge" in f], r.faults

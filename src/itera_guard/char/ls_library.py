@@ -117,7 +117,7 @@ def compare_ls_views(committed_dir: Path, fresh_dir: Path) -> list[str]:
     for name in view_files():
         a, b = committed_dir / name, fresh_dir / name
         if not b.is_file():
-            faults.append(f"{b} missing: run `make lib` (the level-shifter views of the char stage)")
+            faults.append(f"{b} missing: run `make lib` (its lslib stage)")
             continue
         if not a.is_file():
             faults.append(f"{a} missing: run `make views` (copies {b} into {committed_dir}) and commit")

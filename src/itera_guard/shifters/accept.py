@@ -108,7 +108,7 @@ def report_lines(v: dict) -> list[str]:
     L = ["| cell | point | works | tpLH hold / periodic ns | tpHL hold / periodic ns | E fJ/transition |",
          "|---|---|---|---|---|---|"]
     for c, x in sorted(v["cells"].items()):
-        for name, p in x["points"].items():
+        for name, p in sorted(x["points"].items()):
             dl = p["delays_ns"]
             f = lambda k: f"{dl[k]:.1f}" if k in dl else "-"   # noqa: E731
             e = f"{p['energy_fJ']['total']:.1f}" if p["converts"] else "-"

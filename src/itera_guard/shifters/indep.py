@@ -42,7 +42,6 @@ Figures (from the same run):
 """
 from __future__ import annotations
 
-import csv
 import json
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -58,7 +57,7 @@ TOL = 0.05
 FIGURES = ("tplh_ns", "tphl_ns", "e_ls_fj", "e_total_fj", "pstat_nw")
 COLUMNS = ("cell", "corner", "vddl_mv", "works") + FIGURES
 STEP_MV = 50
-GRID_MV = tuple(range(50, 501, STEP_MV))
+LOWEST_MV = 50     # the grid's lowest point (nothing is re-simulated below it)
 CHECK_MV = 300               # always re-simulated
 
 SECTION, VDDH, TEMP = "mos_tt", 1.2, 27.0
@@ -294,52 +293,10 @@ def simulate(cell: str, vddl: float, run_dir: Path, pex_dir: Path = ROOT / "buil
 
 # ------------------------------------------------------------------ the sweep's rows
 
-def _num(v, where, col):
-    if v is None or (isinstance(v, str) and not v.strip()):
-        return None
-    try:
-        x = float(v)
-    except (TypeError, ValueError):
-        raise IndepError(f"{where}: column {col} is not a number: {v!r}") from None
-    if not np.isfinite(x):
-        raise IndepError(f"{where}: column {col} is not finite: {v!r}")
-    return x
-
-
-def norm_row(r: dict, where: str) -> dict:
-    """One sweep row with typed values (works bool, figures float or None)."""
-    miss = [c for c in COLUMNS if c not in r]
-    if miss:
-        raise IndepError(f"{where}: missing column(s) {', '.join(miss)}")
-    w = str(r["works"]).strip().lower()
-    if w not in ("1", "0", "true", "false"):
-        raise IndepError(f"{where}: works must be 1 or 0, not {r['works']!r}")
-    mv = _num(r["vddl_mv"], where, "vddl_mv")
-    if mv is None or mv != round(mv):
-        raise IndepError(f"{where}: vddl_mv must be a whole number of mV, not {r['vddl_mv']!r}")
-    out = {"cell": str(r["cell"]).strip(), "corner": str(r["corner"]).strip(), "vddl_mv": int(mv),
-           "works": w in ("1", "true")}
-    for c in FIGURES:
-        out[c] = _num(r[c], where, c)
-    return out
-
-
-def read_rows(path: Path) -> list[dict]:
-    """The sweep's CSV (reports/ls_sweep.csv or build/shifters/ls_sweep.csv), typed."""
-    path = Path(path)
-    if not path.is_file():
-        raise IndepError(f"{path}: sweep CSV not found")
-    with path.open(newline="") as f:
-        rd = csv.DictReader(f)
-        miss = [c for c in COLUMNS if c not in (rd.fieldnames or [])]
-        if miss:
-            raise IndepError(f"{path}: missing column(s) {', '.join(miss)} (has {rd.fieldnames})")
-        return [norm_row(r, f"{path}:{n}") for n, r in enumerate(rd, 2)]
-
-
 def _rows(rows) -> list[dict]:
-    return [r if isinstance(r.get("works"), bool) and isinstance(r.get("vddl_mv"), int)
-            else norm_row(r, f"sweep row {n}") for n, r in enumerate(rows, 1)]
+    """The sweep's rows (sweep.run or sweep.read_csv, which checks a file's columns, numbers and
+    duplicates), works as a bool."""
+    return [dict(r, works=bool(r["works"])) for r in rows]
 
 
 def _tt(rows, cell) -> dict[int, dict]:
@@ -372,7 +329,7 @@ def points(rows, cell) -> list[int]:
     pts = {CHECK_MV}
     if low is not None:
         pts.add(low)
-        if low - STEP_MV >= GRID_MV[0]:
+        if low - STEP_MV >= LOWEST_MV:
             pts.add(low - STEP_MV)
     return sorted(pts)
 
@@ -488,25 +445,9 @@ def report_lines(out: dict) -> list[str]:
         L.append(f"| {i['cell']} | {i['vddl_mv']} | works | {sw} | {iw} | {'' if sw == iw else 'DIFFERS'} |")
         for c in FIGURES:
             a, b = (None if s is None else s[c]), i.get(c)
+            if a is None and b is None:
+                continue
             d = "" if a is None or b is None else f"{100 * (a - b) / max(abs(b), 1e-30):+.2f} %"
             L.append(f"| | | {c} | {_fmt(a)} | {_fmt(b)} | {d} |")
     L += [""] + [f"- {f}" for f in out["faults"]]
     return L
-
-
-def main(argv=None) -> int:
-    import argparse
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--build", default=str(ROOT / "build"))
-    ap.add_argument("--csv", default=None, help="sweep CSV (default <build>/shifters/ls_sweep.csv)")
-    ap.add_argument("cells", nargs="*")
-    a = ap.parse_args(argv)
-    rows = read_rows(Path(a.csv) if a.csv else Path(a.build) / "shifters" / "ls_sweep.csv")
-    cells = a.cells or sorted({r["cell"] for r in rows})
-    out = run(Path(a.build), rows, cells)
-    print("\n".join(report_lines(out)))
-    return 0 if out["pass"] else 1
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

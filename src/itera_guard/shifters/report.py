@@ -159,13 +159,9 @@ def write(rows, areas, md: Path, png: Path, **parts) -> tuple[Path, Path]:
     return md, plot(rows, png)
 
 
+
 def areas(gds_dir: Path, cells) -> dict:
-    """{cell: (width, height) um} from each cell's prBoundary (189/4) in gds_dir/<cell>.gds."""
-    import klayout.db as db
-    out = {}
-    for c in cells:
-        ly = db.Layout()
-        ly.read(str(Path(gds_dir) / f"{c}.gds"))
-        b = db.Region(ly.top_cell().begin_shapes_rec(ly.layer(189, 4))).bbox()
-        out[c] = (b.width() / 1000, b.height() / 1000)
-    return out
+    """{cell: (width, height) um} from each cell's prBoundary (views.liberty.cell_box, which also holds
+    the height to the template's)."""
+    from itera_guard.views.liberty import cell_box
+    return {c: cell_box(c, gds_dir)[:2] for c in cells}

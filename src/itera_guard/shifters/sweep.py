@@ -18,7 +18,8 @@ does not convert sits in a latched or contending state that depends on the solve
 start-up (measured: 232 against 242 nW for one point between two extractions of the same layout, while
 every working point repeated to five digits). The lowest
 working VddL of a (cell, corner) is the lowest grid point from which every higher point works.
-Written to <build>/shifters/ls_sweep.csv; reports/ls_sweep.csv is the committed copy (`make views`).
+Written to <build>/shifters/ls_sweep.csv (and why each failing point fails to sweep_faults.json);
+reports/ls_sweep.csv is the committed copy (`make views`).
 
 GOALS are the issue's goal figures for the library's shifter; report.py prints them and GAPS.md must
 hold a row for each one not met (tests/test_shifters_sweep.py reads both).
@@ -26,6 +27,7 @@ hold a row for each one not met (tests/test_shifters_sweep.py reads both).
 from __future__ import annotations
 
 import csv
+import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -75,7 +77,8 @@ def run(build_dir: Path, cells: list[str], workers: int = 8, corners=tuple(CORNE
         grid=GRID_MV) -> list[dict]:
     """Every (cell, corner, VddL) point, `workers` at once (ngspice itself is held to the
     machine-wide slots of char/spice.py); rows in the order cell, corner, VddL. Writes
-    <build>/shifters/ls_sweep.csv."""
+    <build>/shifters/ls_sweep.csv and returns its rows as read back (the figures at the table's
+    precision, so that everything reported from them agrees with the table)."""
     build_dir = Path(build_dir)
     load = bench.load_netlist(build_dir / "pex" / "INV_X1" / "INV_X1.pex.spice")
     nets = {c: spice.read_subckt(build_dir / "pex" / c / f"{c}.pex.spice", c) for c in cells}
@@ -83,8 +86,9 @@ def run(build_dir: Path, cells: list[str], workers: int = 8, corners=tuple(CORNE
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         rows = list(ex.map(lambda j: point(nets[j[0]], j[1], j[2], build_dir / "shifters" / "sweep" /
                                            j[0] / f"{j[1]}_{j[2]}mV", load), jobs))
-    write_csv(rows, build_dir / "shifters" / "ls_sweep.csv")
-    return rows
+    (build_dir / "shifters" / "sweep_faults.json").write_text(json.dumps(   # why a point does not work
+        {f"{r['cell']} {r['corner']} {r['vddl_mv']} mV": r["faults"] for r in rows if r["faults"]}, indent=1))
+    return read_csv(write_csv(rows, build_dir / "shifters" / "ls_sweep.csv"))
 
 
 def write_csv(rows: list[dict], path: Path) -> Path:

@@ -43,7 +43,7 @@ Lowest working VddL: the lowest point from which every higher point works.
 | 250 | yes | 238 | 257 | 32.2 | 132 | 0.612 |
 | 300 | yes | 77.8 | 120 | 21.1 | 69.1 | 0.614 |
 | 350 | yes | 32 | 77.6 | 19.2 | 57.7 | 0.617 |
-| 400 | yes | 17.1 | 67.6 | 19.4 | 56.3 | 0.619 |
+| 400 | yes | 17.1 | 67.6 | 19.4 | 56.3 | 0.62 |
 | 450 | yes | 11.5 | 65.9 | 20.1 | 56.8 | 0.623 |
 | 500 | yes | 8.86 | 66.2 | 21.1 | 57.8 | 0.628 |
 | 550 | yes | 7.45 | 66.9 | 22.2 | 58.7 | 0.634 |
@@ -82,7 +82,7 @@ Lowest working VddL: the lowest point from which every higher point works.
 | LS_DIODE_X1 | sf | 200 | no | - | - | - | - | - |
 | LS_DIODE_X1 | sf | 300 | yes | 134 | 93 | 30.2 | 78.1 | 0.402 |
 | LS_DIODE_X1 | fs | 200 | no | - | - | - | - | - |
-| LS_DIODE_X1 | fs | 300 | yes | 86.7 | 211 | 18.7 | 90 | 1.18 |
+| LS_DIODE_X1 | fs | 300 | yes | 86.7 | 210 | 18.7 | 90 | 1.18 |
 
 ## Beside the paper (references, not pass marks)
 
@@ -112,16 +112,8 @@ Independent check of the sweep (waveforms + numpy, tt 27 C; limit 5 %): PASS
 | cell | VddL mV | figure | sweep | independent | difference |
 |---|---|---|---|---|---|
 | LS_DIODE_NOTD_X1 | 300 | works | no | no |  |
-| | | tplh_ns | - | - |  |
-| | | tphl_ns | - | - |  |
-| | | e_ls_fj | - | - |  |
-| | | e_total_fj | - | - |  |
 | | | pstat_nw | - | 825.5 |  |
 | LS_DIODE_NOTD_X1 | 500 | works | no | no |  |
-| | | tplh_ns | - | - |  |
-| | | tphl_ns | - | - |  |
-| | | e_ls_fj | - | - |  |
-| | | e_total_fj | - | - |  |
 | | | pstat_nw | - | 0.434 |  |
 | LS_DIODE_NOTD_X1 | 550 | works | yes | yes |  |
 | | | tplh_ns | 53.8 | 53.8 | -0.00 % |
@@ -130,10 +122,6 @@ Independent check of the sweep (waveforms + numpy, tt 27 C; limit 5 %): PASS
 | | | e_total_fj | 785.6 | 786 | -0.05 % |
 | | | pstat_nw | 0.4397 | 0.4397 | -0.00 % |
 | LS_DIODE_X1 | 200 | works | no | no |  |
-| | | tplh_ns | - | - |  |
-| | | tphl_ns | - | - |  |
-| | | e_ls_fj | - | - |  |
-| | | e_total_fj | - | - |  |
 | | | pstat_nw | - | 0.6126 |  |
 | LS_DIODE_X1 | 250 | works | yes | yes |  |
 | | | tplh_ns | 237.6 | 237.6 | +0.00 % |
@@ -154,10 +142,10 @@ Independent check of the sweep (waveforms + numpy, tt 27 C; limit 5 %): PASS
 | cell | point | works | tpLH hold / periodic ns | tpHL hold / periodic ns | E fJ/transition |
 |---|---|---|---|---|---|
 | LS_DIODE_NOTD_X1 | (no acceptance points: the paper's comparison cell) | | | | |
-| LS_DIODE_X1 | tt_0.40 | yes | 17.8 / 17.4 | 70.0 / 70.0 | 19.2 |
-| LS_DIODE_X1 | tt_claim_0.25 | yes | 260.3 / 251.8 | 290.9 / 271.4 | 32.6 |
 | LS_DIODE_X1 | ss_0.40 | yes | 20.0 / 20.0 | 75.6 / 77.8 | 16.3 |
 | LS_DIODE_X1 | ss_cold_0.40 | yes | 62.0 / 58.9 | 343.0 / 335.5 | 13.7 |
+| LS_DIODE_X1 | tt_0.40 | yes | 17.8 / 17.4 | 70.0 / 70.0 | 19.2 |
+| LS_DIODE_X1 | tt_claim_0.25 | yes | 260.3 / 251.8 | 290.9 / 271.4 | 32.6 |
 
 ## Monte Carlo on-current spread of the input NMOS
 
