@@ -260,8 +260,8 @@ def test_real_030_works(ran):
 @pytest.mark.slow
 def test_real_020_fails(ran):
     r = _res(ran[1], 200)
-    assert r["works"] == 0 and r["tplh_ns"] is None and r["e_ls_fj"] is None
-    assert r["pstat_nw"] > 0
+    assert r["works"] == 0 and r["tplh_ns"] is None and r["e_ls_fj"] is None and r["pstat_nw"] is None
+    assert r["detail"]["pstat_a0_nw"] > 0 and r["detail"]["pstat_a1_nw"] > 0
     assert any("after the first rising edge after the A=0 hold" in f for f in r["faults"]), r["faults"]
 
 

@@ -38,7 +38,8 @@ Figures (from the same run):
     (e_total), over the last two whole periods, each starting a quarter period before the 50 %
     point of a rising edge, divided by 4;
   * pstat (nW): VDDL + VDDH power averaged over the last 2 us of each hold, mean of the two holds
-    (given even where the point does not work).
+    (as every figure, only where the point works: a shifter that does not convert sits in a latched
+    or contending state that depends on start-up; its holds' power stays in `detail`).
 """
 from __future__ import annotations
 
@@ -261,7 +262,7 @@ def judge(w: dict[str, np.ndarray], vddl: float) -> dict:
     return {"works": int(works), "faults": faults,
             "tplh_ns": tplh[-1] if works else None, "tphl_ns": tphl[-1] if works else None,
             "e_ls_fj": e_ls if works else None, "e_total_fj": (e_ls + e_ld) if works else None,
-            "pstat_nw": (p0 + p1) / 2,
+            "pstat_nw": (p0 + p1) / 2 if works else None,
             "detail": {"checks": checks, "tplh_cycles_ns": tplh, "tphl_cycles_ns": tphl,
                        "e_ls_cycles_fj": per_cycle, "e_ls_fj": e_ls, "e_load_fj": e_ld,
                        "pstat_a0_nw": p0, "pstat_a1_nw": p1, "points": int(len(t))}}
@@ -448,6 +449,7 @@ def report_lines(out: dict) -> list[str]:
             if a is None and b is None:
                 continue
             d = "" if a is None or b is None else f"{100 * (a - b) / max(abs(b), 1e-30):+.2f} %"
+            d = d.replace("-0.00 %", "+0.00 %")    # the sign of a difference below the digits shown
             L.append(f"| | | {c} | {_fmt(a)} | {_fmt(b)} | {d} |")
     L += [""] + [f"- {f}" for f in out["faults"]]
     return L

@@ -112,26 +112,23 @@ Independent check of the sweep (waveforms + numpy, tt 27 C; limit 5 %): PASS
 | cell | VddL mV | figure | sweep | independent | difference |
 |---|---|---|---|---|---|
 | LS_DIODE_NOTD_X1 | 300 | works | no | no |  |
-| | | pstat_nw | - | 825.5 |  |
 | LS_DIODE_NOTD_X1 | 500 | works | no | no |  |
-| | | pstat_nw | - | 0.434 |  |
 | LS_DIODE_NOTD_X1 | 550 | works | yes | yes |  |
 | | | tplh_ns | 53.8 | 53.8 | +0.00 % |
 | | | tphl_ns | 48.74 | 48.74 | +0.00 % |
-| | | e_ls_fj | 780.9 | 780.9 | -0.00 % |
+| | | e_ls_fj | 780.9 | 780.9 | +0.00 % |
 | | | e_total_fj | 785.6 | 786 | -0.05 % |
-| | | pstat_nw | 0.4397 | 0.4397 | -0.00 % |
+| | | pstat_nw | 0.4397 | 0.4397 | +0.00 % |
 | LS_DIODE_X1 | 200 | works | no | no |  |
-| | | pstat_nw | - | 0.6126 |  |
 | LS_DIODE_X1 | 250 | works | yes | yes |  |
 | | | tplh_ns | 237.7 | 237.6 | +0.00 % |
 | | | tphl_ns | 256.8 | 256.8 | +0.00 % |
-| | | e_ls_fj | 32.19 | 32.19 | -0.00 % |
+| | | e_ls_fj | 32.19 | 32.19 | +0.00 % |
 | | | e_total_fj | 131.7 | 131.7 | +0.00 % |
 | | | pstat_nw | 0.6124 | 0.6124 | +0.00 % |
 | LS_DIODE_X1 | 300 | works | yes | yes |  |
 | | | tplh_ns | 77.77 | 77.77 | +0.00 % |
-| | | tphl_ns | 120 | 120 | -0.00 % |
+| | | tphl_ns | 120 | 120 | +0.00 % |
 | | | e_ls_fj | 21.12 | 21.11 | +0.02 % |
 | | | e_total_fj | 69.12 | 69.1 | +0.04 % |
 | | | pstat_nw | 0.6142 | 0.6142 | +0.00 % |
