@@ -5,6 +5,9 @@ SHELL := /bin/bash
 PY_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+# klayout-pex (the second extraction path) needs Python >= 3.12: a venv of its own on Debian's python3
+PY_KPEX_BOOT ?= /usr/bin/python3
+VENV_KPEX := .venv-kpex
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 export PYTHONHASHSEED := 0
 export OMP_NUM_THREADS := 1
@@ -19,7 +22,14 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-setup: $(VENV)/.done
+$(VENV_KPEX)/.done: requirements-kpex.txt
+	$(PY_KPEX_BOOT) -c 'import sys; sys.exit(sys.version_info < (3, 12))' || \
+	  { echo "klayout-pex needs Python >= 3.12: set PY_KPEX_BOOT (now $(PY_KPEX_BOOT))"; exit 2; }
+	$(PY_KPEX_BOOT) -m venv $(VENV_KPEX)
+	$(VENV_KPEX)/bin/pip install -q --disable-pip-version-check -r requirements-kpex.txt
+	touch $@
+
+setup: $(VENV)/.done $(VENV_KPEX)/.done
 
 lib: setup
 	$(PY) -m itera_guard.build --jobs $(JOBS)
@@ -32,7 +42,8 @@ views: lib
 	cp build/lib/ig13.lef build/lib/ig13_typ_1p20V_25C.lib build/lib/ig13.v build/lib/ig13.cdl lib/
 	cp build/lib/ig13_ls_typ_1p20V_0p40V_25C.lib build/lib/ig13_ls_typ_1p20V_0p30V_25C.lib \
 	   build/lib/ig13_ls_typ_1p20V_0p60V_25C.lib build/lib/ig13_ls.v lib/
-	cp build/reports/cells_vs_kit.md build/reports/block.md build/reports/ls_diode.md build/reports/ls_diode.png reports/
+	cp build/reports/cells_vs_kit.md build/reports/extraction.md build/reports/block.md build/reports/ls_diode.md \
+	   build/reports/ls_diode.png reports/
 	cp build/shifters/ls_sweep.csv reports/
 
 # Benchmark (not a test): generation seconds per cell on one core, widths against the targets.

@@ -17,30 +17,30 @@ module FA_X1 (
   assign CO = (A & B) | (CI & (A | B));
   assign S = A ^ B ^ CI;
   specify
-    if (B == 1'b0 && CI == 1'b1) (A => CO) = (0.1646, 0.2046);  // positive_unate, when !B&CI
-    if (B == 1'b1 && CI == 1'b0) (A => CO) = (0.1710, 0.1970);  // positive_unate, when B&!CI
-    ifnone (A => CO) = (0.1710, 0.2046);  // positive_unate: the worst of the states
-    if (B == 1'b0 && CI == 1'b0) (A => S) = (0.1460, 0.1876);  // positive_unate, when !B&!CI
-    if (B == 1'b0 && CI == 1'b1) (A => S) = (0.3019, 0.2771);  // negative_unate, when !B&CI
-    if (B == 1'b1 && CI == 1'b0) (A => S) = (0.2936, 0.2925);  // negative_unate, when B&!CI
-    if (B == 1'b1 && CI == 1'b1) (A => S) = (0.1698, 0.1701);  // positive_unate, when B&CI
-    ifnone (A => S) = (0.3019, 0.2925);  // non_unate: the worst of the states
-    if (A == 1'b0 && CI == 1'b1) (B => CO) = (0.1686, 0.2017);  // positive_unate, when !A&CI
-    if (A == 1'b1 && CI == 1'b0) (B => CO) = (0.1681, 0.2025);  // positive_unate, when A&!CI
-    ifnone (B => CO) = (0.1686, 0.2025);  // positive_unate: the worst of the states
-    if (A == 1'b0 && CI == 1'b0) (B => S) = (0.1528, 0.1926);  // positive_unate, when !A&!CI
-    if (A == 1'b0 && CI == 1'b1) (B => S) = (0.3058, 0.2775);  // negative_unate, when !A&CI
-    if (A == 1'b1 && CI == 1'b0) (B => S) = (0.2894, 0.2898);  // negative_unate, when A&!CI
-    if (A == 1'b1 && CI == 1'b1) (B => S) = (0.1715, 0.1752);  // positive_unate, when A&CI
-    ifnone (B => S) = (0.3058, 0.2898);  // non_unate: the worst of the states
-    if (A == 1'b0 && B == 1'b1) (CI => CO) = (0.1597, 0.1884);  // positive_unate, when !A&B
-    if (A == 1'b1 && B == 1'b0) (CI => CO) = (0.1554, 0.1918);  // positive_unate, when A&!B
-    ifnone (CI => CO) = (0.1597, 0.1918);  // positive_unate: the worst of the states
-    if (A == 1'b0 && B == 1'b0) (CI => S) = (0.1645, 0.1951);  // positive_unate, when !A&!B
-    if (A == 1'b0 && B == 1'b1) (CI => S) = (0.2886, 0.2741);  // negative_unate, when !A&B
-    if (A == 1'b1 && B == 1'b0) (CI => S) = (0.2800, 0.2690);  // negative_unate, when A&!B
-    if (A == 1'b1 && B == 1'b1) (CI => S) = (0.1718, 0.1843);  // positive_unate, when A&B
-    ifnone (CI => S) = (0.2886, 0.2741);  // non_unate: the worst of the states
+    if (B == 1'b0 && CI == 1'b1) (A => CO) = (0.1670, 0.2094);  // positive_unate, when !B&CI
+    if (B == 1'b1 && CI == 1'b0) (A => CO) = (0.1731, 0.2000);  // positive_unate, when B&!CI
+    ifnone (A => CO) = (0.1731, 0.2094);  // positive_unate: the worst of the states
+    if (B == 1'b0 && CI == 1'b0) (A => S) = (0.1497, 0.1946);  // positive_unate, when !B&!CI
+    if (B == 1'b0 && CI == 1'b1) (A => S) = (0.3127, 0.2851);  // negative_unate, when !B&CI
+    if (B == 1'b1 && CI == 1'b0) (A => S) = (0.3011, 0.3004);  // negative_unate, when B&!CI
+    if (B == 1'b1 && CI == 1'b1) (A => S) = (0.1735, 0.1739);  // positive_unate, when B&CI
+    ifnone (A => S) = (0.3127, 0.3004);  // non_unate: the worst of the states
+    if (A == 1'b0 && CI == 1'b1) (B => CO) = (0.1694, 0.2045);  // positive_unate, when !A&CI
+    if (A == 1'b1 && CI == 1'b0) (B => CO) = (0.1690, 0.2042);  // positive_unate, when A&!CI
+    ifnone (B => CO) = (0.1694, 0.2045);  // positive_unate: the worst of the states
+    if (A == 1'b0 && CI == 1'b0) (B => S) = (0.1547, 0.1968);  // positive_unate, when !A&!CI
+    if (A == 1'b0 && CI == 1'b1) (B => S) = (0.3141, 0.2838);  // negative_unate, when !A&CI
+    if (A == 1'b1 && CI == 1'b0) (B => S) = (0.2958, 0.2967);  // negative_unate, when A&!CI
+    if (A == 1'b1 && CI == 1'b1) (B => S) = (0.1744, 0.1788);  // positive_unate, when A&CI
+    ifnone (B => S) = (0.3141, 0.2967);  // non_unate: the worst of the states
+    if (A == 1'b0 && B == 1'b1) (CI => CO) = (0.1652, 0.1970);  // positive_unate, when !A&B
+    if (A == 1'b1 && B == 1'b0) (CI => CO) = (0.1608, 0.2008);  // positive_unate, when A&!B
+    ifnone (CI => CO) = (0.1652, 0.2008);  // positive_unate: the worst of the states
+    if (A == 1'b0 && B == 1'b0) (CI => S) = (0.1669, 0.2006);  // positive_unate, when !A&!B
+    if (A == 1'b0 && B == 1'b1) (CI => S) = (0.3016, 0.2849);  // negative_unate, when !A&B
+    if (A == 1'b1 && B == 1'b0) (CI => S) = (0.2936, 0.2800);  // negative_unate, when A&!B
+    if (A == 1'b1 && B == 1'b1) (CI => S) = (0.1756, 0.1881);  // positive_unate, when A&B
+    ifnone (CI => S) = (0.3016, 0.2849);  // non_unate: the worst of the states
   endspecify
 endmodule
 
@@ -53,7 +53,7 @@ module INV_X1 (
 );
   assign Y = ~A;
   specify
-    (A => Y) = (0.0600, 0.0564);  // negative_unate
+    (A => Y) = (0.0588, 0.0552);  // negative_unate
   endspecify
 endmodule
 
@@ -75,11 +75,11 @@ module XOR2_X1 (
 );
   assign Y = A ^ B;
   specify
-    if (B == 1'b0) (A => Y) = (0.1356, 0.1298);  // positive_unate, when !B
-    if (B == 1'b1) (A => Y) = (0.0977, 0.0842);  // negative_unate, when B
-    ifnone (A => Y) = (0.1356, 0.1298);  // non_unate: the worst of the states
-    if (A == 1'b0) (B => Y) = (0.1227, 0.1253);  // positive_unate, when !A
-    if (A == 1'b1) (B => Y) = (0.1058, 0.0879);  // negative_unate, when A
-    ifnone (B => Y) = (0.1227, 0.1253);  // non_unate: the worst of the states
+    if (B == 1'b0) (A => Y) = (0.1402, 0.1382);  // positive_unate, when !B
+    if (B == 1'b1) (A => Y) = (0.0957, 0.0824);  // negative_unate, when B
+    ifnone (A => Y) = (0.1402, 0.1382);  // non_unate: the worst of the states
+    if (A == 1'b0) (B => Y) = (0.1270, 0.1333);  // positive_unate, when !A
+    if (A == 1'b1) (B => Y) = (0.1037, 0.0861);  // negative_unate, when A
+    ifnone (B => Y) = (0.1270, 0.1333);  // non_unate: the worst of the states
   endspecify
 endmodule

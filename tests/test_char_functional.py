@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.char import functional, spice
+from itera_guard.char import spice
+from itera_guard.verify import functional
 from itera_guard.char.library import default_netlists, netlist_for
 from itera_guard.char.logic import load_cell
 

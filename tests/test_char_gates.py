@@ -5,40 +5,41 @@ from pathlib import Path
 
 import pytest
 
-from itera_guard.char import check, regress, sta_check, spice
+from itera_guard.char import spice
+from itera_guard.verify import regen, resim, sta
 from itera_guard.char.logic import CellSpecError, load_cell, parse_when
 from itera_guard.views.liberty import LibertyError, read_liberty
 
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.mark.parametrize("kind", sorted(check.TOL))
+@pytest.mark.parametrize("kind", sorted(resim.TOL))
 @pytest.mark.parametrize("side", (+1, -1))
 def test_independent_limit_relative_edge(kind, side):
-    rel, ab = check.TOL[kind]
+    rel, ab = resim.TOL[kind]
     sim = 1000 * ab / rel  # large enough that the relative limit governs
-    assert check.within(sim, sim * (1 + side * rel * 0.999), rel, ab)
-    assert not check.within(sim, sim * (1 + side * rel * 1.001), rel, ab)
+    assert resim.within(sim, sim * (1 + side * rel * 0.999), rel, ab)
+    assert not resim.within(sim, sim * (1 + side * rel * 1.001), rel, ab)
 
 
-@pytest.mark.parametrize("kind", sorted(check.TOL))
+@pytest.mark.parametrize("kind", sorted(resim.TOL))
 @pytest.mark.parametrize("side", (+1, -1))
 def test_independent_limit_absolute_edge(kind, side):
-    rel, ab = check.TOL[kind]
+    rel, ab = resim.TOL[kind]
     sim = 0.1 * ab / rel  # small enough that the absolute limit governs
-    assert check.within(sim, sim + side * ab * 0.999, rel, ab)
-    assert not check.within(sim, sim + side * ab * 1.001, rel, ab)
+    assert resim.within(sim, sim + side * ab * 0.999, rel, ab)
+    assert not resim.within(sim, sim + side * ab * 1.001, rel, ab)
 
 
 @pytest.mark.parametrize("side", (+1, -1))
 def test_regeneration_limit_edges(side):
-    rel, ab = regress.REL, regress.ABS_TIME
+    rel, ab = regen.REL, regen.ABS_TIME
     big = 10.0   # ns: 1 % governs
-    assert check.within(big, big * (1 + side * rel * 0.999), rel, ab)
-    assert not check.within(big, big * (1 + side * rel * 1.001), rel, ab)
+    assert resim.within(big, big * (1 + side * rel * 0.999), rel, ab)
+    assert not resim.within(big, big * (1 + side * rel * 1.001), rel, ab)
     small = 0.01  # ns: 0.5 ps governs
-    assert check.within(small, small + side * ab * 0.999, rel, ab)
-    assert not check.within(small, small + side * ab * 1.001, rel, ab)
+    assert resim.within(small, small + side * ab * 0.999, rel, ab)
+    assert not resim.within(small, small + side * ab * 1.001, rel, ab)
 
 
 STA_LOG = """\
@@ -54,15 +55,15 @@ def test_sta_judge_limit_edges(edge, side):
     want = {"rise": 0.055669, "fall": 0.052474}
     inside = dict(want, **{edge: want[edge] + side * 0.000001})
     past = dict(want, **{edge: want[edge] + side * 0.000003})
-    assert sta_check.judge(STA_LOG.format(**inside), "INV_X1", want, "t") == []
-    assert sta_check.judge(STA_LOG.format(**past), "INV_X1", want, "t")
+    assert sta.judge(STA_LOG.format(**inside), "INV_X1", want, "t") == []
+    assert sta.judge(STA_LOG.format(**past), "INV_X1", want, "t")
 
 
 def test_sta_judge_refuses_errors_and_missing_arcs():
     want = {"rise": 0.055669, "fall": 0.052474}
     log = "Warning 199: x.v line 4, module INV_X9 not found for instance u1.\n" \
           "Error: 1570 No network has been linked.\n"
-    faults = sta_check.judge(log, "INV_X1", want, "t")
+    faults = sta.judge(log, "INV_X1", want, "t")
     assert any("INV_X9" in f for f in faults) and any("no rise arc" in f for f in faults)
 
 

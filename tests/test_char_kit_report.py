@@ -1,10 +1,10 @@
 """Issue 6 item 5: reports/cells_vs_kit.md compares each cell with the nearest kit cell like for like.
 
 Every figure of the committed report is re-derived here by another path:
-  * delays and transitions: an independent simulation (char/decks/arc_check.sp, ngspice .meas) of our
+  * delays and transitions: an independent simulation (verify/decks/arc_check.sp, ngspice .meas) of our
     netlist and of the kit cell extracted afresh by the same Magic flow (the composition rebuilt);
   * kit Liberty values: the kit Liberty read with regular expressions, tables interpolated here, the
-    composition's stages chained here by hand;
+    composition's stages chained in this test;
   * areas: the LEF SIZE lines (ours: lib/ig13.lef, equal to the GDS by its own gate; the kit's LEF);
   * access points: Via1 landings found by eroding the pin shapes (not by subtracting, as the judge does).
 Planted faults (a figure doubled, rise and fall swapped, min written for max, a value just past the
@@ -21,7 +21,8 @@ import numpy as np
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.char import check, functional, kit_compare, spice
+from itera_guard.char import kit_compare, spice
+from itera_guard.verify import functional, resim
 from itera_guard.char.library import netlist_for, pex_path
 from itera_guard.char.logic import load_cell
 
@@ -87,9 +88,9 @@ def sims(kit, worker_dir):
             ka = kit_compare.kit_arc(pair, arc)
             run = worker_dir / "kit_indep" / pair.ours
             res[(pair.ours, arc.text())] = {
-                "ours": check.simulate_arc(ours, load_cell(pair.ours), arc.pin, arc.out, arc.side,
+                "ours": resim.simulate_arc(ours, load_cell(pair.ours), arc.pin, arc.out, arc.side,
                                            *kit_compare.POINT, run / "ours"),
-                "kit": check.simulate_arc(kit_net, kit_compare.kit_spec(pair), ka.pin, ka.out, ka.side,
+                "kit": resim.simulate_arc(kit_net, kit_compare.kit_spec(pair), ka.pin, ka.out, ka.side,
                                           *kit_compare.POINT, run / "kit")}
     return res
 
@@ -149,7 +150,7 @@ def test_both_sides_extracted_by_the_same_flow():
         extracted = pex_path(ROOT / "build", cell).is_file()
         ours = rows[cell][1]
         if extracted:
-            assert f"`build/pex/{cell}/{cell}.pex.spice` (extracted" in ours, ours
+            assert f"`build/pex/{cell}/{cell}.pex.spice` (extracted, Magic C-only: every coupling C, no R)" in ours, ours
         else:
             assert "(the CDL schematic: no extraction yet)" in ours, ours
         kit_text = rows[cell][2]

@@ -8,7 +8,7 @@ import re
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.char import regress
+from itera_guard.verify import regen
 from itera_guard.char.library import LIB_FILE
 
 LIB = ROOT / "lib" / LIB_FILE
@@ -39,14 +39,14 @@ def _table_entry(text, table, i, j, fn, cell="INV_X1"):
 
 def test_committed_liberty_matches_regeneration(fresh):
     lib, _res = fresh
-    assert regress.compare_libs(LIB, lib) == []
+    assert regen.compare_libs(LIB, lib) == []
 
 
 def test_halved_delay_fails(fresh, tmp_path):
     lib, _ = fresh
     p = tmp_path / "halved.lib"
     p.write_text(_table_entry(LIB.read_text(), "cell_rise", 3, 3, lambda v: v / 2))
-    faults = regress.compare_libs(p, lib)
+    faults = regen.compare_libs(p, lib)
     assert len(faults) == 1 and "cell_rise[3,3]" in faults[0]
 
 
@@ -59,7 +59,7 @@ def test_relative_limit_edges(fresh, tmp_path, table, side):
     for k, ok in ((0.0099, True), (0.0101, False)):
         p = tmp_path / f"{k}.lib"
         p.write_text(_table_entry(base, table, 6, 6, lambda v: v * (1 + side * k)))
-        assert (regress.compare_libs(p, lib) == []) == ok, (table, side, k)
+        assert (regen.compare_libs(p, lib) == []) == ok, (table, side, k)
 
 
 @pytest.mark.parametrize("table", ("cell_fall", "rise_transition"))
@@ -71,7 +71,7 @@ def test_absolute_time_limit_edges(fresh, tmp_path, table, side):
     for d, ok in ((0.00049, True), (0.00051, False)):
         p = tmp_path / f"{d}.lib"
         p.write_text(_table_entry(base, table, 0, 0, lambda v: v + side * d))
-        assert (regress.compare_libs(p, lib) == []) == ok, (table, side, d)
+        assert (regen.compare_libs(p, lib) == []) == ok, (table, side, d)
 
 
 def test_other_figures_are_compared(fresh, tmp_path):
@@ -81,9 +81,9 @@ def test_other_figures_are_compared(fresh, tmp_path):
                      (r"(\barea : )([0-9.e-]+)", 1.5)):
         p = tmp_path / "x.lib"
         p.write_text(re.sub(pat, lambda m: f"{m.group(1)}{float(m.group(2)) * rep:.6g}", base, count=1))
-        assert regress.compare_libs(p, lib), pat
+        assert regen.compare_libs(p, lib), pat
     p.write_text(base.replace("negative_unate", "positive_unate"))
-    assert any("timing_sense" in f for f in regress.compare_libs(p, lib))
+    assert any("timing_sense" in f for f in regen.compare_libs(p, lib))
 
 
 def test_a_changed_condition_fails(fresh, tmp_path):
@@ -92,9 +92,9 @@ def test_a_changed_condition_fails(fresh, tmp_path):
     base = lib.read_text()
     p = tmp_path / "x.lib"
     p.write_text(base.replace("sdf_cond : \"B == 1'b1\";", "sdf_cond : \"(B == 1'b1)\";", 2))
-    assert any("sdf_cond" in f for f in regress.compare_libs(p, lib))
+    assert any("sdf_cond" in f for f in regen.compare_libs(p, lib))
     p.write_text(base.replace('when : "B&!CI";', 'when : "!B&CI";', 2))
-    assert regress.compare_libs(p, lib)
+    assert regen.compare_libs(p, lib)
 
 
 def test_conditional_tables_are_compared(fresh, tmp_path):
@@ -103,7 +103,7 @@ def test_conditional_tables_are_compared(fresh, tmp_path):
     a = base.index('when : "!B&CI";', base.index("  cell (FA_X1) {"))
     p = tmp_path / "x.lib"
     p.write_text(base[:a] + _cond_entry(base[a:], lambda v: v * 1.0101))
-    faults = regress.compare_libs(p, lib)
+    faults = regen.compare_libs(p, lib)
     assert len(faults) == 1 and "when !B&CI cell_rise[6,6]" in faults[0], faults
 
 

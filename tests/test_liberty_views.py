@@ -12,7 +12,8 @@ import numpy as np
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.char import check, nldm, sta_check
+from itera_guard.char import nldm
+from itera_guard.verify import resim, sta
 from itera_guard.char.logic import load_cell, parse_when
 from itera_guard.template import load as load_template
 from itera_guard.views.liberty import cell_width, lookup, read_liberty
@@ -72,14 +73,14 @@ def _expect(slew, load):
 @pytest.mark.parametrize("point", ((nldm.SLEWS[2], nldm.LOADS[2]), (0.3, 0.02)))
 def test_opensta_reports_the_liberty_arc(tmp_path, point):
     s, l = point
-    log = sta_check.run_sta(LIB, CASES / "sta_inv.v", "sta_inv", "a", "y", s, l, tmp_path)
-    assert sta_check.judge(log, "INV_X1", _expect(s, l), str(tmp_path / "sta.log")) == []
+    log = sta.run_sta(LIB, CASES / "sta_inv.v", "sta_inv", "a", "y", s, l, tmp_path)
+    assert sta.judge(log, "INV_X1", _expect(s, l), str(tmp_path / "sta.log")) == []
 
 
 def test_opensta_refuses_an_unknown_cell(tmp_path):
     s, l = nldm.SLEWS[2], nldm.LOADS[2]
-    log = sta_check.run_sta(LIB, CASES / "sta_unknown.v", "sta_inv", "a", "y", s, l, tmp_path)
-    faults = sta_check.judge(log, "INV_X1", _expect(s, l), str(tmp_path / "sta.log"))
+    log = sta.run_sta(LIB, CASES / "sta_unknown.v", "sta_inv", "a", "y", s, l, tmp_path)
+    faults = sta.judge(log, "INV_X1", _expect(s, l), str(tmp_path / "sta.log"))
     assert any("INV_X9" in f for f in faults) and any("no rise arc" in f for f in faults)
 
 
@@ -93,8 +94,8 @@ def test_opensta_catches_a_halved_delay(tmp_path):
     j = text.index(");", v)
     halved = re.sub(r"[0-9.]+(e-?[0-9]+)?(?=[,\"])", lambda m: f"{float(m.group(0)) / 2:.6g}", text[v:j])
     bad.write_text(text[:v] + halved + text[j:])
-    log = sta_check.run_sta(bad, CASES / "sta_inv.v", "sta_inv", "a", "y", s, l, tmp_path)
-    faults = sta_check.judge(log, "INV_X1", _expect(s, l), "halved")
+    log = sta.run_sta(bad, CASES / "sta_inv.v", "sta_inv", "a", "y", s, l, tmp_path)
+    faults = sta.judge(log, "INV_X1", _expect(s, l), "halved")
     assert len(faults) == 1 and "rise delay" in faults[0]
 
 
@@ -124,7 +125,7 @@ def test_every_input_to_every_output(cell):
             assert arc["sense"] == a.sense and arc["sdf_cond"] == a.sdf_cond, a
             others = [i for i in spec.inputs if i != a.pin]
             assert parse_when(a.when, others) == parse_when(arc["sdf_cond"], others) == a.side
-        for t in check.TABLES:
+        for t in resim.TABLES:
             worst = np.max([c["cond_arcs"][(*pair, a.when)][t]["values"] for a in states], axis=0)
             assert np.allclose(default[t]["values"], worst, rtol=2e-6, atol=0), (pair, t)
 
@@ -142,7 +143,7 @@ def test_why_comments_before_conditional_arcs():
 def test_leakage_per_input_state(cell):
     spec, c = load_cell(cell), read_liberty(LIB)[cell]
     states = [parse_when(w, spec.inputs) for w in c["leakage"]]
-    assert sorted(map(check.state_key, states)) == sorted(map(check.state_key, spec.vectors()))
+    assert sorted(map(resim.state_key, states)) == sorted(map(resim.state_key, spec.vectors()))
     assert c["cell_leakage"] == pytest.approx(sum(c["leakage"].values()) / len(states), rel=1e-5)
     for p in spec.inputs:
         pin = c["pins"][p]
@@ -161,7 +162,7 @@ def _set_limit(text, cell, attr, pin, value):
 
 
 def test_committed_limits_are_inside_the_range():
-    assert check.range_faults(LIB) == []
+    assert resim.range_faults(LIB) == []
 
 
 LIMITS = (("INV_X1", "Y", "max_capacitance"), ("XOR2_X1", "Y", "max_capacitance"), ("FA_X1", "S", "max_capacitance"),
@@ -177,7 +178,7 @@ def test_pin_limit_at_and_past_the_characterised_range(cell, pin, attr, tmp_path
     for value, ok in ((f"{top:.6g}", True), (f"{top * (1 + 1e-5):.7g}", False), (f"{top * 10:g}", False)):
         p = tmp_path / "x.lib"
         p.write_text(_set_limit(LIB.read_text(), cell, attr, pin, value))
-        faults = check.range_faults(p)
+        faults = resim.range_faults(p)
         assert (faults == []) == ok, (value, faults)
         assert ok or (f"{cell} pin {pin} {attr}" in faults[0] and "largest characterised" in faults[0])
 
@@ -187,13 +188,13 @@ def test_default_max_transition_past_the_range_fails(tmp_path):
     for value, ok in ((f"{top:.6g}", True), (f"{top * (1 + 1e-5):.7g}", False)):
         p = tmp_path / "x.lib"
         p.write_text(re.sub(r"(default_max_transition : )([0-9.eE-]+);", rf"\g<1>{value};", LIB.read_text()))
-        assert (check.range_faults(p) == []) == ok, value
+        assert (resim.range_faults(p) == []) == ok, value
 
 
 def test_missing_limit_is_a_fault(tmp_path):
     p = tmp_path / "x.lib"
     p.write_text(LIB.read_text().replace("max_capacitance : ", "min_capacitance : ", 1))
-    assert any("has no max_capacitance" in f for f in check.range_faults(p))
+    assert any("has no max_capacitance" in f for f in resim.range_faults(p))
 
 
 # ---------------------------------------------------------------- OpenSTA on the conditional arcs
@@ -221,8 +222,8 @@ def test_opensta_times_the_arc_of_the_state(tmp_path, cell, inp, out, case, key)
         expect = {"rise": r} if r >= f else {"fall": f}
     else:
         expect = {"rise": r, "fall": f}
-    log = sta_check.run_sta(LIB, CASES / "sta_cells.v", "sta_cells", inp, out, s, l, tmp_path, case)
-    assert sta_check.judge(log, cell, expect, str(tmp_path / "sta.log")) == []
+    log = sta.run_sta(LIB, CASES / "sta_cells.v", "sta_cells", inp, out, s, l, tmp_path, case)
+    assert sta.judge(log, cell, expect, str(tmp_path / "sta.log")) == []
 
 
 def test_opensta_would_see_a_wrong_state(tmp_path):
@@ -230,5 +231,5 @@ def test_opensta_would_see_a_wrong_state(tmp_path):
     s, l = nldm.SLEWS[2], nldm.LOADS[2]
     arc = read_liberty(LIB)["XOR2_X1"]["cond_arcs"][("A", "Y", "!B")]
     expect = {"rise": lookup(arc["cell_rise"], s, l), "fall": lookup(arc["cell_fall"], s, l)}
-    log = sta_check.run_sta(LIB, CASES / "sta_cells.v", "sta_cells", "a", "y", s, l, tmp_path, {"b": 1})
-    assert sta_check.judge(log, "XOR2_X1", expect, "wrong state")
+    log = sta.run_sta(LIB, CASES / "sta_cells.v", "sta_cells", "a", "y", s, l, tmp_path, {"b": 1})
+    assert sta.judge(log, "XOR2_X1", expect, "wrong state")

@@ -1,7 +1,7 @@
 """Issue 7, item 3: Liberty for the level shifters (one file per stated VddL, typical corner) and their
 Verilog. The committed files lib/ig13_ls_*.lib and lib/ig13_ls.v carry the level-shifter attributes;
-an independent bench (decks/ls_arc_check.sp) re-simulates every point of the 0.40 V file and the
-corners of the others; OpenSTA reads each file with link_design -no_black_boxes and reports a path
+a second bench (itera_guard.verify.ls_resim, verify/decks/ls_arc_check.sp, on the klayout-pex netlists
+build/kpex) re-simulates every point of the 0.40 V file and the corners of the others; OpenSTA reads each file with link_design -no_black_boxes and reports a path
 a -> shifter -> INV_X1 -> y whose shifter delay is the Liberty table's; a shifter that does not
 convert at a file's VddL is refused; the committed files equal their regeneration (build/lib).
 Every gate has a planted fault just past its limit (fails) and a case just inside (passes)."""
@@ -16,12 +16,14 @@ import numpy as np
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.char import check, ls_check, ls_library, ls_nldm, sta_check
+from itera_guard.char import ls_library, ls_nldm
+from itera_guard.verify import ls_resim, regen, resim, sta
 from itera_guard.char.library import pex_path
 from itera_guard.char.ls_nldm import LsCharError
 from itera_guard.char.spice import read_subckt
 from itera_guard.views.liberty import (LibertyError, cell_box, level_shifter_faults, lookup, read_liberty,
                                        voltage_map)
+from itera_guard.verify.netlists import netlist
 from itera_guard.views.verilog import ls_specify_faults, ls_specify_point, SPECIFY_TOL
 
 LIB_DIR = ROOT / "lib"
@@ -45,10 +47,21 @@ def sources() -> dict:
 
 
 def net(cell):
+    """The generator's netlist (the Magic extraction)."""
     p = pex_path(BUILD, cell)
     if not p.is_file():
         pytest.fail(f"{p} missing: run `make lib` (the signoff stage) first")
     return read_subckt(p, cell)
+
+
+def check_net(cell):
+    """The checks' netlist for their own limits (resim.TOL): the generator's Magic extraction. The
+    same check on the second extraction (klayout-pex, limits of tech/extraction.yaml) is the build's
+    verify gate (build/verify/liberty_kpex.json, tests/test_verify_liberty.py)."""
+    try:
+        return netlist(BUILD, cell, "magic", ls_nldm.PINS)
+    except ls_resim.SpiceError as e:
+        pytest.fail(f"{e}: run `make lib` first")
 
 
 def cell_text(text: str, cell: str) -> tuple[int, int]:
@@ -89,14 +102,14 @@ def test_file_header_and_cells(vddl):
     for c in lib.values():
         assert c["functions"] == {"Y": "A"} and c["arcs"][("A", "Y")]["sense"] == "positive_unate"
         assert set(c["pins"]["A"]) == {"capacitance", "rise_capacitance", "fall_capacitance", "max_transition"}
-        for t in check.TABLES:
+        for t in resim.TABLES:
             tab = c["arcs"][("A", "Y")][t]
             assert list(tab["index_1"]) == list(ls_nldm.SLEWS) and list(tab["index_2"]) == list(ls_nldm.LOADS)
             assert tab["values"].shape == (7, 7)
         for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             v = c["arcs"][("A", "Y")][t]["values"]
             assert (v > 0).all() and (v[:, -1] > v[:, 0]).all(), t
-    assert check.range_faults(p) == []
+    assert resim.range_faults(p) == []
 
 
 @pytest.mark.parametrize("vddl", sorted(FILES))
@@ -171,7 +184,7 @@ def test_attribute_faults_fail(name, tmp_path):
 # ---------------------------------------------------------------- refusal where a cell does not convert
 
 def test_a_cell_that_does_not_convert_is_refused(tmp_path):
-    """LS_DIODE_NOTD_X1 converts only from 0.55 V: a 0.40 V file with it is refused before any table is
+    """LS_DIODE_NOTD_X1 converts only from 0.60 V: a 0.40 V file with it is refused before any table is
     simulated, with the cell, the VddL and the bench's fault named."""
     with pytest.raises(LsCharError, match=r"LS_DIODE_NOTD_X1 does not convert at VddL 0.4 V \(tt, VddH 1.2 V"):
         ls_library.write_ls_views(BUILD, tmp_path / "lib", jobs=2, files=((0.40, ("LS_DIODE_NOTD_X1",)),),
@@ -180,11 +193,11 @@ def test_a_cell_that_does_not_convert_is_refused(tmp_path):
     assert not list(tmp_path.rglob("slew_*")) and not list(tmp_path.rglob("leakage"))
 
 
-@pytest.mark.parametrize("cell,vddl,ok", (("LS_DIODE_NOTD_X1", 0.50, False), ("LS_DIODE_NOTD_X1", 0.60, True),
-                                          ("LS_DIODE_X1", 0.30, True)))
+@pytest.mark.parametrize("cell,vddl,ok", (("LS_DIODE_NOTD_X1", 0.55, False), ("LS_DIODE_NOTD_X1", 0.60, True),
+                                          ("LS_DIODE_X1", 0.25, False), ("LS_DIODE_X1", 0.30, True)))
 def test_conversion_check_either_side(tmp_path, cell, vddl, ok):
-    """Just below NOTD's floor (0.55 V) it is refused; at the 0.60 V file it passes; LS_DIODE_X1 passes
-    at the 0.30 V file."""
+    """One grid step below each shifter's tt floor of the sweep (NOTD 0.60 V, LS_DIODE_X1 0.30 V) it is
+    refused; at its file's VddL (0.60 V, 0.30 V) it passes."""
     if ok:
         ls_nldm.check_converts(net(cell), vddl, tmp_path)
     else:
@@ -234,13 +247,13 @@ def test_bench_settling_gate(tmp_path, monkeypatch, lvl_end, ok):
     log = "\n".join(f"{k} = {v:.9e}" for k, v in dict(
         lvl_r=0.0, lvl_f=1.2, lvl_end=lvl_end, dly_r=1.4e-8, dly_f=6.6e-8, tr_r=1.1e-9, tr_f=9.3e-9,
         qvh_r=-1.4e-14, qvl_r=-5e-15, qvh_f=-1.4e-14, qvl_f=-5e-15, qin_r=-1.5e-15, qin_f=1.45e-15).items())
-    monkeypatch.setattr(ls_check.spice, "run", lambda deck, d, name: log)
+    monkeypatch.setattr(ls_resim.spice, "run", lambda deck, d, name: log)
     if ok:
-        r = ls_check.simulate_ls_arc(net("LS_DIODE_X1"), 0.4, 1.0, 0.005, {0: 0.0, 1: 0.0}, tmp_path)
+        r = ls_resim.simulate_ls_arc(check_net("LS_DIODE_X1"), 0.4, 1.0, 0.005, {0: 0.0, 1: 0.0}, tmp_path)
         assert r["cell_rise"] == pytest.approx(14.0) and r["fall_transition"] == pytest.approx(9.3)
     else:
-        with pytest.raises(ls_check.SpiceError, match="Y not settled .lvl_end"):
-            ls_check.simulate_ls_arc(net("LS_DIODE_X1"), 0.4, 1.0, 0.005, {0: 0.0, 1: 0.0}, tmp_path)
+        with pytest.raises(ls_resim.SpiceError, match="Y not settled .lvl_end"):
+            ls_resim.simulate_ls_arc(check_net("LS_DIODE_X1"), 0.4, 1.0, 0.005, {0: 0.0, 1: 0.0}, tmp_path)
 
 
 @pytest.mark.parametrize("vy,ok", ((0.0119, True), (0.0121, False)))
@@ -258,8 +271,8 @@ def test_leakage_state_gate(tmp_path, monkeypatch, vy, ok):
 # ---------------------------------------------------------------- the independent bench
 
 BENCH = {  # (VddL, cell): points re-simulated: every point of the 0.40 V file, the corners elsewhere
-    (0.40, "LS_DIODE_X1"): ls_check.POINTS,
-    **{(v, c): tuple((s, l) for s in ls_check.CORNERS for l in (ls_nldm.LOADS[0], ls_nldm.LOADS[-1]))
+    (0.40, "LS_DIODE_X1"): ls_resim.POINTS,
+    **{(v, c): tuple((s, l) for s in ls_resim.CORNERS for l in (ls_nldm.LOADS[0], ls_nldm.LOADS[-1]))
        for v, c in ((0.30, "LS_DIODE_X1"), (0.60, "LS_DIODE_X1"), (0.60, "LS_DIODE_NOTD_X1"))},
 }
 
@@ -269,7 +282,7 @@ def sims(worker_dir):
     """The bench's simulations of every BENCH entry, all at once on the machine's ngspice slots."""
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=len(BENCH)) as ex:
-        futs = {k: ex.submit(ls_check.simulate_ls, net(k[1]), k[0],
+        futs = {k: ex.submit(ls_resim.simulate_ls, check_net(k[1]), k[0],
                              worker_dir / "ls_independent" / k[1], pts) for k, pts in BENCH.items()}
         return {k: f.result() for k, f in futs.items()}
 
@@ -277,7 +290,7 @@ def sims(worker_dir):
 @pytest.mark.parametrize("key", sorted(BENCH))
 def test_liberty_agrees_with_independent_bench(sims, key):
     vddl, cell = key
-    assert ls_check.judge_ls(committed(vddl), cell, sims[key]) == []
+    assert ls_resim.judge_ls(committed(vddl), cell, sims[key]) == []
 
 
 def test_independent_bench_agrees_closely(sims):
@@ -286,7 +299,7 @@ def test_independent_bench_agrees_closely(sims):
     lim = {"cell_rise": 0.01, "cell_fall": 0.01, "rise_transition": 0.02, "fall_transition": 0.02,
            "rise_power": 0.02, "fall_power": 0.02}
     for (s, l), sim in sims[(0.40, "LS_DIODE_X1")]["arcs"][("A", "Y")][()].items():
-        for t in check.TABLES:
+        for t in resim.TABLES:
             assert abs(lookup(arc[t], s, l) / sim[t] - 1) < lim[t], (t, s, l)
 
 
@@ -341,15 +354,15 @@ def test_planted_faults_fail_the_bench_judge(name, sims, tmp_path):
     assert bad != text, name
     p = tmp_path / "bad.lib"
     p.write_text(bad)
-    assert ls_check.judge_ls(p, "LS_DIODE_X1", sims[(0.40, "LS_DIODE_X1")]), name
+    assert ls_resim.judge_ls(p, "LS_DIODE_X1", sims[(0.40, "LS_DIODE_X1")]), name
 
 
-@pytest.mark.parametrize("table", check.TABLES)
+@pytest.mark.parametrize("table", resim.TABLES)
 @pytest.mark.parametrize("side", (+1, -1))
 def test_table_entry_at_the_limit(table, side, sims, tmp_path):
     """At a re-simulated point: just inside the limit (5 % or 2 ps for times, 3 % for energy) passes,
     just past fails."""
-    rel, ab = check.TOL[check.KIND[table]]
+    rel, ab = resim.TOL[resim.KIND[table]]
     s, l = 2.0, 0.012
     sim = sims[(0.40, "LS_DIODE_X1")]["arcs"][("A", "Y")][()][(s, l)][table]
     lim = max(rel * abs(sim), ab)
@@ -358,7 +371,7 @@ def test_table_entry_at_the_limit(table, side, sims, tmp_path):
     for k, ok in ((0.98, True), (1.02, False)):
         p = tmp_path / f"{k}.lib"
         p.write_text(_entry(text, "LS_DIODE_X1", table, i, j, lambda v: sim + side * k * lim))
-        assert (ls_check.judge_ls(p, "LS_DIODE_X1", sims[(0.40, "LS_DIODE_X1")]) == []) == ok, (table, side, k)
+        assert (ls_resim.judge_ls(p, "LS_DIODE_X1", sims[(0.40, "LS_DIODE_X1")]) == []) == ok, (table, side, k)
 
 
 @pytest.mark.parametrize("supply", ("VddH", "VddL"))
@@ -367,7 +380,7 @@ def test_leakage_per_supply_at_the_limit(supply, side, sims, tmp_path):
     """One supply's leakage of state A just inside 2 % (or 0.5 pW) passes, just past fails (the state's
     sum then stays inside its own limit and cell_leakage_power is kept the mean of the states: only the
     per-supply figure is reported)."""
-    rel, ab = check.TOL["leakage"]
+    rel, ab = resim.TOL["leakage"]
     sim = sims[(0.40, "LS_DIODE_X1")]["leakage_pg"][("A", supply)]
     lim = max(rel * sim, ab)
     text = committed(0.40).read_text()
@@ -381,7 +394,7 @@ def test_leakage_per_supply_at_the_limit(supply, side, sims, tmp_path):
         assert t != text
         p = tmp_path / f"{k}.lib"
         p.write_text(t)
-        faults = ls_check.judge_ls(p, "LS_DIODE_X1", sims[(0.40, "LS_DIODE_X1")])
+        faults = ls_resim.judge_ls(p, "LS_DIODE_X1", sims[(0.40, "LS_DIODE_X1")])
         assert (faults == []) == ok, (supply, side, k, faults)
         assert ok or all("related_pg_pin" in f for f in faults), faults
 
@@ -404,9 +417,9 @@ STA_RUNS = [(v, c, s) for v, cells in FILES.items() for c in cells for s in (ls_
 def test_opensta_reports_a_path_through_the_shifter(tmp_path, vddl, cell, slew):
     top = "sta_ls_x1" if cell == "LS_DIODE_X1" else "sta_ls_notd"
     lib = committed(vddl)
-    log = sta_check.run_sta(MAIN_LIB, CASES / "sta_ls.v", top, "a", "y", slew, 0.005, tmp_path,
+    log = sta.run_sta(MAIN_LIB, CASES / "sta_ls.v", top, "a", "y", slew, 0.005, tmp_path,
                             extra_libs=(lib,))
-    assert sta_check.judge(log, cell, _sta_expect(lib, cell, slew), str(tmp_path / "sta.log")) == []
+    assert sta.judge(log, cell, _sta_expect(lib, cell, slew), str(tmp_path / "sta.log")) == []
     assert re.search(r"\^ u2/Y \(INV_X1\)", log) and re.search(r"v u2/Y \(INV_X1\)", log)
 
 
@@ -415,14 +428,14 @@ def test_opensta_judge_limit(tmp_path, k, ok):
     """The judge's limit on a reported shifter delay (the report's 6 digits, or 4 float32 steps of
     OpenSTA's single-precision delay for delays past 16 ns): 0.9 of it passes, 1.1 fails."""
     s = ls_nldm.SLEWS[2]
-    log = sta_check.run_sta(MAIN_LIB, CASES / "sta_ls.v", "sta_ls_x1", "a", "y", s, 0.005, tmp_path,
+    log = sta.run_sta(MAIN_LIB, CASES / "sta_ls.v", "sta_ls_x1", "a", "y", s, 0.005, tmp_path,
                             extra_libs=(committed(0.40),))
-    got = sta_check.arcs_from_report(log, "LS_DIODE_X1")
+    got = sta.arcs_from_report(log, "LS_DIODE_X1")
     assert sorted(got) == ["fall", "rise"] and got["fall"] > 16
     for edge in ("rise", "fall"):
         expect = dict(got)
-        expect[edge] = got[edge] + k * sta_check.tolerance(got[edge])
-        assert (sta_check.judge(log, "LS_DIODE_X1", expect, "limit") == []) == ok, (edge, k)
+        expect[edge] = got[edge] + k * sta.tolerance(got[edge])
+        assert (sta.judge(log, "LS_DIODE_X1", expect, "limit") == []) == ok, (edge, k)
 
 
 def test_opensta_catches_a_halved_shifter_delay(tmp_path):
@@ -430,9 +443,9 @@ def test_opensta_catches_a_halved_shifter_delay(tmp_path):
     bad = tmp_path / "halved.lib"
     bad.write_text(_halve_table(lib.read_text(), "LS_DIODE_X1", "cell_rise"))
     s = ls_nldm.SLEWS[2]
-    log = sta_check.run_sta(MAIN_LIB, CASES / "sta_ls.v", "sta_ls_x1", "a", "y", s, 0.005, tmp_path,
+    log = sta.run_sta(MAIN_LIB, CASES / "sta_ls.v", "sta_ls_x1", "a", "y", s, 0.005, tmp_path,
                             extra_libs=(bad,))
-    faults = sta_check.judge(log, "LS_DIODE_X1", _sta_expect(lib, "LS_DIODE_X1", s), "halved")
+    faults = sta.judge(log, "LS_DIODE_X1", _sta_expect(lib, "LS_DIODE_X1", s), "halved")
     assert len(faults) == 1 and "rise delay" in faults[0], faults
 
 
@@ -440,8 +453,8 @@ def test_opensta_refuses_the_shifter_without_its_library(tmp_path):
     """Without the level-shifter Liberty the shifter is an unknown cell: link_design -no_black_boxes
     fails and no arc is reported."""
     s = ls_nldm.SLEWS[2]
-    log = sta_check.run_sta(MAIN_LIB, CASES / "sta_ls.v", "sta_ls_x1", "a", "y", s, 0.005, tmp_path)
-    faults = sta_check.judge(log, "LS_DIODE_X1", _sta_expect(committed(0.40), "LS_DIODE_X1", s), "nolib")
+    log = sta.run_sta(MAIN_LIB, CASES / "sta_ls.v", "sta_ls_x1", "a", "y", s, 0.005, tmp_path)
+    faults = sta.judge(log, "LS_DIODE_X1", _sta_expect(committed(0.40), "LS_DIODE_X1", s), "nolib")
     assert any("module LS_DIODE_X1 not found" in f for f in faults) and any("no rise arc" in f for f in faults)
 
 
@@ -525,7 +538,7 @@ def test_simulated_delays_follow_specify(specify_delays):
 
 def test_committed_views_match_regeneration():
     """lib/ig13_ls_*.lib within 1 % (0.5 ps) of build/lib, attributes equal; lib/ig13_ls.v equal."""
-    assert ls_library.compare_ls_views(LIB_DIR, BUILD / "lib") == []
+    assert regen.compare_ls_views(LIB_DIR, BUILD / "lib") == []
 
 
 def _fresh(tmp_path):
@@ -543,7 +556,7 @@ def test_regeneration_limit_edges(tmp_path, k, ok):
     d = _fresh(tmp_path)
     p = d / ls_library.lib_file(0.40)
     p.write_text(_entry(p.read_text(), "LS_DIODE_X1", "cell_fall", 6, 6, lambda v: v * (1 + k)))
-    faults = ls_library.compare_ls_views(d, BUILD / "lib")
+    faults = regen.compare_ls_views(d, BUILD / "lib")
     assert (faults == []) == ok, faults
     assert ok or (len(faults) == 1 and "cell_fall[6,6]" in faults[0])
 
@@ -553,6 +566,6 @@ def test_regeneration_catches_attributes_and_missing_files(tmp_path):
     p = d / ls_library.lib_file(0.60)
     p.write_text(p.read_text().replace("input_signal_level : VddL;", "input_signal_level : VddH;", 1))
     (d / ls_library.lib_file(0.30)).unlink()
-    faults = ls_library.compare_ls_views(d, BUILD / "lib")
+    faults = regen.compare_ls_views(d, BUILD / "lib")
     assert any("pin_attrs" in f for f in faults)
     assert any("missing: run `make views`" in f and "0p30V" in f for f in faults)

@@ -29,8 +29,9 @@ def test_signoff_all_on_our_build(kit, tmp_path):
     assert set(v["lvs"]) == {"INV_X1", "XOR2_X1", "FA_X1", "TAP", *shifters}
     assert v["lvs"]["TAP"]["in_context"] == ROW_TOP
     assert set(v["template"]) == set(v["lvs"]) and not any(v["template"].values())
-    assert all(v["pex"][c]["resistance"] and set(v["pex"][c]["pins"]) == {"A", "Y", "VddL", "VddH", "VSS"}
-               for c in shifters)
+    assert all(v["pex"][c]["claim"]["resistance"] == "none"
+               and set(v["pex"][c]["pins"]) == {"A", "Y", "VddL", "VddH", "VSS"} for c in shifters)
+    assert set(v["extraction"]) == set(v["lvs"]) - {"TAP"} and all(g["pass"] for g in v["extraction"].values())
     assert v["pex"]["INV_X1"]["path"] == str(tmp_path / "pex" / "INV_X1" / "INV_X1.pex.spice")
     assert v["pass"], json.dumps(v, indent=1)[:3000]
 

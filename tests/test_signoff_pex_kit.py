@@ -1,5 +1,5 @@
-"""The same Magic R+C flow extracts a named kit cell out of the kit's library GDS (read in place).
-Judged by its output file: the pins and the device count of the kit's CDL entry, resistors present.
+"""The same Magic flow (C only, every coupling, no R) extracts a named kit cell out of the kit's library GDS (read in place).
+Judged by its output file: the pins and the device count of the kit's CDL entry, its claim line.
 Planted: a wrong cell name, a wrong GDS or CDL path, a run folder inside the kit, a schematic with
 one device more or one fewer (the device-count gate just past its limit on each side)."""
 from __future__ import annotations
@@ -30,7 +30,7 @@ def test_kit_cell_extracts_like_ours(kit_files, tmp_path, cell):
     assert r.path == tmp_path / cell / f"{cell}.pex.spice" and r.path.is_file()
     assert sorted(r.pins) == sorted(cdl_pins(cdl, cell))
     assert r.counts["X"] == CELLS[cell] == cdl_devices(cdl, cell)
-    assert r.resistance and r.counts["R"] > 0 and r.counts["C"] > 0, r.r_note
+    assert r.claim["resistance"] == "none" and r.counts["R"] == 0 and r.counts["C"] > 0
     # the devices are the kit's (widths from its schematic), as Magic writes them
     want = sorted(float(w) for w in re.findall(r"w=([0-9.]+)[nu]", _subckt(cdl, cell)))
     want = sorted(w / 1000 if w > 10 else w for w in want)   # 740.00n -> 0.74 (um)

@@ -14,7 +14,8 @@ def test_committed_cdl_is_the_cell_schematics(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["lib/ig13.v", "lib/ig13.lef", "lib/ig13.cdl",
-                                  "reports/cells_vs_kit.md", "reports/block.md", "reports/ls_diode.md"])
+                                  "reports/cells_vs_kit.md", "reports/block.md", "reports/ls_diode.md",
+                                  "reports/extraction.md"])
 def test_committed_view_equals_build(name):
     built = ROOT / "build" / name
     if not built.is_file():

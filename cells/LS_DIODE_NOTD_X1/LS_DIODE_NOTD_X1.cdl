@@ -1,18 +1,22 @@
-* LS_DIODE_NOTD_X1: Y = A, VddL domain (A) to VddH domain (Y). Hand-written schematic (never derived from layout).
-* The diode-limited up-converter of the 28 nm FDSOI paper (../shared/refs/ls_diode_limited_28nm_fdsoi.txt,
-* Fig. 1(b), Table I), structure kept, re-sized for IHP SG13G2 1.2 V lv devices. The kit has no back gate
+* LS_DIODE_NOTD_X1: Y = A, VddL domain (A) to VddH domain (Y). Schematic written as CDL (never derived from layout).
+* The diode-limited up-converter of "An Ultra-Low Voltage and Low-Energy Level Shifter in 28 nm UTBB-FDSOI"
+* (Fig. 1(b), Table I), structure kept, re-sized for IHP SG13G2 1.2 V lv devices. The kit has no back gate
 * and no poly bias: the paper's +8 nm/+16 nm poly bias of the pull-up network becomes a longer drawn L.
 * Nets: an/ap the VddL-domain phases; n1/n2 pull-down drains; n3/n4 cross-coupled nodes.
 * Variant WITHOUT the top diodes M7/M8 (paper Fig. 2 comparison): n5/n6 joined to VddH, M5/M6 sources on VddH;
 * every other device sized exactly as LS_DIODE_X1.
 * Input: the paper lists three VddL input pairs (M11-M16); here two inverters (A -> an -> ap) give both phases,
 * a third would only add one more sub-threshold gate delay, so M15/M16 are left out.
-* Sizing: for the lowest VddL that converts at tt after extraction (generated layout, Magic RC), then energy,
+* Sizing: for the lowest VddL that converts at tt after extraction (generated layout), then energy,
 * then delay (src/itera_guard/shifters/bench.py, 1 MHz, INV_X1 load). lv NMOS carry many times more
 * sub-threshold current per um at L = 0.5-1 um than at 0.13 um (halo), so the VddL-driven pull-downs use long L;
-* the pull-up network is current-limited by 2 um long top diodes. Measured figures: reports/shifters.md.
+* the pull-up network is current-limited by 2 um long top diodes. Measured figures: reports/ls_diode.md.
+* The sizes and the post-layout figures in the device notes below were chosen and measured on Magic R+C
+* netlists, which kept no coupling between two internal nets; on the netlists with every coupling
+* (issue 14) the same sizes give the figures of reports/ls_diode.md (LS_DIODE_X1: tt floor 0.30 V, not 0.25 V;
+* LS_DIODE_NOTD_X1: 0.60 V, not 0.55 V).
 * Without the top diodes the pull-up is too strong for these pull-downs at low VddL: this variant converts only
-* from a higher VddL (reports/shifters.md), the paper's "with and without" comparison, both post-layout.
+* from a higher VddL (reports/ls_diode.md), the paper's "with and without" comparison, both post-layout.
 .SUBCKT LS_DIODE_NOTD_X1 A Y VddL VddH VSS
 *.PININFO A:I Y:O VddL:P VddH:P VSS:G
 * M1: paper M1 (forward back-bias + 4 nm poly bias), pull-down of the left branch, gate an. L=1.0 replaces the back-gate bias (halo: far more sub-threshold current per um than L=0.13); post-layout L=1.0 beat 0.5/0.75/1.4 on the 0.25 V delay (1 MHz floor 0.25 V tt, was 0.275); 4 x 0.3 um fingers (wider or more fingers loaded an/ap and grew the cell).

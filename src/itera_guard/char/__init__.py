@@ -1,4 +1,4 @@
-"""Characterisation: ngspice benches for the timing views (NLDM tables, checks)."""
+"""Characterisation: ngspice benches for the timing views (NLDM tables); their checks are in itera_guard.verify."""
 
 
 def characterize_library(build_dir, lib_dir, netlists=None, jobs=2, gds_dir=None,

@@ -3,7 +3,7 @@ every shifter that converts there, and one Verilog file of their models.
 
   ig13_ls_typ_1p20V_0p40V_25C.lib   LS_DIODE_X1               (VddL 0.40 V, the stated one)
   ig13_ls_typ_1p20V_0p30V_25C.lib   LS_DIODE_X1               (VddL 0.30 V: it converts there)
-  ig13_ls_typ_1p20V_0p60V_25C.lib   LS_DIODE_X1, LS_DIODE_NOTD_X1   (NOTD converts only from 0.55 V)
+  ig13_ls_typ_1p20V_0p60V_25C.lib   LS_DIODE_X1, LS_DIODE_NOTD_X1   (NOTD converts only from 0.60 V)
   ig13_ls.v                          both; delays of LS_DIODE_X1 from the 0.40 V file, of
                                      LS_DIODE_NOTD_X1 from the 0.60 V file
 All at the library's typical corner (mos_tt, VddH 1.20 V, 25 C), from the extracted netlists
@@ -103,46 +103,3 @@ def write_ls_views(build_dir: Path, lib_dir: Path, jobs: int = 4, netlists: dict
     (run / "ls_views.json").write_text(json.dumps(res, indent=1))
     return res
 
-
-def compare_ls_views(committed_dir: Path, fresh_dir: Path) -> list[str]:
-    """Committed level-shifter views (lib/) against a regeneration (build/lib): every Liberty number
-    within 1 % (0.5 ps for times; itera_guard.char.regress.compare_libs), the level-shifter attributes,
-    pg pins, voltage_map and per-supply leakage the same (leakage within 1 %), and ig13_ls.v equal to
-    the regenerated text. A missing file is a fault naming the command that makes it."""
-    from itera_guard.views.liberty import LibertyError, read_liberty, voltage_map
-    from .check import within
-    from .regress import REL, compare_libs
-    committed_dir, fresh_dir = Path(committed_dir), Path(fresh_dir)
-    faults = []
-    for name in view_files():
-        a, b = committed_dir / name, fresh_dir / name
-        if not b.is_file():
-            faults.append(f"{b} missing: run `make lib` (its lslib stage)")
-            continue
-        if not a.is_file():
-            faults.append(f"{a} missing: run `make views` (copies {b} into {committed_dir}) and commit")
-            continue
-        if name == VERILOG_FILE:
-            if a.read_text() != b.read_text():
-                faults.append(f"{a} differs from the regenerated {b}: run `make views` and commit")
-            continue
-        faults += compare_libs(a, b)
-        try:
-            ca, cb, va, vb = read_liberty(a), read_liberty(b), voltage_map(a), voltage_map(b)
-        except LibertyError as e:
-            faults.append(str(e))
-            continue
-        if va != vb:
-            faults.append(f"{a}: voltage_map {va}, regenerated {vb}")
-        for cell in sorted(set(ca) & set(cb)):
-            for key in ("cell_attrs", "pin_attrs", "pg"):
-                if ca[cell][key] != cb[cell][key]:
-                    faults.append(f"{a}: {cell} {key} {ca[cell][key]}, regenerated {cb[cell][key]}")
-            la, lb = ca[cell]["leakage_pg"], cb[cell]["leakage_pg"]
-            if sorted(la, key=str) != sorted(lb, key=str):
-                faults.append(f"{a}: {cell} leakage groups {sorted(la, key=str)}, regenerated {sorted(lb, key=str)}")
-            for k in set(la) & set(lb):
-                if not within(lb[k], la[k], REL, 1e-12):
-                    faults.append(f"{a}: {cell} leakage when {k[0]} related_pg_pin {k[1]}: committed "
-                                  f"{la[k]:.6g}, regenerated {lb[k]:.6g}")
-    return faults

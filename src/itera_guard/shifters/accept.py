@@ -103,6 +103,17 @@ def run_all(build_dir: Path, cells: list[str], rows: list[dict]) -> dict:
     return v
 
 
+def miss_label(cell: str, name: str) -> str:
+    """The words a GAPS.md row uses for an acceptance point that does not convert."""
+    return f"{cell} converts at acceptance point {name}"
+
+
+def misses(v: dict) -> list[str]:
+    """Every acceptance point of the verdict that does not convert (miss_label of each)."""
+    return [miss_label(c, name) for c, x in sorted(v["cells"].items())
+            for name, p in sorted(x["points"].items()) if not p["converts"]]
+
+
 def report_lines(v: dict) -> list[str]:
     """The acceptance points as a Markdown table."""
     L = ["| cell | point | works | tpLH hold / periodic ns | tpHL hold / periodic ns | E fJ/transition |",

@@ -1,7 +1,7 @@
 """Conversion bench for a VddL -> VddH level shifter (pins A Y VddL VddH VSS, Y = A).
 
 One transient per call: A comes from an ideal VddL-domain PWL source (linear edges, 10 ns by default),
-Y drives one INV_X1 (the Magic-extracted one of the build, build/pex/INV_X1) on a VddH source of its own,
+Y drives one INV_X1 (the extracted one of the build, build/pex/INV_X1) on a VddH source of its own,
 so the shifter's supply currents exclude the load's (whose crowbar current during a slow Y edge would
 otherwise more than double the energy); the load's supply energy is measured apart. Timeline: settle with
 A=0, hold A=0 (10 us), rising edge, hold A=1 (10 us), falling edge, then `cycles` periods of a 50 % square

@@ -1,12 +1,14 @@
 """reports/ls_diode.md and reports/ls_diode.png: the level shifters' sweep, checks and references.
 
 Everything printed comes from the sweep rows (sweep.py), the acceptance verdict (accept.py), the
-independent re-simulation (indep.py) and the Monte Carlo check (mc.py); the paper's figures are
-printed beside ours as references, not pass marks. The plot is drawn by matplotlib from the rows.
+independent re-simulation (itera_guard.verify.ls_sweep) and the Monte Carlo check (mc.py); the paper's
+figures are printed beside ours as references, not pass marks. The plot is drawn by matplotlib from the rows.
 """
 from __future__ import annotations
 
 from pathlib import Path
+
+from itera_guard import ROOT
 
 from . import sweep
 
@@ -71,11 +73,21 @@ def _paper_table(rows, areas) -> list[str]:
     return L
 
 
-def markdown(rows, areas, accept_v=None, indep_lines=None, mc_lines=None) -> str:
+def extraction_words(cells, build_dir=ROOT / "build") -> str:
+    """What the shifters' netlists hold, from their claim lines (one description, or an error)."""
+    from itera_guard.signoff.pex import describe
+    said = {describe(Path(build_dir) / "pex" / c / f"{c}.pex.spice") for c in [*cells, "INV_X1"]}
+    if len(said) != 1:
+        raise ValueError(f"the shifters' and the load's netlists hold different extractions: {sorted(said)}")
+    return said.pop()
+
+
+def markdown(rows, areas, accept_v=None, indep_lines=None, mc_lines=None, extraction=None) -> str:
     cells = sweep.cells_of(rows)
+    extraction = extraction or extraction_words(cells)
     corners = [k for k in sweep.CORNERS if any(r["corner"] == k for r in rows)]
     L = ["# Level shifters: acceptance sweep after extraction", "",
-         "Magic R+C extracted netlists, ngspice; VddH 1.20 V, 27 C; A: 1 MHz 50 % square wave from 0 to VddL",
+         f"Extracted netlists ({extraction}; `itera_guard.signoff.pex`), ngspice; VddH 1.20 V, 27 C; A: 1 MHz 50 % square wave from 0 to VddL",
          "with 10 ns edges, after a 10 us hold in each input state; load: our extracted INV_X1 on a VddH supply",
          "of its own. Machine-readable: reports/ls_sweep.csv (one row per cell, corner and VddL).", "",
          "**Works**: Y within 10 % of the right rail (>= 0.9 VddH after A rises, <= 0.1 VddH after A falls), in",

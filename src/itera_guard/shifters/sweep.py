@@ -1,9 +1,10 @@
-"""The level shifters' acceptance sweep on their Magic RC-extracted netlists (issue 7, item 1).
+"""The level shifters' acceptance sweep on their extracted netlists (signoff.pex: Magic C-only, every
+coupling, no R; issue 7, item 1).
 
 Every shifter (cells whose cell.yaml says kind: level_shifter) at every process corner of CORNERS
 (VddH 1.20 V, 27 C as the 28 nm FDSOI paper's sweep) and every VddL of GRID_MV (50 ... 500 mV in
 50 mV steps as the paper and the issue, then 550 and 600 mV: the shifter without top diodes works only
-from 0.55 V, and the two are compared where both work): one conversion transient of bench.py each (1 MHz 50 % square wave at A from 0 to VddL
+from 0.60 V, and the two are compared where both work): one conversion transient of bench.py each (1 MHz 50 % square wave at A from 0 to VddL
 with 10 ns edges, after a 10 us hold in each input state; load: the extracted INV_X1 on a VddH supply
 of its own). What "works" means and how each figure is measured is bench.py's docstring; one row per
 (cell, corner, VddL) holds

@@ -1,4 +1,5 @@
-"""Sign-off: kit DRC, kit LVS, Magic PEX and the no-kit-copy check, each judged from its
+"""Sign-off: kit DRC, kit LVS, extraction (Magic, the netlist for figures; klayout-pex, the second
+path) with the extraction gate between them, and the no-kit-copy check, each judged from its
 result file (never an exit code). signoff_all() runs them all on a build folder."""
 from __future__ import annotations
 
@@ -12,6 +13,8 @@ from .arrays import ROW_TOP, build_arrays, ls_top, ls_top_name
 from .drc import DrcRunError, run_drc
 from .lvs import LvsInputError, cdl_has_devices, run_lvs, run_row_lvs
 from .nokitcopy import NoKitCopyError, check_no_kit_copy
+from .kpex import extract_kpex, kpex_path
+from .netcmp import SPEC, NetcmpError, compare, load_spec, report
 from .pex import PexError, cdl_pins, extract
 
 LIB_GDS = "ig13.gds"
@@ -72,11 +75,44 @@ def _row_lvs(gds: Path, cdls: dict, run_dir: Path) -> dict:
 
 def _pex(cell: str, gds: Path, cdl: Path, run_dir: Path) -> dict:
     try:
-        r = extract(gds, cell, run_dir, resistance=True, expected_pins=cdl_pins(cdl, cell))
+        r = extract(gds, cell, run_dir, expected_pins=cdl_pins(cdl, cell))
     except PexError as e:
         return {"pass": False, "error": str(e)}
-    return {"pass": True, "path": str(r.path), "pins": r.pins, "resistance": r.resistance,
-            "r_note": r.r_note, "counts": r.counts, "seconds": round(r.seconds, 2)}
+    return {"pass": True, "path": str(r.path), "pins": r.pins, "claim": r.claim, "counts": r.counts,
+            "seconds": round(r.seconds, 2)}
+
+
+def _kpex(cell: str, gds: Path, cdl: Path, run_dir: Path) -> dict:
+    try:
+        r = extract_kpex(gds, cell, run_dir, cdl, expected_pins=cdl_pins(cdl, cell))
+    except PexError as e:
+        return {"pass": False, "error": str(e)}
+    return {"pass": True, "path": str(r.path), "pins": r.pins, "claim": r.claim, "counts": r.counts,
+            "seconds": round(r.seconds, 2)}
+
+
+def extraction_gate(cell: str, ref: Path, test: Path, out_dir: Path) -> dict:
+    """netcmp.compare of the two extractions of `cell` (spec tech/extraction.yaml), written to
+    out_dir/<cell>.json; the verdict keeps the faults and the counts."""
+    try:
+        r = compare(ref, test, cell, load_spec())
+    except NetcmpError as e:
+        r = {"cell": cell, "pass": False, "faults": [str(e)], "nets": [], "pairs": [], "ties": []}
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / f"{cell}.json").write_text(json.dumps(r, indent=1) + "\n")
+    return {"pass": r["pass"], "faults": r["faults"][:20], "nets": len(r["nets"]),
+            "pairs": len(r["pairs"]), "ties": r["ties"], "json": str(out_dir / f"{cell}.json")}
+
+
+def write_extraction_report(build: Path, out: Path) -> Path:
+    """reports/extraction.md from the gate's JSON files of our cells and of the kit cells."""
+    res = {}
+    for d in (build / "signoff" / "extraction", build / "kit" / "extraction"):
+        for f in sorted(d.glob("*.json")) if d.is_dir() else []:
+            res[f.stem] = json.loads(f.read_text())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report(res, load_spec()))
+    return out
 
 
 def signoff_all(build_dir=None, cells=None, jobs: int = 2) -> dict:
@@ -115,6 +151,18 @@ def signoff_all(build_dir=None, cells=None, jobs: int = 2) -> dict:
                 v["lvs"][c] = {"pass": v["lvs_row"]["pass"], "in_context": ROW_TOP,
                                "note": "no devices: the kit deck purges it alone; judged in the row"}
         v["pex"] = {c: _pex(c, gds_dir / f"{c}.gds", cdls[c], build / "pex" / c) for c in cells}
+        # the second path and the gate, for every cell a figure comes from (TAP has no devices)
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+            k2 = {c: ex.submit(_kpex, c, gds_dir / f"{c}.gds", cdls[c], kpex_path(build, c).parent)
+                  for c in alone}
+            v["kpex"] = {c: f.result() for c, f in k2.items()}
+        v["extraction"] = {}
+        for c in alone:
+            if v["pex"][c]["pass"] and v["kpex"][c]["pass"]:
+                v["extraction"][c] = extraction_gate(c, Path(v["pex"][c]["path"]), kpex_path(build, c),
+                                                     out_dir / "extraction")
+            else:
+                v["extraction"][c] = {"pass": False, "faults": ["an extraction failed: see pex/kpex"]}
         try:
             k = check_no_kit_copy(gds_dir / LIB_GDS, list(cells))
             v["nokitcopy"] = {"pass": k.ok, "copies": k.copies, "compared": k.compared,
@@ -122,7 +170,7 @@ def signoff_all(build_dir=None, cells=None, jobs: int = 2) -> dict:
         except NoKitCopyError as e:
             v["nokitcopy"] = {"pass": False, "error": str(e)}
         parts = [*v["drc"].values(), *v["lvs"].values(), v["lvs_row"], *v["pex"].values(),
-                 v["nokitcopy"]]
+                 *v["kpex"].values(), *v["extraction"].values(), v["nokitcopy"]]
         v["pass"] = all(p["pass"] for p in parts) and not any(v["template"].values())
     v["seconds"] = round(time.monotonic() - t0, 1)
     (out_dir / "verdicts.json").write_text(json.dumps(v, indent=2, sort_keys=True) + "\n")

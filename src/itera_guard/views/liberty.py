@@ -76,6 +76,15 @@ def _rel(p) -> str:
     return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
 
 
+def _netlist(p) -> str:
+    """The netlist's file and what it holds, from its claim line (signoff.pex.describe)."""
+    from ..signoff.pex import PexError, describe
+    try:
+        return f"{_rel(p)} ({describe(p)})"
+    except PexError:
+        return f"{_rel(p)} (no extraction claim: a schematic)"
+
+
 def _num(v: float) -> str:
     return f"{v:.6g}"
 
@@ -216,7 +225,7 @@ def liberty_text(chars: list[dict], physical: list[str], gds_dir: Path | None) -
         w, src = cell_width(c["cell"], gds_dir)
         leak = c["leakage"]
         L += [f"  cell ({c['cell']}) {{",
-              f"    /* netlist {_rel(c['netlist'])}; width {w} um from {src} */",
+              f"    /* netlist {_netlist(c['netlist'])}; width {w} um from {src} */",
               f"    area : {_num(w * h)};",
               f"    cell_leakage_power : {_num(sum(v for _, v in leak) / len(leak))};"]
         for when, v in leak:
@@ -269,7 +278,7 @@ def write_liberty(path: Path, chars: list[dict], physical: list[str], gds_dir: P
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty_text(chars, physical, gds_dir))
     read_liberty(path)  # what we cannot read back we do not keep
-    from itera_guard.char.check import range_faults
+    from itera_guard.verify.resim import range_faults
     faults = range_faults(path)
     if faults:
         raise LibertyError("; ".join(faults))
@@ -333,7 +342,7 @@ def ls_liberty_text(chars: list[dict], vddl: float, gds_dir: Path | None) -> str
         w, h, src = cell_box(c["cell"], gds_dir)
         leak = c["leakage"]          # [(when, {"VddH": pW, "VddL": pW})]
         L += [f"  cell ({c['cell']}) {{",
-              f"    /* netlist {_rel(c['netlist'])}; {w} um x {h} um (double height) from {src} */",
+              f"    /* netlist {_netlist(c['netlist'])}; {w} um x {h} um (double height) from {src} */",
               f"    area : {_num(w * h)};",
               "    is_level_shifter : true;",
               "    level_shifter_type : LH;",
@@ -377,7 +386,7 @@ def write_ls_liberty(path: Path, chars: list[dict], vddl: float, gds_dir: Path |
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(ls_liberty_text(chars, vddl, gds_dir))
     read_liberty(path)
-    from itera_guard.char.check import range_faults
+    from itera_guard.verify.resim import range_faults
     faults = range_faults(path) + level_shifter_faults(path, vddl)
     if faults:
         raise LibertyError("; ".join(faults))

@@ -1,7 +1,7 @@
-* Independent level-shifter arc check (hand-written; not the table generator ls_nldm.py): A is a
+* Level-shifter arc check deck (a .meas deck of its own, not the table generator ls_nldm.py): A is a
 * square wave in the VddL domain (linear ramps 0..VddL), Y drives a load on the VddH side. The bench
 * settles ${PRE} whole periods and measures period ${N} (the edges number ${N}); ngspice .meas does
-* every measurement here. Placeholders (dollar-brace names) are filled by itera_guard.char.ls_check
+* every measurement here. Placeholders (dollar-brace names) are filled by itera_guard.verify.ls_resim
 * (values only, no measurement logic). RAMP is A: linear ramps written as many short PWL segments.
 ${MODELS}
 .include ${NETLIST}

@@ -1,16 +1,23 @@
-"""Independent check of a level-shifter Liberty file (two supplies) against fresh simulations.
+"""Re-simulation check of a level-shifter Liberty file (two supplies) against fresh simulations.
 
-A separate code path from the table generator (ls_nldm.py), as check.py is for the single-supply
-cells: hand-written decks (decks/ls_arc_check.sp, decks/ls_leak_check.sp) measured by ngspice .meas,
-with their own timeline (BENCH_PRE_PERIODS settling periods, one more than the generator's), their
+A separate code path from the table generator (itera_guard.char.ls_nldm), as resim.py is for the
+single-supply cells: decks of its own (decks/ls_arc_check.sp, decks/ls_leak_check.sp) measured by
+ngspice .meas, with their own timeline (BENCH_PRE_PERIODS settling periods, one more than the generator's), their
 own time step (a uniform TMAX, no breakpoint refinement), their own solver tolerances, and a DC sweep
-for leakage instead of operating points. What they share with the generator is the Liberty's stated
-definition only: the 1 MHz square wave (ls_nldm.HALF_PERIOD), the energy window (that half period)
-and the thresholds. The bench measures period BENCH_PRE_PERIODS + 1 = 3 where the tables hold period 2:
-the Liberty's claim that the edges are the periodic ones is tested along the way.
+for leakage instead of operating points. The bench measures period BENCH_PRE_PERIODS + 1 = 3 where
+the tables hold period 2: the Liberty's claim that the edges are the periodic ones is tested along
+the way. The netlist and the limits are the caller's: the build gate (gate.py) runs both the
+generator's Magic netlist within resim.TOL and the second extraction (klayout-pex) within
+tech/extraction.yaml, where the delays, transitions and energy are reported, not judged.
 
-The comparison itself is check.judge (every table at every simulated point, the timing sense, pin
-capacitance at ls_nldm.CAP_POINT, leakage per state and cell_leakage_power, same limits check.TOL),
+Shared with the generator: the Liberty's stated definitions (the 1 MHz square wave
+ls_nldm.HALF_PERIOD, the energy window of that half period, the thresholds, the corner
+ls_nldm.CORNER, the pin-capacitance point ls_nldm.CAP_POINT, the index values ls_nldm.SLEWS/LOADS in
+POINTS), the kit's model files and ngspice (char/spice.py runs both), and the pin names of
+ls_nldm.PINS.
+
+The comparison itself is resim.judge (every table at every simulated point, the timing sense, pin
+capacitance at ls_nldm.CAP_POINT, leakage per state and cell_leakage_power, within the caller's limits),
 plus per-supply leakage (related_pg_pin) and the level-shifter attributes
 (itera_guard.views.liberty.level_shifter_faults).
 """
@@ -19,9 +26,11 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import check, ls_nldm, spice
-from .check import TOL, _fill, _meas, state_key, within
-from .spice import CellNetlist, SpiceError
+from itera_guard.char import ls_nldm, spice
+from itera_guard.char.spice import CellNetlist, SpiceError
+
+from . import resim
+from .resim import TOL, _fill, _meas, state_key, within
 
 BENCH_PRE_PERIODS = 2     # settling periods before the measured one (the generator uses 1)
 BENCH_T1 = 0.5            # ns: first edge start (the generator's is 1 ns)
@@ -106,36 +115,64 @@ def simulate_ls_arc(net: CellNetlist, vddl: float, slew: float, load: float, lea
     return res
 
 
-def simulate_ls(net: CellNetlist, vddl: float, run_dir: Path, points=POINTS) -> dict:
-    """Every simulation the comparison needs, in check.judge's form (one arc A->Y, one state), plus
-    "leakage_pg" {(when, supply): pW} and "cap_point"."""
-    leak = simulate_ls_leakage(net, vddl, run_dir)
-    total = {a: sum(v.values()) for a, v in leak.items()}
-    pts = sorted(set(points) | {CAP_POINT})
-    with ThreadPoolExecutor(max_workers=spice.SLOTS) as ex:
-        res = list(ex.map(lambda p: simulate_ls_arc(net, vddl, p[0], p[1], total, run_dir), pts))
-    return {"arcs": {("A", "Y"): {(): dict(zip(pts, res))}},
+def leak_total(leak: dict) -> dict:
+    """{0/1: pW over both supplies} of simulate_ls_leakage's result (simulate_ls_arc subtracts it)."""
+    return {a: sum(v.values()) for a, v in leak.items()}
+
+
+def arc_points(points=POINTS) -> list:
+    """The (slew, load) points simulate_ls runs: `points` and CAP_POINT."""
+    return sorted(set(points) | {CAP_POINT})
+
+
+def assemble(leak: dict, pts, results, vddl: float, points=POINTS) -> dict:
+    """The simulations in resim.judge's form (one arc A->Y, one state) from simulate_ls_leakage's
+    result and simulate_ls_arc's results at `pts` (arc_points), plus "leakage_pg" {(when, supply): pW}
+    and "cap_point"."""
+    total = leak_total(leak)
+    return {"arcs": {("A", "Y"): {(): dict(zip(pts, results))}},
             "leakage": {state_key({"A": a}): total[a] for a in (0, 1)},
             "leakage_pg": {("A" if a else "!A", pg): v for a, d in leak.items() for pg, v in d.items()},
             "points": tuple(points), "inputs": ("A",), "pin_states": {"A": {()}},
             "cap_point": CAP_POINT, "vddl": vddl}
 
 
-def judge_ls(lib_path: Path, cell: str, sims: dict) -> list[str]:
-    """Faults of a level-shifter Liberty against simulate_ls: check.judge (tables, sense, pin
-    capacitance, leakage per state and cell), leakage per supply, and the level-shifter attributes."""
+def simulate_ls(net: CellNetlist, vddl: float, run_dir: Path, points=POINTS) -> dict:
+    """Every simulation the comparison needs, in resim.judge's form (assemble)."""
+    leak = simulate_ls_leakage(net, vddl, run_dir)
+    total = leak_total(leak)
+    pts = arc_points(points)
+    with ThreadPoolExecutor(max_workers=spice.SLOTS) as ex:
+        res = list(ex.map(lambda p: simulate_ls_arc(net, vddl, p[0], p[1], total, run_dir), pts))
+    return assemble(leak, pts, res, vddl, points)
+
+
+def judge_ls(lib_path: Path, cell: str, sims: dict, records: list | None = None,
+             tol: dict | None = None) -> list[str]:
+    """Faults of a level-shifter Liberty against simulate_ls: resim.judge (tables, sense, pin
+    capacitance, leakage per state and cell), leakage per supply, and the level-shifter attributes.
+    records: as resim.judge's (per-supply leakage as figure "leakage when <w> related_pg_pin <s>")."""
     from itera_guard.views.liberty import LibertyError, level_shifter_faults, read_liberty
-    faults = check.judge(lib_path, cell, sims)
+    tol = TOL if tol is None else tol
+    faults = resim.judge(lib_path, cell, sims, records, tol)
     try:
         c = read_liberty(lib_path).get(cell)
     except LibertyError as e:
         return faults + [str(e)]
     if c is not None:
-        rel, ab = TOL["leakage"]
+        rel, ab = tol["leakage"]
         for key, sim in sorted(sims["leakage_pg"].items()):
             if key not in c["leakage_pg"]:
                 faults.append(f"{lib_path}: {cell} has no leakage_power when \"{key[0]}\" related_pg_pin {key[1]}")
-            elif not within(sim, c["leakage_pg"][key], rel, ab):
-                faults.append(f"{lib_path}: {cell} leakage when {key[0]} related_pg_pin {key[1]}: Liberty "
-                              f"{c['leakage_pg'][key]:.6g}, simulated {sim:.6g} (limit {rel:.0%} or {ab:g})")
+            else:
+                val = c["leakage_pg"][key]
+                ok = within(sim, val, rel, ab)
+                if not ok:
+                    faults.append(f"{lib_path}: {cell} leakage when {key[0]} related_pg_pin {key[1]}: Liberty "
+                                  f"{val:.6g}, simulated {sim:.6g} (limit {rel:.0%} or {ab:g})")
+                if records is not None:
+                    records.append({"cell": cell, "arc": "leakage", "point": None,
+                                    "figure": f"leakage when {key[0]} related_pg_pin {key[1]}", "lib": val,
+                                    "sim": sim, "rel_error": resim.rel_error(sim, val), "limit": [rel, ab],
+                                    "pass": ok})
     return faults + level_shifter_faults(lib_path, sims["vddl"], cells=[cell])

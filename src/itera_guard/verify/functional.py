@@ -12,9 +12,9 @@ from pathlib import Path
 
 from itera_guard.kit import tool
 
-from . import spice
-from .logic import CellSpec
-from .spice import CellNetlist, SpiceError
+from itera_guard.char import spice
+from itera_guard.char.logic import CellSpec
+from itera_guard.char.spice import CellNetlist, SpiceError
 
 HOLD = 5.0    # ns per vector
 EDGE = 0.05   # ns input edges

@@ -1,7 +1,7 @@
-* Independent arc check (hand-written; not the table generator): one input pin ramps up at T1,
+* Arc check deck (a .meas deck of its own, not the table generator's): one input pin ramps up at T1,
 * back down at T2, into one cell driving a load; the other inputs are held at the state under test.
 * ngspice .meas does every measurement here.
-* Placeholders (dollar-brace names) are filled by itera_guard.char.check (values only, no measurement
+* Placeholders (dollar-brace names) are filled by itera_guard.verify.resim (values only, no measurement
 * logic). RAMP is the input: a linear ramp of the stated 0-100 % time, written as many short PWL
 * segments so that the solver steps finely along it (every PWL corner is a breakpoint).
 ${MODELS}

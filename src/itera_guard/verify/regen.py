@@ -1,8 +1,13 @@
-"""Gate: a committed Liberty against a fresh regeneration, figure by figure.
+"""Gate: committed views against a fresh regeneration, figure by figure.
 
-Each number must lie within REL (1 %) of the regenerated one, or within ABS_TIME (0.5 ps) for
-times (delays, transitions); indices, senses, functions, conditions (when, sdf_cond) and the set of
-cells/pins/arcs must match; pin limits (max_capacitance, max_transition) are compared as numbers.
+compare_libs: each number of a committed Liberty must lie within REL (1 %) of the regenerated one, or
+within ABS_TIME (0.5 ps) for times (delays, transitions); indices, senses, functions, conditions (when,
+sdf_cond) and the set of cells/pins/arcs must match; pin limits (max_capacitance, max_transition) are
+compared as numbers. compare_ls_views: the same for the level-shifter Liberty files, plus their
+level-shifter attributes, voltage_map, per-supply leakage and ig13_ls.v.
+
+Shares with the generator: everything that made both files (netlists, benches, writers); it proves
+only that the committed files are the ones the build makes now.
 """
 from __future__ import annotations
 
@@ -12,7 +17,7 @@ import numpy as np
 
 from itera_guard.views.liberty import LibertyError, read_liberty
 
-from .check import within
+from .resim import within
 
 REL = 0.01
 ABS_TIME = 0.0005      # ns
@@ -85,4 +90,47 @@ def _arc_faults(committed: Path, arc: str, ra: dict, rb: dict, num) -> list[str]
             continue
         for (i, j), va in np.ndenumerate(ta["values"]):
             num(f"{arc} {t}[{i},{j}]", float(va), float(tb["values"][i, j]), t in TIME_TABLES)
+    return faults
+
+
+def compare_ls_views(committed_dir: Path, fresh_dir: Path) -> list[str]:
+    """Committed level-shifter views (lib/) against a regeneration (build/lib): every Liberty number
+    within 1 % (0.5 ps for times; compare_libs), the level-shifter attributes,
+    pg pins, voltage_map and per-supply leakage the same (leakage within 1 %), and ig13_ls.v equal to
+    the regenerated text. A missing file is a fault naming the command that makes it."""
+    from itera_guard.char.ls_library import VERILOG_FILE, view_files
+    from itera_guard.views.liberty import voltage_map
+    committed_dir, fresh_dir = Path(committed_dir), Path(fresh_dir)
+    faults = []
+    for name in view_files():
+        a, b = committed_dir / name, fresh_dir / name
+        if not b.is_file():
+            faults.append(f"{b} missing: run `make lib` (its lslib stage)")
+            continue
+        if not a.is_file():
+            faults.append(f"{a} missing: run `make views` (copies {b} into {committed_dir}) and commit")
+            continue
+        if name == VERILOG_FILE:
+            if a.read_text() != b.read_text():
+                faults.append(f"{a} differs from the regenerated {b}: run `make views` and commit")
+            continue
+        faults += compare_libs(a, b)
+        try:
+            ca, cb, va, vb = read_liberty(a), read_liberty(b), voltage_map(a), voltage_map(b)
+        except LibertyError as e:
+            faults.append(str(e))
+            continue
+        if va != vb:
+            faults.append(f"{a}: voltage_map {va}, regenerated {vb}")
+        for cell in sorted(set(ca) & set(cb)):
+            for key in ("cell_attrs", "pin_attrs", "pg"):
+                if ca[cell][key] != cb[cell][key]:
+                    faults.append(f"{a}: {cell} {key} {ca[cell][key]}, regenerated {cb[cell][key]}")
+            la, lb = ca[cell]["leakage_pg"], cb[cell]["leakage_pg"]
+            if sorted(la, key=str) != sorted(lb, key=str):
+                faults.append(f"{a}: {cell} leakage groups {sorted(la, key=str)}, regenerated {sorted(lb, key=str)}")
+            for k in set(la) & set(lb):
+                if not within(lb[k], la[k], REL, 1e-12):
+                    faults.append(f"{a}: {cell} leakage when {k[0]} related_pg_pin {k[1]}: committed "
+                                  f"{la[k]:.6g}, regenerated {lb[k]:.6g}")
     return faults

@@ -1,10 +1,19 @@
-"""Independent check of a Liberty file against fresh simulations.
+"""Re-simulation check of a Liberty file (single-supply cells) against fresh simulations.
 
-A separate code path from the table generator (nldm.py): hand-written decks (decks/*.sp) that
-measure with ngspice .meas, their own time windows, steps and solver tolerances, and the Liberty is
-read back with liberty-parser and interpolated by its index values, as STA would.
-Every Liberty entry type is compared: delay, transition, internal energy, pin capacitance,
-leakage, and the timing sense.
+A separate code path from the table generator (itera_guard.char.nldm): decks of its own (decks/arc_check.sp,
+decks/leak_check.sp) that measure with ngspice .meas, their own time windows, steps and solver
+tolerances, and the Liberty is read back with liberty-parser and interpolated by its index values, as
+STA would. Every Liberty entry type is compared: delay, transition, internal energy, pin capacitance,
+leakage, and the timing sense. The netlist and the limits are the caller's: the build gate (gate.py)
+runs both the generator's Magic netlist within TOL and the second extraction (klayout-pex) within the
+limits of tech/extraction.yaml (netlists.py says why two).
+
+Shared with the generator: the kit's model files (cornerMOSlv.lib, the OSDI PSP models) and ngspice
+(char/spice.py runs both: its .spiceinit, run folders and slots); the cell's function and pins
+(cells/<cell>/cell.yaml via char/logic.py: the sensitising states are searched here, from it); the
+Liberty's stated definitions: the 20-80 % / 50 % thresholds, the ramp as slew / 0.6, the energy window
+(nldm.energy_window), the pin-capacitance point (nldm.CAP_POINT), the corner (char/spice.CORNERS), and
+POINTS (the generator's index values, for callers that do not read them from the Liberty).
 
 Arcs with conditions: the bench finds the sensitising states of the other inputs itself (from the
 cell function) and simulates each. The judge reads each conditional arc's `when` (and `sdf_cond`),
@@ -23,9 +32,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
-from . import nldm, spice
-from .logic import CellSpec, CellSpecError, parse_when
-from .spice import CellNetlist, SpiceError
+from itera_guard.char import nldm, spice
+from itera_guard.char.logic import CellSpec, CellSpecError, parse_when
+from itera_guard.char.spice import CellNetlist, SpiceError
 
 DECKS = Path(__file__).parent / "decks"
 # points (input transition ns, load pF) re-simulated: every point of the table grid, so a value
@@ -170,23 +179,36 @@ def simulate_leakage(net: CellNetlist, spec: CellSpec, run_dir: Path, corner: st
     return res
 
 
-def simulate_all(net: CellNetlist, spec: CellSpec, run_dir: Path, points=POINTS, pairs=None) -> dict:
-    """Every independent simulation the comparison needs: for each pair (input, output) of `pairs`
-    (default: every pair of the cell) each sensitising state at `points` and CAP_POINT; leakage.
-    sims["arcs"][(pin, out)][state key][(slew, load)] = figures of simulate_arc."""
-    sims = {"arcs": {}, "leakage": simulate_leakage(net, spec, run_dir), "points": tuple(points),
-            "inputs": tuple(spec.inputs),
-            "pin_states": {p: {state_key(v) for o in spec.outputs for v in states_of(spec, p, o)}
-                           for p in spec.inputs}}
+def arc_jobs(spec: CellSpec, points=POINTS, pairs=None) -> list[tuple]:
+    """(pin, out, side state, (slew, load)) of every simulate_arc run the comparison needs: for each
+    pair (input, output) of `pairs` (default: every pair of the cell) each sensitising state at
+    `points` and CAP_POINT."""
     pts = sorted(set(points) | {CAP_POINT})
     if pairs is None:
         pairs = [(p, o) for o in spec.outputs for p in spec.inputs if states_of(spec, p, o)]
-    jobs = [(p, o, side, pt) for p, o in pairs for side in states_of(spec, p, o) for pt in pts]
-    with ThreadPoolExecutor(max_workers=spice.SLOTS) as ex:
-        res = ex.map(lambda j: simulate_arc(net, spec, j[0], j[1], j[2], j[3][0], j[3][1], run_dir), jobs)
-        for (p, o, side, pt), r in zip(jobs, res):
-            sims["arcs"].setdefault((p, o), {}).setdefault(state_key(side), {})[pt] = r
+    return [(p, o, side, pt) for p, o in pairs for side in states_of(spec, p, o) for pt in pts]
+
+
+def assemble(spec: CellSpec, leakage: dict, jobs, results, points=POINTS) -> dict:
+    """The simulations in judge's form from simulate_leakage's result and the results of `jobs`
+    (arc_jobs) in the same order: sims["arcs"][(pin, out)][state key][(slew, load)] = figures."""
+    sims = {"arcs": {}, "leakage": leakage, "points": tuple(points), "inputs": tuple(spec.inputs),
+            "pin_states": {p: {state_key(v) for o in spec.outputs for v in states_of(spec, p, o)}
+                           for p in spec.inputs}}
+    for (p, o, side, pt), r in zip(jobs, results):
+        sims["arcs"].setdefault((p, o), {}).setdefault(state_key(side), {})[pt] = r
     return sims
+
+
+def simulate_all(net: CellNetlist, spec: CellSpec, run_dir: Path, points=POINTS, pairs=None) -> dict:
+    """Every simulation the comparison needs: for each pair (input, output) of `pairs` (default:
+    every pair of the cell) each sensitising state at `points` and CAP_POINT; leakage.
+    sims["arcs"][(pin, out)][state key][(slew, load)] = figures of simulate_arc."""
+    leakage = simulate_leakage(net, spec, run_dir)
+    jobs = arc_jobs(spec, points, pairs)
+    with ThreadPoolExecutor(max_workers=spice.SLOTS) as ex:
+        res = list(ex.map(lambda j: simulate_arc(net, spec, j[0], j[1], j[2], j[3][0], j[3][1], run_dir), jobs))
+    return assemble(spec, leakage, jobs, res, points)
 
 
 def worst_of_states(by_state: dict) -> dict:
@@ -201,8 +223,18 @@ def worst_of_states(by_state: dict) -> dict:
     return res
 
 
-def judge(lib_path: Path, cell: str, sims: dict) -> list[str]:
-    """Compare a Liberty file with the simulations of simulate_all; returns the faults."""
+def rel_error(sim: float, lib: float) -> float | None:
+    """|lib - sim| / |sim| (None where sim is 0)."""
+    return abs(lib - sim) / abs(sim) if sim else None
+
+
+def judge(lib_path: Path, cell: str, sims: dict, records: list | None = None, tol: dict | None = None) -> list[str]:
+    """Compare a Liberty file with the simulations of simulate_all; returns the faults. tol: the
+    limits {kind: (rel, abs) or None: reported, not judged} (default TOL, for a netlist from the same
+    extraction as the Liberty's).
+    records: if given, one dict per compared figure is appended to it: cell, arc (the arc's name, "pin
+    <p>" or "leakage"), point ([slew ns, load pF] or None), figure, lib, sim, rel_error, limit
+    ([rel, abs]), pass."""
     from itera_guard.views.liberty import LibertyError, lookup, read_liberty
     faults: list[str] = []
     try:
@@ -213,17 +245,34 @@ def judge(lib_path: Path, cell: str, sims: dict) -> list[str]:
         return [f"{lib_path}: no cell {cell}"]
     c = lib[cell]
 
-    def check(what, sim, val):
-        rel, ab = TOL[KIND[what.split()[0]]]
-        if not within(sim, val, rel, ab):
-            faults.append(f"{lib_path}: {cell} {what}: Liberty {val:.6g}, simulated {sim:.6g} "
-                          f"(limit {rel:.0%} or {ab:g})")
+    tol = TOL if tol is None else tol
+
+    def check(what, sim, val, arc=None, point=None, figure=None):
+        lim = tol[KIND[what.split()[0]]]
+        if lim is None:        # reported, not judged (a kind the limits say so of, with its reason)
+            ok = None
+        else:
+            rel, ab = lim
+            ok = within(sim, val, rel, ab)
+            if not ok:
+                faults.append(f"{lib_path}: {cell} {what}: Liberty {val:.6g}, simulated {sim:.6g} "
+                              f"(limit {rel:.0%} or {ab:g})")
+        if records is not None:
+            records.append({"cell": cell, "arc": arc, "point": list(point) if point else None,
+                            "figure": figure or what.split()[0], "lib": val, "sim": sim,
+                            "rel_error": rel_error(sim, val), "limit": None if lim is None else list(lim),
+                            "pass": ok})
 
     def compare_arc(name, arc, by_point):
         senses = {sim["sense"] for sim in by_point.values()}
-        if arc.get("sense") not in senses or len(senses) != 1:
+        sense_ok = arc.get("sense") in senses and len(senses) == 1
+        if not sense_ok:
             faults.append(f"{lib_path}: {cell} {name} timing_sense {arc.get('sense')}, "
                           f"simulated {'/'.join(sorted(senses))}")
+        if records is not None:
+            records.append({"cell": cell, "arc": name, "point": None, "figure": "timing_sense",
+                            "lib": arc.get("sense"), "sim": "/".join(sorted(senses)), "rel_error": None,
+                            "limit": None, "pass": sense_ok})
         for (s, l), sim in by_point.items():
             if (s, l) not in sims["points"]:
                 continue
@@ -233,7 +282,7 @@ def judge(lib_path: Path, cell: str, sims: dict) -> list[str]:
                 except (LibertyError, KeyError) as e:
                     faults.append(f"{lib_path}: {cell} {name} {t}: {e!s}")
                     continue
-                check(f"{t} {name} at ({s} ns, {l} pF)", sim[t], val)
+                check(f"{t} {name} at ({s} ns, {l} pF)", sim[t], val, name, (s, l))
 
     for (pin, out), by_state in sims["arcs"].items():
         others = [i for i in sims["inputs"] if i != pin]
@@ -295,7 +344,8 @@ def judge(lib_path: Path, cell: str, sims: dict) -> list[str]:
             if t not in c["pins"].get(pin, {}):
                 faults.append(f"{lib_path}: {cell} pin {pin} has no {t}")
             else:
-                check(f"{t} {pin}", at[t], c["pins"][pin][t])
+                check(f"{t} {pin}", at[t], c["pins"][pin][t], f"pin {pin}",
+                      sims.get("cap_point", CAP_POINT))
     leak = sims["leakage"]
     states = {}
     for when, v in c["leakage"].items():
@@ -310,12 +360,12 @@ def judge(lib_path: Path, cell: str, sims: dict) -> list[str]:
             faults.append(f"{lib_path}: {cell} leakage_power when \"{when}\" repeats a state")
         else:
             states[state_key(st)] = when
-            check(f"leakage when {when}", leak[state_key(st)], v)
+            check(f"leakage when {when}", leak[state_key(st)], v, "leakage", figure=f"leakage when {when}")
     for key in leak:
         if key not in states:
             faults.append(f"{lib_path}: {cell} has no leakage_power for the state {dict(key)}")
     check("leakage (cell_leakage_power, mean of states)", sum(leak.values()) / len(leak),
-          c["cell_leakage"])
+          c["cell_leakage"], "leakage", figure="cell_leakage_power")
     return faults
 
 
@@ -347,7 +397,7 @@ def agreement(lib_path: Path, cell: str, sims: dict) -> dict:
 
 def compare(lib_path: Path, cell: str, net: CellNetlist, spec: CellSpec, run_dir: Path,
             points=POINTS, pairs=None) -> list[str]:
-    """Re-simulate independently and compare; returns the faults (empty: the Liberty agrees)."""
+    """Re-simulate (simulate_all) and compare (judge); returns the faults (empty: the Liberty agrees)."""
     return judge(lib_path, cell, simulate_all(net, spec, run_dir, points, pairs))
 
 

@@ -1,6 +1,6 @@
-* Independent level-shifter leakage check (hand-written): DC sweep of A over both VddL-domain levels,
+* Level-shifter leakage check deck (a .meas deck of its own): DC sweep of A over both VddL-domain levels,
 * each supply's current and Y read by .meas at each level. Placeholders (dollar-brace names) filled by
-* itera_guard.char.ls_check.
+* itera_guard.verify.ls_resim.
 ${MODELS}
 .include ${NETLIST}
 .temp ${TEMP}

@@ -1,13 +1,23 @@
-"""An independent check of the level-shifter acceptance sweep (issue 7, item 2).
+"""A second-path check of the level-shifter acceptance sweep (issue 7, item 2).
 
-The sweep (sweep.py, bench.py) measures with ngspice `.meas`. This bench is written apart from it,
-from the definition in the issue only: ngspice writes the waveforms (binary raw file of v(a), v(y)
-and the three supply currents at every accepted time point) and Python/numpy does its own level
-checks, 50 % crossings (linear interpolation between time points) and trapezoidal integration.
+The sweep (itera_guard.shifters.sweep, shifters/bench.py) measures with ngspice `.meas` on the Magic
+extraction (build/pex). This bench is written apart from it, from the definition in the issue: ngspice
+writes the waveforms (binary raw file of v(a), v(y) and the three supply currents at every accepted
+time point) and Python/numpy does its own level checks, 50 % crossings (linear interpolation between
+time points) and trapezoidal integration. It runs on both netlist sources (netlists.py), the shifter
+and its INV_X1 load from the same one: the sweep's own Magic netlists (every figure within TOL) and the
+second extraction, klayout-pex (tol_of, margin_of: tech/extraction.yaml: works/fails and static power
+at the points 100 mV or more from the sweep's floor; delays and energy reported, not judged).
 
-Bench (one ngspice run per point, folder build/shifters/indep/<cell>/<mv>mV):
+Shared with the sweep: on the Magic source its netlists; on both, the definition of the issue (1 MHz square wave, 10 ns edges, 10 us holds, the
+INV_X1 load on a VddH of its own, "works" as Y within 10 % of the right rail, the 50 % delay points,
+energy per transition, static power as the mean of the two holds), tt at 27 C and VddH 1.2 V, the
+GDS both extractions read, the kit's model files and ngspice (char/spice.py runs both: its
+.spiceinit and slots), and the sweep's rows (read through sweep.read_csv) for which points to run.
+
+Bench (one ngspice run per point, folder build/shifters/indep/<source>/<cell>/<mv>mV):
   * tt only: model section mos_tt, 27 C, VddH = 1.2 V; VddL from an ideal source; VSS = 0.
-  * Load: one extracted INV_X1 (build/pex/INV_X1/INV_X1.pex.spice), A on the shifter's Y, on a VddH
+  * Load: one extracted INV_X1 (of the same source as the shifter), A on the shifter's Y, on a VddH
     source of its own (VLOAD), so the shifter's sources VDDL and VDDH exclude the load's current.
   * A (PWL, edges 10 ns linear 0-100 %): 0 from t = 0 (operating point with A = 0) to 10 us (hold
     A = 0, exactly 10 us); rising edge 10.00-10.01 us; hold A = 1 exactly 10 us; falling edge
@@ -16,7 +26,8 @@ Bench (one ngspice run per point, folder build/shifters/indep/<cell>/<mv>mV):
     starts (26.51 us).
   * Time step: `tran 0.1n 26.51u 0 TMAX` with TMAX = 0.25 ns (at most 0.25 ns between time points,
     ~106 000 points; ngspice also breaks at every PWL corner). ngspice's own step control does not
-    cut below TMAX here, so TMAX sets the accuracy: halving 0.5 -> 0.25 ns still moved tphl and
+    cut below TMAX here, so TMAX sets the accuracy (measured on the Magic extraction, before this
+    bench moved to the klayout-pex one): halving 0.5 -> 0.25 ns still moved tphl and
     e_total by 1.3-1.5 % (LS_DIODE_X1 at 550 mV), halving 0.25 -> 0.125 ns moves every delay and
     energy by < 0.5 % (LS_DIODE_X1 at 250, 300, 550, 600 mV, LS_DIODE_NOTD_X1 at 550, 600 mV).
     reltol 1e-4, trtol 1 or gear change nothing that the step does not. One point: ~25 s of one
@@ -53,13 +64,33 @@ import numpy as np
 from itera_guard import ROOT
 from itera_guard.char import spice
 
+from .netlists import SOURCES, netlist, spread_tol, sweep_margin_mv
+
 TOL = 0.05
-"""Relative agreement required between the sweep and this bench for every figure."""
+"""Relative agreement required between the sweep and this bench for every figure, on the sweep's own
+(Magic) netlist; on the klayout-pex netlist the limits are tech/extraction.yaml `figures` (sweep_*)."""
+
+
+def margin_of(source: str) -> float:
+    """The mV above the sweep's floor from which figures are compared, for the runs on `source`:
+    0 on the sweep's own netlist, tech/extraction.yaml sweep_margin_mv on klayout-pex."""
+    return 0.0 if source == "magic" else sweep_margin_mv()
+
+
+def tol_of(source: str) -> dict:
+    """{figure: relative limit} for the runs on `source`."""
+    if source == "magic":
+        return {c: TOL for c in FIGURES}
+    sp = spread_tol()
+    kind = {"tplh_ns": "sweep_delay", "tphl_ns": "sweep_delay", "e_ls_fj": "sweep_energy",
+            "e_total_fj": "sweep_energy", "pstat_nw": "sweep_static"}
+    return {c: None if sp[kind[c]] is None else sp[kind[c]][0] for c in FIGURES}
 FIGURES = ("tplh_ns", "tphl_ns", "e_ls_fj", "e_total_fj", "pstat_nw")
 COLUMNS = ("cell", "corner", "vddl_mv", "works") + FIGURES
 STEP_MV = 50
 LOWEST_MV = 50     # the grid's lowest point (nothing is re-simulated below it)
-CHECK_MV = 300               # always re-simulated
+CHECK_MV = (300, 400)        # always re-simulated (400 mV: a point 100 mV or more above LS_DIODE_X1's
+                             # floor, where the klayout-pex run's figures are compared too)
 
 SECTION, VDDH, TEMP = "mos_tt", 1.2, 27.0
 TE = 10e-9                   # edge, 0-100 %
@@ -107,7 +138,7 @@ def deck(ls: spice.CellNetlist, inv: spice.CellNetlist, vddl: float, tmax: float
     x_ls = ls.instance("LS", {"A": "a", "Y": "y", "VddL": "vddl", "VddH": "vddh", "VSS": "0"})
     x_ld = inv.instance("LOAD", {"A": "y", "Y": "yb", "VDD": "vddh_load", "VSS": "0"})
     return "\n".join([
-        f"* itera_guard.shifters.indep: {ls.name} at VddL = {vddl:.4g} V, tt 27 C, VddH {VDDH} V",
+        f"* itera_guard.verify.ls_sweep: {ls.name} at VddL = {vddl:.4g} V, tt 27 C, VddH {VDDH} V",
         spice.model_line(SECTION),
         f".include {ls.path}",
         f".include {inv.path}",
@@ -268,17 +299,16 @@ def judge(w: dict[str, np.ndarray], vddl: float) -> dict:
                        "pstat_a0_nw": p0, "pstat_a1_nw": p1, "points": int(len(t))}}
 
 
-def simulate(cell: str, vddl: float, run_dir: Path, pex_dir: Path = ROOT / "build" / "pex",
-             tmax: float = TMAX) -> dict:
-    """Run one point (VddL in V) of `cell` from pex_dir/<cell>/<cell>.pex.spice, load
-    pex_dir/INV_X1/INV_X1.pex.spice; return a sweep-like row plus `faults` and `detail`."""
-    pex_dir, run_dir = Path(pex_dir), Path(run_dir)
+def simulate(cell: str, vddl: float, run_dir: Path, build_dir: Path = ROOT / "build",
+             tmax: float = TMAX, source: str = "kpex") -> dict:
+    """Run one point (VddL in V) of `cell` from its `source` extraction (netlists.netlist: kpex
+    build_dir/kpex/<cell>/<cell>.kpex.spice, magic build_dir/pex/...), its INV_X1 load from the same
+    source; return a sweep-like row plus `faults` and `detail`."""
+    run_dir = Path(run_dir)
     if not 0 < vddl <= VDDH:
         raise IndepError(f"{cell}: VddL {vddl} V is outside (0, {VDDH}] V")
-    ls = spice.read_subckt(pex_dir / cell / f"{cell}.pex.spice", cell)
-    ls.require(["A", "Y", "VddL", "VddH", "VSS"])
-    inv = spice.read_subckt(pex_dir / "INV_X1" / "INV_X1.pex.spice", "INV_X1")
-    inv.require(["A", "Y", "VDD", "VSS"])
+    ls = netlist(build_dir, cell, source, ["A", "Y", "VddL", "VddH", "VSS"])
+    inv = netlist(build_dir, "INV_X1", source, ["A", "Y", "VDD", "VSS"])
     raw = run_dir / "indep.raw"
     raw.unlink(missing_ok=True)
     t0 = time.monotonic()
@@ -323,11 +353,11 @@ def lowest_working(rows, cell) -> int | None:
 
 def points(rows, cell) -> list[int]:
     """The VddL points (mV) re-simulated for a cell: the sweep's lowest working VddL, one step
-    below it (if >= 50 mV) and 300 mV."""
+    below it (if >= 50 mV), 300 and 400 mV."""
     if not _tt(rows, cell):
         raise IndepError(f"sweep rows: no tt row for {cell}")
     low = lowest_working(rows, cell)
-    pts = {CHECK_MV}
+    pts = set(CHECK_MV)
     if low is not None:
         pts.add(low)
         if low - STEP_MV >= LOWEST_MV:
@@ -336,19 +366,22 @@ def points(rows, cell) -> list[int]:
 
 
 def rel(a: float, b: float) -> float:
-    """|a - b| relative to b (the independent value)."""
+    """|a - b| relative to b (this bench's value)."""
     return abs(a - b) / max(abs(b), 1e-30)
 
 
-def compare(rows, indep_results, cells=None) -> list[str]:
+def compare(rows, indep_results, cells=None, tol: dict | None = None, margin_mv: float = 0.0) -> list[str]:
     """Faults between the sweep's rows and this bench's results (empty: they agree).
 
-    Every point of points(rows, cell) must have an independent result; works must agree; where
-    both work every figure agrees within TOL; the sweep's lowest working VddL works here and the
+    Every point of points(rows, cell) must have a result of this bench; works must agree; where
+    both work every figure agrees within tol[figure] (default TOL for each); with margin_mv, a point
+    closer than margin_mv to the sweep's lowest working VddL (either side) is not judged at all (it is
+    reported), and the floor checks below are left out; the sweep's lowest working VddL works here and the
     step below it fails here; a working sweep row gives every figure, a non-working one none (its
     static power included: where a shifter does not convert its state after start-up can be a
     latched one that depends on how the bench starts up)."""
     rows = _rows(rows)
+    tol = tol or {c: TOL for c in FIGURES}
     res = {}
     for r in indep_results:
         res[(r["cell"], int(r["vddl_mv"]))] = r
@@ -359,7 +392,10 @@ def compare(rows, indep_results, cells=None) -> list[str]:
         if not tt:
             faults.append(f"{cell}: the sweep has no tt rows")
             continue
+        floor = lowest_working(rows, cell)
         for mv in points(rows, cell):
+            if margin_mv and floor is not None and abs(mv - floor) < margin_mv:
+                continue
             where = f"{cell} tt {mv} mV"
             s, i = tt.get(mv), res.get((cell, mv))
             if s is None:
@@ -381,15 +417,17 @@ def compare(rows, indep_results, cells=None) -> list[str]:
             if not iw:
                 continue
             for c in FIGURES:
+                if tol[c] is None:          # reported, not judged (tech/extraction.yaml says why)
+                    continue
                 if s[c] is None:
                     faults.append(f"{where}: the sweep gives no {c} for a working point")
                 elif i.get(c) is None:
                     faults.append(f"{where}: the independent bench gives no {c}")
-                elif rel(s[c], i[c]) > TOL:
+                elif rel(s[c], i[c]) > tol[c]:
                     faults.append(f"{where}: {c} sweep {s[c]:.4g} vs independent {i[c]:.4g} "
-                                  f"({100 * rel(s[c], i[c]):+.1f} %, limit {100 * TOL:.0f} %)")
+                                  f"({100 * rel(s[c], i[c]):+.1f} %, limit {100 * tol[c]:.0f} %)")
         low = lowest_working(rows, cell)
-        if low is None:
+        if low is None or margin_mv:
             continue
         il = res.get((cell, low))
         if il is not None and not il.get("error") and not int(il["works"]):
@@ -404,25 +442,38 @@ def compare(rows, indep_results, cells=None) -> list[str]:
 
 # ------------------------------------------------------------------ running it all
 
-def _one(cell, mv, build_dir):
+def _one(cell, mv, build_dir, source):
     try:
-        return simulate(cell, mv / 1000, Path(build_dir) / "shifters" / "indep" / cell / f"{mv}mV",
-                        Path(build_dir) / "pex")
-    except (spice.SpiceError, IndepError) as e:
+        return simulate(cell, mv / 1000, Path(build_dir) / "shifters" / "indep" / source / cell / f"{mv}mV",
+                        Path(build_dir), source=source)
+    except (spice.SpiceError, IndepError, ValueError) as e:
         return {"cell": cell, "corner": "tt", "vddl_mv": mv, "works": None, "error": str(e), "faults": [str(e)]}
 
 
-def run(build_dir: Path, rows, cells) -> dict:
-    """Re-simulate points(rows, cell) of every cell (threads; ngspice is held to the machine-wide
-    slots of char/spice.py), compare, write <build>/shifters/indep.json."""
+def run(build_dir: Path, rows, cells, sources=SOURCES) -> dict:
+    """Re-simulate points(rows, cell) of every cell on each netlist source (threads; ngspice is held
+    to the machine-wide slots of char/spice.py), compare each within its limits (tol_of), write
+    <build>/shifters/indep.json: {"sources": {source: {tol, results, faults, pass}}, sweep, faults
+    (each prefixed by its source), pass}."""
     build_dir = Path(build_dir)
     rows = _rows(rows)
-    todo = [(c, mv) for c in cells for mv in points(rows, c)]
+    todo = [(src, c, mv) for src in sources for c in cells for mv in points(rows, c)]
     with ThreadPoolExecutor(max_workers=max(1, min(8, len(todo)))) as pool:
-        results = list(pool.map(lambda p: _one(p[0], p[1], build_dir), todo))
-    faults = compare(rows, results, cells)
-    sweep = [r for c in cells for mv, r in sorted(_tt(rows, c).items()) if (c, mv) in set(todo)]
-    out = {"tol": TOL, "results": results, "sweep": sweep, "faults": faults, "pass": not faults}
+        results = list(pool.map(lambda p: _one(p[1], p[2], build_dir, p[0]), todo))
+    out = {"sources": {}, "faults": []}
+    for src in sources:
+        mine = [r for (s, _c, _m), r in zip(todo, results) if s == src]
+        try:
+            tol, margin = tol_of(src), margin_of(src)
+            faults = compare(rows, mine, cells, tol, margin)
+        except ValueError as e:
+            tol, margin, faults = {}, None, [str(e)]
+        out["sources"][src] = {"tol": tol, "margin_mv": margin, "results": mine, "faults": faults,
+                               "pass": not faults}
+        out["faults"] += [f"[{src}] {f}" for f in faults]
+    done = {(c, mv) for _s, c, mv in todo}
+    out["sweep"] = [r for c in cells for mv, r in sorted(_tt(rows, c).items()) if (c, mv) in done]
+    out["pass"] = bool(sources) and not out["faults"]
     p = build_dir / "shifters" / "indep.json"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(out, indent=1, sort_keys=True) + "\n")
@@ -434,22 +485,31 @@ def _fmt(x):
 
 
 def report_lines(out: dict) -> list[str]:
-    """A short Markdown table: sweep vs independent per point and figure, relative difference."""
+    """Short Markdown tables, one per netlist source: sweep vs this bench per point and figure,
+    relative difference, the source's limits."""
     sweep = {(r["cell"], r["vddl_mv"]): r for r in _rows(out.get("sweep", []))}
-    L = [f"Independent check of the sweep (waveforms + numpy, tt 27 C; limit {100 * out.get('tol', TOL):.0f} %): "
-         + ("PASS" if out["pass"] else "FAIL"), "",
-         "| cell | VddL mV | figure | sweep | independent | difference |", "|---|---|---|---|---|---|"]
-    for i in sorted(out["results"], key=lambda r: (r["cell"], r["vddl_mv"])):
-        s = sweep.get((i["cell"], i["vddl_mv"]))
-        sw = "-" if s is None else ("yes" if s["works"] else "no")
-        iw = "error" if i.get("error") else ("yes" if i["works"] else "no")
-        L.append(f"| {i['cell']} | {i['vddl_mv']} | works | {sw} | {iw} | {'' if sw == iw else 'DIFFERS'} |")
-        for c in FIGURES:
-            a, b = (None if s is None else s[c]), i.get(c)
-            if a is None and b is None:
-                continue
-            d = "" if a is None or b is None else f"{100 * (a - b) / max(abs(b), 1e-30):+.2f} %"
-            d = d.replace("-0.00 %", "+0.00 %")    # the sign of a difference below the digits shown
-            L.append(f"| | | {c} | {_fmt(a)} | {_fmt(b)} | {d} |")
-    L += [""] + [f"- {f}" for f in out["faults"]]
+    L = []
+    for src, o in out["sources"].items():
+        lim = ", ".join(f"{c} {'not judged' if v is None else f'{100 * v:.0f} %'}" for c, v in o["tol"].items()) \
+            or "unreadable"
+        what = ("the sweep's own netlists (Magic)" if src == "magic"
+                else "the second extraction (klayout-pex 2.5D)")
+        far = (f"; points within {o['margin_mv']:g} mV of the sweep's lowest working VddL not judged"
+               if o.get("margin_mv") else "")
+        L += [f"Independent check of the sweep on {what} (waveforms + numpy, tt 27 C; limits {lim}{far}; "
+              f"tech/extraction.yaml for klayout-pex): " + ("PASS" if o["pass"] else "FAIL"), "",
+              "| cell | VddL mV | figure | sweep | independent | difference |", "|---|---|---|---|---|---|"]
+        for i in sorted(o["results"], key=lambda r: (r["cell"], r["vddl_mv"])):
+            s = sweep.get((i["cell"], i["vddl_mv"]))
+            sw = "-" if s is None else ("yes" if s["works"] else "no")
+            iw = "error" if i.get("error") else ("yes" if i["works"] else "no")
+            L.append(f"| {i['cell']} | {i['vddl_mv']} | works | {sw} | {iw} | {'' if sw == iw else 'DIFFERS'} |")
+            for c in FIGURES:
+                a, b = (None if s is None else s[c]), i.get(c)
+                if a is None and b is None:
+                    continue
+                d = "" if a is None or b is None else f"{100 * (a - b) / max(abs(b), 1e-30):+.2f} %"
+                d = d.replace("-0.00 %", "+0.00 %")    # the sign of a difference below the digits shown
+                L.append(f"| | | {c} | {_fmt(a)} | {_fmt(b)} | {d} |")
+        L += [""] + [f"- {f}" for f in o["faults"]] + ([""] if o["faults"] else [])
     return L

@@ -1,14 +1,0 @@
-* Independent leakage check (hand-written): DC sweep of one input over both logic levels,
-* supply current read by .meas at each level. Placeholders (dollar-brace names) filled by itera_guard.char.check.
-${MODELS}
-.include ${NETLIST}
-.temp ${TEMP}
-Vdd vdd 0 ${VDD}
-Vss vss 0 0
-Vin in 0 0
-${SIDES}
-${INSTANCE}
-.dc Vin 0 ${VDD} ${VDD}
-.meas dc ivdd_lo FIND i(vdd) AT=0
-.meas dc ivdd_hi FIND i(vdd) AT=${VDD}
-.end

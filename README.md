@@ -2,7 +2,8 @@
 
 Cells for the digital side of a detector read-out ASIC on the open IHP SG13G2 kit
 (`$PDK_ROOT/ihp-sg13g2`): generated in Python around LibreCell's `lclayout`, finished in
-`klayout.db`, signed off with the kit's own KLayout DRC and LVS, extracted with Magic, characterised
+`klayout.db`, signed off with the kit's own KLayout DRC and LVS, extracted with Magic (every coupling
+capacitance, cross-checked against klayout-pex), characterised
 with ngspice and routed in a real OpenROAD block. The library so far: `INV_X1`, `XOR2_X1`, `FA_X1`, `TAP`, and the
 double-height level shifters `LS_DIODE_X1` (the diode-limited up-converter of the 28 nm FDSOI paper)
 and `LS_DIODE_NOTD_X1` (the same without its top diodes, the paper's comparison).
@@ -30,7 +31,8 @@ none is replaced.
 
 - Python packages: `requirements.txt` (PyPI, pinned; `pip freeze` of the working venv).
 - Tools: the `chip` machine's KLayout 0.30.8 binary (used by the kit's `run_drc.py`/`run_lvs.py`;
-  our own code uses the pinned `klayout==0.30.12` module), Magic 8.3, ngspice 45, OpenROAD 26Q2,
+  our own code uses the pinned `klayout==0.30.12` module), Magic 8.3, klayout-pex 0.6.12 (PyPI, its own
+  venv `.venv-kpex` on Debian's `/usr/bin/python3`, >= 3.12; `requirements-kpex.txt`), ngspice 45, OpenROAD 26Q2,
   OpenSTA 3.1, Yosys 0.69, Icarus Verilog 13, IHP SG13G2 kit 0.3.0 in `$PDK_ROOT`.
 - lclayout is driven through its API and patched from `src/itera_guard/layout/lcgen.py`, never copied:
   NMOS/PMOS decided from the kit device name; notch filling made to work with klayout 0.30; I/O nets
@@ -76,12 +78,60 @@ limits are counts, so a run is repeatable. The generator then proves its own out
 Metal1/Metal2/Via1 closer than the rule, every piece above its minimum area) before the kit DRC and LVS
 see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
 
+## Extraction: which path and why
+
+Every figure of the library (the Liberty tables, the shifters' sweep and floors, the comparison with the
+kit, the block's path check) is simulated on one netlist per cell: **Magic's C-only extraction with
+every coupling capacitance, no R** (`signoff/pex.py` -> `build/pex/<cell>/<cell>.pex.spice`).
+
+- Why C-only: Magic's R flow (`extresist`) replaces each internal net by a resistor network that keeps
+  only its capacitance to VSS: it dropped every coupling between two internal nets (LS_DIODE_X1: 59
+  couplings in the `.ext`, none between two internal nets in the R netlist), and with them the latch
+  nodes' Miller load (LS_DIODE_X1 at 300 mV tt: tpHL 120 ns on the R netlist, 174 ns with the couplings).
+  `ext2spice cthresh 0` keeps them all, and `pex.extract` proves it on every run: each `cap` line of
+  Magic's `.ext` must stand in the netlist with its value (0.2 % or 1 aF).
+- What leaving R out costs, measured by a path that has R (klayout-pex 2.5D with and without its
+  resistor networks, the same capacitances; `bench/r_cost.py`, R_COST_RUN): FA_X1, four arcs at 0.08 ns
+  and 0.002 / 0.03 pF, every delay and transition 0.4-1.8 % faster without R (cell_rise +0.75..+1.39 %,
+  cell_fall +0.37..+0.74 %, transitions +0.54..+1.75 %); LS_DIODE_X1 at 300 mV tt: delays and energy
+  within 0.01 %. Other input transitions and corners were not run; at these points leaving R out makes
+  FA_X1 up to 1.8 % optimistic.
+- No fall-back: a Magic run that crashes, exits non-zero, prints an error or writes no complete netlist
+  stops the build. Every netlist's first line states what it holds
+  (`* itera_guard extraction: engine=magic-c couplings=all resistance=none`); `pex.check_claim` fails a
+  netlist whose content contradicts it (resistors claimed and missing, or present and not claimed), and
+  the Liberty comments, `reports/cells_vs_kit.md` and `reports/ls_diode.md` take their words from it.
+- The same path for both sides of `reports/cells_vs_kit.md`: each kit cell goes through the same Magic
+  flow (`pex.extract_cell`) and the same gate as ours.
+- A second, different path and a gate between the two: every cell with devices, ours and the kit cells
+  of the comparison, is also extracted by **klayout-pex** (`kpex`, PyPI `klayout-pex==0.6.12`, 2.5D
+  engine, C only, every coupling; `signoff/kpex.py`; a venv of its own, `.venv-kpex`, on Debian's
+  Python 3.13, pinned in `requirements-kpex.txt`). `signoff/netcmp.py` pairs the two netlists' nets by
+  connectivity (devices with model, W and L; never by name) and compares every net's total capacitance
+  and every coupling above a floor, within `tech/extraction.yaml`, each limit with its reason ->
+  `build/signoff/extraction/<cell>.json`, `build/kit/extraction/<cell>.json`.
+- What the gate shows (GATE_RUN): both engines find the same devices on the same nets and the same
+  couplings above 0.05 fF on every cell, but their capacitance models differ: klayout-pex gives 13-41 %
+  less total capacitance on the signal nets above 0.4 fF and down to 0.52 of Magic's value on couplings
+  between two internal nets. No field solver is installed here to say which is closer; Magic's, the
+  larger, is the one the figures use. The limits of `tech/extraction.yaml` are therefore wide (45 % a
+  net, 50 % a coupling): they catch a lost or invented coupling, a different circuit, a net doubled or
+  halved, not an error inside the engines' spread.
+- The independent checks (`itera_guard.verify`) simulate both netlists: the Magic one within their own
+  tight limits (the bench, stimulus, step and measurement are theirs, the extraction is shared and gated
+  as above), and the klayout-pex one within `figures` of `tech/extraction.yaml`: the row cells' Liberty
+  within 12 % (the engines' spread there is 9.4 % at most, and the Liberty made from the R+C netlists that
+  lost the couplings, kept as `tests/cases/ig13_rc_968f51e.lib`, is 13-25 % off and fails); the
+  shifters' delays and energy only reported, not judged (they move 17-51 % between the engines, a row
+  of GAPS.md), their works/fails, static power, pin capacitance and leakage judged.
+
 ## Liberty and Verilog of multi-input cells
 
 - Every input to every output. An input whose effect on an output depends on the other inputs gets one
   arc per sensitising state of the other inputs, with `when` and a matching `sdf_cond`, each positive or
   negative unate: XOR2_X1 A->Y (B=0 positive, B=1 negative), FA_X1 A/B/CI->S (four states) and
-  A/B/CI->CO (two states, both positive, whose delays differ by 10-20 %). Beside them one arc without a
+  A/B/CI->CO (two states, both positive, whose delays differ by up to 17 % for A, 6 % for CI and 2 % for B
+  over the table). Beside them one arc without a
   condition holds the worst value of its states entry by entry (what STA uses with no case analysis).
 - NLDM delay, transition and internal power per arc; input capacitance per pin (the largest over its
   arcs); leakage per input state with `when`, `cell_leakage_power` their mean. The energy window of
@@ -90,9 +140,14 @@ see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
 - `max_capacitance` and `max_transition` never pass the characterised range (a gate on writing).
 - Verilog `specify`: `if (<sdf_cond>)` paths and an `ifnone` path with the worst case, delays from the
   Liberty at 0.08 ns / 0.005 pF.
-- The independent bench (`char/decks/arc_check.sp`, its own `.meas` deck) re-simulates arcs of each cell
-  with the other inputs set from the arc's `when`; planted faults (a wrong `when`, a halved delay,
-  swapped rise/fall, min written for max) each fail it.
+- The re-simulation check (`verify/resim.py`, its own `.meas` decks `verify/decks/arc_check.sp` and
+  `leak_check.sp`) re-simulates arcs of each cell with the other inputs set from the arc's `when`; the
+  build's `verify` stage (`verify/gate.py`) runs it over every arc of every row cell at the four corners,
+  the middle and the capacitance point of each table, every input's capacitance and every leakage state,
+  and over the 0.40 V level-shifter file, twice: on the generator's Magic netlist within its own limits
+  (5 % or 2 ps for delays; `liberty_magic.json`) and on the second extraction (klayout-pex, `build/kpex`)
+  within the engines' spread of `tech/extraction.yaml` (`liberty_kpex.json`). Planted faults (a wrong
+  `when`, a halved entry, swapped rise/fall, min written for max) each fail it.
 
 ## Level shifters (double height, two supplies)
 
@@ -107,7 +162,8 @@ see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
   rule-clean wires. A changed W, L or finger count rebuilds a clean cell (`tests/cases/LS_DIODE_X1_sizing2.cdl`).
 - Sign-off: the shifter judge of the template, kit DRC in every context (`signoff/arrays.ls_top`: between
   TAP columns, abutted by INV_X1 and TAP in N/FN/S/FS, under and over rows of row cells, two shifters
-  side by side), kit LVS with VddL and VddH distinct, Magic RC extraction.
+  side by side), kit LVS with VddL and VddH distinct, extraction (Magic C-only with every coupling; klayout-pex
+  and the extraction gate beside it).
 - `src/itera_guard/shifters/` (the `shifters` stage of `make lib`), all on the extracted netlists:
   - `bench.py`: the conversion bench. A: 1 MHz 50 % square wave from 0 to VddL with 10 ns edges, after a
     10 us hold in each input state; load: the extracted INV_X1 on a VddH supply of its own. **Works**: Y
@@ -121,9 +177,11 @@ see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
     without top diodes starts to work) -> `reports/ls_sweep.csv` (cell, corner, vddl_mv, works, tplh_ns,
     tphl_ns, e_ls_fj, e_total_fj, pstat_nw), the lowest working VddL (from which every higher point works)
     and the issue's goals (GAPS.md holds a row for exactly those not met; a test reads both).
-  - `indep.py`: the independent check, written apart from the bench (its own deck, the waveform read in
-    numpy): at tt the lowest working point, one step below and 300 mV of each shifter; works/fails agree and
-    every figure within 5 %.
+  - `itera_guard.verify.ls_sweep` (run by this stage): the sweep's check, written apart from the bench
+    (its own deck, the waveform read in numpy): at tt the lowest working point, one step below, 300 and
+    400 mV of each shifter, on the sweep's own Magic netlists (works/fails agree, every figure within 5 %)
+    and on the klayout-pex netlists (`tech/extraction.yaml`: points 100 mV or more from the sweep's floor,
+    works/fails agree, figures within the engines' spread).
   - `mc.py`: Monte Carlo on-current spread of the input NMOS (M1, the paper's input device, and M11) with
     `mos_tt_mismatch`, N = 500, seed 7: sigma/mu of Ion against (exp((sigmaVth/(n Vt))^2) - 1)^0.5, n the
     local sub-threshold slope of the same batch; within 20 %.
@@ -135,14 +193,16 @@ see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
   file per stated VddL at the library's typical corner (mos_tt, VddH 1.20 V, 25 C), holding every shifter
   that converts there (checked on the bench first; a cell that does not is refused):
   `lib/ig13_ls_typ_1p20V_0p40V_25C.lib` and `..._0p30V_...` (LS_DIODE_X1), `..._0p60V_...` (both; the
-  shifter without top diodes converts only from 0.55 V). NLDM delay, transition and internal energy A->Y
+  shifter without top diodes converts only from 0.60 V at tt). NLDM delay, transition and internal energy A->Y
   over input transition (0.1 ... 20 ns, 20-80 % of VddL) and load, pin capacitance, leakage per state and
   supply; `voltage_map` and `pg_pin` VddL/VddH/VSS, `is_level_shifter`, `level_shifter_type : LH`, on A
   `level_shifter_data_pin`, `input_signal_level` and `related_power_pin` VddL, on Y `related_power_pin`
   VddH. Periodic edges after one settling period (the first edge after a long hold is ~3 % slower at
   0.40 V: the sweep reports it). `lib/ig13_ls.v`: both shifters' models, delays from the 0.40 V file
-  (LS_DIODE_X1) and the 0.60 V file (LS_DIODE_NOTD_X1). An independent bench (`char/ls_check.py`,
-  `decks/ls_arc_check.sp`) re-simulates every point of the 0.40 V file (5 % or 2 ps); OpenSTA reads the
+  (LS_DIODE_X1) and the 0.60 V file (LS_DIODE_NOTD_X1). A second bench (`verify/ls_resim.py`,
+  `verify/decks/ls_arc_check.sp`) re-simulates every point of the 0.40 V file in the tests (Magic netlist,
+  5 % or 2 ps) and its corners, middle and capacitance point in the `verify` stage (both netlists, as the
+  row cells); OpenSTA reads the
   files with `link_design -no_black_boxes` and times a path through the shifter into INV_X1.
 
 ## What is where
@@ -153,9 +213,14 @@ see it. `IG_ROW_DEBUG=<file.gds>` writes what a failed route drew.
       layout/    lclayout driver and patches (lcgen), klayout.db frame, post-processing, TAP, template judge;
                  row/mroute: the column generator and its router for multi-stage row cells;
                  devices/ls/route: the double-height two-supply generator
-      shifters/  level-shifter bench, acceptance sweep, independent check, Monte Carlo, report
-      signoff/   kit DRC and LVS wrappers and judges, abutment arrays, Magic extraction, no-kit-copy XOR
-      char/      ngspice benches (NLDM tables, independent re-simulation, functional check)
+      shifters/  level-shifter bench, acceptance sweep, Monte Carlo, report
+      signoff/   kit DRC and LVS wrappers and judges, abutment arrays, extraction (pex: Magic, kpex:
+                 klayout-pex) and the gate between the two (netcmp), no-kit-copy XOR
+      char/      ngspice benches (NLDM tables of the single-supply and level-shifter cells)
+      verify/    the checks of the views, apart from their generators (a table in its __init__: what each
+                 checks and what it shares with the generator): Liberty re-simulation on both
+                 extractions and the build's `verify` gate, the shifters' sweep check, regeneration compare,
+                 OpenSTA reading, functional check
       views/     CDL, Liberty, Verilog, LEF writers; pin-access judge
       flow/      the OpenROAD block: spec (settings), run (ORFS, openroad), judges, pathsim (worst paths
                  in ngspice), block (run_block)

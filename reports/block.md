@@ -10,10 +10,10 @@ Overall: **pass**
 | logic utilisation of the core | 0.542 |
 | TAP from tapcell / as filler | 4 / 128 |
 | period (virtual clock) | 2.0 ns |
-| WNS / setup slack | 0.0 / 0.514254 ns |
-| worst max path, STA / ngspice (derate out) | hit_n[3] -> ok: 1.034 / 1.0503 ns |
-| worst min path, STA / ngspice (derate out) | hit_n[6] -> cnt[0]: 0.3056 / 0.3154 ns |
-| worst transition / cap / fanout | 0.16357 ns / 0.029162 pF / 2.0 |
+| WNS / setup slack | 0.0 / 0.516912 ns |
+| worst max path, STA / ngspice (derate out) | hit_n[3] -> ok: 1.0315 / 1.0456 ns |
+| worst min path, STA / ngspice (derate out) | hit_n[6] -> cnt[0]: 0.2998 / 0.3091 ns |
+| worst transition / cap / fanout | 0.155871 ns / 0.026865 pF / 2.0 |
 
 | gate | verdict | result |
 |---|---|---|
@@ -21,8 +21,8 @@ Overall: **pass**
 | pin access | pass | 0 pins without access |
 | netlist | pass | library cells only, the Verilog's instances, every row cell (FA_X1, INV_X1, TAP, XOR2_X1) used |
 | timing and limits | pass | flow/spec.yaml |
-| max path in ngspice | pass | every stage within 5 % or 2 ps, the path within 5 % (ratio 1.0158) |
-| min path in ngspice | pass | every stage within 5 % or 2 ps, the path within 5 % (ratio 1.0322) |
+| max path in ngspice | pass | every stage within 5 % or 2 ps, the path within 5 % (ratio 1.0137) |
+| min path in ngspice | pass | every stage within 5 % or 2 ps, the path within 5 % (ratio 1.0311) |
 | kit DRC (full, no density) | pass | 0 items |
 | kit LVS (deep) | pass | match: True |
 

@@ -1,6 +1,6 @@
 # Level shifters: acceptance sweep after extraction
 
-Magic R+C extracted netlists, ngspice; VddH 1.20 V, 27 C; A: 1 MHz 50 % square wave from 0 to VddL
+Extracted netlists (Magic C-only: every coupling C, no R; `itera_guard.signoff.pex`), ngspice; VddH 1.20 V, 27 C; A: 1 MHz 50 % square wave from 0 to VddL
 with 10 ns edges, after a 10 us hold in each input state; load: our extracted INV_X1 on a VddH supply
 of its own. Machine-readable: reports/ls_sweep.csv (one row per cell, corner and VddL).
 
@@ -29,8 +29,8 @@ Lowest working VddL: the lowest point from which every higher point works.
 | 400 | no | - | - | - | - | - |
 | 450 | no | - | - | - | - | - |
 | 500 | no | - | - | - | - | - |
-| 550 | yes | 53.8 | 48.7 | 781 | 786 | 0.44 |
-| 600 | yes | 24.1 | 23.3 | 335 | 339 | 0.448 |
+| 550 | no | - | - | - | - | - |
+| 600 | yes | 86.8 | 71.8 | 1.53e+03 | 1.54e+03 | 0.451 |
 
 ### LS_DIODE_X1
 
@@ -40,24 +40,24 @@ Lowest working VddL: the lowest point from which every higher point works.
 | 100 | no | - | - | - | - | - |
 | 150 | no | - | - | - | - | - |
 | 200 | no | - | - | - | - | - |
-| 250 | yes | 238 | 257 | 32.2 | 132 | 0.612 |
-| 300 | yes | 77.8 | 120 | 21.1 | 69.1 | 0.614 |
-| 350 | yes | 32 | 77.6 | 19.2 | 57.7 | 0.617 |
-| 400 | yes | 17.1 | 67.6 | 19.4 | 56.3 | 0.62 |
-| 450 | yes | 11.5 | 65.9 | 20.1 | 56.8 | 0.623 |
-| 500 | yes | 8.86 | 66.2 | 21.1 | 57.8 | 0.628 |
-| 550 | yes | 7.45 | 66.9 | 22.2 | 58.7 | 0.634 |
-| 600 | yes | 6.56 | 67.9 | 23.4 | 60.1 | 0.643 |
+| 250 | no | - | - | - | - | - |
+| 300 | yes | 94.5 | 174 | 38.4 | 104 | 0.617 |
+| 350 | yes | 37.6 | 127 | 33.2 | 80.6 | 0.619 |
+| 400 | yes | 19.4 | 117 | 33.2 | 77.3 | 0.622 |
+| 450 | yes | 12.6 | 116 | 34.3 | 77.9 | 0.626 |
+| 500 | yes | 9.56 | 116 | 35.7 | 79.3 | 0.63 |
+| 550 | yes | 7.88 | 117 | 37.3 | 81.1 | 0.637 |
+| 600 | yes | 6.87 | 117 | 38.8 | 81.9 | 0.645 |
 
 ## Lowest working VddL per corner (VddH 1.20 V, 27 C)
 
 | corner | LS_DIODE_NOTD_X1 | LS_DIODE_X1 |
 |---|---|---|
-| tt | 550 mV | 250 mV |
-| ss | none | 350 mV |
+| tt | 600 mV | 300 mV |
+| ss | none | none |
 | ff | 500 mV | 200 mV |
 | sf | 600 mV | 300 mV |
-| fs | 550 mV | 300 mV |
+| fs | 600 mV | 300 mV |
 
 ## Every corner at 200 and 300 mV
 
@@ -74,64 +74,102 @@ Lowest working VddL: the lowest point from which every higher point works.
 | LS_DIODE_NOTD_X1 | fs | 200 | no | - | - | - | - | - |
 | LS_DIODE_NOTD_X1 | fs | 300 | no | - | - | - | - | - |
 | LS_DIODE_X1 | tt | 200 | no | - | - | - | - | - |
-| LS_DIODE_X1 | tt | 300 | yes | 77.8 | 120 | 21.1 | 69.1 | 0.614 |
+| LS_DIODE_X1 | tt | 300 | yes | 94.5 | 174 | 38.4 | 104 | 0.617 |
 | LS_DIODE_X1 | ss | 200 | no | - | - | - | - | - |
 | LS_DIODE_X1 | ss | 300 | no | - | - | - | - | - |
-| LS_DIODE_X1 | ff | 200 | yes | 124 | 177 | 78.6 | 179 | 9.02 |
-| LS_DIODE_X1 | ff | 300 | yes | 20.8 | 32.6 | 35.5 | 68.1 | 9.05 |
+| LS_DIODE_X1 | ff | 200 | yes | 162 | 263 | 126 | 255 | 9.02 |
+| LS_DIODE_X1 | ff | 300 | yes | 24 | 44.8 | 45.3 | 84 | 9.05 |
 | LS_DIODE_X1 | sf | 200 | no | - | - | - | - | - |
-| LS_DIODE_X1 | sf | 300 | yes | 134 | 93 | 30.2 | 78.1 | 0.402 |
+| LS_DIODE_X1 | sf | 300 | yes | 160 | 142 | 59.6 | 114 | 0.406 |
 | LS_DIODE_X1 | fs | 200 | no | - | - | - | - | - |
-| LS_DIODE_X1 | fs | 300 | yes | 86.7 | 210 | 18.7 | 90 | 1.18 |
+| LS_DIODE_X1 | fs | 300 | yes | 110 | 315 | 34.9 | 141 | 1.18 |
 
 ## Beside the paper (references, not pass marks)
 
 | figure | 28 nm FDSOI paper (../shared/refs/ls_diode_limited_28nm_fdsoi.txt; VddH 1 V, 27 C) | LS_DIODE_X1 (tt) | LS_DIODE_NOTD_X1 (tt) |
 |---|---|---|---|
-| lowest working VddL | 39 mV (measured; 5 of 10 chips) | 250 mV | 550 mV |
+| lowest working VddL | 39 mV (measured; 5 of 10 chips) | 300 mV | 600 mV |
 | energy per transition at 0.2 V (shifter alone) | 5.2 fJ (post-layout, 1 MHz) | does not work | does not work |
 | delay at 0.2 V (tpLH / tpHL) | 10.1 ns (post-layout) | does not work | does not work |
 | static power at 0.2 V | 6.5 nW (post-layout) | does not work | does not work |
-| static power saved by the top diodes (LS_DIODE_X1 against LS_DIODE_NOTD_X1) | 45 % (post-layout) at 0.2 V | -44 % at 550 mV; -43 % at 600 mV | (the reference) |
+| static power saved by the top diodes (LS_DIODE_X1 against LS_DIODE_NOTD_X1) | 45 % (post-layout) at 0.2 V | -43 % at 600 mV | (the reference) |
 | area | 16.6 um2 (8.6 single-NWell) | 108.9 um2 (12.96 x 8.4) | 108.9 um2 (12.96 x 8.4) |
 
 ## Goals (GAPS.md holds a row for each one not met)
 
 | goal | target | measured | met |
 |---|---|---|---|
-| LS_DIODE_X1 lowest working VddL at tt | <= 100 mV | 250 mV | NO |
-| LS_DIODE_X1 lowest working VddL at every corner | <= 250 mV at tt, ss, ff, sf, fs | tt 250, ss 350, ff 200, sf 300, fs 300 mV | NO |
-| LS_DIODE_X1 energy per transition at 300 mV tt (shifter alone) | <= 10 fJ | 21.12 fJ | NO |
-| LS_DIODE_X1 delay at 300 mV tt (both edges) | <= 30 ns | tpLH 77.77 / tpHL 120 ns | NO |
-| LS_DIODE_X1 static power at 300 mV tt | <= 6.5 nW (the paper's figure at 0.2 V) | 0.6142 nW | yes |
+| LS_DIODE_X1 lowest working VddL at tt | <= 100 mV | 300 mV | NO |
+| LS_DIODE_X1 lowest working VddL at every corner | <= 250 mV at tt, ss, ff, sf, fs | tt 300, ss -, ff 200, sf 300, fs 300 mV | NO |
+| LS_DIODE_X1 energy per transition at 300 mV tt (shifter alone) | <= 10 fJ | 38.4 fJ | NO |
+| LS_DIODE_X1 delay at 300 mV tt (both edges) | <= 30 ns | tpLH 94.48 / tpHL 173.9 ns | NO |
+| LS_DIODE_X1 static power at 300 mV tt | <= 6.5 nW (the paper's figure at 0.2 V) | 0.6168 nW | yes |
 
 ## Independent re-simulation (tt)
 
-Independent check of the sweep (waveforms + numpy, tt 27 C; limit 5 %): PASS
+Independent check of the sweep on the sweep's own netlists (Magic) (waveforms + numpy, tt 27 C; limits tplh_ns 5 %, tphl_ns 5 %, e_ls_fj 5 %, e_total_fj 5 %, pstat_nw 5 %; tech/extraction.yaml for klayout-pex): PASS
 
 | cell | VddL mV | figure | sweep | independent | difference |
 |---|---|---|---|---|---|
 | LS_DIODE_NOTD_X1 | 300 | works | no | no |  |
-| LS_DIODE_NOTD_X1 | 500 | works | no | no |  |
-| LS_DIODE_NOTD_X1 | 550 | works | yes | yes |  |
-| | | tplh_ns | 53.8 | 53.8 | +0.00 % |
-| | | tphl_ns | 48.74 | 48.74 | +0.00 % |
-| | | e_ls_fj | 780.9 | 780.9 | +0.00 % |
-| | | e_total_fj | 785.6 | 786 | -0.05 % |
-| | | pstat_nw | 0.4397 | 0.4397 | +0.00 % |
-| LS_DIODE_X1 | 200 | works | no | no |  |
-| LS_DIODE_X1 | 250 | works | yes | yes |  |
-| | | tplh_ns | 237.7 | 237.6 | +0.00 % |
-| | | tphl_ns | 256.8 | 256.8 | +0.00 % |
-| | | e_ls_fj | 32.19 | 32.19 | +0.00 % |
-| | | e_total_fj | 131.7 | 131.7 | +0.00 % |
-| | | pstat_nw | 0.6124 | 0.6124 | +0.00 % |
+| LS_DIODE_NOTD_X1 | 400 | works | no | no |  |
+| LS_DIODE_NOTD_X1 | 550 | works | no | no |  |
+| LS_DIODE_NOTD_X1 | 600 | works | yes | yes |  |
+| | | tplh_ns | 86.84 | 86.84 | +0.00 % |
+| | | tphl_ns | 71.83 | 71.82 | +0.00 % |
+| | | e_ls_fj | 1535 | 1535 | -0.01 % |
+| | | e_total_fj | 1542 | 1542 | +0.01 % |
+| | | pstat_nw | 0.4512 | 0.4521 | -0.19 % |
+| LS_DIODE_X1 | 250 | works | no | no |  |
 | LS_DIODE_X1 | 300 | works | yes | yes |  |
-| | | tplh_ns | 77.77 | 77.77 | +0.00 % |
-| | | tphl_ns | 120 | 120 | +0.00 % |
-| | | e_ls_fj | 21.12 | 21.11 | +0.02 % |
-| | | e_total_fj | 69.12 | 69.1 | +0.04 % |
-| | | pstat_nw | 0.6142 | 0.6142 | +0.00 % |
+| | | tplh_ns | 94.48 | 94.48 | +0.00 % |
+| | | tphl_ns | 173.9 | 173.9 | +0.00 % |
+| | | e_ls_fj | 38.4 | 38.4 | +0.00 % |
+| | | e_total_fj | 103.6 | 103.6 | +0.01 % |
+| | | pstat_nw | 0.6168 | 0.6167 | +0.00 % |
+| LS_DIODE_X1 | 400 | works | yes | yes |  |
+| | | tplh_ns | 19.4 | 19.4 | +0.00 % |
+| | | tphl_ns | 117.3 | 117.3 | +0.00 % |
+| | | e_ls_fj | 33.16 | 33.19 | -0.09 % |
+| | | e_total_fj | 77.25 | 77.38 | -0.17 % |
+| | | pstat_nw | 0.622 | 0.6221 | -0.01 % |
+
+Independent check of the sweep on the second extraction (klayout-pex 2.5D) (waveforms + numpy, tt 27 C; limits tplh_ns not judged, tphl_ns not judged, e_ls_fj not judged, e_total_fj not judged, pstat_nw 5 %; points within 100 mV of the sweep's lowest working VddL not judged; tech/extraction.yaml for klayout-pex): PASS
+
+| cell | VddL mV | figure | sweep | independent | difference |
+|---|---|---|---|---|---|
+| LS_DIODE_NOTD_X1 | 300 | works | no | no |  |
+| LS_DIODE_NOTD_X1 | 400 | works | no | no |  |
+| LS_DIODE_NOTD_X1 | 550 | works | no | yes | DIFFERS |
+| | | tplh_ns | - | 153.9 |  |
+| | | tphl_ns | - | 118.1 |  |
+| | | e_ls_fj | - | 2390 |  |
+| | | e_total_fj | - | 2397 |  |
+| | | pstat_nw | - | 0.4409 |  |
+| LS_DIODE_NOTD_X1 | 600 | works | yes | yes |  |
+| | | tplh_ns | 86.84 | 61.47 | +41.27 % |
+| | | tphl_ns | 71.83 | 50.79 | +41.42 % |
+| | | e_ls_fj | 1535 | 1046 | +46.69 % |
+| | | e_total_fj | 1542 | 1052 | +46.64 % |
+| | | pstat_nw | 0.4512 | 0.4507 | +0.13 % |
+| LS_DIODE_X1 | 250 | works | no | yes | DIFFERS |
+| | | tplh_ns | - | 271.4 |  |
+| | | tphl_ns | - | 346 |  |
+| | | e_ls_fj | - | 55.96 |  |
+| | | e_total_fj | - | 173.7 |  |
+| | | pstat_nw | - | 0.6126 |  |
+| LS_DIODE_X1 | 300 | works | yes | yes |  |
+| | | tplh_ns | 94.48 | 87.35 | +8.15 % |
+| | | tphl_ns | 173.9 | 136.6 | +27.34 % |
+| | | e_ls_fj | 38.4 | 28.82 | +33.26 % |
+| | | e_total_fj | 103.6 | 86.46 | +19.84 % |
+| | | pstat_nw | 0.6168 | 0.6144 | +0.39 % |
+| LS_DIODE_X1 | 400 | works | yes | yes |  |
+| | | tplh_ns | 19.4 | 18.39 | +5.45 % |
+| | | tphl_ns | 117.3 | 84.49 | +38.79 % |
+| | | e_ls_fj | 33.16 | 24.39 | +35.98 % |
+| | | e_total_fj | 77.25 | 63.46 | +21.74 % |
+| | | pstat_nw | 0.622 | 0.6195 | +0.40 % |
 
 
 ## Acceptance points of the library's corners (cell.yaml claims; 25 C unless ss hot)
@@ -139,10 +177,10 @@ Independent check of the sweep (waveforms + numpy, tt 27 C; limit 5 %): PASS
 | cell | point | works | tpLH hold / periodic ns | tpHL hold / periodic ns | E fJ/transition |
 |---|---|---|---|---|---|
 | LS_DIODE_NOTD_X1 | (no acceptance points: the paper's comparison cell) | | | | |
-| LS_DIODE_X1 | ss_0.40 | yes | 20.0 / 20.0 | 75.6 / 77.8 | 16.3 |
-| LS_DIODE_X1 | ss_cold_0.40 | yes | 62.0 / 58.9 | 343.0 / 335.5 | 13.7 |
-| LS_DIODE_X1 | tt_0.40 | yes | 17.8 / 17.4 | 70.0 / 70.0 | 19.2 |
-| LS_DIODE_X1 | tt_claim_0.25 | yes | 260.3 / 251.8 | 290.9 / 271.4 | 32.6 |
+| LS_DIODE_X1 | ss_0.40 | yes | 22.7 / 22.5 | 120.1 / 121.0 | 22.0 |
+| LS_DIODE_X1 | ss_cold_0.40 | NO | 75.2 / -5.0 | - / - | - |
+| LS_DIODE_X1 | tt_0.40 | yes | 20.3 / 19.7 | 134.0 / 122.1 | 33.4 |
+| LS_DIODE_X1 | tt_claim_0.30 | yes | 102.8 / 98.6 | 206.7 / 181.9 | 38.8 |
 
 ## Monte Carlo on-current spread of the input NMOS
 
