@@ -295,8 +295,8 @@ def test_run_writes_json(ran):
     build, out = ran
     saved = json.loads((build / "shifters" / "indep.json").read_text())
     assert saved["pass"] == out["pass"] == (out["faults"] == [])
-    assert [r["vddl_mv"] for r in saved["sources"]["kpex"]["results"]] == [200, 250, 300]
-    for mv in (200, 250, 300):
+    assert [r["vddl_mv"] for r in saved["sources"]["kpex"]["results"]] == [200, 250, 300, 400]
+    for mv in (200, 250, 300, 400):
         assert (build / "shifters" / "indep" / "kpex" / LS / f"{mv}mV" / "indep.raw").is_file()
     assert "| LS_DIODE_X1 | 300 | works |" in "\n".join(ls_sweep.report_lines(out))
 

@@ -161,8 +161,10 @@ def test_the_build_passed_the_gate_on_every_cell():
         assert g["pass"] and g["nets"] > 2 and g["pairs"] > 3, (c, g)
         assert v["pex"][c]["claim"] == {"engine": "magic-c", "couplings": "all", "resistance": "none"}
         assert v["kpex"][c]["claim"]["engine"] == "kpex-2.5d"
+    from itera_guard.char.kit_compare import PAIRS
+    want = sorted({c for p in PAIRS for c in p.kit_cells()})
     kit = sorted((BUILD / "kit" / "extraction").glob("*.json"))
-    assert len(kit) >= 4
+    assert [f.stem for f in kit] == want
     assert all(json.loads(f.read_text())["pass"] for f in kit), [f.name for f in kit]
 
 

@@ -85,14 +85,15 @@ kit, the block's path check) is simulated on one netlist per cell: **Magic's C-o
 every coupling capacitance, no R** (`signoff/pex.py` -> `build/pex/<cell>/<cell>.pex.spice`).
 
 - Why C-only: Magic's R flow (`extresist`) replaces each internal net by a resistor network that keeps
-  only its capacitance to VSS: it dropped every coupling between two internal nets (LS_DIODE_X1: 59
-  couplings in the `.ext`, none between two internal nets in the R netlist), and with them the latch
-  nodes' Miller load (LS_DIODE_X1 at 300 mV tt: tpHL 120 ns on the R netlist, 174 ns with the couplings).
+  only its capacitance to VSS: it dropped every coupling between two internal nets (LS_DIODE_X1 at
+  commit 968f51e: 59 couplings in the `.ext`, none between two internal nets in the R netlist), and with
+  them the latch nodes' Miller load (LS_DIODE_X1 at 300 mV tt in `reports/ls_sweep.csv`: tpHL 120 ns at
+  968f51e on the R netlist, 174 ns at fc363b7 with the couplings).
   `ext2spice cthresh 0` keeps them all, and `pex.extract` proves it on every run: each `cap` line of
   Magic's `.ext` must stand in the netlist with its value (0.2 % or 1 aF).
 - What leaving R out costs, measured by a path that has R (klayout-pex 2.5D with and without its
-  resistor networks, the same capacitances; `bench/r_cost.py`, R_COST_RUN): FA_X1, four arcs at 0.08 ns
-  and 0.002 / 0.03 pF, every delay and transition 0.4-1.8 % faster without R (cell_rise +0.75..+1.39 %,
+  resistor networks, the same capacitances; `PYTHONPATH=src .venv/bin/python bench/r_cost.py --ls` on
+  the build of commit fc363b7): FA_X1, four arcs at 0.08 ns and 0.002 / 0.03 pF, every delay and transition 0.4-1.8 % faster without R (cell_rise +0.75..+1.39 %,
   cell_fall +0.37..+0.74 %, transitions +0.54..+1.75 %); LS_DIODE_X1 at 300 mV tt: delays and energy
   within 0.01 %. Other input transitions and corners were not run; at these points leaving R out makes
   FA_X1 up to 1.8 % optimistic.
@@ -110,7 +111,7 @@ every coupling capacitance, no R** (`signoff/pex.py` -> `build/pex/<cell>/<cell>
   connectivity (devices with model, W and L; never by name) and compares every net's total capacitance
   and every coupling above a floor, within `tech/extraction.yaml`, each limit with its reason ->
   `build/signoff/extraction/<cell>.json`, `build/kit/extraction/<cell>.json`.
-- What the gate shows (GATE_RUN): both engines find the same devices on the same nets and the same
+- What the gate shows (`make lib` at commit fc363b7, `reports/extraction.md`): both engines find the same devices on the same nets and the same
   couplings above 0.05 fF on every cell, but their capacitance models differ: klayout-pex gives 13-41 %
   less total capacitance on the signal nets above 0.4 fF and down to 0.52 of Magic's value on couplings
   between two internal nets. No field solver is installed here to say which is closer; Magic's, the
