@@ -130,3 +130,12 @@ def test_a_claim_below_the_sweep_floor_fails():
     f = accept.claim_fault(LS, _rows(claim + 50))
     assert f and "claims" in f and f"{claim + 50} mV" in f
     assert "None" in accept.claim_fault(LS, _rows(10_000))
+
+
+def test_report_gives_no_delay_for_a_point_that_does_not_convert():
+    pt = {"converts": False, "delays_ns": {"rise_hold": 75.2, "rise_periodic": -5.0}, "energy_fJ": {}}
+    ok = {"converts": True, "delays_ns": {"rise_hold": 20.3, "rise_periodic": 19.7, "fall_hold": 134.0,
+                                           "fall_periodic": 122.1}, "energy_fJ": {"total": 33.4}}
+    L = accept.report_lines({"cells": {LS: {"points": {"a": pt, "b": ok}}}})
+    assert f"| {LS} | a | NO | - / - | - / - | - |" in L
+    assert f"| {LS} | b | yes | 20.3 / 19.7 | 134.0 / 122.1 | 33.4 |" in L

@@ -8,9 +8,9 @@ Conventions (also written into the Liberty header by itera_guard.views.liberty.l
     of VddH at Y; output transition = 20-80 % of VddH at Y.
   * periodic operation: A is a square wave of half period HALF_PERIOD (1 MHz), starting from the DC
     operating point with A = 0. The first PRE_PERIODS periods settle the diode-connected nodes (they
-    creep during a long hold: the first rising edge after the DC start is 3 % slower than a periodic
-    one at VddL 0.40 V, reports/ls_diode.md); the tables hold the rising and the falling edge of the
-    next period (period 2 equals period 3 within 0.01 %).
+    creep during a long hold: at VddL 0.40 V the first rising edge after a long hold is 3 % and the
+    first falling edge 10 % slower than a periodic one, reports/ls_diode.md); the tables hold the rising
+    and the falling edge of the next period (period 2 equals period 3 within 0.01 %).
     Y must sit within SETTLE_TOL of a rail when each measured edge starts and a half period later.
   * two ngspice runs per input transition, the loads altered between its transients (nldm.py): the
     first (time step at most HALF_PERIOD / STEP_DIV) finds the measured edges, the second steps every

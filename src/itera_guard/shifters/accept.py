@@ -121,7 +121,8 @@ def report_lines(v: dict) -> list[str]:
     for c, x in sorted(v["cells"].items()):
         for name, p in sorted(x["points"].items()):
             dl = p["delays_ns"]
-            f = lambda k: f"{dl[k]:.1f}" if k in dl else "-"   # noqa: E731
+            # a point that does not convert has no delay (what its bench measured is not one)
+            f = lambda k: f"{dl[k]:.1f}" if k in dl and p["converts"] else "-"   # noqa: E731
             e = f"{p['energy_fJ']['total']:.1f}" if p["converts"] else "-"
             L.append(f"| {c} | {name} | {'yes' if p['converts'] else 'NO'} | {f('rise_hold')} / "
                      f"{f('rise_periodic')} | {f('fall_hold')} / {f('fall_periodic')} | {e} |")

@@ -489,9 +489,10 @@ def report_lines(out: dict) -> list[str]:
     relative difference, the source's limits."""
     sweep = {(r["cell"], r["vddl_mv"]): r for r in _rows(out.get("sweep", []))}
     L = []
-    for src, o in out["sources"].items():
-        lim = ", ".join(f"{c} {'not judged' if v is None else f'{100 * v:.0f} %'}" for c, v in o["tol"].items()) \
-            or "unreadable"
+    for src in [x for x in SOURCES if x in out["sources"]]:      # the same order from the run or its JSON
+        o = out["sources"][src]
+        lim = ", ".join(f"{c} " + ("not judged" if o["tol"][c] is None else f"{100 * o['tol'][c]:.0f} %")
+                        for c in FIGURES if c in o["tol"]) or "unreadable"
         what = ("the sweep's own netlists (Magic)" if src == "magic"
                 else "the second extraction (klayout-pex 2.5D)")
         far = (f"; points within {o['margin_mv']:g} mV of the sweep's lowest working VddL not judged"

@@ -309,7 +309,7 @@ def _ls_header(vddl: float, vddh: float) -> list[str]:
         f" * Periodic operation: A is a square wave of half period {_num(ls.HALF_PERIOD)} ns (1 MHz) from the DC",
         f" * state A = 0; the tables hold the edges of period {ls.PRE_PERIODS + 1} (the first period settles the",
         " * diode-connected nodes, which creep during a long hold: the first edge after a long hold is a few",
-        " * % slower, 3 % for the rise at VddL 0.40 V; reports/ls_diode.md).",
+        " * % slower, 3 % for the rise and 10 % for the fall at VddL 0.40 V; reports/ls_diode.md).",
         " * Internal energy per output edge (pJ), over the half period from the edge start: E_VddH + E_VddL",
         " * (supply voltage * charge drawn, both supplies) - the cell's DC leakage power of the state the edge",
         " * ends in * the half period - C_load * VddH^2 on a rising Y (0 on a falling Y); STA adds",

@@ -198,8 +198,8 @@ every coupling capacitance, no R** (`signoff/pex.py` -> `build/pex/<cell>/<cell>
   over input transition (0.1 ... 20 ns, 20-80 % of VddL) and load, pin capacitance, leakage per state and
   supply; `voltage_map` and `pg_pin` VddL/VddH/VSS, `is_level_shifter`, `level_shifter_type : LH`, on A
   `level_shifter_data_pin`, `input_signal_level` and `related_power_pin` VddL, on Y `related_power_pin`
-  VddH. Periodic edges after one settling period (the first edge after a long hold is ~3 % slower at
-  0.40 V: the sweep reports it). `lib/ig13_ls.v`: both shifters' models, delays from the 0.40 V file
+  VddH. Periodic edges after one settling period (at 0.40 V the first edge after a long hold is 3 %
+  slower rising and 10 % slower falling: the acceptance table of `reports/ls_diode.md`). `lib/ig13_ls.v`: both shifters' models, delays from the 0.40 V file
   (LS_DIODE_X1) and the 0.60 V file (LS_DIODE_NOTD_X1). A second bench (`verify/ls_resim.py`,
   `verify/decks/ls_arc_check.sp`) re-simulates every point of the 0.40 V file in the tests (Magic netlist,
   5 % or 2 ps) and its corners, middle and capacitance point in the `verify` stage (both netlists, as the

@@ -178,7 +178,7 @@ Independent check of the sweep on the second extraction (klayout-pex 2.5D) (wave
 |---|---|---|---|---|---|
 | LS_DIODE_NOTD_X1 | (no acceptance points: the paper's comparison cell) | | | | |
 | LS_DIODE_X1 | ss_0.40 | yes | 22.7 / 22.5 | 120.1 / 121.0 | 22.0 |
-| LS_DIODE_X1 | ss_cold_0.40 | NO | 75.2 / -5.0 | - / - | - |
+| LS_DIODE_X1 | ss_cold_0.40 | NO | - / - | - / - | - |
 | LS_DIODE_X1 | tt_0.40 | yes | 20.3 / 19.7 | 134.0 / 122.1 | 33.4 |
 | LS_DIODE_X1 | tt_claim_0.30 | yes | 102.8 / 98.6 | 206.7 / 181.9 | 38.8 |
 
