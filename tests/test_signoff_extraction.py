@@ -245,3 +245,10 @@ def test_kpex_missing_is_named(kit, real_gds, tmp_path, monkeypatch):
     with pytest.raises(PexError, match=r"nokpex: klayout-pex is not installed"):
         kpex.extract_kpex(real_gds / "INV_X1.gds", "INV_X1", tmp_path / "k", ROOT / "cells/INV_X1/INV_X1.cdl")
     shutil.rmtree(tmp_path / "k", ignore_errors=True)
+
+
+def test_pairing_that_does_not_settle_is_a_fault(tmp_path, monkeypatch):
+    """A refinement cut short (one round for a circuit that needs more) is a fault, never a pass."""
+    monkeypatch.setattr(netcmp, "ROUNDS", 1)
+    r = gate(tmp_path, BASE, netcmp.load_spec())
+    assert not r["pass"] and "did not settle in 1 rounds" in r["faults"][0], r["faults"]

@@ -139,9 +139,13 @@ def read(path, cell: str) -> Netlist:
 
 # ---------------------------------------------------------------- pairing nets by connectivity
 
-def _refine(nls: list[Netlist], fixed: dict) -> list[dict]:
+ROUNDS = 64               # refinement rounds at most (a cell's nets settle in a few)
+
+
+def _refine(nls: list[Netlist], fixed: dict) -> tuple[list[dict], bool]:
     """Joint colour refinement of the nets of several netlists. fixed: {(i, net): label} start
-    labels (pins by name, individualised nets). Returns one {net: colour} per netlist."""
+    labels (pins by name, individualised nets). Returns one {net: colour} per netlist and whether
+    the classes settled within ROUNDS."""
     ids: dict = {}
 
     def cid(x):
@@ -149,7 +153,7 @@ def _refine(nls: list[Netlist], fixed: dict) -> list[dict]:
 
     col = [{n: cid(("start", fixed.get((i, n), ("pin", n) if n in nl.pins else ("int",))))
             for n in nl.nets()} for i, nl in enumerate(nls)]
-    for _ in range(64):
+    for _ in range(ROUNDS):
         new = []
         for i, nl in enumerate(nls):
             c = col[i]
@@ -163,8 +167,8 @@ def _refine(nls: list[Netlist], fixed: dict) -> list[dict]:
         same = all(len(set(new[i].values())) == len(set(col[i].values())) for i in range(len(nls)))
         col = new
         if same:
-            break
-    return col
+            return col, True
+    return col, False
 
 
 def _classes(col: dict) -> dict:
@@ -181,7 +185,11 @@ def pair_nets(ref: Netlist, test: Netlist) -> tuple[dict, list[str], list[tuple]
     fixed: dict = {}
     ties: list[tuple] = []
     for _ in range(len(ref.nets()) + 1):
-        ca, cb = (_classes(c) for c in _refine([ref, test], fixed))
+        cols, settled = _refine([ref, test], fixed)
+        if not settled:
+            faults.append(f"net pairing of {ref.path.name} and {test.path.name} did not settle in {ROUNDS} rounds")
+            return {}, faults, ties
+        ca, cb = (_classes(c) for c in cols)
         diff = sorted(set(ca) ^ set(cb)) + [c for c in ca if c in cb and len(ca[c]) != len(cb[c])]
         if diff:
             only_a = sorted(n for c in diff for n in ca.get(c, []))
