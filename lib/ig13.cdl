@@ -1,6 +1,6 @@
-* ig13: Itera-Guard SG13G2 cell schematics (hand-written, gathered by views/cdl.py)
+* ig13: Itera-Guard SG13G2 cell schematics (cells/<cell>/<cell>.cdl, gathered by views/cdl.py)
 
-* FA_X1: S = A ^ B ^ CI, CO = A & B | CI & (A | B). Hand-written schematic (never derived from layout).
+* FA_X1: S = A ^ B ^ CI, CO = A & B | CI & (A | B). Schematic written as CDL (never derived from layout).
 * Form: the 28T mirror adder. A carry stage con = !CO (10T), a sum stage sn = !S that reuses con
 * (14T: sn = !(A & B & CI | con & (A | B | CI))), and two output inverters (4T).
 * Its PMOS network is the mirror of its NMOS network (same series/parallel graph, VDD for VSS), so
@@ -44,7 +44,7 @@ MN14 CO con VSS VSS sg13_lv_nmos W=0.64u L=0.13u ng=1 m=1
 MP14 CO con VDD VDD sg13_lv_pmos W=1.12u L=0.13u ng=1 m=1
 .ENDS FA_X1
 
-* INV_X1: Y = !A. Hand-written schematic (never derived from layout).
+* INV_X1: Y = !A. Schematic written as CDL (never derived from layout).
 * Itera-Guard, IHP SG13G2 1.2 V core devices.
 .SUBCKT INV_X1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:P VSS:G
@@ -146,13 +146,13 @@ MM13 ap an VSS VSS sg13_lv_nmos W=0.15u L=0.3u ng=1 m=1
 MM14 ap an VddL VddL sg13_lv_pmos W=1.9u L=0.2u ng=2 m=1
 .ENDS LS_DIODE_X1
 
-* TAP: well and substrate tie, no logic. Hand-written schematic.
+* TAP: well and substrate tie, no logic. Schematic written as CDL.
 * The ties are plain connections in the kit LVS (no ptap1/ntap1 labels), so the cell is empty.
 .SUBCKT TAP VDD VSS
 *.PININFO VDD:P VSS:G
 .ENDS TAP
 
-* XOR2_X1: Y = A ^ B. Hand-written schematic (never derived from layout).
+* XOR2_X1: Y = A ^ B. Schematic written as CDL (never derived from layout).
 * Form: 10T NOR2 + AOI21. z = !(A | B); Y = !(A & B | z) = A ^ B. Static, restoring, no inverted
 * inputs needed; the same form as the kit's xor2_1, so the two compare like for like.
 * Sizing: the AOI21 stage drives the output (its NMOS in a two-high stack, its PMOS two-high),

@@ -1,4 +1,4 @@
-* FA_X1: S = A ^ B ^ CI, CO = A & B | CI & (A | B). Hand-written schematic (never derived from layout).
+* FA_X1: S = A ^ B ^ CI, CO = A & B | CI & (A | B). Schematic written as CDL (never derived from layout).
 * Form: the 28T mirror adder. A carry stage con = !CO (10T), a sum stage sn = !S that reuses con
 * (14T: sn = !(A & B & CI | con & (A | B | CI))), and two output inverters (4T).
 * Its PMOS network is the mirror of its NMOS network (same series/parallel graph, VDD for VSS), so

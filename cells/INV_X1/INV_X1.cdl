@@ -1,4 +1,4 @@
-* INV_X1: Y = !A. Hand-written schematic (never derived from layout).
+* INV_X1: Y = !A. Schematic written as CDL (never derived from layout).
 * Itera-Guard, IHP SG13G2 1.2 V core devices.
 .SUBCKT INV_X1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:P VSS:G

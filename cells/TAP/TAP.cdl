@@ -1,4 +1,4 @@
-* TAP: well and substrate tie, no logic. Hand-written schematic.
+* TAP: well and substrate tie, no logic. Schematic written as CDL.
 * The ties are plain connections in the kit LVS (no ptap1/ntap1 labels), so the cell is empty.
 .SUBCKT TAP VDD VSS
 *.PININFO VDD:P VSS:G

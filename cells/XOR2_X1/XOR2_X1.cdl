@@ -1,4 +1,4 @@
-* XOR2_X1: Y = A ^ B. Hand-written schematic (never derived from layout).
+* XOR2_X1: Y = A ^ B. Schematic written as CDL (never derived from layout).
 * Form: 10T NOR2 + AOI21. z = !(A | B); Y = !(A & B | z) = A ^ B. Static, restoring, no inverted
 * inputs needed; the same form as the kit's xor2_1, so the two compare like for like.
 * Sizing: the AOI21 stage drives the output (its NMOS in a two-high stack, its PMOS two-high),

@@ -63,7 +63,7 @@ def characterize_library(build_dir: Path, lib_dir: Path, netlists: dict | None =
     lib_dir/ig13_typ_1p20V_25C.lib and lib_dir/ig13.v.
 
     netlists: {cell: path} of the netlist to simulate (the extracted build/pex/<cell>/<cell>.pex.spice);
-    None: default_netlists(build_dir), i.e. the extraction where it exists, else the hand-written
+    None: default_netlists(build_dir), i.e. the extraction where it exists, else the
     CDL (the Liberty cell comment names the file). require_extracted: refuse any CDL fallback.
     report: if given (build/reports/cells_vs_kit.md), also write the comparison with the nearest kit
     cells there (itera_guard.char.kit_compare; our side extracted if require_extracted).

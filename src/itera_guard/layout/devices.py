@@ -1,4 +1,4 @@
-"""Devices of a cell read from its hand-written CDL (the only place sizes live), and stacks of them
+"""Devices of a cell read from its CDL schematic (the only place sizes live), and stacks of them
 placed on the template's Metal2 track grid: every source/drain contact column sits on a Metal2 track
 (x = offset + k * pitch), every gate midway between two columns (on a track or half way between two);
 each device's gate contact sits on a track that is none of its stack's columns, so every terminal can

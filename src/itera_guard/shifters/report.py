@@ -12,7 +12,8 @@ from itera_guard import ROOT
 
 from . import sweep
 
-PAPER = "28 nm FDSOI paper (../shared/refs/ls_diode_limited_28nm_fdsoi.txt; VddH 1 V, 27 C)"
+PAPER = ("An Ultra-Low Voltage and Low-Energy Level Shifter in 28 nm UTBB-FDSOI (Sec. III-B, Table II; "
+         "VddH 1 V, 27 C)")
 REF = {  # the paper's figures (Table II, Sections III-IV): references only
     "floor": "39 mV (measured; 5 of 10 chips)",
     "e_200": "5.2 fJ (post-layout, 1 MHz)",

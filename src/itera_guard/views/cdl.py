@@ -1,4 +1,4 @@
-"""lib/ig13.cdl: the hand-written cell schematics (cells/<cell>/<cell>.cdl) gathered in one file."""
+"""lib/ig13.cdl: the cell schematics (cells/<cell>/<cell>.cdl) gathered in one file."""
 from __future__ import annotations
 
 import re
@@ -32,7 +32,7 @@ def read_cell_cdl(name: str) -> str:
 
 def write_cdl(out: Path) -> Path:
     names = sorted(p.parent.name for p in CELLS.glob("*/cell.yaml"))
-    parts = ["* ig13: Itera-Guard SG13G2 cell schematics (hand-written, gathered by views/cdl.py)\n"]
+    parts = ["* ig13: Itera-Guard SG13G2 cell schematics (cells/<cell>/<cell>.cdl, gathered by views/cdl.py)\n"]
     parts += [read_cell_cdl(n).rstrip() + "\n" for n in names]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(parts))

@@ -51,7 +51,7 @@ none is replaced.
   counter of FA_X1, an XOR2_X1 parity tree cross-checking it, INV_X1 on the active-low hits. It has no
   flip-flops yet: its I/O paths are timed against a virtual clock. Yosys/ABC cannot map onto INV_X1 +
   XOR2_X1 + FA_X1 (the single-output cells are linear, not a complete basis; FA_X1 has two outputs),
-  so the block instantiates its cells by hand, and the flow counts them from that file.
+  so the block's Verilog instantiates each cell by name, and the flow counts them from that file.
 
 ## Which generator makes which cell, and why
 
@@ -209,7 +209,7 @@ every coupling capacitance, no R** (`signoff/pex.py` -> `build/pex/<cell>/<cell>
 ## What is where
 
     tech/        template.yaml (the template in numbers), lclayout_sg13g2.py, README (rule table)
-    cells/<c>/   cell.yaml (function, pins, generator) and the hand-written CDL schematic
+    cells/<c>/   cell.yaml (function, pins, generator) and the CDL schematic (a source, never derived from layout)
     src/itera_guard/
       layout/    lclayout driver and patches (lcgen), klayout.db frame, post-processing, TAP, template judge;
                  row/mroute: the column generator and its router for multi-stage row cells;

@@ -86,7 +86,7 @@ Lowest working VddL: the lowest point from which every higher point works.
 
 ## Beside the paper (references, not pass marks)
 
-| figure | 28 nm FDSOI paper (../shared/refs/ls_diode_limited_28nm_fdsoi.txt; VddH 1 V, 27 C) | LS_DIODE_X1 (tt) | LS_DIODE_NOTD_X1 (tt) |
+| figure | An Ultra-Low Voltage and Low-Energy Level Shifter in 28 nm UTBB-FDSOI (Sec. III-B, Table II; VddH 1 V, 27 C) | LS_DIODE_X1 (tt) | LS_DIODE_NOTD_X1 (tt) |
 |---|---|---|---|
 | lowest working VddL | 39 mV (measured; 5 of 10 chips) | 300 mV | 600 mV |
 | energy per transition at 0.2 V (shifter alone) | 5.2 fJ (post-layout, 1 MHz) | does not work | does not work |
