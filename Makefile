@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: lib test setup views clean bench
+.PHONY: lib test setup views sweep clean bench bench-ci bench-steps
 
 $(VENV)/.done: requirements.txt
 	$(PY_BOOT) -m venv $(VENV)
@@ -44,11 +44,26 @@ views: lib
 	   build/lib/ig13_ls_typ_1p20V_0p60V_25C.lib build/lib/ig13_ls.v lib/
 	cp build/reports/cells_vs_kit.md build/reports/extraction.md build/reports/block.md build/reports/ls_diode.md \
 	   build/reports/ls_diode.png reports/
-	cp build/shifters/ls_sweep.csv reports/
+
+# After a change to a shifter, its load (INV_X1), the bench or the kit's models: the full five-corner
+# acceptance sweep on the rebuilt netlists, written with its digests to reports/ls_sweep.csv (committed).
+# The build fails while the committed table's digests differ from the rebuilt cells (shifters/recheck.py).
+sweep: setup
+	$(PY) -m itera_guard.build --jobs $(JOBS) --stages layout,cdl,signoff
+	$(PY) -m itera_guard.shifters.sweep --jobs $(JOBS)
 
 # Benchmark (not a test): generation seconds per cell on one core, widths against the targets.
 bench: setup
 	$(PY) bench/gen_seconds.py
+
+# Benchmark (not a test): CI's cost stage by stage from a fresh build/, the slowest tests, the cost per
+# cell and the projection to full size (bench/budget.yaml). Under two cores: taskset -c 0,1 make bench-ci JOBS=2
+bench-ci: setup
+	$(PY) bench/ci_budget.py --jobs $(JOBS)
+
+# Benchmark (not a test): the shifter bench's time steps against a 62.5 ps uniform-step reference
+bench-steps: setup
+	$(PY) bench/step_check.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

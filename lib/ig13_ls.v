@@ -16,7 +16,7 @@ module LS_DIODE_NOTD_X1 (
 );
   assign Y = A;
   specify
-    (A => Y) = (88.2538, 70.9211);  // positive_unate, from ig13_ls_typ_1p20V_0p60V_25C.lib
+    (A => Y) = (87.9663, 70.9095);  // positive_unate, from ig13_ls_typ_1p20V_0p60V_25C.lib
   endspecify
 endmodule
 
@@ -29,6 +29,6 @@ module LS_DIODE_X1 (
 );
   assign Y = A;
   specify
-    (A => Y) = (16.8775, 118.3930);  // positive_unate, from ig13_ls_typ_1p20V_0p40V_25C.lib
+    (A => Y) = (16.8779, 118.3800);  // positive_unate, from ig13_ls_typ_1p20V_0p40V_25C.lib
   endspecify
 endmodule

@@ -1,7 +1,9 @@
 """The IG_SPINE block (the hit-sum slice: INV_X1, XOR2_X1, FA_X1, TAP) from Verilog to routed GDS
 on ig13, every gate judged from its result file: the clean run passes every gate (just inside:
 0 violations, slack >= 0, limits held, every row cell used), and a planted fault in each result
-(or in the layout / constraints) fails that gate."""
+(or in the layout / constraints) fails that gate. The clean run is the build's (`make lib`, stage block):
+read from build/flow, not run again; the planted faults run the judges (and STA, DRC, LVS, ngspice)
+on damaged copies."""
 from __future__ import annotations
 
 import copy
@@ -17,7 +19,7 @@ from itera_guard import ROOT
 from itera_guard.char.spice import read_subckt
 from itera_guard.flow import (DESIGN, PATH_FLOOR, PATH_TOL, SDC_FILE, block_instances, compare_path, judge_access,
                               judge_drc, judge_limits, judge_lvs, judge_netlist, judge_route, load_spec, result_dirs,
-                              row_cells, run_block, run_sta)
+                              row_cells, run_sta)
 from itera_guard.flow.pathsim import read_path, simulate
 from itera_guard.views.lef import read_lef
 from test_flow_function import mismatches, simulate as simulate_block
@@ -28,30 +30,23 @@ SPEC = load_spec()
 
 @pytest.fixture(scope="session")
 def block(kit, worker_dir):
-    """One run of run_block() in this worker's folder, on a copy of the library GDS."""
-    gds = worker_dir / "block_gds"
-    if gds.exists():
-        shutil.rmtree(gds)
-    gds.mkdir()
-    for c in ["ig13"] + row_cells():
-        f = ROOT / "build" / "gds" / f"{c}.gds"
-        if not f.is_file():
-            pytest.fail(f"{f} missing: run `make lib` (the layout stage) first")
-        shutil.copy(f, gds)
-    pex = worker_dir / "block_pex"  # the extracted cells, for the path check
-    if pex.exists():
-        shutil.rmtree(pex)
-    for c in row_cells():
-        f = ROOT / "build" / "pex" / c / f"{c}.pex.spice"
-        if c != "TAP":
-            if not f.is_file():
-                pytest.fail(f"{f} missing: run `make lib` (the signoff stage) first")
-            (pex / c).mkdir(parents=True)
-            shutil.copy(f, pex / c)
-    build = worker_dir / "block"
-    v = run_block(build, report=None, gds_dir=gds, pex_dir=pex)
+    """The build's run of the block (`make lib`, stage block: build/flow, on build/gds and build/lib),
+    read as it is: the flow and its gates are not run again here. What a test re-runs (STA, which writes
+    its reports next to the platform it reads) or damages goes to this worker's folder: a copy of
+    build/flow's platform, verdict and STA reports; the routed results are read in place."""
+    src = ROOT / "build" / "flow"
+    vf = src / "verdict.json"
+    if not vf.is_file():
+        pytest.fail(f"{vf} missing: run `make lib` (the block stage) first")
+    v = json.loads(vf.read_text())
+    flow = worker_dir / "block_flow"
+    if flow.exists():
+        shutil.rmtree(flow)
+    shutil.copytree(src / "platform", flow / "platform")
+    for f in ("verdict.json", "sta.txt", "sta_path_max.txt", "sta_path_min.txt"):
+        shutil.copy(src / f, flow)
     work = Path(v["run"])
-    return v, build / "flow", work, result_dirs(work)
+    return v, flow, work, result_dirs(work)
 
 
 def test_clean_block_passes_every_gate(block):
@@ -189,7 +184,7 @@ def test_path_limits_and_planted(block, worker_dir):
     # the STA's delay halved (arrival moved), stage delays kept
     half = dict(path, arrival=path["input_delay"] + (path["arrival"] - path["input_delay"]) / 2)
     assert any("max path" in f for f in compare_path(rpt, half, sim, late)[0])
-    nets = {c: read_subckt(worker_dir / "block_pex" / c / f"{c}.pex.spice", c) for c in ("INV_X1", "XOR2_X1", "FA_X1")}
+    nets = {c: read_subckt(ROOT / "build" / "pex" / c / f"{c}.pex.spice", c) for c in ("INV_X1", "XOR2_X1", "FA_X1")}
     # min for max: the max path simulated with each stage's fastest state
     fast = simulate(path, nets, worker_dir / "path_fast", "min")
     assert compare_path(rpt, path, fast, late)[0]

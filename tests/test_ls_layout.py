@@ -18,6 +18,8 @@ from itera_guard.layout.ls import make_ls
 from itera_guard.signoff import faults
 from itera_guard.template import load
 
+pytestmark = pytest.mark.xdist_group("ls_layout")   # one worker: its module fixture runs once
+
 T = load()
 LS = "LS_DIODE_X1"
 CDL = ROOT / "cells" / LS / f"{LS}.cdl"

@@ -21,6 +21,8 @@ from itera_guard.shifters import sweep
 from itera_guard.verify import ls_sweep
 from itera_guard.verify.netlists import kpex_path
 
+pytestmark = pytest.mark.xdist_group("shifters_indep")   # one worker: its module fixture runs once
+
 CASE = ROOT / "tests" / "cases" / "ls_sweep_rows.csv"
 LS, NOTD = "LS_DIODE_X1", "LS_DIODE_NOTD_X1"
 BUILD = ROOT / "build"

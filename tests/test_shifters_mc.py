@@ -4,7 +4,8 @@ Just inside: for M1 (Vds = VddH) and M11 (Vds = VddL) at VddL = 100, 200, 300 mV
 sigma/mu of Ion over the stated batch (N = 500, fixed seed) agrees with
 sqrt(exp((sigmaVth/(n Vt))^2) - 1) within 20 %. Just past: the same batch with n doubled fails at
 every point; synthetic points 20.1 % off fail and 19.9 % off pass, on both sides. The same seed
-reproduces identical numbers, another seed differs; N = 99 is refused; sizes come from the CDL."""
+reproduces identical numbers, another seed differs; N = 99 is refused; sizes come from the CDL.
+The stated batch is the build's (build/shifters/mc.json); the seed tests run it again here."""
 from __future__ import annotations
 
 import json
@@ -12,17 +13,22 @@ import math
 
 import pytest
 
+from itera_guard import ROOT
 from itera_guard.char.spice import SpiceError
 from itera_guard.shifters import mc
 
 
 @pytest.fixture(scope="module")
-def result(worker_dir):
-    return mc.run(worker_dir / "mc_main")
+def result():
+    """The build's Monte Carlo run (`make lib`, shifters stage: build/shifters/mc.json), read as written."""
+    f = ROOT / "build" / "shifters" / "mc.json"
+    if not f.is_file():
+        pytest.fail(f"{f} missing: run `make lib` (the shifters stage) first")
+    return json.loads(f.read_text())
 
 
 @pytest.mark.slow
-def test_formula_agrees_within_tol(result, worker_dir):
+def test_formula_agrees_within_tol(result):
     assert mc.TOL == 0.20 and result["n_samples"] == mc.N_SAMPLES >= 100 and result["seed"] == mc.SEED
     assert set(result["devices"]) == {"M1", "M11"}
     for dev, d in result["devices"].items():
@@ -30,8 +36,6 @@ def test_formula_agrees_within_tol(result, worker_dir):
         vds = [p["vds_v"] for p in d["points"]]
         assert vds == ([mc.VDDH] * 3 if dev == "M1" else pytest.approx([0.1, 0.2, 0.3]))
     assert mc.judge(result) == []
-    on_disk = json.loads((worker_dir / "mc_main" / "shifters" / "mc.json").read_text())
-    assert on_disk["devices"] == result["devices"]
     table = mc.report_lines(result)
     assert sum(ln.startswith("| M1 |") for ln in table) == 3 and sum(ln.startswith("| M11 |") for ln in table) == 3
 

@@ -1,11 +1,15 @@
-"""The level shifters' acceptance sweep (shifters/sweep.py, bench.py, report.py), issue 7 item 1 and 5.
+"""The level shifters' acceptance sweep (shifters/sweep.py, bench.py, recheck.py, report.py).
 
 Fast: the table reader refuses bad input naming the file and line; the lowest working VddL is the
 lowest point from which every higher point works; each goal passes just inside its limit and fails
-just past it; GAPS.md holds a row for exactly the goals the committed sweep does not meet.
-Slow (the build's table and real transients): every (cell, corner, VddL) point is in the build's
-table with the stated conditions; the committed table is the build's; the bench's rail limit (10 %)
-passes just inside and fails just past on each side; a run with fewer than three cycles is refused.
+just past it; GAPS.md holds a row for exactly the goals the committed sweep does not meet; the committed
+table (`make sweep`) covers every point and holds its digests; the recheck's pieces: the fixed list,
+the 1 % limit on each side of each figure, works flags, digest lines and stale items one at a time.
+Slow (the build and real transients): a changed layout, netlist or load makes the committed table stale;
+a committed figure 2 % off is caught by the re-simulation and an untouched one passes; the build
+re-checked the fixed list; a one-point sweep writes a table whose digests read back; the bench's time
+steps are converged (STEP_TOL); the bench's rail limit (10 %) passes just inside and fails just past on
+each side; a run with fewer than three cycles is refused.
 """
 from __future__ import annotations
 
@@ -15,10 +19,9 @@ import pytest
 
 from itera_guard import ROOT
 from itera_guard.char import spice
-from itera_guard.shifters import bench, report, sweep
+from itera_guard.shifters import bench, recheck, report, sweep
 
 CASES = ROOT / "tests" / "cases" / "shifters"
-BUILT = ROOT / "build" / "shifters" / "ls_sweep.csv"
 COMMITTED = ROOT / "reports" / "ls_sweep.csv"
 LS = "LS_DIODE_X1"
 
@@ -117,7 +120,7 @@ def test_a_goal_whose_point_does_not_work_is_not_met():
 
 def _committed_rows():
     if not COMMITTED.is_file():
-        pytest.fail(f"{COMMITTED} missing: run `make views` and commit")
+        pytest.fail(f"{COMMITTED} missing: run `make sweep` and commit")
     return sweep.read_csv(COMMITTED)
 
 
@@ -132,42 +135,188 @@ def test_gaps_holds_a_row_for_exactly_the_goals_not_met():
             assert g["measured"] in rows[0], f"GAPS.md row for '{g['label']}' should give {g['measured']}"
 
 
-# ------------------------------------------------------------------ the build's sweep
+# ------------------------------------------------------------------ the committed sweep (`make sweep`)
 
-@pytest.mark.slow
-def test_build_table_covers_every_point():
-    if not BUILT.is_file():
-        pytest.fail(f"{BUILT} missing: run `make lib` first")
-    rows = sweep.read_csv(BUILT)
+def _shifters():
     from itera_guard.layout.build import cell_names, is_level_shifter
-    cells = sorted(c for c in cell_names() if is_level_shifter(c))
-    assert sweep.cells_of(rows) == cells
-    assert sorted((r["cell"], r["corner"], r["vddl_mv"]) for r in rows) == sorted(
-        (c, k, mv) for c in cells for k in sweep.CORNERS for mv in sweep.GRID_MV)
+    return sorted(c for c in cell_names() if is_level_shifter(c))
+
+
+def test_committed_table_covers_every_point_and_holds_digests():
+    rows = _committed_rows()
+    cells = _shifters()
+    assert sweep.cells_of(rows) == cells and not recheck.coverage(rows, cells)
     assert sweep.GRID_MV[:10] == tuple(range(50, 501, 50)) and (sweep.VDDH, sweep.TEMP) == (1.20, 27.0)
     assert sweep.CORNERS == {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-    # LS_DIODE_X1 works at tt from some point, and its delays and energies are physical
+    dig = recheck.read_digests(COMMITTED)
+    assert set(dig) == {f"{c}.{x}" for c in cells for x in ("layout", "netlist")} | \
+        {"load.INV_X1.netlist", "bench", "models"}
     assert sweep.lowest(rows, LS, "tt") is not None
     for r in rows:
         if r["works"]:
             assert 0 < r["tplh_ns"] < 500 and 0 < r["tphl_ns"] < 500 and 0 < r["e_ls_fj"] < r["e_total_fj"]
 
 
+@pytest.mark.parametrize("drop, extra", [(True, False), (False, True)])
+def test_coverage_names_a_missing_or_extra_point(drop, extra):
+    rows = _grid(floor=250)
+    if drop:
+        rows = [r for r in rows if (r["corner"], r["vddl_mv"]) != ("ff", 450)]
+    if extra:
+        rows.append(dict(rows[0], vddl_mv=625))
+    f = recheck.coverage(rows, [LS])
+    assert len(f) == 1 and ("missing" in f[0]) is drop and ("not on the grid" in f[0]) is extra
+
+
+def test_fixed_list_is_each_floor_and_the_step_below_and_tt_300():
+    rows = _grid(floors={"tt": 250, "ss": None, "ff": 50, "sf": 600, "fs": 300})
+    assert recheck.points(rows, [LS]) == [(LS, "tt", 250), (LS, "tt", 200), (LS, "ss", 600),
+                                          (LS, "ff", 50), (LS, "sf", 600), (LS, "sf", 550),
+                                          (LS, "fs", 300), (LS, "fs", 250), (LS, "tt", 300)]
+    rows = _grid(floors={"tt": 300})      # tt 300 is the floor: listed once
+    assert recheck.points(rows, [LS]).count((LS, "tt", 300)) == 1
+
+
+def _row(**kw):
+    r = dict(cell=LS, corner="tt", vddl_mv=300, works=1, tplh_ns=100.0, tphl_ns=200.0, e_ls_fj=40.0,
+             e_total_fj=120.0, pstat_nw=1.0)
+    r.update(kw)
+    return r
+
+
+@pytest.mark.parametrize("figure", sweep.FIGURES)
+@pytest.mark.parametrize("factor, ok", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_recheck_limit_each_figure_each_side(figure, factor, ok):
+    fresh = _row(**{figure: _row()[figure] * factor})
+    f = recheck.compare(_row(), fresh)
+    assert (not f) is ok, f
+    if not ok:
+        assert len(f) == 1 and figure in f[0]
+
+
+def test_recheck_works_differs_or_figure_lost_fails():
+    dead = _row(works=0, **{k: None for k in sweep.FIGURES})
+    assert "works 0 re-simulated, 1 committed" in recheck.compare(_row(), dead)[0]
+    assert "works 1 re-simulated, 0 committed" in recheck.compare(dead, _row())[0]
+    assert recheck.compare(dead, dict(dead)) == []
+    assert recheck.compare(_row(), _row(pstat_nw=None))
+
+
+def test_digests_read_and_refuse_bad_lines(tmp_path):
+    d = {"A.layout": "a" * 64, "bench": "b" * 64}
+    f = sweep.write_csv(_grid(floor=250), tmp_path / "t.csv", digest=d)
+    assert recheck.read_digests(f) == d and len(sweep.read_csv(f)) == len(_grid())
+    lines = f.read_text().splitlines()
+    for bad, msg in [(lines[1][:-1], "64 hex"), (lines[1][:-1] + "g", "64 hex"), (lines[1], "twice")]:
+        g = tmp_path / "bad.csv"
+        g.write_text("\n".join(lines[:2] + [bad] + lines[2:]) + "\n")
+        with pytest.raises(sweep.SweepError, match=msg) as e:
+            recheck.read_digests(g)
+        assert f"{g}:3" in str(e.value)
+    g = tmp_path / "none.csv"
+    g.write_text("\n".join(lines[3:]) + "\n")
+    with pytest.raises(sweep.SweepError, match="no digest lines"):
+        recheck.read_digests(g)
+
+
+def test_stale_names_each_changed_missing_or_extra_item():
+    base = {"A.layout": "a" * 64, "A.netlist": "b" * 64, "bench": "c" * 64}
+    assert recheck.stale(base, dict(base)) == []
+    for k in base:   # one item changed, the rest equal
+        f = recheck.stale(base, dict(base, **{k: "d" * 64}))
+        assert len(f) == 1 and f"stale: {k} changed" in f[0] and "make sweep" in f[0]
+    f = recheck.stale(base, {k: v for k, v in base.items() if k != "A.netlist"})
+    assert len(f) == 1 and "A.netlist has nothing rebuilt" in f[0]
+    f = recheck.stale(base, dict(base, **{"B.layout": "e" * 64}))
+    assert len(f) == 1 and "no digest of B.layout" in f[0]
+
+
+def _build_copy(tmp_path):
+    import shutil
+    b = tmp_path / "build"
+    for c in _shifters() + ["INV_X1"]:
+        src = ROOT / "build" / "pex" / c / f"{c}.pex.spice"
+        if not src.is_file():
+            pytest.fail(f"{src} missing: run `make lib` first")
+        (b / "pex" / c).mkdir(parents=True)
+        shutil.copy(src, b / "pex" / c)
+        if c != "INV_X1":
+            (b / "gds").mkdir(exist_ok=True)
+            shutil.copy(ROOT / "build" / "gds" / f"{c}.gds", b / "gds")
+    return b
+
+
 @pytest.mark.slow
-def test_committed_table_is_the_build(tmp_path):
-    """Works flags equal; figures within 1 % (Magic's element order moves the last digits)."""
-    if not BUILT.is_file():
-        pytest.fail(f"{BUILT} missing: run `make lib` first")
-    built, ours = sweep.read_csv(BUILT), _committed_rows()
-    key = lambda r: (r["cell"], r["corner"], r["vddl_mv"])   # noqa: E731
-    assert sorted(map(key, built)) == sorted(map(key, ours)), "run `make views` and commit"
-    b = {key(r): r for r in built}
-    for r in ours:
-        x = b[key(r)]
-        assert r["works"] == x["works"], (key(r), "works differs: run `make views` and commit")
-        for k in sweep.FIGURES:
-            if x[k] is not None:
-                assert r[k] == pytest.approx(x[k], rel=0.01), (key(r), k)
+@pytest.mark.parametrize("item", ["layout", "netlist", "load"])
+def test_a_changed_input_makes_the_committed_table_stale(tmp_path, item):
+    """The committed digests match the build; one byte more in a shifter's layout or netlist, or in the
+    load's netlist, is a stale fault naming that item (and nothing is re-simulated)."""
+    b = _build_copy(tmp_path)
+    assert recheck.stale(recheck.read_digests(COMMITTED), recheck.digests(b, _shifters())) == [], \
+        "reports/ls_sweep.csv is stale: run `make sweep` and commit"
+    f = {"layout": b / "gds" / f"{LS}.gds", "netlist": b / "pex" / LS / f"{LS}.pex.spice",
+         "load": b / "pex" / "INV_X1" / "INV_X1.pex.spice"}[item]
+    f.write_bytes(f.read_bytes() + b"\n")
+    out = recheck.run(b, _shifters(), workers=1)
+    name = {"layout": f"{LS}.layout", "netlist": f"{LS}.netlist", "load": "load.INV_X1.netlist"}[item]
+    assert len(out["faults"]) == 1 and f"stale: {name} changed" in out["faults"][0] and not out["resim"]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("factor, ok", [(1.0, True), (1.02, False)])
+def test_recheck_run_catches_a_committed_figure_off(tmp_path, monkeypatch, factor, ok):
+    """One fixed-list row (LS_DIODE_X1 tt 300 mV) re-simulated against the committed table, and against a
+    copy whose tpHL there is 2 % off."""
+    rows = _committed_rows()
+    t = tmp_path / "t.csv"
+    rows = [dict(r, tphl_ns=r["tphl_ns"] * factor) if (r["cell"], r["corner"], r["vddl_mv"]) == (LS, "tt", 300)
+            else r for r in rows]
+    sweep.write_csv(rows, t, digest=recheck.read_digests(COMMITTED))
+    monkeypatch.setattr(recheck, "points", lambda rows, cells: [(LS, "tt", 300)])
+    out = recheck.run(ROOT / "build", _shifters(), workers=1, path=t, run_dir=tmp_path / "run")
+    assert (not out["faults"]) is ok, out["faults"]
+    if not ok:
+        assert len(out["faults"]) == 1 and "tphl_ns" in out["faults"][0]
+
+
+@pytest.mark.slow
+def test_build_rechecked_the_fixed_list():
+    import json
+    f = ROOT / "build" / "shifters" / "recheck.json"
+    if not f.is_file():
+        pytest.fail(f"{f} missing: run `make lib` first")
+    v = json.loads(f.read_text())
+    assert [tuple(p) for p in v["points"]] == recheck.points(_committed_rows(), _shifters())
+    assert v["faults"] == [] and len(v["resim"]) == len(v["points"])
+
+
+@pytest.mark.slow
+def test_sweep_writes_a_table_with_its_digests(tmp_path):
+    """sweep.run on a one-point grid of a copy of the build, written as `make sweep` writes it."""
+    b = _build_copy(tmp_path)
+    rows = sweep.run(b, [LS], workers=1, corners=("ff",), grid=(600,))
+    f = sweep.write_csv(rows, tmp_path / "t.csv", digest=recheck.digests(b, [LS]))
+    assert recheck.read_digests(f) == recheck.digests(b, [LS])
+    committed = {(r["cell"], r["corner"], r["vddl_mv"]): r for r in _committed_rows()}
+    assert recheck.compare(committed[(LS, "ff", 600)], sweep.read_csv(f)[0]) == []
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell, corner, mv", [(LS, "tt", 400), ("LS_DIODE_NOTD_X1", "tt", 600)])
+def test_bench_time_steps_converged(tmp_path, cell, corner, mv):
+    """Every figure of the bench moves by less than STEP_TOL when its step limits are halved (largest
+    step, trtol and chgtol); the two points are where bench/step_check.py saw the largest differences."""
+    pex = ROOT / "build" / "pex" / cell / f"{cell}.pex.spice"
+    net = spice.read_subckt(pex, cell)
+    a = bench.convert(net, tmp_path / "a", sweep.CORNERS[corner], mv / 1000)
+    b = bench.convert(net, tmp_path / "b", sweep.CORNERS[corner], mv / 1000, max_step=bench.MAX_STEP / 2,
+                      step_options=".option chgtol=5e-19 trtol=0.25")
+    assert a.converts and b.converts
+    for k in ("rise_periodic", "fall_periodic"):
+        assert a.delays[k] == pytest.approx(b.delays[k], rel=bench.STEP_TOL), k
+    for k in ("total", "with_load", "VddL", "VddH"):
+        assert a.energy[k] == pytest.approx(b.energy[k], rel=bench.STEP_TOL), k
+    assert a.pstat == pytest.approx(b.pstat, rel=bench.STEP_TOL)
 
 
 @pytest.mark.slow
@@ -176,7 +325,7 @@ def test_report_and_plot_of_the_build():
     assert md.is_file() and png.is_file(), "run `make lib` first"
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and png.stat().st_size < 300_000
     text = md.read_text()
-    rows = sweep.read_csv(BUILT)
+    rows = _committed_rows()
     for g in sweep.goals(rows):
         assert f"| {g['label']} | {g['target']} | {g['measured']} |" in text
     for ref in report.REF.values():

@@ -11,6 +11,8 @@ from itera_guard.layout import build
 from itera_guard.layout.check import check_cell
 from itera_guard.template import TEMPLATE_FILE, TemplateError, load
 
+pytestmark = pytest.mark.xdist_group("template")   # one worker: its module fixture runs once
+
 T = load()
 
 

@@ -6,10 +6,12 @@ Stages (each reads the previous one's files):
   cdl      cells/*/*.cdl -> build/lib/ig13.cdl
   signoff  kit DRC/LVS, extraction (Magic for figures, klayout-pex the second path) and the gate
            between them, no-kit-copy -> build/signoff/verdicts.json, build/pex, build/kpex
-  shifters the level shifters' acceptance sweep (five corners), acceptance points and Monte Carlo check on
-           their extracted netlists, the sweep's re-simulation check (itera_guard.verify.ls_sweep, on
-           build/pex and build/kpex) -> build/shifters/ls_sweep.csv, verdict.json, indep.json, mc.json;
-           build/reports/ls_diode.md, ls_diode.png
+  shifters the level shifters' committed acceptance sweep (reports/ls_sweep.csv, five corners, `make sweep`)
+           checked against this build (shifters/recheck.py: digests of the layouts, netlists, load, bench
+           and models; a fixed list of its rows re-simulated within 1 %), acceptance points and Monte
+           Carlo check on their extracted netlists, the sweep's re-simulation check
+           (itera_guard.verify.ls_sweep, on build/pex and build/kpex) -> build/shifters/ls_sweep.csv,
+           recheck.json, verdict.json, indep.json, mc.json; build/reports/ls_diode.md, ls_diode.png
   char     ngspice on the extracted netlists -> build/lib/ig13_typ_1p20V_25C.lib, build/lib/ig13.v,
            build/reports/cells_vs_kit.md (each cell beside the nearest kit cell, both extracted),
            build/reports/extraction.md (the extraction gate on our cells and the kit's)
@@ -56,8 +58,15 @@ def stage_layout(jobs: int) -> dict:
     from itera_guard.layout import build as lb
     out = BUILD / "gds"
     names = lb.cell_names()
+    from concurrent.futures import as_completed
+    from itera_guard.progress import Progress
+    prog = Progress("layout", "cells generated", len(names), every=0)
+    done = {}
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(names)))) as ex:
-        done = dict(zip(names, ex.map(_write_cell, names)))
+        futs = {ex.submit(_write_cell, n): n for n in names}
+        for f in as_completed(futs):
+            done[futs[f]] = f.result()
+            prog.step(f"{futs[f]} in {done[futs[f]][1]} s")
     paths = [Path(done[n][0]) for n in names]
     lb.merge(paths, out / "ig13.gds")
     return {"gds": [str(p) for p in paths], "cell_seconds": {n: done[n][1] for n in names}}
@@ -74,27 +83,34 @@ def stage_signoff(jobs: int) -> dict:
 
 
 def stage_shifters(jobs: int) -> dict:
-    """The shifters' sweep (five corners), their acceptance points and claims, the sweep's
+    """The committed sweep against this build (recheck.py), the acceptance points and claims, the sweep's
     re-simulation check on both extractions (itera_guard.verify.ls_sweep), the Monte Carlo
     on-current check, the report and plot."""
     from itera_guard.layout.build import cell_names, is_level_shifter
-    from itera_guard.shifters import accept, mc, report, sweep
+    from itera_guard.shifters import accept, mc, recheck, report, sweep
     from itera_guard.verify import ls_sweep
     cells = [c for c in cell_names() if is_level_shifter(c)]
     t0 = time.monotonic()
-    rows = sweep.run(BUILD, cells, workers=jobs)
-    print(f"[shifters] sweep: {len(rows)} points in {time.monotonic() - t0:.0f} s", flush=True)
+    chk = recheck.run(BUILD, cells, workers=jobs)
+    rows = chk["rows"]
+    sweep.write_csv(rows, BUILD / "shifters" / "ls_sweep.csv")   # the committed table's rows, as used here
+    print(f"[shifters] committed sweep ({len(rows)} points): digests, coverage and {len(chk['points'])} rows "
+          f"re-simulated in {time.monotonic() - t0:.0f} s", flush=True)
+    if chk["faults"]:   # a stale table: nothing below would judge this build
+        for f in chk["faults"]:
+            print(f"[shifters] FAULT {f}", flush=True)
+        return {"pass": False, "faults": chk["faults"], "misses": []}
     v = accept.run_all(BUILD, cells, rows)
     ind = ls_sweep.run(BUILD, rows, cells)
     m = mc.run(BUILD)
     mc_faults = mc.judge(m)
     md, png = report.write(rows, report.areas(BUILD / "gds", cells), BUILD / "reports" / "ls_diode.md",
                            BUILD / "reports" / "ls_diode.png", accept_v=v, indep_lines=ls_sweep.report_lines(ind),
-                           mc_lines=mc.report_lines(m))
+                           mc_lines=mc.report_lines(m), recheck_lines=recheck.report_lines(chk))
     # a claim the sweep contradicts is a fault; an acceptance point that does not convert is a miss
     # of the cell's target, listed in GAPS.md (tests/test_shifters.py holds the two lists equal)
     faults = ([x["claim_fault"] for x in v["cells"].values() if x.get("claim_fault")] + ind["faults"]
-              + mc_faults)
+              + mc_faults + chk["faults"])
     misses = accept.misses(v)
     for f in faults:
         print(f"[shifters] FAULT {f}", flush=True)
@@ -178,6 +194,7 @@ def main(argv=None) -> int:
         if s not in want:
             continue
         t0 = time.time()
+        os.environ["IG_COST_STAGE"] = s  # the tool-cost ledger's stage (itera_guard.cost; IG_COST_LOG)
         print(f"[build] {s} ...", flush=True)
         summary[s] = globals()[f"stage_{s}"](a.jobs)
         summary[s]["seconds"] = round(time.time() - t0, 1)

@@ -12,12 +12,14 @@ Conventions (also written into the Liberty header by itera_guard.views.liberty.l
     first falling edge 10 % slower than a periodic one, reports/ls_diode.md); the tables hold the rising
     and the falling edge of the next period (period 2 equals period 3 within 0.01 %).
     Y must sit within SETTLE_TOL of a rail when each measured edge starts and a half period later.
-  * two ngspice runs per input transition, the loads altered between its transients (nldm.py): the
-    first (time step at most HALF_PERIOD / STEP_DIV) finds the measured edges, the second steps every
-    FINE_STEP from each measured input edge to the end of its output edge and finer (EDGE_POINTS per
-    transition) around the output edge, by breakpoints (one PWL source driving a resistor, holding
-    every load's spans: ngspice silently ignored `alter` of a PWL vector of 1000 points or more), and
-    is the one measured.
+  * one ngspice run per input transition, the loads altered between its transients (nldm.py), time
+    step at most HALF_PERIOD / STEP_DIV, its time points placed by ngspice's truncation-error control
+    (STEP_OPTIONS: a charge tolerance below these femtofarad nodes' charge, which the default
+    1e-14 C is not, so that the internal nodes that set the delay are followed); a load whose output
+    edge got fewer than MIN_EDGE_SAMPLES time points in its 20-80 % span runs again with breakpoints
+    over that edge (EDGE_POINTS per transition; one PWL source driving a resistor, its vector altered
+    per load). Before issue 15 a second run of every load stepped every 0.25 ns by breakpoints from
+    each input edge to the end of its output edge (~106 000 time points a slew against ~28 000).
   * internal energy (pJ) per output edge, over the half period from the edge start (ENERGY WINDOW):
     E = E_VddH + E_VddL - P_leak(state after the edge) * window - E_load, where E_Vx = Vx * charge
     drawn from supply Vx, P_leak the DC leakage (both supplies) of the state the edge ends in, and
@@ -54,13 +56,10 @@ CAP_POINT = (2, 2)          # (slew index, load index) of pin capacitance (and t
 HALF_PERIOD = 500.0         # ns: A is a 1 MHz square wave
 PRE_PERIODS = 1             # periods before the measured one
 T_START = 1.0               # ns: the first edge starts here
-STEP_DIV = 500              # first run: largest time step = HALF_PERIOD / STEP_DIV (1 ns)
-FINE_STEP = 0.25            # ns: second run's breakpoints from a measured input edge to the end of its
-                            # output edge (the delay is set by internal nodes: NOTD's delays read 3-5 %
-                            # short at a uniform 0.5 ns step; 0.25 ns breakpoints agree with a uniform
-                            # 0.02 ns step within 0.3 %)
+STEP_DIV = 500              # largest time step = HALF_PERIOD / STEP_DIV (1 ns), both runs
+STEP_OPTIONS = ".option chgtol=1e-18 trtol=0.5 reltol=1e-4"   # second run's truncation-error control
 EDGE_POINTS = 20            # second run: time points per output transition around the output edge
-COARSE_MARGIN = 2           # first-run steps added around the edges it found
+EDGE_MARGIN = 0.02          # breakpoint spans widened by 2 % of the edge's time from its input edge
 SETTLE_TOL = 0.01           # Y within 1 % of VddH of its rail at each measured edge's start and end
 PINS = ("A", "Y", "VddL", "VddH", "VSS")
 TABLES = nldm.TABLES
@@ -104,25 +103,38 @@ def _conn(net: CellNetlist) -> dict:
     return {"A": "a", "Y": "y", "VddL": "vddl", "VddH": "vddh", "VSS": "vss"}
 
 
-def sweep_deck(net: CellNetlist, vddl: float, slew: float, loads, waves, dense=()) -> str:
+def sweep_deck(net: CellNetlist, vddl: float, slew: float, loads, waves, dense=None,
+               step_options: bool = False) -> str:
     """One ngspice run: a transient per load (the load altered between them), each to its wave file.
-    dense: (from, to, step) spans in ns where a breakpoint source steps the solver finely, in every
-    transient of the run (one source for all loads: `alter` of a long PWL vector did not move the
-    breakpoints)."""
+    dense: per load, (from, to, step) spans in ns where a breakpoint source steps the solver finely
+    (its PWL vector altered per load; ngspice ignored `alter` of a vector of 1000 points or more, so
+    a vector that long is refused here). With dense or step_options the run has the truncation-error
+    control of STEP_OPTIONS."""
     section, vddh, temp = CORNER
     step = HALF_PERIOD / STEP_DIV
     lines = [f"* level-shifter NLDM points {net.name} VddL {vddl} V slew {slew} ns loads {list(loads)} pF",
              spice.model_line(section), f".include {net.path}", f".temp {temp}",
              f"VH vddh 0 {vddh}", f"VL vddl 0 {vddl}", "Vss vss 0 0",
              f"Vin a 0 PWL({input_pwl(slew, vddl)})"]
+    vectors = [breaks_pwl(sp) for sp in dense] if dense else []
     if dense:
-        lines += [f"Vbreak brk 0 PWL({breaks_pwl(dense)})", "Rbreak brk 0 1e6"]
+        if len(dense) != len(loads):
+            raise SpiceError(f"{net.name}: {len(dense)} breakpoint lists for {len(loads)} loads")
+        long = [len(v.split()) // 2 for v in vectors if len(v.split()) // 2 >= 1000]
+        if long:
+            raise SpiceError(f"{net.name}: a breakpoint vector of {long[0]} points (ngspice ignores "
+                             "`alter` of one with 1000 or more)")
+        lines += [f"Vbreak brk 0 PWL({vectors[0]})", "Rbreak brk 0 1e6"]
+    if dense or step_options:
+        lines.append(STEP_OPTIONS)
     lines += [net.instance("dut", _conn(net)), f"Cload y 0 {loads[0]}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               "save a y vh#branch vl#branch vin#branch"]
     for k, (load, wave) in enumerate(zip(loads, waves)):
         if k:
             lines += ["destroy all", f"alter cload = {load * 1e-12:.9g}"]
+            if dense:
+                lines.append(f"alter @vbreak[pwl] = [ {vectors[k]} ]")
         lines += [f"tran {step:.6g}n {t_stop():.6g}n 0 {step:.6g}n",
                   f"wrdata {wave} v(a) v(y) i(vh) i(vl) i(vin)"]
     lines += [".endc", ".end", ""]
@@ -199,19 +211,18 @@ def leakage(net: CellNetlist, vddl: float, run_dir: Path) -> dict:
 
 
 def fine_spans(edges: dict) -> list[tuple[float, float, float]]:
-    """Where the second run steps finely, from the first run's measured edges: (from, to, step) ns.
-    Each measured edge from its input edge start to its output edge end plus one output transition
-    (and COARSE_MARGIN first-run steps) every FINE_STEP, and its output edge, from one transition
-    before to one after, in EDGE_POINTS steps a transition."""
-    coarse = HALF_PERIOD / STEP_DIV
+    """Where a load's second run has breakpoints, from its first run's measured edges: (from, to, step)
+    ns. Each measured output edge from one transition before to one after, widened on each side by
+    EDGE_MARGIN of the time from the input edge's start to the output edge's end (the two runs step
+    alike, so an edge moves far less between them), in EDGE_POINTS steps a transition."""
     starts = edge_starts()
     res = []
     for k in measured():
         a, in_rising = starts[k]
         lo, hi = sorted(edges["in_rise" if in_rising else "in_fall"]["span"])
         span = max(hi - lo, 1e-3)
-        end = hi + span + COARSE_MARGIN * coarse
-        res += [(a, end, FINE_STEP), (max(a, lo - span - COARSE_MARGIN * coarse), end, span / EDGE_POINTS)]
+        m = EDGE_MARGIN * (hi - a)
+        res.append((max(a, lo - span - m), hi + span + m, span / EDGE_POINTS))
     return res
 
 
@@ -224,25 +235,28 @@ def breaks_pwl(spans) -> str:
 
 
 def _run_slew(args):
-    """Every load at input transition SLEWS[i]: a first ngspice run (steps up to HALF_PERIOD/STEP_DIV)
-    finds the measured edges; a second one steps finely over them (fine_spans of every load, one
-    breakpoint source) and is measured. A
-    measured output edge that still has fewer than MIN_EDGE_SAMPLES time points in its 20-80 % span
-    is an error."""
+    """Every load at input transition SLEWS[i] in one ngspice run with the truncation-error control of
+    STEP_OPTIONS (its time points follow the edges); the loads whose output edge got fewer than
+    MIN_EDGE_SAMPLES time points inside its 20-80 % span run again, in a second run, with breakpoints
+    over their own output edges (fine_spans). An edge that still has too few is an error."""
     net, vddl, i, leak, run_dir = args
     d = Path(run_dir) / f"slew_{i}"
     waves = [f"wave_{j}.txt" for j in range(len(LOADS))]
-    spice.run(sweep_deck(net, vddl, SLEWS[i], LOADS, waves), d, "points")
-    first = [measure_wave(d / w, vddl, SLEWS[i], load, leak) for w, load in zip(waves, LOADS)]
-    dense = [sp for m in first for sp in fine_spans(m)]     # every load's spans, in one source
-    waves = [f"dense_{j}.txt" for j in range(len(LOADS))]
-    spice.run(sweep_deck(net, vddl, SLEWS[i], LOADS, waves, dense), d, "dense")
+    spice.run(sweep_deck(net, vddl, SLEWS[i], LOADS, waves, step_options=True), d, "points")
     res = [measure_wave(d / w, vddl, SLEWS[i], load, leak) for w, load in zip(waves, LOADS)]
+    few = [j for j, m in enumerate(res) if min(v["samples"] for v in m.values()) < nldm.MIN_EDGE_SAMPLES]
+    if few:
+        loads = [LOADS[j] for j in few]
+        dense = [fine_spans(res[j]) for j in few]           # each load's own spans
+        dwaves = [f"dense_{j}.txt" for j in few]
+        spice.run(sweep_deck(net, vddl, SLEWS[i], loads, dwaves, dense), d, "dense")
+        for j, w in zip(few, dwaves):
+            res[j] = measure_wave(d / w, vddl, SLEWS[i], LOADS[j], leak)
     for j, m in enumerate(res):
-        few = {e: v["samples"] for e, v in m.items() if v["samples"] < nldm.MIN_EDGE_SAMPLES}
-        if few:
-            raise SpiceError(f"{d}/{waves[j]}: output edges {few} got fewer than {nldm.MIN_EDGE_SAMPLES} "
-                             "time points inside their 20-80 % span")
+        low = {e: v["samples"] for e, v in m.items() if v["samples"] < nldm.MIN_EDGE_SAMPLES}
+        if low:
+            raise SpiceError(f"{d}: load {LOADS[j]} pF: output edges {low} got fewer than "
+                             f"{nldm.MIN_EDGE_SAMPLES} time points inside their 20-80 % span")
     return res
 
 
@@ -302,7 +316,8 @@ def characterize_ls(net: CellNetlist, vddl: float, run_dir: Path, jobs: int = 2,
                pins={"A": caps},
                leakage=[("!A", leak[0]), ("A", leak[1])])
     out["seconds"] = round(time.monotonic() - t0, 1)
-    out["runs"] = 2 * len(tasks) + 1          # two per input transition, one for leakage
+    out["runs"] = len(tasks) + 1              # one per input transition (a second for edges with few
+                                              # time points), one for leakage
     out["transients"] = 2 * len(SLEWS) * len(LOADS)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "char.json").write_text(json.dumps(out, indent=1))

@@ -9,13 +9,12 @@ from __future__ import annotations
 import fcntl
 import os
 import re
-import subprocess
 import time
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from itera_guard import ROOT
+from itera_guard import ROOT, cost
 from itera_guard.kit import kit_root, tool
 
 # our share: half the cores (at least two) run ngspice at once, machine-wide
@@ -81,8 +80,8 @@ def run(deck: str, run_dir: Path, name: str = "bench") -> str:
     sp.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with _slot():
-        p = subprocess.run([tool("ngspice"), "-b", sp.name], cwd=run_dir, env=env,
-                           capture_output=True, text=True)
+        p = cost.run([tool("ngspice"), "-b", sp.name], cwd=run_dir, env=env,
+                     capture_output=True, text=True)
     log = p.stdout + p.stderr
     (run_dir / f"{name}.log").write_text(log)
     bad = [ln for ln in log.splitlines()

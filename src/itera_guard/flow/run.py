@@ -8,7 +8,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .. import ROOT
+from .. import ROOT, cost
 from ..kit import flow_home
 from .spec import BLOCK_CONFIG, DESIGN, OVERRIDES, PLATFORM, SDC_FILE
 
@@ -61,7 +61,7 @@ def run_orfs(flow_dir: Path, lib: dict, cores: int = NUM_CORES, seed: int = OR_S
                OR_SEED=str(seed), FLOW_HOME=str(flow_home()), TMPDIR="/tmp", **lib)
     cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={BLOCK_CONFIG}"]
     with open(work / "make.out", "w") as out:
-        p = subprocess.run(cmd, cwd=work, env=env, stdout=out, stderr=subprocess.STDOUT)
+        p = cost.run(cmd, cwd=work, env=env, stdout=out, stderr=subprocess.STDOUT)
     final = result_dirs(work)["results"] / "6_final.gds"
     if p.returncode != 0 or not final.is_file():
         tail = (work / "make.out").read_text(errors="replace").splitlines()[-15:]
@@ -73,8 +73,8 @@ def _openroad(script: str, cwd: Path, name: str) -> str:
     cwd.mkdir(parents=True, exist_ok=True)
     tcl = cwd / f"{name}.tcl"
     tcl.write_text(script)
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=cwd,
-                       capture_output=True, text=True)
+    p = cost.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=cwd,
+                 capture_output=True, text=True)
     (cwd / f"{name}.out").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or re.search(r"^\[ERROR|^Error", p.stdout + p.stderr, re.M):
         raise FlowError(f"{tcl}: openroad failed (see {cwd / (name + '.out')})")

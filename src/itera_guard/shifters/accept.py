@@ -74,7 +74,15 @@ def accept_cell(cell: str, netlist: Path, run_dir: Path, rows: list[dict], pool=
     out = {"netlist": str(netlist), "points": {}, "claims": claims(cell)}
     own = pool is None
     pool = pool or ThreadPoolExecutor(max_workers=4)
-    runs = {p: pool.submit(run_point, net, p[1], p[2], Path(run_dir) / p[0]) for p in points(cell)}
+    from itera_guard.progress import Progress
+    prog = Progress("shifters", f"{cell} acceptance points", len(points(cell)))
+
+    def one(p):
+        r = run_point(net, p[1], p[2], Path(run_dir) / p[0])
+        prog.step(p[0])
+        return r
+
+    runs = {p: pool.submit(one, p) for p in points(cell)}
     for (name, corner, vddl), f in runs.items():
         r = f.result()
         out["points"][name] = {"corner": corner, "vddl": vddl, "converts": r.converts, "faults": r.faults[:6],

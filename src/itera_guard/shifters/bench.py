@@ -36,9 +36,18 @@ from itera_guard.char.spice import CellNetlist, SpiceError
 PINS = ("A", "Y", "VddL", "VddH", "VSS")
 LOAD_PEX = ROOT / "build" / "pex" / "INV_X1" / "INV_X1.pex.spice"   # the extracted X1 load
 ENERGY_PERIODS = 2
-MAX_STEP_DIV = 4000  # time step <= period/4000 (0.25 ns at 1 MHz): halving it moves delays and energies
-                     # < 0.5 % (LS_DIODE_X1, tt, 350/450/550 mV); period/2000 moved them up to 1.7 %,
-                     # period/200 read the delays 7 % short and the energy 2x high
+# Time steps: ngspice's truncation-error control places the time points (dense on the edges, sparse in
+# the holds) once its charge tolerance is below these femtofarad nodes' charge (the default chgtol,
+# 1e-14 C, is ~10x a node's whole swing, so the control never acted and the largest step set every
+# point); MAX_STEP bounds the step where the control sees no charge move (a slow contention current).
+# bench/step_check.py (`make bench-steps`) compares this with a uniform 62.5 ps step (~378 000
+# time points) at 8 points of both shifters: every figure within 0.4 % of it at ~1/8 of the old cost;
+# the uniform 0.25 ns step used before (94 573 points) was up to 5.4 % off it (LS_DIODE_NOTD_X1's load
+# energy at tt 600 mV). tests/test_shifters_sweep.py holds the figures within STEP_TOL of a run with
+# every step limit halved.
+MAX_STEP = 2.5e-9
+STEP_OPTIONS = ".option chgtol=1e-18 trtol=0.5"
+STEP_TOL = 0.005
 
 
 @dataclass
@@ -64,7 +73,8 @@ def _timeline(trf, hold, settle_t, period, cycles):
     return edges, t0 + cycles * period
 
 
-def _deck(net, load, section, vddl, vddh, temp, trf, hold, settle_t, period, cycles, sample):
+def _deck(net, load, section, vddl, vddh, temp, trf, hold, settle_t, period, cycles, sample,
+          max_step=MAX_STEP, step_options=STEP_OPTIONS):
     edges, t_end = _timeline(trf, hold, settle_t, period, cycles)
     pts, level = ["0 0"], 0.0
     for _, t, up in edges:
@@ -77,8 +87,7 @@ def _deck(net, load, section, vddl, vddh, temp, trf, hold, settle_t, period, cyc
              f"VA a 0 PWL({' '.join(pts)})",
              net.instance("dut", {"A": "a", "Y": "y", "VddL": "vddl", "VddH": "vddh", "VSS": "0"}),
              load.instance("ld", {"A": "y", "Y": "yb", "VDD": "vddh_ld", "VSS": "0"}),
-             f".tran {trf / 4:.3e} {t_end:.6e}" + (f" 0 {min(period, hold) / MAX_STEP_DIV:.3e}"
-                                                    if MAX_STEP_DIV else "")]
+             f".tran {trf / 4:.3e} {t_end:.6e} 0 {max_step:.3e}", step_options]
     checks = [("settled A=0 (before the first edge)", edges[0][1] - trf, False)]
     for k, (label, t, up) in enumerate(edges):
         nxt = edges[k + 1][1] if k + 1 < len(edges) else t_end
@@ -122,8 +131,10 @@ def load_netlist(path: Path = LOAD_PEX) -> CellNetlist:
 def convert(net: CellNetlist, run_dir: Path, section: str = "mos_tt", vddl: float = 0.4,
             vddh: float = 1.2, temp: float = 27.0, *, trf: float = 10e-9, period: float = 1e-6,
             cycles: int = 3, hold: float = 10e-6, settle: float | None = None,
-            load: CellNetlist | None = None, name: str = "bench") -> BenchResult:
-    """Run the conversion transient for `net` in run_dir (the only folder written)."""
+            load: CellNetlist | None = None, name: str = "bench", max_step: float = MAX_STEP,
+            step_options: str = STEP_OPTIONS) -> BenchResult:
+    """Run the conversion transient for `net` in run_dir (the only folder written); max_step and
+    step_options are the time-step limits (module constants; a test halves them)."""
     net.require(PINS)
     run_dir = Path(run_dir)
     load = load or load_netlist()
@@ -133,7 +144,7 @@ def convert(net: CellNetlist, run_dir: Path, section: str = "mos_tt", vddl: floa
     if not 0 < sample < period / 2 - trf:
         raise SpiceError(f"{run_dir}: settle {sample:g} s must lie inside a half period")
     deck, edges, checks, t_end = _deck(net, load, section, vddl, vddh, temp, trf, hold, 2 * trf + 1e-7,
-                                period, cycles, sample)
+                                period, cycles, sample, max_step, step_options)
     log = spice.run(deck, run_dir, name)
     logf = run_dir / f"{name}.log"
 

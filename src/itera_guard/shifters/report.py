@@ -83,14 +83,17 @@ def extraction_words(cells, build_dir=ROOT / "build") -> str:
     return said.pop()
 
 
-def markdown(rows, areas, accept_v=None, indep_lines=None, mc_lines=None, extraction=None) -> str:
+def markdown(rows, areas, accept_v=None, indep_lines=None, mc_lines=None, extraction=None,
+             recheck_lines=None) -> str:
     cells = sweep.cells_of(rows)
     extraction = extraction or extraction_words(cells)
     corners = [k for k in sweep.CORNERS if any(r["corner"] == k for r in rows)]
     L = ["# Level shifters: acceptance sweep after extraction", "",
          f"Extracted netlists ({extraction}; `itera_guard.signoff.pex`), ngspice; VddH 1.20 V, 27 C; A: 1 MHz 50 % square wave from 0 to VddL",
          "with 10 ns edges, after a 10 us hold in each input state; load: our extracted INV_X1 on a VddH supply",
-         "of its own. Machine-readable: reports/ls_sweep.csv (one row per cell, corner and VddL).", "",
+         "of its own. Machine-readable: reports/ls_sweep.csv (one row per cell, corner and VddL), written by",
+         "`make sweep` with digests of what it ran on; every build checks them and re-simulates a fixed list of",
+         "its rows (below).", "",
          "**Works**: Y within 10 % of the right rail (>= 0.9 VddH after A rises, <= 0.1 VddH after A falls), in",
          "the right sense, inside each half period (0.45 us after each edge and just before the next), on the",
          "first edge after a 10 us hold in each input state and on every edge of three 1 MHz cycles after them.",
@@ -122,6 +125,8 @@ def markdown(rows, areas, accept_v=None, indep_lines=None, mc_lines=None, extrac
           "| goal | target | measured | met |", "|---|---|---|---|"]
     L += [f"| {g['label']} | {g['target']} | {g['measured']} | {'yes' if g['met'] else 'NO'} |"
           for g in sweep.goals(rows)]
+    if recheck_lines:
+        L += ["", "## The committed sweep against this build", ""] + list(recheck_lines)
     if indep_lines:
         L += ["", "## Independent re-simulation (tt)", ""] + list(indep_lines)
     if accept_v:

@@ -19,8 +19,10 @@ does not convert sits in a latched or contending state that depends on the solve
 start-up (measured: 232 against 242 nW for one point between two extractions of the same layout, while
 every working point repeated to five digits). The lowest
 working VddL of a (cell, corner) is the lowest grid point from which every higher point works.
-Written to <build>/shifters/ls_sweep.csv (and why each failing point fails to sweep_faults.json);
-reports/ls_sweep.csv is the committed copy (`make views`).
+Written to <build>/shifters/ls_sweep.csv (and why each failing point fails to sweep_faults.json) by
+`make sweep` (main() below), which writes reports/ls_sweep.csv (committed) with the digests of what it
+ran on; the build does not run the whole grid: it checks the committed table against the rebuilt cells
+and re-simulates a fixed list of its rows (recheck.py).
 
 GOALS are the issue's goal figures for the library's shifter; report.py prints them and GAPS.md must
 hold a row for each one not met (tests/test_shifters_sweep.py reads both).
@@ -33,6 +35,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from itera_guard.char import spice
+from itera_guard.progress import Progress
 
 from . import bench
 
@@ -41,6 +44,8 @@ VDDH, TEMP = 1.20, 27.0
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 COLUMNS = ("cell", "corner", "vddl_mv", "works", "tplh_ns", "tphl_ns", "e_ls_fj", "e_total_fj", "pstat_nw")
 FIGURES = COLUMNS[4:]
+DIGEST_HEAD = ("make sweep: sha256 of what the sweep ran on (layouts, extracted netlists, the INV_X1 load, "
+               "the bench, the kit's models; shifters/recheck.py)")
 GOAL_CELL = "LS_DIODE_X1"
 # (key, GAPS.md label, target text, check(rows) -> (met, measured text))
 GOALS = (
@@ -84,18 +89,29 @@ def run(build_dir: Path, cells: list[str], workers: int = 8, corners=tuple(CORNE
     load = bench.load_netlist(build_dir / "pex" / "INV_X1" / "INV_X1.pex.spice")
     nets = {c: spice.read_subckt(build_dir / "pex" / c / f"{c}.pex.spice", c) for c in cells}
     jobs = [(c, k, mv) for c in cells for k in corners for mv in grid]
+    prog = Progress("sweep", "points", len(jobs))
+
+    def one(j):
+        r = point(nets[j[0]], j[1], j[2], build_dir / "shifters" / "sweep" / j[0] / f"{j[1]}_{j[2]}mV", load)
+        prog.step(f"{j[0]} {j[1]} {j[2]} mV")
+        return r
+
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
-        rows = list(ex.map(lambda j: point(nets[j[0]], j[1], j[2], build_dir / "shifters" / "sweep" /
-                                           j[0] / f"{j[1]}_{j[2]}mV", load), jobs))
+        rows = list(ex.map(one, jobs))
     (build_dir / "shifters" / "sweep_faults.json").write_text(json.dumps(   # why a point does not work
         {f"{r['cell']} {r['corner']} {r['vddl_mv']} mV": r["faults"] for r in rows if r["faults"]}, indent=1))
     return read_csv(write_csv(rows, build_dir / "shifters" / "ls_sweep.csv"))
 
 
-def write_csv(rows: list[dict], path: Path) -> Path:
+def write_csv(rows: list[dict], path: Path, digest: dict | None = None) -> Path:
+    """The table; with `digest` ({item: sha256}) a block of `# digest <item> <sha256>` lines first."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as f:
+        if digest:
+            f.write(f"# {DIGEST_HEAD}\n")
+            for k in sorted(digest):
+                f.write(f"# digest {k} {digest[k]}\n")
         w = csv.writer(f, lineterminator="\n")
         w.writerow(COLUMNS)
         for r in rows:
@@ -109,34 +125,37 @@ def read_csv(path: Path) -> list[dict]:
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: sweep table not found")
-    with path.open(newline="") as f:
-        rd = csv.reader(f)
-        head = next(rd, None)
-        if tuple(head or ()) != COLUMNS:
-            raise SweepError(f"{path}:1: columns {head} are not {list(COLUMNS)}")
-        rows = []
-        for n, rec in enumerate(rd, 2):
-            if len(rec) != len(COLUMNS):
-                raise SweepError(f"{path}:{n}: {len(rec)} fields, expected {len(COLUMNS)}")
-            r = dict(zip(COLUMNS, rec))
-            try:
-                r["vddl_mv"] = int(r["vddl_mv"])
-                r["works"] = int(r["works"])
-                for k in FIGURES:
-                    r[k] = float(r[k]) if r[k] != "" else None
-            except ValueError as e:
-                raise SweepError(f"{path}:{n}: {e}") from None
-            if r["works"] not in (0, 1):
-                raise SweepError(f"{path}:{n}: works must be 1 or 0, not {r['works']}")
-            if r["corner"] not in CORNERS:
-                raise SweepError(f"{path}:{n}: unknown corner {r['corner']!r} (corners: {list(CORNERS)})")
-            missing = [k for k in FIGURES if r[k] is None]
-            if r["works"] and missing:
-                raise SweepError(f"{path}:{n}: a working point without {missing}")
-            given = [k for k in FIGURES if r[k] is not None]
-            if not r["works"] and given:
-                raise SweepError(f"{path}:{n}: a point that does not work with figures {given}")
-            rows.append(r)
+    lines = path.read_text().splitlines()
+    skip = 0
+    while skip < len(lines) and lines[skip].startswith("#"):   # the digest block (make sweep)
+        skip += 1
+    rd = csv.reader(lines[skip:])
+    head = next(rd, None)
+    if tuple(head or ()) != COLUMNS:
+        raise SweepError(f"{path}:{skip + 1}: columns {head} are not {list(COLUMNS)}")
+    rows = []
+    for n, rec in enumerate(rd, skip + 2):
+        if len(rec) != len(COLUMNS):
+            raise SweepError(f"{path}:{n}: {len(rec)} fields, expected {len(COLUMNS)}")
+        r = dict(zip(COLUMNS, rec))
+        try:
+            r["vddl_mv"] = int(r["vddl_mv"])
+            r["works"] = int(r["works"])
+            for k in FIGURES:
+                r[k] = float(r[k]) if r[k] != "" else None
+        except ValueError as e:
+            raise SweepError(f"{path}:{n}: {e}") from None
+        if r["works"] not in (0, 1):
+            raise SweepError(f"{path}:{n}: works must be 1 or 0, not {r['works']}")
+        if r["corner"] not in CORNERS:
+            raise SweepError(f"{path}:{n}: unknown corner {r['corner']!r} (corners: {list(CORNERS)})")
+        missing = [k for k in FIGURES if r[k] is None]
+        if r["works"] and missing:
+            raise SweepError(f"{path}:{n}: a working point without {missing}")
+        given = [k for k in FIGURES if r[k] is not None]
+        if not r["works"] and given:
+            raise SweepError(f"{path}:{n}: a point that does not work with figures {given}")
+        rows.append(r)
     seen = [(r["cell"], r["corner"], r["vddl_mv"]) for r in rows]
     dup = {s for s in seen if seen.count(s) > 1}
     if dup:
@@ -195,3 +214,33 @@ def goals(rows) -> list[dict]:
         met, measured = check(rows)
         out.append(dict(key=key, label=label, target=target, met=bool(met), measured=measured))
     return out
+
+
+def main(argv=None) -> int:
+    """`make sweep`: the full sweep on the build's netlists (`make lib` stages layout, cdl, signoff first),
+    written with its digests to reports/ls_sweep.csv (committed; the build re-checks it: recheck.py)."""
+    import argparse
+    import time
+
+    from itera_guard import ROOT
+    from itera_guard.layout.build import cell_names, is_level_shifter
+
+    from . import recheck
+    ap = argparse.ArgumentParser(description=main.__doc__)
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--build", type=Path, default=ROOT / "build")
+    ap.add_argument("--out", type=Path, default=recheck.COMMITTED)
+    a = ap.parse_args(argv)
+    cells = [c for c in cell_names() if is_level_shifter(c)]
+    dig = recheck.digests(a.build, cells)
+    t0 = time.monotonic()
+    rows = run(a.build, cells, workers=a.jobs)
+    if recheck.digests(a.build, cells) != dig:
+        raise SweepError(f"{a.build}: the shifters' inputs changed while the sweep ran; run it again")
+    write_csv(rows, a.out, digest=dig)
+    print(f"[sweep] {len(rows)} points in {time.monotonic() - t0:.0f} s -> {a.out}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -138,11 +138,21 @@ def signoff_all(build_dir=None, cells=None, jobs: int = 2) -> dict:
         cdls = {c: ROOT / "cells" / c / f"{c}.cdl" for c in cells}
         # the kit deck purges a circuit without devices, so such a cell (TAP) is judged in the row
         alone = [c for c in cells if cdl_has_devices(cdls[c], c)]
+        from itera_guard.progress import Progress
+        prog = Progress("signoff", "kit DRC and LVS runs", len(tops) + len(alone) + 1, every=0)
+
+        def step(fn, label):
+            def run(*a):
+                r = fn(*a)
+                prog.step(label)
+                return r
+            return run
+
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-            drc = {t: ex.submit(_drc, t, g, out_dir / "drc" / t) for t, g in tops.items()}
-            lvs = {c: ex.submit(_lvs, c, gds_dir / f"{c}.gds", cdls[c], out_dir / "lvs" / c)
+            drc = {t: ex.submit(step(_drc, f"DRC {t}"), t, g, out_dir / "drc" / t) for t, g in tops.items()}
+            lvs = {c: ex.submit(step(_lvs, f"LVS {c}"), c, gds_dir / f"{c}.gds", cdls[c], out_dir / "lvs" / c)
                    for c in alone}
-            row = ex.submit(_row_lvs, tops[ROW_TOP], cdls, out_dir / "lvs" / ROW_TOP)
+            row = ex.submit(step(_row_lvs, f"LVS {ROW_TOP}"), tops[ROW_TOP], cdls, out_dir / "lvs" / ROW_TOP)
             v["drc"] = {t: f.result() for t, f in drc.items()}
             v["lvs"] = {c: f.result() for c, f in lvs.items()}
             v["lvs_row"] = row.result()
@@ -151,6 +161,7 @@ def signoff_all(build_dir=None, cells=None, jobs: int = 2) -> dict:
                 v["lvs"][c] = {"pass": v["lvs_row"]["pass"], "in_context": ROW_TOP,
                                "note": "no devices: the kit deck purges it alone; judged in the row"}
         v["pex"] = {c: _pex(c, gds_dir / f"{c}.gds", cdls[c], build / "pex" / c) for c in cells}
+        print(f"[signoff] Magic extraction of {len(cells)} cells done; klayout-pex of {len(alone)}", flush=True)
         # the second path and the gate, for every cell a figure comes from (TAP has no devices)
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
             k2 = {c: ex.submit(_kpex, c, gds_dir / f"{c}.gds", cdls[c], kpex_path(build, c).parent)

@@ -9,12 +9,12 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import time
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import cost
 from ..kit import kit_root, python_exe
 
 DECKS = ("main", "sg13g2_maximal")
@@ -122,7 +122,7 @@ def run_drc(gds, top: str, run_dir, threads: int = 1) -> DrcResult:
         "--no_density", "--run_mode=deep", "--mp=1", f"--density_thr={int(threads)}",
     ]
     t0 = time.monotonic()
-    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+    p = cost.run(cmd, cwd=run_dir, capture_output=True, text=True)
     secs = time.monotonic() - t0
     out = p.stdout + p.stderr
     (run_dir / "run_drc.out").write_text(" ".join(cmd) + f"\n# exit {p.returncode}\n" + out)

@@ -27,7 +27,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from .. import ROOT
+from .. import ROOT, cost
 from .pex import PexError, PexResult, _magic_copy, check_claim, claim_line, read_netlist
 
 KPEX_CLAIM = {"engine": "kpex-2.5d", "couplings": "all", "resistance": "none"}
@@ -84,8 +84,8 @@ def extract_kpex(gds, cell: str, run_dir, cdl, expected_pins: list[str] | None =
     env = dict(os.environ, OMP_NUM_THREADS="1")
     t0 = time.monotonic()
     try:
-        p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, env=env,
-                           stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
+        p = cost.run(cmd, cwd=run_dir, capture_output=True, text=True, env=env,
+                     stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise PexError(f"{out}: kpex did not finish in {TIMEOUT_S} s") from None
     (run_dir / "kpex.out").write_text(" ".join(cmd) + f"\n# exit {p.returncode}\n" + p.stdout + p.stderr)

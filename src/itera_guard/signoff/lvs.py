@@ -9,11 +9,11 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import cost
 from ..kit import kit_root, python_exe
 
 MATCH_LINE = "Congratulations! Netlists match."
@@ -104,7 +104,7 @@ def run_lvs(gds, cdl, top: str, run_dir) -> LvsResult:
            f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--run_mode=deep"]
     t0 = time.monotonic()
-    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+    p = cost.run(cmd, cwd=run_dir, capture_output=True, text=True)
     secs = time.monotonic() - t0
     (run_dir / "run_lvs.out").write_text(" ".join(cmd) + f"\n# exit {p.returncode}\n"
                                          + p.stdout + p.stderr)

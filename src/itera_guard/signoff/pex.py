@@ -30,6 +30,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import cost
 from ..kit import kit_root, tool
 
 _C_SCRIPT = """\
@@ -230,8 +231,8 @@ def _magic(script: str, run_dir: Path, name: str) -> tuple[int, str]:
            str(kit / "libs.tech/magic/ihp-sg13g2.magicrc"), f"{name}.tcl"]
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, env=env,
-                           stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
+        p = cost.run(cmd, cwd=run_dir, capture_output=True, text=True, env=env,
+                     stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise PexError(f"{run_dir}/{name}.tcl: magic did not finish in {TIMEOUT_S} s") from None
     out = p.stdout + p.stderr

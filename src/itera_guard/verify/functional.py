@@ -7,9 +7,9 @@ vector's hold time (settled). An analogue level between 20 % and 80 % of VDD is 
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
+from itera_guard import cost
 from itera_guard.kit import tool
 
 from itera_guard.char import spice
@@ -87,12 +87,12 @@ def verilog_outputs(verilog: Path, spec: CellSpec, run_dir: Path) -> list[dict]:
         tb.append("    #0.1;")
     tb += ["    $finish;", "  end", "endmodule", ""]
     (d / "tb.v").write_text("\n".join(tb))
-    comp = subprocess.run([tool("iverilog"), "-g2012", "-o", "tb.vvp", "tb.v", str(Path(verilog).resolve())],
-                          cwd=d, capture_output=True, text=True)
+    comp = cost.run([tool("iverilog"), "-g2012", "-o", "tb.vvp", "tb.v", str(Path(verilog).resolve())],
+                    cwd=d, capture_output=True, text=True)
     if comp.returncode != 0 or not (d / "tb.vvp").is_file():
         raise SpiceError(f"{verilog}: iverilog cannot compile the model with {d}/tb.v: "
                          f"{(comp.stdout + comp.stderr).strip()[:300]}")
-    run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=d, capture_output=True, text=True)
+    run = cost.run(["vvp", "-n", "tb.vvp"], cwd=d, capture_output=True, text=True)
     res = {}
     for m in re.finditer(r"^VEC (\d+) (.*)$", run.stdout, re.M):
         row = {}

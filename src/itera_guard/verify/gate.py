@@ -323,8 +323,16 @@ def run_source(build_dir: Path = BUILD, lib_path: Path | None = None, ls_lib_pat
             return SpiceError(f"{c}: simulation failed: {e}")
 
     jobs.sort(key=lambda j: j[1] != "ls_arc")   # the long level-shifter runs first
+    from itera_guard.progress import Progress
+    prog = Progress("verify", f"re-simulations on the {source} netlists", len(jobs))
+
+    def counted(job):
+        r = one(job)
+        prog.step(f"{job[0]} {job[1]}")
+        return r
+
     with ThreadPoolExecutor(max_workers=max(1, spice.SLOTS)) as ex:
-        results = list(ex.map(one, jobs))
+        results = list(ex.map(counted, jobs))
     for job, r in zip(jobs, results):
         if isinstance(r, Exception):
             failed.setdefault(job[0], []).append(str(r))

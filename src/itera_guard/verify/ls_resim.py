@@ -3,7 +3,7 @@
 A separate code path from the table generator (itera_guard.char.ls_nldm), as resim.py is for the
 single-supply cells: decks of its own (decks/ls_arc_check.sp, decks/ls_leak_check.sp) measured by
 ngspice .meas, with their own timeline (BENCH_PRE_PERIODS settling periods, one more than the generator's), their
-own time step (a uniform TMAX, no breakpoint refinement), their own solver tolerances, and a DC sweep
+own time step (largest step TMAX, no breakpoint refinement), their own solver tolerances, and a DC sweep
 for leakage instead of operating points. The bench measures period BENCH_PRE_PERIODS + 1 = 3 where
 the tables hold period 2: the Liberty's claim that the edges are the periodic ones is tested along
 the way. The netlist and the limits are the caller's: the build gate (gate.py) runs both the
@@ -35,8 +35,11 @@ from .resim import TOL, _fill, _meas, state_key, within
 BENCH_PRE_PERIODS = 2     # settling periods before the measured one (the generator uses 1)
 BENCH_T1 = 0.5            # ns: first edge start (the generator's is 1 ns)
 RAMP_POINTS = 50          # PWL segments per input ramp
-TMAX = 0.05               # ns: uniform largest time step over the whole run (0.1 read NOTD's 0.23 ns
-                          # output fall 4 % long, 0.05 within 1 % of a 0.02 ns step)
+TMAX = 0.5                # ns: largest time step; the deck's charge tolerance (chgtol 1e-18 C, trtol 1)
+                          # lets ngspice's truncation-error control place the points (dense on the
+                          # edges). Against the uniform 0.05 ns step used before issue 15 (itself within
+                          # 1 % of a 0.02 ns step) at the 64 points of tests/test_ls_liberty.py's
+                          # bench: every figure within 0.3 %, ~5 s of one core a point against ~26 s
 SETTLE_TOL = 0.01         # Y within 1 % of VddH of its rail at the measured edges' starts and at the end
 POINTS = tuple((s, l) for s in ls_nldm.SLEWS for l in ls_nldm.LOADS)
 CAP_POINT = (ls_nldm.SLEWS[ls_nldm.CAP_POINT[0]], ls_nldm.LOADS[ls_nldm.CAP_POINT[1]])

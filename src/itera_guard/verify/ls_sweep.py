@@ -24,14 +24,14 @@ Bench (one ngspice run per point, folder build/shifters/indep/<source>/<cell>/<m
     20.01-20.02 us; then NPER = 6 periods of 1 MHz, 50 % duty (edge starts every 0.5 us: rising
     edges start at 20.51 + k us, falling at 21.01 + k us); stop 0.5 us after the last falling edge
     starts (26.51 us).
-  * Time step: `tran 0.1n 26.51u 0 TMAX` with TMAX = 0.25 ns (at most 0.25 ns between time points,
-    ~106 000 points; ngspice also breaks at every PWL corner). ngspice's own step control does not
-    cut below TMAX here, so TMAX sets the accuracy (measured on the Magic extraction, before this
-    bench moved to the klayout-pex one): halving 0.5 -> 0.25 ns still moved tphl and
-    e_total by 1.3-1.5 % (LS_DIODE_X1 at 550 mV), halving 0.25 -> 0.125 ns moves every delay and
-    energy by < 0.5 % (LS_DIODE_X1 at 250, 300, 550, 600 mV, LS_DIODE_NOTD_X1 at 550, 600 mV).
-    reltol 1e-4, trtol 1 or gear change nothing that the step does not. One point: ~25 s of one
-    core (up to ~50 s with 7 runs side by side on 8 cores); the raw file is ~5 MB.
+  * Time step: `tran 0.1n 26.51u 0 TMAX` with TMAX = 1 ns and STEP_OPTIONS (chgtol 1e-18 C, trtol 1):
+    ngspice's truncation-error control places the time points, dense on the edges, sparse in the holds
+    (its default charge tolerance, 1e-14 C, is ~10x a node's whole swing here, so without it the
+    control never acts and TMAX alone sets the accuracy). Measured against a uniform 62.5 ps step
+    (~424 000 points) on the Magic netlists at LS_DIODE_X1 400 and 600 mV and LS_DIODE_NOTD_X1 600 mV:
+    every figure within 0.16 %, in ~15 s of one core a point; the uniform 0.25 ns step used before
+    issue 15 was within 0.34 % there at ~10x the cost. The sweep's bench steps differently (largest
+    step 2.5 ns, trtol 0.5: shifters/bench.py).
 
 "Works" (every check is a sample of Y, linearly interpolated, against 10 % of the rails):
   * Y <= 0.1 VddH at the end of the A = 0 hold (settled A = 0 before the first edge);
@@ -98,7 +98,8 @@ HOLD = 10e-6                 # each hold
 PER = 1e-6
 HALF = PER / 2
 NPER = 6                     # periodic periods after the holds (>= 3)
-TMAX = 0.25e-9               # largest time step (see the docstring for its convergence check)
+TMAX = 1e-9                  # largest time step (see the docstring for its convergence check)
+STEP_OPTIONS = ".option chgtol=1e-18 trtol=1"   # truncation-error control on (see the docstring)
 STATIC_WIN = 2e-6            # last 2 us of each hold
 
 T_RISE0 = HOLD                       # first rising edge starts
@@ -133,7 +134,7 @@ def _pwl(vddl: float) -> str:
 
 
 def deck(ls: spice.CellNetlist, inv: spice.CellNetlist, vddl: float, tmax: float = TMAX,
-         raw: str = "indep.raw") -> str:
+         raw: str = "indep.raw", options: str = STEP_OPTIONS) -> str:
     """The ngspice deck of one point (the raw file is written next to it)."""
     x_ls = ls.instance("LS", {"A": "a", "Y": "y", "VddL": "vddl", "VddH": "vddh", "VSS": "0"})
     x_ld = inv.instance("LOAD", {"A": "y", "Y": "yb", "VDD": "vddh_load", "VSS": "0"})
@@ -149,6 +150,7 @@ def deck(ls: spice.CellNetlist, inv: spice.CellNetlist, vddl: float, tmax: float
         f"VA a 0 PWL({_pwl(vddl)})",
         x_ls,
         x_ld,
+        options,
         ".control",
         "set filetype=binary",
         "save a y vddl#branch vddh#branch vload#branch",
@@ -300,7 +302,7 @@ def judge(w: dict[str, np.ndarray], vddl: float) -> dict:
 
 
 def simulate(cell: str, vddl: float, run_dir: Path, build_dir: Path = ROOT / "build",
-             tmax: float = TMAX, source: str = "kpex") -> dict:
+             tmax: float = TMAX, source: str = "kpex", options: str = STEP_OPTIONS) -> dict:
     """Run one point (VddL in V) of `cell` from its `source` extraction (netlists.netlist: kpex
     build_dir/kpex/<cell>/<cell>.kpex.spice, magic build_dir/pex/...), its INV_X1 load from the same
     source; return a sweep-like row plus `faults` and `detail`."""
@@ -312,7 +314,7 @@ def simulate(cell: str, vddl: float, run_dir: Path, build_dir: Path = ROOT / "bu
     raw = run_dir / "indep.raw"
     raw.unlink(missing_ok=True)
     t0 = time.monotonic()
-    spice.run(deck(ls, inv, vddl, tmax), run_dir, "indep")
+    spice.run(deck(ls, inv, vddl, tmax, options=options), run_dir, "indep")
     secs = time.monotonic() - t0
     try:
         r = judge(read_raw(raw), vddl)
@@ -458,8 +460,16 @@ def run(build_dir: Path, rows, cells, sources=SOURCES) -> dict:
     build_dir = Path(build_dir)
     rows = _rows(rows)
     todo = [(src, c, mv) for src in sources for c in cells for mv in points(rows, c)]
+    from itera_guard.progress import Progress
+    prog = Progress("shifters", "independent re-simulation points", len(todo))
+
+    def one(p):
+        r = _one(p[1], p[2], build_dir, p[0])
+        prog.step(f"{p[1]} {p[2]} mV on {p[0]}")
+        return r
+
     with ThreadPoolExecutor(max_workers=max(1, min(8, len(todo)))) as pool:
-        results = list(pool.map(lambda p: _one(p[1], p[2], build_dir, p[0]), todo))
+        results = list(pool.map(one, todo))
     out = {"sources": {}, "faults": []}
     for src in sources:
         mine = [r for (s, _c, _m), r in zip(todo, results) if s == src]

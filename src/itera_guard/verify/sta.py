@@ -8,9 +8,9 @@ OpenSTA times the conditional arc whose `when` holds (and not the unconditional 
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
+from itera_guard import cost
 from itera_guard.kit import tool
 
 SCRIPT = """\
@@ -47,8 +47,8 @@ def run_sta(lib: Path, netlist: Path, top: str, inp: str, out: str, slew: float,
                                  slew=slew, load=load, inp=inp, out=out,
                                  case="".join(f"set_case_analysis {v} [get_ports {p}]\n"
                                               for p, v in (case or {}).items())))
-    p = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", tcl.name], cwd=run_dir,
-                       capture_output=True, text=True)
+    p = cost.run([tool("sta"), "-no_init", "-no_splash", "-exit", tcl.name], cwd=run_dir,
+                 capture_output=True, text=True)
     log = p.stdout + p.stderr
     (run_dir / "sta.log").write_text(log)
     return log

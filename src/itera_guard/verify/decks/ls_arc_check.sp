@@ -6,7 +6,7 @@
 ${MODELS}
 .include ${NETLIST}
 .temp ${TEMP}
-.options reltol=1e-4 abstol=1e-14 vntol=1e-7
+.options reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 trtol=1
 VH vddh 0 ${VDDH}
 VL vddl 0 ${VDDL}
 Vss vss 0 0

@@ -45,6 +45,11 @@ none is replaced.
 - `make lib` writes views to `build/lib` and reports to `build/reports`; `make views` copies them to
   `lib/` and `reports/` for a commit. The tests compare the committed files with the regenerated ones
   (LEF byte for byte, Liberty within 1 % or 0.5 ps).
+- The shifters' five-corner acceptance sweep is `make sweep` (after a change to a shifter, INV_X1, the
+  bench or the kit's models): it writes `reports/ls_sweep.csv` with the sha256 of each input it ran on.
+  `make lib` does not rerun the grid: it fails while a digest differs from the rebuilt cells, and
+  re-simulates a fixed list of the committed rows (each corner's lowest working VddL and one step
+  below, tt 300 mV) within 1 % (`src/itera_guard/shifters/recheck.py`).
 - TAP has no devices: the kit LVS drops a circuit without devices, so TAP is LVS-checked inside the
   TAP | INV_X1 | TAP row (and in the routed block), where a TAP shorting VDD to VSS fails.
 - The block (`flow/block/ig_spine.v`) is a slice of the hit-sum logic that uses every row cell: a 7:3
@@ -171,13 +176,16 @@ every coupling capacitance, no R** (`signoff/pex.py` -> `build/pex/<cell>/<cell>
     within 10 % of the right rail, in the right sense, inside each half period, on the first edge after
     each hold and on three cycles after them. Delays 50 % of VddL to 50 % of VddH (last cycle); energy per
     transition over the last two whole periods / 4 (the shifter alone and with its load); static power the
-    mean of the settled A=0 and A=1 states. ngspice `.meas`, time step <= 0.25 ns (halving it moves every
-    figure < 0.5 %).
+    mean of the settled A=0 and A=1 states. ngspice `.meas`; ngspice's truncation-error control places
+    the time points (charge tolerance 1e-18 C, trtol 0.5, largest step 2.5 ns; `make bench-steps`
+    compares it with a uniform 62.5 ps step, a test holds it within 0.5 % of a run with every limit halved).
   - `sweep.py`: the acceptance sweep, every shifter at tt, ss, ff, sf, fs (VddH 1.2 V, 27 C as the paper)
     and VddL 50 ... 600 mV in 50 mV steps (the issue's 50 ... 500 mV, plus 550 and 600 mV where the shifter
     without top diodes starts to work) -> `reports/ls_sweep.csv` (cell, corner, vddl_mv, works, tplh_ns,
     tphl_ns, e_ls_fj, e_total_fj, pstat_nw), the lowest working VddL (from which every higher point works)
-    and the issue's goals (GAPS.md holds a row for exactly those not met; a test reads both).
+    and the issue's goals (GAPS.md holds a row for exactly those not met; a test reads both). The grid is
+    `make sweep`; this stage checks the committed table against the rebuilt cells (`recheck.py`: digests,
+    and each corner's lowest working point, one step below and tt 300 mV re-simulated within 1 %).
   - `itera_guard.verify.ls_sweep` (run by this stage): the sweep's check, written apart from the bench
     (its own deck, the waveform read in numpy): at tt the lowest working point, one step below, 300 and
     400 mV of each shifter, on the sweep's own Magic netlists (works/fails agree, every figure within 5 %)

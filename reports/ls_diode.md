@@ -2,7 +2,9 @@
 
 Extracted netlists (Magic C-only: every coupling C, no R; `itera_guard.signoff.pex`), ngspice; VddH 1.20 V, 27 C; A: 1 MHz 50 % square wave from 0 to VddL
 with 10 ns edges, after a 10 us hold in each input state; load: our extracted INV_X1 on a VddH supply
-of its own. Machine-readable: reports/ls_sweep.csv (one row per cell, corner and VddL).
+of its own. Machine-readable: reports/ls_sweep.csv (one row per cell, corner and VddL), written by
+`make sweep` with digests of what it ran on; every build checks them and re-simulates a fixed list of
+its rows (below).
 
 **Works**: Y within 10 % of the right rail (>= 0.9 VddH after A rises, <= 0.1 VddH after A falls), in
 the right sense, inside each half period (0.45 us after each edge and just before the next), on the
@@ -30,7 +32,7 @@ Lowest working VddL: the lowest point from which every higher point works.
 | 450 | no | - | - | - | - | - |
 | 500 | no | - | - | - | - | - |
 | 550 | no | - | - | - | - | - |
-| 600 | yes | 86.8 | 71.8 | 1.53e+03 | 1.54e+03 | 0.451 |
+| 600 | yes | 86.7 | 71.6 | 1.53e+03 | 1.54e+03 | 0.451 |
 
 ### LS_DIODE_X1
 
@@ -42,12 +44,12 @@ Lowest working VddL: the lowest point from which every higher point works.
 | 200 | no | - | - | - | - | - |
 | 250 | no | - | - | - | - | - |
 | 300 | yes | 94.5 | 174 | 38.4 | 104 | 0.617 |
-| 350 | yes | 37.6 | 127 | 33.2 | 80.6 | 0.619 |
-| 400 | yes | 19.4 | 117 | 33.2 | 77.3 | 0.622 |
-| 450 | yes | 12.6 | 116 | 34.3 | 77.9 | 0.626 |
-| 500 | yes | 9.56 | 116 | 35.7 | 79.3 | 0.63 |
-| 550 | yes | 7.88 | 117 | 37.3 | 81.1 | 0.637 |
-| 600 | yes | 6.87 | 117 | 38.8 | 81.9 | 0.645 |
+| 350 | yes | 37.6 | 127 | 33.2 | 80.4 | 0.619 |
+| 400 | yes | 19.4 | 117 | 33.2 | 77.4 | 0.622 |
+| 450 | yes | 12.6 | 116 | 34.3 | 78 | 0.626 |
+| 500 | yes | 9.51 | 116 | 35.8 | 79.2 | 0.63 |
+| 550 | yes | 7.86 | 117 | 37.3 | 80.6 | 0.637 |
+| 600 | yes | 6.85 | 117 | 38.8 | 82.1 | 0.645 |
 
 ## Lowest working VddL per corner (VddH 1.20 V, 27 C)
 
@@ -78,11 +80,11 @@ Lowest working VddL: the lowest point from which every higher point works.
 | LS_DIODE_X1 | ss | 200 | no | - | - | - | - | - |
 | LS_DIODE_X1 | ss | 300 | no | - | - | - | - | - |
 | LS_DIODE_X1 | ff | 200 | yes | 162 | 263 | 126 | 255 | 9.02 |
-| LS_DIODE_X1 | ff | 300 | yes | 24 | 44.8 | 45.3 | 84 | 9.05 |
+| LS_DIODE_X1 | ff | 300 | yes | 23.9 | 44.8 | 45.3 | 83.9 | 9.05 |
 | LS_DIODE_X1 | sf | 200 | no | - | - | - | - | - |
-| LS_DIODE_X1 | sf | 300 | yes | 160 | 142 | 59.6 | 114 | 0.406 |
+| LS_DIODE_X1 | sf | 300 | yes | 160 | 142 | 59.5 | 114 | 0.406 |
 | LS_DIODE_X1 | fs | 200 | no | - | - | - | - | - |
-| LS_DIODE_X1 | fs | 300 | yes | 110 | 315 | 34.9 | 141 | 1.18 |
+| LS_DIODE_X1 | fs | 300 | yes | 110 | 315 | 34.8 | 141 | 1.18 |
 
 ## Beside the paper (references, not pass marks)
 
@@ -101,9 +103,35 @@ Lowest working VddL: the lowest point from which every higher point works.
 |---|---|---|---|
 | LS_DIODE_X1 lowest working VddL at tt | <= 100 mV | 300 mV | NO |
 | LS_DIODE_X1 lowest working VddL at every corner | <= 250 mV at tt, ss, ff, sf, fs | tt 300, ss -, ff 200, sf 300, fs 300 mV | NO |
-| LS_DIODE_X1 energy per transition at 300 mV tt (shifter alone) | <= 10 fJ | 38.4 fJ | NO |
-| LS_DIODE_X1 delay at 300 mV tt (both edges) | <= 30 ns | tpLH 94.48 / tpHL 173.9 ns | NO |
+| LS_DIODE_X1 energy per transition at 300 mV tt (shifter alone) | <= 10 fJ | 38.38 fJ | NO |
+| LS_DIODE_X1 delay at 300 mV tt (both edges) | <= 30 ns | tpLH 94.45 / tpHL 173.8 ns | NO |
 | LS_DIODE_X1 static power at 300 mV tt | <= 6.5 nW (the paper's figure at 0.2 V) | 0.6168 nW | yes |
+
+## The committed sweep against this build
+
+The digests of reports/ls_sweep.csv match this build's shifters, load, bench and models; 19 of its rows re-simulated with the sweep's bench (each corner's lowest working VddL and one step below, and tt 300 mV), every figure within 1 % and works flags equal.
+
+| cell | corner | VddL mV | works (committed / now) | tpLH ns | tpHL ns | E shifter fJ |
+|---|---|---|---|---|---|---|
+| LS_DIODE_NOTD_X1 | tt | 600 | 1 / 1 | 86.68 / 86.68 | 71.64 / 71.64 | 1532 / 1532 |
+| LS_DIODE_NOTD_X1 | tt | 550 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_NOTD_X1 | ss | 600 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_NOTD_X1 | ff | 500 | 1 / 1 | 92.22 / 92.21 | 86.73 / 86.73 | 1863 / 1863 |
+| LS_DIODE_NOTD_X1 | ff | 450 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_NOTD_X1 | sf | 600 | 1 / 1 | 142.5 / 142.5 | 122 / 122 | 2640 / 2640 |
+| LS_DIODE_NOTD_X1 | sf | 550 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_NOTD_X1 | fs | 600 | 1 / 1 | 92.2 / 92.21 | 72.05 / 72.05 | 1412 / 1412 |
+| LS_DIODE_NOTD_X1 | fs | 550 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_NOTD_X1 | tt | 300 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_X1 | tt | 300 | 1 / 1 | 94.45 / 94.45 | 173.8 / 173.8 | 38.38 / 38.38 |
+| LS_DIODE_X1 | tt | 250 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_X1 | ss | 600 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_X1 | ff | 200 | 1 / 1 | 162.2 / 162.2 | 263.1 / 263.2 | 125.9 / 125.9 |
+| LS_DIODE_X1 | ff | 150 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_X1 | sf | 300 | 1 / 1 | 159.8 / 159.8 | 141.9 / 141.9 | 59.47 / 59.47 |
+| LS_DIODE_X1 | sf | 250 | 0 / 0 | - / - | - / - | - / - |
+| LS_DIODE_X1 | fs | 300 | 1 / 1 | 109.7 / 109.7 | 315.3 / 315.3 | 34.84 / 34.84 |
+| LS_DIODE_X1 | fs | 250 | 0 / 0 | - / - | - / - | - / - |
 
 ## Independent re-simulation (tt)
 
@@ -115,24 +143,24 @@ Independent check of the sweep on the sweep's own netlists (Magic) (waveforms + 
 | LS_DIODE_NOTD_X1 | 400 | works | no | no |  |
 | LS_DIODE_NOTD_X1 | 550 | works | no | no |  |
 | LS_DIODE_NOTD_X1 | 600 | works | yes | yes |  |
-| | | tplh_ns | 86.84 | 86.84 | +0.00 % |
-| | | tphl_ns | 71.83 | 71.82 | +0.00 % |
-| | | e_ls_fj | 1535 | 1535 | -0.01 % |
-| | | e_total_fj | 1542 | 1542 | +0.01 % |
-| | | pstat_nw | 0.4512 | 0.4521 | -0.19 % |
+| | | tplh_ns | 86.68 | 86.73 | -0.06 % |
+| | | tphl_ns | 71.64 | 71.75 | -0.16 % |
+| | | e_ls_fj | 1532 | 1534 | -0.13 % |
+| | | e_total_fj | 1539 | 1541 | -0.13 % |
+| | | pstat_nw | 0.4512 | 0.4512 | +0.00 % |
 | LS_DIODE_X1 | 250 | works | no | no |  |
 | LS_DIODE_X1 | 300 | works | yes | yes |  |
-| | | tplh_ns | 94.48 | 94.48 | +0.00 % |
-| | | tphl_ns | 173.9 | 173.9 | +0.00 % |
-| | | e_ls_fj | 38.4 | 38.4 | +0.00 % |
-| | | e_total_fj | 103.6 | 103.6 | +0.01 % |
+| | | tplh_ns | 94.45 | 94.43 | +0.02 % |
+| | | tphl_ns | 173.8 | 173.9 | -0.02 % |
+| | | e_ls_fj | 38.38 | 38.4 | -0.05 % |
+| | | e_total_fj | 103.6 | 103.6 | -0.02 % |
 | | | pstat_nw | 0.6168 | 0.6167 | +0.00 % |
 | LS_DIODE_X1 | 400 | works | yes | yes |  |
-| | | tplh_ns | 19.4 | 19.4 | +0.00 % |
-| | | tphl_ns | 117.3 | 117.3 | +0.00 % |
-| | | e_ls_fj | 33.16 | 33.19 | -0.09 % |
-| | | e_total_fj | 77.25 | 77.38 | -0.17 % |
-| | | pstat_nw | 0.622 | 0.6221 | -0.01 % |
+| | | tplh_ns | 19.38 | 19.37 | +0.02 % |
+| | | tphl_ns | 117.2 | 117.2 | +0.02 % |
+| | | e_ls_fj | 33.19 | 33.18 | +0.02 % |
+| | | e_total_fj | 77.4 | 77.39 | +0.02 % |
+| | | pstat_nw | 0.622 | 0.622 | +0.00 % |
 
 Independent check of the sweep on the second extraction (klayout-pex 2.5D) (waveforms + numpy, tt 27 C; limits tplh_ns not judged, tphl_ns not judged, e_ls_fj not judged, e_total_fj not judged, pstat_nw 5 %; points within 100 mV of the sweep's lowest working VddL not judged; tech/extraction.yaml for klayout-pex): PASS
 
@@ -141,35 +169,35 @@ Independent check of the sweep on the second extraction (klayout-pex 2.5D) (wave
 | LS_DIODE_NOTD_X1 | 300 | works | no | no |  |
 | LS_DIODE_NOTD_X1 | 400 | works | no | no |  |
 | LS_DIODE_NOTD_X1 | 550 | works | no | yes | DIFFERS |
-| | | tplh_ns | - | 153.9 |  |
-| | | tphl_ns | - | 118.1 |  |
+| | | tplh_ns | - | 153.8 |  |
+| | | tphl_ns | - | 118.2 |  |
 | | | e_ls_fj | - | 2390 |  |
-| | | e_total_fj | - | 2397 |  |
-| | | pstat_nw | - | 0.4409 |  |
+| | | e_total_fj | - | 2396 |  |
+| | | pstat_nw | - | 0.4417 |  |
 | LS_DIODE_NOTD_X1 | 600 | works | yes | yes |  |
-| | | tplh_ns | 86.84 | 61.47 | +41.27 % |
-| | | tphl_ns | 71.83 | 50.79 | +41.42 % |
-| | | e_ls_fj | 1535 | 1046 | +46.69 % |
-| | | e_total_fj | 1542 | 1052 | +46.64 % |
-| | | pstat_nw | 0.4512 | 0.4507 | +0.13 % |
+| | | tplh_ns | 86.68 | 61.37 | +41.23 % |
+| | | tphl_ns | 71.64 | 50.66 | +41.42 % |
+| | | e_ls_fj | 1532 | 1045 | +46.62 % |
+| | | e_total_fj | 1539 | 1051 | +46.48 % |
+| | | pstat_nw | 0.4512 | 0.45 | +0.27 % |
 | LS_DIODE_X1 | 250 | works | no | yes | DIFFERS |
-| | | tplh_ns | - | 271.4 |  |
-| | | tphl_ns | - | 346 |  |
-| | | e_ls_fj | - | 55.96 |  |
+| | | tplh_ns | - | 271.3 |  |
+| | | tphl_ns | - | 345.9 |  |
+| | | e_ls_fj | - | 55.98 |  |
 | | | e_total_fj | - | 173.7 |  |
 | | | pstat_nw | - | 0.6126 |  |
 | LS_DIODE_X1 | 300 | works | yes | yes |  |
-| | | tplh_ns | 94.48 | 87.35 | +8.15 % |
-| | | tphl_ns | 173.9 | 136.6 | +27.34 % |
-| | | e_ls_fj | 38.4 | 28.82 | +33.26 % |
-| | | e_total_fj | 103.6 | 86.46 | +19.84 % |
+| | | tplh_ns | 94.45 | 87.31 | +8.18 % |
+| | | tphl_ns | 173.8 | 136.5 | +27.32 % |
+| | | e_ls_fj | 38.38 | 28.82 | +33.18 % |
+| | | e_total_fj | 103.6 | 86.42 | +19.84 % |
 | | | pstat_nw | 0.6168 | 0.6144 | +0.39 % |
 | LS_DIODE_X1 | 400 | works | yes | yes |  |
-| | | tplh_ns | 19.4 | 18.39 | +5.45 % |
-| | | tphl_ns | 117.3 | 84.49 | +38.79 % |
-| | | e_ls_fj | 33.16 | 24.39 | +35.98 % |
-| | | e_total_fj | 77.25 | 63.46 | +21.74 % |
-| | | pstat_nw | 0.622 | 0.6195 | +0.40 % |
+| | | tplh_ns | 19.38 | 18.37 | +5.49 % |
+| | | tphl_ns | 117.2 | 84.45 | +38.83 % |
+| | | e_ls_fj | 33.19 | 24.39 | +36.10 % |
+| | | e_total_fj | 77.4 | 63.46 | +21.97 % |
+| | | pstat_nw | 0.622 | 0.6196 | +0.38 % |
 
 
 ## Acceptance points of the library's corners (cell.yaml claims; 25 C unless ss hot)
@@ -179,8 +207,8 @@ Independent check of the sweep on the second extraction (klayout-pex 2.5D) (wave
 | LS_DIODE_NOTD_X1 | (no acceptance points: the paper's comparison cell) | | | | |
 | LS_DIODE_X1 | ss_0.40 | yes | 22.7 / 22.5 | 120.1 / 121.0 | 22.0 |
 | LS_DIODE_X1 | ss_cold_0.40 | NO | - / - | - / - | - |
-| LS_DIODE_X1 | tt_0.40 | yes | 20.3 / 19.7 | 134.0 / 122.1 | 33.4 |
-| LS_DIODE_X1 | tt_claim_0.30 | yes | 102.8 / 98.6 | 206.7 / 181.9 | 38.8 |
+| LS_DIODE_X1 | tt_0.40 | yes | 20.3 / 19.7 | 134.0 / 122.1 | 33.3 |
+| LS_DIODE_X1 | tt_claim_0.30 | yes | 102.8 / 98.6 | 206.6 / 181.8 | 38.7 |
 
 ## Monte Carlo on-current spread of the input NMOS
 
