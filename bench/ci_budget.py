@@ -62,7 +62,7 @@ def main(argv=None) -> int:
     from itera_guard import cost
     from itera_guard.build import STAGES
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--keep", action="store_true", help="keep build/ (default: remove it first, as a clean clone)")
     ap.add_argument("--no-tests", action="store_true")
     ap.add_argument("--again", type=Path, metavar="DIR",

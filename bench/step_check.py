@@ -1,90 +1,182 @@
-"""Benchmark (not a test): the shifter bench's time steps against a converged reference.
+"""Benchmark (not a test): the shifter benches' time steps against finer references.
 
-    make bench-steps        # or: PYTHONPATH=src python bench/step_check.py [--jobs N]
+    make bench-steps        # or: PYTHONPATH=src python bench/step_check.py [--jobs N] [--part P ...]
 
-Runs the conversion bench (itera_guard.shifters.bench) at POINTS of both shifters on the build's Magic
-netlists (build/pex, `make lib` first) three ways: with its own step limits (MAX_STEP, STEP_OPTIONS),
-with the uniform 0.25 ns step it used before issue 15, and with a uniform 62.5 ps step (the reference,
-~378 000 time points), and prints per point the seconds, time points and the worst relative difference
-from the reference over the figures the sweep reports (last-cycle delays d6/d7, the three supply
-charges, the four hold currents) and whether every rail sample agrees. Writes only build/bench/steps/.
+Runs on the build's Magic netlists (build/pex: `make lib` first) and prints, per point and way of
+stepping, the CPU seconds of the ngspice run and the worst relative difference from the reference
+over the figures each bench reports:
+  bench   the conversion bench (shifters/bench.py, the sweep's): its own step limits (MAX_STEP,
+          STEP_OPTIONS) and the uniform 0.25 ns step it used before issue 15, against a uniform 62.5 ps
+          step (~378 000 time points); figures: last-cycle delays, the three supply charges, the four
+          hold currents; the rail samples must agree;
+  indep   the sweep's independent check (verify/ls_sweep.py): its TMAX and STEP_OPTIONS and the uniform
+          0.25 ns step it used before, against a uniform 62.5 ps step; figures: delays, energies, static
+          power, works;
+  lsresim the level-shifter Liberty's re-simulation bench (verify/ls_resim.py) at the 0.40 V file's
+          corner and capacitance points: its TMAX with the deck's charge tolerance against the uniform
+          0.05 ns step it used before (itself within 1 % of a 0.02 ns step); figures: delays,
+          transitions, supply and input charges.
+Writes only build/bench/steps/.
 """
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-POINTS = [("LS_DIODE_X1", "tt", 300), ("LS_DIODE_X1", "ff", 600), ("LS_DIODE_X1", "tt", 600),
-          ("LS_DIODE_X1", "sf", 300), ("LS_DIODE_X1", "fs", 400), ("LS_DIODE_X1", "ff", 200),
-          ("LS_DIODE_NOTD_X1", "tt", 600), ("LS_DIODE_NOTD_X1", "ff", 450)]
+BUILD = ROOT / "build"
+OUT = BUILD / "bench" / "steps"
+BENCH_POINTS = [("LS_DIODE_X1", "tt", 300), ("LS_DIODE_X1", "ff", 600), ("LS_DIODE_X1", "sf", 300),
+                ("LS_DIODE_NOTD_X1", "tt", 600)]
+INDEP_POINTS = [("LS_DIODE_X1", 400), ("LS_DIODE_X1", 600), ("LS_DIODE_NOTD_X1", 600)]
 REPORTED = re.compile(r"^(d6|d7|q_vh|q_vl|q_vld|i_a[01]_v[hl])$")
+LS_KEYS = ("dly_r", "dly_f", "tr_r", "tr_f", "qvh_r", "qvl_r", "qvh_f", "qvl_f", "qin_r", "qin_f")
 
 
-def variants():
-    from itera_guard.shifters import bench
-    return {"bench": (bench.MAX_STEP, bench.STEP_OPTIONS), "uniform_0.25ns": (2.5e-10, ""),
-            "reference_62.5ps": (6.25e-11, "")}
+def _meas(text: str) -> dict:
+    return {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
 
 
-def meas(path: Path) -> dict:
-    t = path.read_text()
-    d = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", t, re.M)}
-    m = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", t)
-    n = re.search(r"Transient timepoints = (\d+)", t)
-    d["_s"], d["_n"] = (float(m.group(1)) if m else None), (int(n.group(1)) if n else None)
-    return d
+def _worst(ref: dict, got: dict, keys) -> tuple[float, str]:
+    w = (0.0, "")
+    for k in keys:
+        if ref.get(k) is not None and got.get(k) is not None:
+            w = max(w, (abs(got[k] - ref[k]) / max(abs(ref[k]), 1e-30), k))
+    return w
+
+
+def part_bench(jobs: int) -> list[dict]:
+    from itera_guard.char import spice
+    from itera_guard.shifters import bench, sweep
+    load = bench.load_netlist(BUILD / "pex" / "INV_X1" / "INV_X1.pex.spice")
+    ways = {"bench": (bench.MAX_STEP, bench.STEP_OPTIONS), "uniform 0.25 ns": (2.5e-10, ""),
+            "reference 62.5 ps": (6.25e-11, "")}
+
+    def one(job):
+        (cell, k, mv), way = job
+        net = spice.read_subckt(BUILD / "pex" / cell / f"{cell}.pex.spice", cell)
+        tmax, opt = ways[way]
+        deck, *_ = bench._deck(net, load, sweep.CORNERS[k], mv / 1000, sweep.VDDH, sweep.TEMP, 10e-9, 10e-6,
+                               2 * 10e-9 + 1e-7, 1e-6, 3, 0.45e-6, tmax, opt)
+        t0 = time.monotonic()
+        log = spice.run(deck.replace("\n.end\n", "\n.option acct\n.end\n"),
+                        OUT / "bench" / f"{cell}_{k}_{mv}" / way.replace(" ", "_"), "bench")
+        m = _meas(log)
+        cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+        return m, float(cpu.group(1)) if cpu else time.monotonic() - t0
+
+    jobs_ = sorted([(p, w) for p in BENCH_POINTS for w in ways], key=lambda j: not j[1].startswith("reference"))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        res = dict(zip(jobs_, ex.map(one, jobs_)))
+    rows = []
+    for p in BENCH_POINTS:
+        ref = res[(p, "reference 62.5 ps")][0]
+        for w in ways:
+            m, secs = res[(p, w)]
+            d, key = _worst(ref, m, [k for k in ref if REPORTED.match(k)])
+            rails = all((ref[y] > 0.6) == (m[y] > 0.6) for y in ref if re.match(r"y\d+$", y))
+            rows.append(dict(part="bench", point=f"{p[0]} {p[1]} {p[2]} mV", way=w, seconds=round(secs, 1),
+                             worst_pct=round(100 * d, 3), figure=key, agrees=rails))
+    return rows
+
+
+def part_indep(jobs: int) -> list[dict]:
+    from itera_guard.verify import ls_sweep as I
+    ways = {"indep": (I.TMAX, I.STEP_OPTIONS), "uniform 0.25 ns": (2.5e-10, ""), "reference 62.5 ps": (6.25e-11, "")}
+    keys = ("tplh_ns", "tphl_ns", "e_ls_fj", "e_total_fj", "pstat_nw")
+
+    def one(job):
+        (cell, mv), way = job
+        tmax, opt = ways[way]
+        r = I.simulate(cell, mv / 1000, OUT / "indep" / f"{cell}_{mv}" / way.replace(" ", "_"), BUILD, tmax,
+                       "magic", opt)
+        return r
+
+    jobs_ = sorted([(p, w) for p in INDEP_POINTS for w in ways], key=lambda j: not j[1].startswith("reference"))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        res = dict(zip(jobs_, ex.map(one, jobs_)))
+    rows = []
+    for p in INDEP_POINTS:
+        ref = res[(p, "reference 62.5 ps")]
+        for w in ways:
+            r = res[(p, w)]
+            d, key = _worst(ref, r, keys)
+            rows.append(dict(part="indep", point=f"{p[0]} tt {p[1]} mV", way=w, seconds=r["detail"]["seconds"],
+                             worst_pct=round(100 * d, 3), figure=key, agrees=r["works"] == ref["works"]))
+    return rows
+
+
+def part_lsresim(jobs: int) -> list[dict]:
+    from itera_guard.char import spice
+    from itera_guard.verify import ls_resim as R
+    net = spice.read_subckt(BUILD / "pex" / "LS_DIODE_X1" / "LS_DIODE_X1.pex.spice", "LS_DIODE_X1")
+    pts = sorted({(s, l) for s in R.CORNERS for l in (R.ls_nldm.LOADS[0], R.ls_nldm.LOADS[-1])} | {R.CAP_POINT})
+    leak = {0: 0.0, 1: 0.0}
+
+    def one(job):
+        (s, l), way = job
+        d = OUT / "lsresim" / way.replace(" ", "_")
+        real = spice.run
+
+        def patched(deck, run_dir, name):
+            if way != "ls_resim":     # the step used before issue 15: uniform 0.05 ns, no charge tolerance
+                deck = re.sub(r"^\.tran 0.2p (\S+) 0 \S+$", r".tran 0.2p \1 0 0.05n", deck, flags=re.M)
+                deck = deck.replace(" chgtol=1e-18 trtol=1", "")
+            return real(deck, run_dir, name)
+        t0 = time.monotonic()
+        spice.run = patched if way != "ls_resim" else real
+        try:
+            R.simulate_ls_arc(net, 0.40, s, l, leak, d)
+        finally:
+            spice.run = real
+        sub = d / f"A_Y_400mV_{s:g}_{l:g}"
+        return _meas((sub / "ls_arc_check.log").read_text()), time.monotonic() - t0
+
+    ways = ("ls_resim", "uniform 0.05 ns")
+    jobs_ = [(p, w) for p in pts for w in ways]
+    with ThreadPoolExecutor(max_workers=1) as ex:      # spice.run is swapped per job: one at a time
+        res = dict(zip(jobs_, ex.map(one, jobs_)))
+    rows = []
+    for p in pts:
+        ref = res[(p, "uniform 0.05 ns")][0]
+        for w in ways:
+            m, secs = res[(p, w)]
+            d, key = _worst(ref, m, LS_KEYS)
+            rows.append(dict(part="lsresim", point=f"LS_DIODE_X1 0.40 V slew {p[0]:g} ns load {p[1]:g} pF", way=w,
+                             seconds=round(secs, 1), worst_pct=round(100 * d, 3), figure=key, agrees=True))
+    return rows
+
+
+PARTS = {"bench": part_bench, "indep": part_indep, "lsresim": part_lsresim}
 
 
 def main(argv=None) -> int:
-    from itera_guard.char import spice
-    from itera_guard.shifters import bench, sweep
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--part", action="append", choices=sorted(PARTS))
     a = ap.parse_args(argv)
-    build = ROOT / "build"
-    out = build / "bench" / "steps"
-    load = bench.load_netlist(build / "pex" / "INV_X1" / "INV_X1.pex.spice")
-    V = variants()
-
-    def one(job):
-        (cell, k, mv), v = job
-        net = spice.read_subckt(build / "pex" / cell / f"{cell}.pex.spice", cell)
-        tmax, opt = V[v]
-        deck, *_ = bench._deck(net, load, sweep.CORNERS[k], mv / 1000, sweep.VDDH, sweep.TEMP, 10e-9, 10e-6,
-                               2 * 10e-9 + 1e-7, 1e-6, 3, 0.45e-6, tmax, opt)
-        deck = deck.replace("\n.end\n", "\n.option acct\n.end\n")
-        spice.run(deck, out / f"{cell}_{k}_{mv}" / v, "bench")
-
-    jobs = [(p, v) for p in POINTS for v in V]
-    jobs.sort(key=lambda j: j[1] != "reference_62.5ps")          # the long runs first
-    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        list(ex.map(one, jobs))
-    worst_all = {v: 0.0 for v in V if not v.startswith("reference")}
-    print(f"{'point':32s} {'variant':16s} {'s':>7s} {'points':>8s} {'worst':>8s} figure  rails")
-    for cell, k, mv in POINTS:
-        d = out / f"{cell}_{k}_{mv}"
-        ref = meas(d / "reference_62.5ps" / "bench.log")
-        for v in V:
-            g = meas(d / v / "bench.log")
-            worst, key = 0.0, ""
-            for name, x in ref.items():
-                if REPORTED.match(name) and name in g:
-                    r = abs(g[name] - x) / max(abs(x), 1e-30)
-                    if r > worst:
-                        worst, key = r, name
-            rails = all((ref[y] > 0.6) == (g[y] > 0.6) for y in ref if re.match(r"y\d+$", y))
-            if v in worst_all:
-                worst_all[v] = max(worst_all[v], worst)
-            print(f"{cell + ' ' + k + ' ' + str(mv) + ' mV':32s} {v:16s} {g['_s']:7.1f} {g['_n']:8d} "
-                  f"{100 * worst:7.3f}% {key:7s} {'same' if rails else 'DIFFER'}")
-    print("worst over the points: " + ", ".join(f"{v} {100 * w:.3f} %" for v, w in worst_all.items()))
+    rows = []
+    for p in a.part or PARTS:
+        rows += PARTS[p](a.jobs)
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "steps.json").write_text(json.dumps(rows, indent=1))
+    print(f"{'part':8s} {'point':44s} {'way':18s} {'s':>7s} {'worst':>8s} figure  agrees")
+    for r in rows:
+        print(f"{r['part']:8s} {r['point']:44s} {r['way']:18s} {r['seconds']:7.1f} {r['worst_pct']:7.3f}% "
+              f"{r['figure']:8s} {'yes' if r['agrees'] else 'NO'}")
+    for part in sorted({r["part"] for r in rows}):
+        for way in sorted({r["way"] for r in rows if r["part"] == part}):
+            sel = [r for r in rows if r["part"] == part and r["way"] == way]
+            print(f"{part} {way}: worst {max(r['worst_pct'] for r in sel):.3f} %, "
+                  f"{sum(r['seconds'] for r in sel):.0f} s over {len(sel)} points")
     return 0
 
 

@@ -231,6 +231,23 @@ def test_stale_names_each_changed_missing_or_extra_item():
     assert len(f) == 1 and "no digest of B.layout" in f[0]
 
 
+def test_netlist_digest_is_the_set_of_elements(tmp_path):
+    """Magic writes the same elements in another order (so with other names) from run to run: the digest
+    does not move; a value, a node or a model that changes does."""
+    a = tmp_path / "a.spice"
+    a.write_text("* x\n.subckt C A Y VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u\n"
+                 "+ ad=0.1p\nC0 A Y 0.16f\nC1 Y VDD 0.14f\n.ends\n")
+    b = tmp_path / "b.spice"
+    b.write_text("* other comment\n.subckt C A Y VDD VSS\nC0 Y VDD 0.14f\nX7 Y A VDD VDD sg13_lv_pmos w=0.3u "
+                 "l=0.13u ad=0.1p\nC1 A Y 0.16f\n.ends\n")
+    assert recheck.netlist_sha(a) == recheck.netlist_sha(b)
+    for old, new in (("0.16f", "0.161f"), ("Y A VDD", "Y VSS VDD"), ("sg13_lv_pmos", "sg13_lv_nmos"),
+                     ("ad=0.1p", "ad=0.2p"), (".subckt C A Y", ".subckt C Y A")):
+        c = tmp_path / "c.spice"
+        c.write_text(a.read_text().replace(old, new, 1))
+        assert recheck.netlist_sha(c) != recheck.netlist_sha(a), (old, new)
+
+
 def _build_copy(tmp_path):
     import shutil
     b = tmp_path / "build"
@@ -249,14 +266,17 @@ def _build_copy(tmp_path):
 @pytest.mark.slow
 @pytest.mark.parametrize("item", ["layout", "netlist", "load"])
 def test_a_changed_input_makes_the_committed_table_stale(tmp_path, item):
-    """The committed digests match the build; one byte more in a shifter's layout or netlist, or in the
-    load's netlist, is a stale fault naming that item (and nothing is re-simulated)."""
+    """The committed digests match the build; one byte more in a shifter's layout, or one element more
+    in its netlist or the load's, is a stale fault naming that item (and nothing is re-simulated)."""
     b = _build_copy(tmp_path)
     assert recheck.stale(recheck.read_digests(COMMITTED), recheck.digests(b, _shifters())) == [], \
         "reports/ls_sweep.csv is stale: run `make sweep` and commit"
     f = {"layout": b / "gds" / f"{LS}.gds", "netlist": b / "pex" / LS / f"{LS}.pex.spice",
          "load": b / "pex" / "INV_X1" / "INV_X1.pex.spice"}[item]
-    f.write_bytes(f.read_bytes() + b"\n")
+    if item == "layout":
+        f.write_bytes(f.read_bytes() + b"\0")
+    else:   # one coupling capacitor more
+        f.write_text(f.read_text().replace(".ends", "Cplanted a_1 a_2 0.01f\n.ends", 1))
     out = recheck.run(b, _shifters(), workers=1)
     name = {"layout": f"{LS}.layout", "netlist": f"{LS}.netlist", "load": "load.INV_X1.netlist"}[item]
     assert len(out["faults"]) == 1 and f"stale: {name} changed" in out["faults"][0] and not out["resim"]

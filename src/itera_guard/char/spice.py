@@ -18,7 +18,7 @@ from itera_guard import ROOT, cost
 from itera_guard.kit import kit_root, tool
 
 # our share: half the cores (at least two) run ngspice at once, machine-wide
-SLOTS = int(os.environ.get("IG_NGSPICE_SLOTS", str(max(2, (os.cpu_count() or 2) // 2))))
+SLOTS = int(os.environ.get("IG_NGSPICE_SLOTS", str(max(2, len(os.sched_getaffinity(0)) // 2))))
 SLOT_DIR = ROOT / "build" / "ngspice_slots"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")  # as the kit's .spiceinit
 

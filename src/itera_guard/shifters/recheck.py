@@ -2,7 +2,8 @@
 
 The full five-corner sweep (sweep.py) is `make sweep`: it writes reports/ls_sweep.csv with a block of
 digests (sha256) of what the sweep ran on: each shifter's layout (build/gds/<cell>.gds, written without
-timestamps) and extracted netlist (build/pex/<cell>/<cell>.pex.spice), the INV_X1 load's netlist, the
+timestamps) and extracted netlist (build/pex/<cell>/<cell>.pex.spice, as a set of elements: netlist_sha),
+the INV_X1 load's netlist, the
 bench (shifters/bench.py and the sweep's grid, corners, VddH and temperature) and the kit's model
 files the bench reads. The build (shifters stage, so CI) then
   * rebuilds the digests and fails on any that differs from the committed ones, or is missing or
@@ -38,6 +39,23 @@ def _sha(*paths) -> str:
     return h.hexdigest()
 
 
+def netlist_sha(path: Path) -> str:
+    """sha256 of an extracted netlist as a set of elements: comments dropped, continuation lines joined,
+    each element's own name dropped, the lines sorted. Magic writes the same elements in an order (and
+    so with names) that differs from run to run; every node, model, value and parameter counts."""
+    lines = []
+    for ln in Path(path).read_text().splitlines():
+        ln = ln.strip()
+        if not ln or ln.startswith("*"):
+            continue
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    canon = sorted(" ".join(ln.split()[1:]) if not ln.startswith(".") else ln for ln in lines)
+    return hashlib.sha256("\n".join(canon).encode()).hexdigest()
+
+
 def model_files() -> list[Path]:
     """The kit files the bench's MOSFETs come from: the corner library, its moslv includes, PSP OSDI."""
     from itera_guard.kit import kit_root
@@ -67,7 +85,7 @@ def digests(build_dir: Path, cells) -> dict[str, str]:
     missing = [str(p) for p in files.values() if not p.is_file()]
     if missing:
         raise sweep.SweepError(f"cannot digest the sweep's inputs: missing {missing} (run `make lib` first)")
-    out = {k: _sha(p) for k, p in files.items()}
+    out = {k: netlist_sha(p) if k.endswith(".netlist") else _sha(p) for k, p in files.items()}
     out["bench"] = bench_digest()
     out["models"] = _sha(*model_files())
     return out

@@ -14,6 +14,9 @@ and `LS_DIODE_NOTD_X1` (the same without its top diodes, the paper's comparison)
                  # route the block
     make test    # run every test and gate (runs `make lib` first)
     make bench   # benchmark, not a gate: generation seconds per cell on one core, widths vs targets
+    make bench-ci     # benchmark: CI's cost stage by stage, slowest tests, cost per cell, projection
+    make bench-steps  # benchmark: the shifter benches' time steps against finer references
+    make sweep   # after a change to a shifter, INV_X1, the bench or the models: the five-corner sweep
 
 `make lib` needs the kit (`PDK_ROOT`, default `/opt/pdk`) and the tools of the `chip` machine
 (KLayout, Magic, ngspice, iverilog, Yosys, OpenROAD/OpenSTA, OpenROAD-flow-scripts in `FLOW_HOME`,
