@@ -53,6 +53,24 @@ def _worst(ref: dict, got: dict, keys) -> tuple[float, str]:
     return w
 
 
+def _simulate(points, ways, one, jobs: int, ref: str) -> dict:
+    """{(point, way): one((point, way))}, the reference runs (the longest) started first."""
+    todo = sorted([(p, w) for p in points for w in ways], key=lambda j: j[1] != ref)
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return dict(zip(todo, ex.map(one, todo)))
+
+
+def _rows(part: str, points, ways, res: dict, ref: str, label, judge) -> list[dict]:
+    """One row per point and way; judge(reference result, result) -> (worst, figure, agrees, seconds)."""
+    rows = []
+    for p in points:
+        for w in ways:
+            d, key, agrees, secs = judge(res[(p, ref)], res[(p, w)])
+            rows.append(dict(part=part, point=label(p), way=w, seconds=round(secs, 1), worst_pct=round(100 * d, 3),
+                             figure=key, agrees=agrees))
+    return rows
+
+
 def part_bench(jobs: int) -> list[dict]:
     from itera_guard.char import spice
     from itera_guard.shifters import bench, sweep
@@ -73,19 +91,14 @@ def part_bench(jobs: int) -> list[dict]:
         cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
         return m, float(cpu.group(1)) if cpu else time.monotonic() - t0
 
-    jobs_ = sorted([(p, w) for p in BENCH_POINTS for w in ways], key=lambda j: not j[1].startswith("reference"))
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        res = dict(zip(jobs_, ex.map(one, jobs_)))
-    rows = []
-    for p in BENCH_POINTS:
-        ref = res[(p, "reference 62.5 ps")][0]
-        for w in ways:
-            m, secs = res[(p, w)]
-            d, key = _worst(ref, m, [k for k in ref if REPORTED.match(k)])
-            rails = all((ref[y] > 0.6) == (m[y] > 0.6) for y in ref if re.match(r"y\d+$", y))
-            rows.append(dict(part="bench", point=f"{p[0]} {p[1]} {p[2]} mV", way=w, seconds=round(secs, 1),
-                             worst_pct=round(100 * d, 3), figure=key, agrees=rails))
-    return rows
+    ref = "reference 62.5 ps"
+    res = _simulate(BENCH_POINTS, ways, one, jobs, ref)
+
+    def judge(r, g):
+        d, key = _worst(r[0], g[0], [k for k in r[0] if REPORTED.match(k)])
+        rails = all((r[0][y] > 0.6) == (g[0][y] > 0.6) for y in r[0] if re.match(r"y\d+$", y))
+        return d, key, rails, g[1]
+    return _rows("bench", BENCH_POINTS, ways, res, ref, lambda p: f"{p[0]} {p[1]} {p[2]} mV", judge)
 
 
 def part_indep(jobs: int) -> list[dict]:
@@ -100,18 +113,13 @@ def part_indep(jobs: int) -> list[dict]:
                        "magic", opt)
         return r
 
-    jobs_ = sorted([(p, w) for p in INDEP_POINTS for w in ways], key=lambda j: not j[1].startswith("reference"))
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        res = dict(zip(jobs_, ex.map(one, jobs_)))
-    rows = []
-    for p in INDEP_POINTS:
-        ref = res[(p, "reference 62.5 ps")]
-        for w in ways:
-            r = res[(p, w)]
-            d, key = _worst(ref, r, keys)
-            rows.append(dict(part="indep", point=f"{p[0]} tt {p[1]} mV", way=w, seconds=r["detail"]["seconds"],
-                             worst_pct=round(100 * d, 3), figure=key, agrees=r["works"] == ref["works"]))
-    return rows
+    ref = "reference 62.5 ps"
+    res = _simulate(INDEP_POINTS, ways, one, jobs, ref)
+
+    def judge(r, g):
+        d, key = _worst(r, g, keys)
+        return d, key, r["works"] == g["works"], g["detail"]["seconds"]
+    return _rows("indep", INDEP_POINTS, ways, res, ref, lambda p: f"{p[0]} tt {p[1]} mV", judge)
 
 
 def part_lsresim(jobs: int) -> list[dict]:
@@ -140,19 +148,14 @@ def part_lsresim(jobs: int) -> list[dict]:
         sub = d / f"A_Y_400mV_{s:g}_{l:g}"
         return _meas((sub / "ls_arc_check.log").read_text()), time.monotonic() - t0
 
-    ways = ("ls_resim", "uniform 0.05 ns")
-    jobs_ = [(p, w) for p in pts for w in ways]
-    with ThreadPoolExecutor(max_workers=1) as ex:      # spice.run is swapped per job: one at a time
-        res = dict(zip(jobs_, ex.map(one, jobs_)))
-    rows = []
-    for p in pts:
-        ref = res[(p, "uniform 0.05 ns")][0]
-        for w in ways:
-            m, secs = res[(p, w)]
-            d, key = _worst(ref, m, LS_KEYS)
-            rows.append(dict(part="lsresim", point=f"LS_DIODE_X1 0.40 V slew {p[0]:g} ns load {p[1]:g} pF", way=w,
-                             seconds=round(secs, 1), worst_pct=round(100 * d, 3), figure=key, agrees=True))
-    return rows
+    ways, ref = ("ls_resim", "uniform 0.05 ns"), "uniform 0.05 ns"
+    res = _simulate(pts, ways, one, 1, ref)         # spice.run is swapped per job: one at a time
+
+    def judge(r, g):
+        d, key = _worst(r[0], g[0], LS_KEYS)
+        return d, key, True, g[1]
+    return _rows("lsresim", pts, ways, res, ref, lambda p: f"LS_DIODE_X1 0.40 V slew {p[0]:g} ns load {p[1]:g} pF",
+                 judge)
 
 
 PARTS = {"bench": part_bench, "indep": part_indep, "lsresim": part_lsresim}

@@ -33,7 +33,7 @@ def block(kit, worker_dir):
     """The build's run of the block (`make lib`, stage block: build/flow, on build/gds and build/lib),
     read as it is: the flow and its gates are not run again here. What a test re-runs (STA, which writes
     its reports next to the platform it reads) or damages goes to this worker's folder: a copy of
-    build/flow's platform, verdict and STA reports; the routed results are read in place."""
+    build/flow's platform, LVS source netlists, verdict and STA reports; the routed results are read in place."""
     src = ROOT / "build" / "flow"
     vf = src / "verdict.json"
     if not vf.is_file():
@@ -43,6 +43,7 @@ def block(kit, worker_dir):
     if flow.exists():
         shutil.rmtree(flow)
     shutil.copytree(src / "platform", flow / "platform")
+    shutil.copytree(src / "lvs_src", flow / "lvs_src")
     for f in ("verdict.json", "sta.txt", "sta_path_max.txt", "sta_path_min.txt"):
         shutil.copy(src / f, flow)
     work = Path(v["run"])

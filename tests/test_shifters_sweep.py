@@ -232,13 +232,13 @@ def test_stale_names_each_changed_missing_or_extra_item():
 
 
 def test_netlist_digest_is_the_set_of_elements(tmp_path):
-    """Magic writes the same elements in another order (so with other names) from run to run: the digest
-    does not move; a value, a node or a model that changes does."""
+    """Magic writes the same elements in another order (so with other names, a capacitor's nodes either
+    way round) from run to run: the digest does not move; a value, a node or a model that changes does."""
     a = tmp_path / "a.spice"
     a.write_text("* x\n.subckt C A Y VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u\n"
                  "+ ad=0.1p\nC0 A Y 0.16f\nC1 Y VDD 0.14f\n.ends\n")
     b = tmp_path / "b.spice"
-    b.write_text("* other comment\n.subckt C A Y VDD VSS\nC0 Y VDD 0.14f\nX7 Y A VDD VDD sg13_lv_pmos w=0.3u "
+    b.write_text("* other comment\n.subckt C A Y VDD VSS\nC0 VDD Y 0.14f\nX7 Y A VDD VDD sg13_lv_pmos w=0.3u "
                  "l=0.13u ad=0.1p\nC1 A Y 0.16f\n.ends\n")
     assert recheck.netlist_sha(a) == recheck.netlist_sha(b)
     for old, new in (("0.16f", "0.161f"), ("Y A VDD", "Y VSS VDD"), ("sg13_lv_pmos", "sg13_lv_nmos"),

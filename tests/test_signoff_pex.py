@@ -156,3 +156,15 @@ def test_continuation_lines_are_joined(tmp_path):
     f.write_text(".subckt INV_X1 VSS VDD\n+ Y A\nC0 Y VSS 1f\nR0 Y Y.t0 2\n.ends\n")
     pins, counts = read_netlist(f, "INV_X1")
     assert pins == ["VSS", "VDD", "Y", "A"] and counts == {"X": 0, "R": 1, "C": 1}
+
+
+def test_capacitor_order_is_fixed():
+    """The same capacitors in another order (so under other names, a capacitor's nodes either way round)
+    give the same netlist text; every node pair and value stays, nothing but C lines moves."""
+    from itera_guard.signoff.pex import canonical_caps
+    a = ".subckt X A Y VDD\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\nC0 A Y 0.16f\nC1 Y VDD 0.14f\n.ends"
+    b = ".subckt X A Y VDD\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\nC0 VDD Y 0.14f\nC1 A Y 0.16f\n.ends"
+    assert canonical_caps(a) == canonical_caps(b)
+    assert canonical_caps(a).splitlines()[2:4] == ["C0 A Y 0.16f", "C1 VDD Y 0.14f"]
+    assert canonical_caps(a).splitlines()[1] == "X0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u"
+    assert canonical_caps(a.replace("0.16f", "0.17f")) != canonical_caps(b)

@@ -41,8 +41,9 @@ def _sha(*paths) -> str:
 
 def netlist_sha(path: Path) -> str:
     """sha256 of an extracted netlist as a set of elements: comments dropped, continuation lines joined,
-    each element's own name dropped, the lines sorted. Magic writes the same elements in an order (and
-    so with names) that differs from run to run; every node, model, value and parameter counts."""
+    each element's own name dropped, a capacitor's two nodes sorted, the lines sorted. Magic writes the
+    same elements in an order (and so with names, and a capacitor's nodes either way round) that differs
+    from run to run; every node, model, value and parameter counts."""
     lines = []
     for ln in Path(path).read_text().splitlines():
         ln = ln.strip()
@@ -52,7 +53,12 @@ def netlist_sha(path: Path) -> str:
             lines[-1] += " " + ln[1:].strip()
         else:
             lines.append(ln)
-    canon = sorted(" ".join(ln.split()[1:]) if not ln.startswith(".") else ln for ln in lines)
+    def elem(ln):
+        t = ln.split()
+        if ln[:1] in "Cc" and len(t) >= 4:      # a capacitor's two nodes either way round
+            t[1:3] = sorted(t[1:3])
+        return " ".join(t[1:])
+    canon = sorted(elem(ln) if not ln.startswith(".") else ln for ln in lines)
     return hashlib.sha256("\n".join(canon).encode()).hexdigest()
 
 

@@ -249,6 +249,21 @@ def cdl_pins(cdl, cell: str) -> list[str]:
     raise PexError(f"{cdl}: no .SUBCKT {cell}")
 
 
+def canonical_caps(text: str) -> str:
+    """Magic's netlist with its capacitor lines in one fixed order: Magic writes the same capacitors in
+    an order (so under names) that differs from run to run, and the simulations' last digits follow the
+    order, with a capacitor's two nodes either way round (so under names), and the simulations' last
+    digits follow the order. Each capacitor keeps its two nodes (written in sorted order) and its value;
+    the lines are sorted by them and named C0, C1, ... in that order, in the places the capacitor lines
+    held. Nothing else is touched."""
+    lines = text.split("\n")
+    at = [i for i, ln in enumerate(lines) if ln[:1] in "Cc" and len(ln.split()) >= 4]
+    caps = sorted(sorted(lines[i].split()[1:3]) + lines[i].split()[3:] for i in at)
+    for k, (i, rest) in enumerate(zip(at, caps)):
+        lines[i] = " ".join([f"C{k}", *rest])
+    return "\n".join(lines)
+
+
 def extract(gds, cell: str, run_dir, expected_pins: list[str] | None = None,
             only_cell: bool = False, expected_devices: int | None = None) -> PexResult:
     """Extract `cell` of `gds` into <run_dir>/<cell>.pex.spice: Magic C-only, every coupling, no R;
@@ -274,7 +289,7 @@ def extract(gds, cell: str, run_dir, expected_pins: list[str] | None = None,
     if errors:
         raise PexError(f"{out}: magic reported {errors[0]!r} (see {run_dir}/c.out)")
     pins, counts = read_netlist(raw, cell)
-    out.write_text(claim_line(MAGIC_CLAIM) + "\n" + raw.read_text())
+    out.write_text(claim_line(MAGIC_CLAIM) + "\n" + canonical_caps(raw.read_text()))
     if expected_pins is not None and sorted(pins) != sorted(expected_pins):
         miss = sorted(set(expected_pins) - set(pins))
         extra = sorted(set(pins) - set(expected_pins))

@@ -61,6 +61,36 @@ none is replaced.
   XOR2_X1 + FA_X1 (the single-output cells are linear, not a complete basis; FA_X1 has two outputs),
   so the block's Verilog instantiates each cell by name, and the flow counts them from that file.
 
+## What CI costs (issue 15)
+
+`make bench-ci` (bench/ci_budget.py; a benchmark, not a test) runs each build stage from a fresh `build/`
+and then the tests, and prints wall and CPU seconds per stage (CPU of the process tree, and of every
+tool run attributed to a cell: `itera_guard.cost`, the ledger the tool runners write when `IG_COST_LOG`
+is set), the 20 slowest tests, each cell's tool time and a projection to 30 row cells, 4 shifters and
+3 corners (bench/budget.yaml: targets, and how each stage grows).
+
+| run (`make bench-ci`) | commit | build + tests wall | CPU (core-min) | sweep stage | tests |
+|---|---|---:|---:|---:|---:|
+| before, 8 cores (other jobs on the machine during the stages after `shifters`) | 8f9d30e (a4b706c + the ledger) | 63.8 min | 316.1 | 1061 s | 1274 s |
+| after, 8 cores (2 tests failed there; fixed in the next commit) | f5f588c | 19.7 min | 92.1 | 76 s | 296 s |
+| after, 2 cores (`taskset -c 0,1 make bench-ci JOBS=2`) | BENCH2_COMMIT | BENCH2_WALL | BENCH2_CPU | BENCH2_SHIFTERS | BENCH2_TESTS |
+
+What moved the figures:
+- ngspice's truncation-error control. Its default charge tolerance (1e-14 C) is ~10x a node's whole
+  swing here, so it never acted and the largest step alone placed every time point. With `chgtol`
+  1e-18 C the control places them (dense on the edges, sparse in the 10 us holds): the conversion bench
+  takes ~1/7 of the CPU and is closer to a 62.5 ps uniform-step reference than the old 0.25 ns uniform
+  step was; the same for the sweep's independent check, the level-shifter NLDM (one run per input
+  transition instead of two, the second with 0.25 ns breakpoints) and its re-simulation bench
+  (`make bench-steps` prints each against its reference).
+- The five-corner sweep moved to `make sweep` (digests; the build re-simulates a fixed list of its rows).
+- The tests read the build's block run, signoff verdicts and Monte Carlo batch instead of running them
+  again; module fixtures that rebuild (the template's layout rebuild, the shifters' checks) run on one
+  worker.
+- Not done: shared start-up of the kit DRC runs (the tests' DRC runs are ~4 % of the test CPU), and
+  the row cells' characterisation and its re-simulation (FA_X1 alone 27.5 core-min a corner at f5f588c): a
+  coarser step there moved the fastest-edge energies by 1.5-3 %, so they stay as they were.
+
 ## Which generator makes which cell, and why
 
 | cell | generator | why |

@@ -113,20 +113,20 @@ The digests of reports/ls_sweep.csv match this build's shifters, load, bench and
 
 | cell | corner | VddL mV | works (committed / now) | tpLH ns | tpHL ns | E shifter fJ |
 |---|---|---|---|---|---|---|
-| LS_DIODE_NOTD_X1 | tt | 600 | 1 / 1 | 86.68 / 86.68 | 71.64 / 71.64 | 1532 / 1532 |
+| LS_DIODE_NOTD_X1 | tt | 600 | 1 / 1 | 86.67 / 86.67 | 71.62 / 71.62 | 1532 / 1532 |
 | LS_DIODE_NOTD_X1 | tt | 550 | 0 / 0 | - / - | - / - | - / - |
 | LS_DIODE_NOTD_X1 | ss | 600 | 0 / 0 | - / - | - / - | - / - |
-| LS_DIODE_NOTD_X1 | ff | 500 | 1 / 1 | 92.22 / 92.21 | 86.73 / 86.73 | 1863 / 1863 |
+| LS_DIODE_NOTD_X1 | ff | 500 | 1 / 1 | 92.21 / 92.21 | 86.74 / 86.74 | 1863 / 1863 |
 | LS_DIODE_NOTD_X1 | ff | 450 | 0 / 0 | - / - | - / - | - / - |
-| LS_DIODE_NOTD_X1 | sf | 600 | 1 / 1 | 142.5 / 142.5 | 122 / 122 | 2640 / 2640 |
+| LS_DIODE_NOTD_X1 | sf | 600 | 1 / 1 | 142.5 / 142.5 | 122 / 121.9 | 2640 / 2640 |
 | LS_DIODE_NOTD_X1 | sf | 550 | 0 / 0 | - / - | - / - | - / - |
-| LS_DIODE_NOTD_X1 | fs | 600 | 1 / 1 | 92.2 / 92.21 | 72.05 / 72.05 | 1412 / 1412 |
+| LS_DIODE_NOTD_X1 | fs | 600 | 1 / 1 | 92.21 / 92.21 | 72.04 / 72.04 | 1411 / 1411 |
 | LS_DIODE_NOTD_X1 | fs | 550 | 0 / 0 | - / - | - / - | - / - |
 | LS_DIODE_NOTD_X1 | tt | 300 | 0 / 0 | - / - | - / - | - / - |
 | LS_DIODE_X1 | tt | 300 | 1 / 1 | 94.45 / 94.45 | 173.8 / 173.8 | 38.38 / 38.38 |
 | LS_DIODE_X1 | tt | 250 | 0 / 0 | - / - | - / - | - / - |
 | LS_DIODE_X1 | ss | 600 | 0 / 0 | - / - | - / - | - / - |
-| LS_DIODE_X1 | ff | 200 | 1 / 1 | 162.2 / 162.2 | 263.1 / 263.2 | 125.9 / 125.9 |
+| LS_DIODE_X1 | ff | 200 | 1 / 1 | 162.2 / 162.2 | 263.2 / 263.2 | 125.9 / 125.9 |
 | LS_DIODE_X1 | ff | 150 | 0 / 0 | - / - | - / - | - / - |
 | LS_DIODE_X1 | sf | 300 | 1 / 1 | 159.8 / 159.8 | 141.9 / 141.9 | 59.47 / 59.47 |
 | LS_DIODE_X1 | sf | 250 | 0 / 0 | - / - | - / - | - / - |
@@ -143,8 +143,8 @@ Independent check of the sweep on the sweep's own netlists (Magic) (waveforms + 
 | LS_DIODE_NOTD_X1 | 400 | works | no | no |  |
 | LS_DIODE_NOTD_X1 | 550 | works | no | no |  |
 | LS_DIODE_NOTD_X1 | 600 | works | yes | yes |  |
-| | | tplh_ns | 86.68 | 86.73 | -0.06 % |
-| | | tphl_ns | 71.64 | 71.75 | -0.16 % |
+| | | tplh_ns | 86.67 | 86.73 | -0.07 % |
+| | | tphl_ns | 71.62 | 71.75 | -0.19 % |
 | | | e_ls_fj | 1532 | 1534 | -0.13 % |
 | | | e_total_fj | 1539 | 1541 | -0.13 % |
 | | | pstat_nw | 0.4512 | 0.4512 | +0.00 % |
@@ -156,10 +156,10 @@ Independent check of the sweep on the sweep's own netlists (Magic) (waveforms + 
 | | | e_total_fj | 103.6 | 103.6 | -0.02 % |
 | | | pstat_nw | 0.6168 | 0.6167 | +0.00 % |
 | LS_DIODE_X1 | 400 | works | yes | yes |  |
-| | | tplh_ns | 19.38 | 19.37 | +0.02 % |
-| | | tphl_ns | 117.2 | 117.2 | +0.02 % |
+| | | tplh_ns | 19.38 | 19.37 | +0.03 % |
+| | | tphl_ns | 117.2 | 117.2 | +0.03 % |
 | | | e_ls_fj | 33.19 | 33.18 | +0.02 % |
-| | | e_total_fj | 77.4 | 77.39 | +0.02 % |
+| | | e_total_fj | 77.4 | 77.38 | +0.03 % |
 | | | pstat_nw | 0.622 | 0.622 | +0.00 % |
 
 Independent check of the sweep on the second extraction (klayout-pex 2.5D) (waveforms + numpy, tt 27 C; limits tplh_ns not judged, tphl_ns not judged, e_ls_fj not judged, e_total_fj not judged, pstat_nw 5 %; points within 100 mV of the sweep's lowest working VddL not judged; tech/extraction.yaml for klayout-pex): PASS
@@ -170,15 +170,15 @@ Independent check of the sweep on the second extraction (klayout-pex 2.5D) (wave
 | LS_DIODE_NOTD_X1 | 400 | works | no | no |  |
 | LS_DIODE_NOTD_X1 | 550 | works | no | yes | DIFFERS |
 | | | tplh_ns | - | 153.8 |  |
-| | | tphl_ns | - | 118.2 |  |
+| | | tphl_ns | - | 118.1 |  |
 | | | e_ls_fj | - | 2390 |  |
 | | | e_total_fj | - | 2396 |  |
 | | | pstat_nw | - | 0.4417 |  |
 | LS_DIODE_NOTD_X1 | 600 | works | yes | yes |  |
-| | | tplh_ns | 86.68 | 61.37 | +41.23 % |
-| | | tphl_ns | 71.64 | 50.66 | +41.42 % |
-| | | e_ls_fj | 1532 | 1045 | +46.62 % |
-| | | e_total_fj | 1539 | 1051 | +46.48 % |
+| | | tplh_ns | 86.67 | 61.37 | +41.23 % |
+| | | tphl_ns | 71.62 | 50.66 | +41.37 % |
+| | | e_ls_fj | 1532 | 1045 | +46.61 % |
+| | | e_total_fj | 1539 | 1051 | +46.46 % |
 | | | pstat_nw | 0.4512 | 0.45 | +0.27 % |
 | LS_DIODE_X1 | 250 | works | no | yes | DIFFERS |
 | | | tplh_ns | - | 271.3 |  |
@@ -194,9 +194,9 @@ Independent check of the sweep on the second extraction (klayout-pex 2.5D) (wave
 | | | pstat_nw | 0.6168 | 0.6144 | +0.39 % |
 | LS_DIODE_X1 | 400 | works | yes | yes |  |
 | | | tplh_ns | 19.38 | 18.37 | +5.49 % |
-| | | tphl_ns | 117.2 | 84.45 | +38.83 % |
-| | | e_ls_fj | 33.19 | 24.39 | +36.10 % |
-| | | e_total_fj | 77.4 | 63.46 | +21.97 % |
+| | | tphl_ns | 117.2 | 84.45 | +38.85 % |
+| | | e_ls_fj | 33.19 | 24.39 | +36.11 % |
+| | | e_total_fj | 77.4 | 63.46 | +21.96 % |
 | | | pstat_nw | 0.622 | 0.6196 | +0.38 % |
 
 
