@@ -166,6 +166,8 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--part", action="append", choices=sorted(PARTS))
     a = ap.parse_args(argv)
+    # as many ngspice slots as jobs (char/spice.py reads it on import): a run's seconds hold no waiting
+    os.environ["IG_NGSPICE_SLOTS"] = str(a.jobs)
     rows = []
     for p in a.part or PARTS:
         rows += PARTS[p](a.jobs)

@@ -19,7 +19,10 @@ Conventions (also written into the Liberty header by itera_guard.views.liberty.l
     edge got fewer than MIN_EDGE_SAMPLES time points in its 20-80 % span runs again with breakpoints
     over that edge (EDGE_POINTS per transition; one PWL source driving a resistor, its vector altered
     per load). Before issue 15 a second run of every load stepped every 0.25 ns by breakpoints from
-    each input edge to the end of its output edge (~106 000 time points a slew against ~28 000).
+    each input edge to the end of its output edge; against those tables (lib/ig13_ls_*.lib at a4b706c)
+    every delay, transition and energy entry of the three files moved by at most 0.5 % (the 0.60 V
+    file's rising edge), the pin capacitances by at most 0.32 %; the lslib stage's CPU fell from 34.7 to
+    12.4 core-minutes (`make bench-ci` at 8f9d30e and f5f588c).
   * internal energy (pJ) per output edge, over the half period from the edge start (ENERGY WINDOW):
     E = E_VddH + E_VddL - P_leak(state after the edge) * window - E_load, where E_Vx = Vx * charge
     drawn from supply Vx, P_leak the DC leakage (both supplies) of the state the edge ends in, and

@@ -40,11 +40,11 @@ ENERGY_PERIODS = 2
 # the holds) once its charge tolerance is below these femtofarad nodes' charge (the default chgtol,
 # 1e-14 C, is ~10x a node's whole swing, so the control never acted and the largest step set every
 # point); MAX_STEP bounds the step where the control sees no charge move (a slow contention current).
-# bench/step_check.py (`make bench-steps`) compares this with a uniform 62.5 ps step (~378 000
-# time points) at 8 points of both shifters: every figure within 0.4 % of it at ~1/8 of the old cost;
-# the uniform 0.25 ns step used before (94 573 points) was up to 5.4 % off it (LS_DIODE_NOTD_X1's load
-# energy at tt 600 mV). tests/test_shifters_sweep.py holds the figures within STEP_TOL of a run with
-# every step limit halved.
+# bench/step_check.py (`make bench-steps`, run at f11f000) compares this with a uniform 62.5 ps step
+# (~378 000 time points) at four points of both shifters: every reported figure within 0.35 % of it,
+# in 27 s of ngspice for the four against 182 s for the uniform 0.25 ns step used before (94 573
+# points), which was up to 5.4 % off it (LS_DIODE_NOTD_X1's load energy at tt 600 mV).
+# tests/test_shifters_sweep.py holds the figures within STEP_TOL of a run with every limit halved.
 MAX_STEP = 2.5e-9
 STEP_OPTIONS = ".option chgtol=1e-18 trtol=0.5"
 STEP_TOL = 0.005

@@ -38,8 +38,9 @@ RAMP_POINTS = 50          # PWL segments per input ramp
 TMAX = 0.5                # ns: largest time step; the deck's charge tolerance (chgtol 1e-18 C, trtol 1)
                           # lets ngspice's truncation-error control place the points (dense on the
                           # edges). Against the uniform 0.05 ns step used before issue 15 (itself within
-                          # 1 % of a 0.02 ns step) at the 64 points of tests/test_ls_liberty.py's
-                          # bench: every figure within 0.3 %, ~5 s of one core a point against ~26 s
+                          # 1 % of a 0.02 ns step) at the 0.40 V file's four corner points and its
+                          # capacitance point (`make bench-steps` at f11f000): every figure within
+                          # 0.25 %, 29 s for the five against 158 s
 SETTLE_TOL = 0.01         # Y within 1 % of VddH of its rail at the measured edges' starts and at the end
 POINTS = tuple((s, l) for s in ls_nldm.SLEWS for l in ls_nldm.LOADS)
 CAP_POINT = (ls_nldm.SLEWS[ls_nldm.CAP_POINT[0]], ls_nldm.LOADS[ls_nldm.CAP_POINT[1]])

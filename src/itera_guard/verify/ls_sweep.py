@@ -28,10 +28,11 @@ Bench (one ngspice run per point, folder build/shifters/indep/<source>/<cell>/<m
     ngspice's truncation-error control places the time points, dense on the edges, sparse in the holds
     (its default charge tolerance, 1e-14 C, is ~10x a node's whole swing here, so without it the
     control never acts and TMAX alone sets the accuracy). Measured against a uniform 62.5 ps step
-    (~424 000 points) on the Magic netlists at LS_DIODE_X1 400 and 600 mV and LS_DIODE_NOTD_X1 600 mV:
-    every figure within 0.16 %, in ~15 s of one core a point; the uniform 0.25 ns step used before
-    issue 15 was within 0.34 % there at ~10x the cost. The sweep's bench steps differently (largest
-    step 2.5 ns, trtol 0.5: shifters/bench.py).
+    (~424 000 points) on the Magic netlists at LS_DIODE_X1 400 and 600 mV and LS_DIODE_NOTD_X1 600 mV
+    (`bench/step_check.py --part indep`, the tree of the commit after f11f000): every figure within
+    0.16 %, 49 s of ngspice for the three; the uniform 0.25 ns step used before issue 15 was within
+    0.34 % there in 165 s. The sweep's bench steps differently (largest step 2.5 ns, trtol 0.5:
+    shifters/bench.py).
 
 "Works" (every check is a sample of Y, linearly interpolated, against 10 % of the rails):
   * Y <= 0.1 VddH at the end of the A = 0 hold (settled A = 0 before the first edge);

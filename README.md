@@ -78,11 +78,16 @@ is set), the 20 slowest tests, each cell's tool time and a projection to 30 row 
 What moved the figures:
 - ngspice's truncation-error control. Its default charge tolerance (1e-14 C) is ~10x a node's whole
   swing here, so it never acted and the largest step alone placed every time point. With `chgtol`
-  1e-18 C the control places them (dense on the edges, sparse in the 10 us holds): the conversion bench
-  takes ~1/7 of the CPU and is closer to a 62.5 ps uniform-step reference than the old 0.25 ns uniform
-  step was; the same for the sweep's independent check, the level-shifter NLDM (one run per input
-  transition instead of two, the second with 0.25 ns breakpoints) and its re-simulation bench
-  (`make bench-steps` prints each against its reference).
+  1e-18 C the control places them (dense on the edges, sparse in the 10 us holds). `make bench-steps`
+  (at f11f000) against uniform-step references: the conversion bench within 0.35 % of a 62.5 ps step at
+  1/7 of the old 0.25 ns step's CPU (27 s against 182 s at four points), which was up to 5.4 % off; the
+  level-shifter Liberty's re-simulation bench within 0.25 % of its old 0.05 ns step at 1/5 of its CPU.
+  The sweep's independent check within 0.16 % of a 62.5 ps step at 0.3 of its old step's CPU. The level-shifter NLDM runs once per input transition
+  (before: twice, the second with 0.25 ns breakpoints); its tables moved by at most 0.5 %.
+- The cost of a cell after these (`make bench-ci` at f5f588c, 8 cores): a row cell's tool runs 10.9
+  core-minutes on average (FA_X1 27.5 in characterisation and its re-simulation alone, INV_X1 and
+  XOR2_X1 a few), a shifter's 14.9 (its sweep rows, acceptance points, independent check, Liberty
+  files and tests).
 - The five-corner sweep moved to `make sweep` (digests; the build re-simulates a fixed list of its rows).
 - The tests read the build's block run, signoff verdicts and Monte Carlo batch instead of running them
   again; module fixtures that rebuild (the template's layout rebuild, the shifters' checks) run on one
