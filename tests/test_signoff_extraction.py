@@ -9,6 +9,7 @@ and every kit cell of the comparison passed."""
 from __future__ import annotations
 
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -202,7 +203,9 @@ def test_unreadable_netlist_fails_with_its_name(tmp_path, damage):
     elif damage == "truncated":
         f.write_text(text[: text.index(".ENDS")])
     elif damage == "garbled":
-        f.write_text(text.replace("Cext_1 ", "Qext_1 ", 1))
+        garbled = re.sub(r"^C(\w*) ", r"Q\1 ", text, count=1, flags=re.M)   # a capacitor line no reader knows
+        assert garbled != text
+        f.write_text(garbled)
     r = netcmp.compare(ref, f, "XOR2_X1")
     assert not r["pass"] and any(str(f) in x for x in r["faults"]), r["faults"]
 
@@ -252,3 +255,22 @@ def test_pairing_that_does_not_settle_is_a_fault(tmp_path, monkeypatch):
     monkeypatch.setattr(netcmp, "ROUNDS", 1)
     r = gate(tmp_path, BASE, netcmp.load_spec())
     assert not r["pass"] and "did not settle in 1 rounds" in r["faults"][0], r["faults"]
+
+
+def test_kpex_internal_nets_numbered_in_one_order(tmp_path):
+    """kpex numbers the same internal nets differently from run to run: the same circuit under two
+    numberings gives one text; a changed connection gives another."""
+    from itera_guard.signoff.kpex import canonical_nets
+    body = (".subckt C A Y VDD VSS\nXk0 kn_{p} A VDD VDD sg13_lv_pmos w=1e-06 l=1.3e-07\n"
+            "Xk1 kn_{p} A VSS VSS sg13_lv_nmos w=5e-07 l=1.3e-07\nXk2 Y kn_{p} VDD VDD sg13_lv_pmos w=1e-06 l=1.3e-07\n"
+            "Xk3 Y kn_{p} kn_{q} VSS sg13_lv_nmos w=5e-07 l=1.3e-07\nXk4 kn_{q} A VSS VSS sg13_lv_nmos w=5e-07 l=1.3e-07\n"
+            "C0 kn_{p} Y 2e-16\nC1 kn_{q} VSS 1e-16\n.ends\n")
+    texts = []
+    for p, q in ((3, 5), (5, 3)):
+        f = tmp_path / f"n{p}.spice"
+        f.write_text(body.format(p=p, q=q))
+        texts.append(canonical_nets(f.read_text(), f, "C"))
+    assert texts[0] == texts[1] and "kn_3" not in texts[0] and "kn_5" not in texts[0]
+    f = tmp_path / "other.spice"
+    f.write_text(body.format(p=3, q=5).replace("Xk4 kn_5 A VSS", "Xk4 kn_5 Y VSS"))
+    assert canonical_nets(f.read_text(), f, "C") != texts[0]

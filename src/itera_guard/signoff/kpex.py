@@ -62,6 +62,41 @@ def _clean(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def canonical_nets(text: str, path: Path, cell: str, rounds: int = 16) -> str:
+    """kpex's netlist with its internal nets (kn_<n>) numbered in one fixed order: kpex numbers the same
+    nets differently from run to run, and the simulations' last digits follow the numbering. Each net
+    gets a colour from its connections alone (pins by name; then, round by round, the colours of the
+    devices it touches, their models and sizes, and its capacitors' far nets and values: colour
+    refinement), the internal nets are numbered in the order of their colours (their old number breaks
+    a tie between nets that nothing tells apart), and the capacitor lines take one fixed order
+    (pex.canonical_caps). Connectivity and values are untouched."""
+    import hashlib
+
+    from .netcmp import read
+    from .pex import canonical_caps
+    nl = read(path, cell)
+
+    def h(x) -> str:
+        return hashlib.sha1(repr(x).encode()).hexdigest()
+
+    col = {n: h(("pin", n) if n in nl.pins else ("int",)) for n in nl.nets()}
+    for _ in range(rounds):
+        inc = {n: [] for n in col}
+        for d in nl.devices:
+            sig = (d.model, d.w_nm, d.l_nm, col[d.g], col[d.b], tuple(sorted((col[d.s], col[d.d]))))
+            for role, n in (("g", d.g), ("b", d.b), ("sd", d.s), ("sd", d.d)):
+                inc[n].append((role, sig))
+        for k, v in nl.caps.items():
+            a, b = sorted(k)
+            inc[a].append(("c", col[b], round(v * 1e21)))
+            inc[b].append(("c", col[a], round(v * 1e21)))
+        col = {n: h((col[n], sorted(inc[n]))) for n in col}
+    internal = sorted((n for n in col if re.fullmatch(r"kn_\d+", n)), key=lambda n: (col[n], int(n[3:])))
+    new = {n: f"kn_{i}" for i, n in enumerate(internal)}
+    text = re.sub(r"\bkn_\d+\b", lambda m: new.get(m.group(0), m.group(0)), text)
+    return canonical_caps(text)
+
+
 def extract_kpex(gds, cell: str, run_dir, cdl, expected_pins: list[str] | None = None,
                  only_cell: bool = False, expected_devices: int | None = None) -> PexResult:
     """Extract `cell` of `gds` with kpex 2.5D (C only) into <run_dir>/<cell>.kpex.spice.
@@ -102,6 +137,7 @@ def extract_kpex(gds, cell: str, run_dir, cdl, expected_pins: list[str] | None =
     except PexError as e:
         raise PexError(f"{raw}: {e}") from None
     out.write_text(claim_line(KPEX_CLAIM) + "\n" + body)
+    out.write_text(canonical_nets(out.read_text(), out, cell))
     pins, counts = read_netlist(out, cell)
     if expected_pins is not None and sorted(pins) != sorted(expected_pins):
         raise PexError(f"{out}: pins {pins} differ from the schematic {list(expected_pins)}")

@@ -15,4 +15,6 @@ with the measured figure.
 | LS_DIODE_X1 energy per transition at 300 mV tt (shifter alone) | <= 10 fJ | 38.38 fJ | 96 % of it is VddH energy (the acceptance point tt_claim_0.30, 25 C: 37.3 of 38.7 fJ, build/shifters/verdict.json): the 1.2 V latch and output inverter carry a crowbar current for as long as the slow sub-threshold pull-down (tpHL 174 ns) fights the pull-up; the paper's 5.2 fJ (at 0.2 V) leans on FDSOI back-gate bias, which shortens that fight. |
 | LS_DIODE_X1 delay at 300 mV tt (both edges) | <= 30 ns | tpLH 94.45 / tpHL 173.8 ns | both edges are set by the sub-threshold current of the VddL input inverters and the 1 um long pull-downs (M1/M2) at 300 mV, now against the latch nodes' coupling capacitance too; wider pull-downs load the input inverters and raise the floor (sizing notes in the CDL). |
 | level shifters' delays, transitions and energy against the second extraction (klayout-pex) | judged within a limit that would catch a lost coupling, as the row cells' (12 %, tech/extraction.yaml) | reported, not judged (tech/extraction.yaml `judged: false`): LS_DIODE_X1's 0.40 V Liberty up to 42 % (cell_fall), 17 % (transition), 51 % (internal energy) apart between the engines (build/verify/liberty_kpex.json); the sweep at 400 mV tt: tpHL 39 %, energy 36 % (reports/ls_diode.md) | a shifter's edge is a contention between a sub-threshold pull-down and the latch, and these figures move far more than the latch nodes' coupling, where the engines differ by ~2x (1.0 fF in Magic, 0.54 fF in klayout-pex); no field solver is installed here to say which is right. The same checks on the Magic netlist judge them within 5 %. |
-| `.ci/run` on a machine with 2 cores (`make test` under `taskset -c 0,1`, JOBS=2) | <= 110 min (the developers' brief; issue 15 asks <= 90) | not run on 2 cores; projected >= 137 min: the run on 8 cores (clean clone of df3bb64, empty HOME) took 48.7 min wall and 273.8 core-minutes (user + sys), against about 122 core-minutes at 968f51e | the netlists with every coupling simulate ~2.4x slower (the 120-point sweep: 748 s on 8 cores, 318 s before), and every re-simulation check now runs on two netlists; cutting the cost (the sweep as a make target with digests, shared start-up, fewer time points) is issue 15. |
+| `.ci/run` on 8 cores (clean clone, empty HOME) | <= 20 min (bench/budget.yaml, issue 15) | `make bench-ci` at f5f588c: 19.7 min for the build and the tests alone; the venvs' set-up (pip, ~2-3 min) comes on top in `.ci/run` (its time at the final commit is in issue 15's closing note) | the long poles do not shrink with cores: FA_X1's layout generation (~150 s in one process), the block stage (~170 s: the flow and its path simulations one after the other), FA_X1's characterisation arcs, and the venvs' set-up (~2-3 min of pip). |
+| `.ci/run` on 2 cores (`taskset -c 0,1`, JOBS=2) | <= 90 min (bench/budget.yaml, issue 15) | not measured by `.ci/run` at the final commit: the run at f11f000 took JOBS=1 (nproc read OMP_NUM_THREADS=1; fixed at 61315f5) and the run at 61315f5 was stopped for the kpex fix; `taskset -c 2,3 make bench-ci JOBS=2` at f11f000 took 49.6 min for the build and the tests (91.2 core-minutes), beside a 2-core run on cores 0 and 1 | no time was left in the session for a 2-core `.ci/run` (~55 min) after the last fix. |
+| CI at 30 row cells, 4 shifters, 3 corners (`make bench-ci` projection) | <= 60 min on 8 cores, <= 120 min on 2 (bench/budget.yaml) | 1238 core-minutes: ~264 min on 8 cores (f5f588c), ~681 min on 2 (f11f000) | the row cells' characterisation and its re-simulation grow with cells x corners: 9.9 core-minutes a row cell and corner on average today (f5f588c: 1790 s of tool CPU for three cells), FA_X1 alone 27.5; at 90 cell-corners that is ~900 core-minutes. The level-shifter work is no longer the cost (14.9 core-minutes a shifter). Needed: cheaper NLDM runs for the row cells (a coarser step moved the fastest-edge energies 1.5-3 %, so not taken), a re-simulation of fewer points per corner, and the tests' own runs (~1100 s of CPU that no cell's tools account for, scaled here with the cells). |

@@ -69,11 +69,16 @@ tool run attributed to a cell: `itera_guard.cost`, the ledger the tool runners w
 is set), the 20 slowest tests, each cell's tool time and a projection to 30 row cells, 4 shifters and
 3 corners (bench/budget.yaml: targets, and how each stage grows).
 
-| run (`make bench-ci`) | commit | build + tests wall | CPU (core-min) | sweep stage | tests |
+| run (`make bench-ci`) | commit | build + tests wall | CPU (core-min) | shifters stage | tests |
 |---|---|---:|---:|---:|---:|
 | before, 8 cores (other jobs on the machine during the stages after `shifters`) | 8f9d30e (a4b706c + the ledger) | 63.8 min | 316.1 | 1061 s | 1274 s |
 | after, 8 cores (2 tests failed there; fixed in the next commit) | f5f588c | 19.7 min | 92.1 | 76 s | 296 s |
-| after, 2 cores (`taskset -c 0,1 make bench-ci JOBS=2`) | BENCH2_COMMIT | BENCH2_WALL | BENCH2_CPU | BENCH2_SHIFTERS | BENCH2_TESTS |
+| after, 2 cores (`taskset -c 2,3 make bench-ci JOBS=2`, a 2-core CI run on cores 0 and 1 at the same time; 1 test failed there: kpex's net numbering, fixed two commits later) | f11f000 | 49.6 min | 91.2 | 203 s | 857 s |
+
+The cost of a cell after the changes below (`make bench-ci` at f5f588c, 8 cores): a row cell's tool
+runs 10.9 core-minutes on average (FA_X1 27.5 in characterisation and its re-simulation alone, INV_X1
+and XOR2_X1 a few), a shifter's 14.9 (its sweep rows, acceptance points, independent check, Liberty
+files and tests). The projection and the targets not met are rows of GAPS.md.
 
 What moved the figures:
 - ngspice's truncation-error control. Its default charge tolerance (1e-14 C) is ~10x a node's whole
@@ -84,15 +89,15 @@ What moved the figures:
   level-shifter Liberty's re-simulation bench within 0.25 % of its old 0.05 ns step at 1/5 of its CPU.
   The sweep's independent check within 0.16 % of a 62.5 ps step at 0.3 of its old step's CPU. The level-shifter NLDM runs once per input transition
   (before: twice, the second with 0.25 ns breakpoints); its tables moved by at most 0.5 %.
-- The cost of a cell after these (`make bench-ci` at f5f588c, 8 cores): a row cell's tool runs 10.9
-  core-minutes on average (FA_X1 27.5 in characterisation and its re-simulation alone, INV_X1 and
-  XOR2_X1 a few), a shifter's 14.9 (its sweep rows, acceptance points, independent check, Liberty
-  files and tests).
+- kpex's internal nets numbered, and Magic's capacitors written, in one fixed order: both tools write
+  the same netlist in an order that differs from run to run, which the time-step control turned into
+  last-digit differences between builds (the committed reports are compared byte for byte).
 - The five-corner sweep moved to `make sweep` (digests; the build re-simulates a fixed list of its rows).
 - The tests read the build's block run, signoff verdicts and Monte Carlo batch instead of running them
   again; module fixtures that rebuild (the template's layout rebuild, the shifters' checks) run on one
   worker.
-- Not done: shared start-up of the kit DRC runs (the tests' DRC runs are ~4 % of the test CPU), and
+- Not done: shared start-up of the kit DRC runs (the tests' kit DRC and LVS runs: 561 of their 1891 s
+  of CPU at f5f588c, each run's start-up a part of it), and
   the row cells' characterisation and its re-simulation (FA_X1 alone 27.5 core-min a corner at f5f588c): a
   coarser step there moved the fastest-edge energies by 1.5-3 %, so they stay as they were.
 

@@ -170,7 +170,7 @@ Independent check of the sweep on the second extraction (klayout-pex 2.5D) (wave
 | LS_DIODE_NOTD_X1 | 400 | works | no | no |  |
 | LS_DIODE_NOTD_X1 | 550 | works | no | yes | DIFFERS |
 | | | tplh_ns | - | 153.8 |  |
-| | | tphl_ns | - | 118.1 |  |
+| | | tphl_ns | - | 118.2 |  |
 | | | e_ls_fj | - | 2390 |  |
 | | | e_total_fj | - | 2396 |  |
 | | | pstat_nw | - | 0.4417 |  |
@@ -183,7 +183,7 @@ Independent check of the sweep on the second extraction (klayout-pex 2.5D) (wave
 | LS_DIODE_X1 | 250 | works | no | yes | DIFFERS |
 | | | tplh_ns | - | 271.3 |  |
 | | | tphl_ns | - | 345.9 |  |
-| | | e_ls_fj | - | 55.98 |  |
+| | | e_ls_fj | - | 55.99 |  |
 | | | e_total_fj | - | 173.7 |  |
 | | | pstat_nw | - | 0.6126 |  |
 | LS_DIODE_X1 | 300 | works | yes | yes |  |
@@ -193,9 +193,9 @@ Independent check of the sweep on the second extraction (klayout-pex 2.5D) (wave
 | | | e_total_fj | 103.6 | 86.42 | +19.84 % |
 | | | pstat_nw | 0.6168 | 0.6144 | +0.39 % |
 | LS_DIODE_X1 | 400 | works | yes | yes |  |
-| | | tplh_ns | 19.38 | 18.37 | +5.49 % |
-| | | tphl_ns | 117.2 | 84.45 | +38.85 % |
-| | | e_ls_fj | 33.19 | 24.39 | +36.11 % |
+| | | tplh_ns | 19.38 | 18.37 | +5.50 % |
+| | | tphl_ns | 117.2 | 84.44 | +38.86 % |
+| | | e_ls_fj | 33.19 | 24.38 | +36.11 % |
 | | | e_total_fj | 77.4 | 63.46 | +21.96 % |
 | | | pstat_nw | 0.622 | 0.6196 | +0.38 % |
 
