@@ -68,8 +68,8 @@ def canonical_nets(text: str, path: Path, cell: str, rounds: int = 16) -> str:
     gets a colour from its connections alone (pins by name; then, round by round, the colours of the
     devices it touches, their models and sizes, and its capacitors' far nets and values: colour
     refinement), the internal nets are numbered in the order of their colours (their old number breaks
-    a tie between nets that nothing tells apart), and the capacitor lines take one fixed order
-    (pex.canonical_caps). Connectivity and values are untouched."""
+    a tie between nets that nothing tells apart), and the device lines (continuations joined) and the
+    capacitor lines (pex.canonical_caps) take one fixed order. Connectivity and values are untouched."""
     import hashlib
 
     from .netcmp import read
@@ -94,7 +94,18 @@ def canonical_nets(text: str, path: Path, cell: str, rounds: int = 16) -> str:
     internal = sorted((n for n in col if re.fullmatch(r"kn_\d+", n)), key=lambda n: (col[n], int(n[3:])))
     new = {n: f"kn_{i}" for i, n in enumerate(internal)}
     text = re.sub(r"\bkn_\d+\b", lambda m: new.get(m.group(0), m.group(0)), text)
-    return canonical_caps(text)
+    # the device lines (continuations joined) in one order too, named Xk0, Xk1, ... in it
+    lines = []
+    for ln in text.split("\n"):
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    at = [i for i, ln in enumerate(lines) if ln[:1] in ("X", "x") and len(ln.split()) > 1]
+    devs = sorted(lines[i].split()[1:] for i in at)
+    for k, (i, rest) in enumerate(zip(at, devs)):
+        lines[i] = " ".join([f"Xk{k}", *rest])
+    return canonical_caps("\n".join(lines))
 
 
 def extract_kpex(gds, cell: str, run_dir, cdl, expected_pins: list[str] | None = None,

@@ -257,7 +257,7 @@ def canonical_caps(text: str) -> str:
     the lines are sorted by them and named C0, C1, ... in that order, in the places the capacitor lines
     held. Nothing else is touched."""
     lines = text.split("\n")
-    at = [i for i, ln in enumerate(lines) if ln[:1] in "Cc" and len(ln.split()) >= 4]
+    at = [i for i, ln in enumerate(lines) if ln[:1] in ("C", "c") and len(ln.split()) >= 4]
     caps = sorted(sorted(lines[i].split()[1:3]) + lines[i].split()[3:] for i in at)
     for k, (i, rest) in enumerate(zip(at, caps)):
         lines[i] = " ".join([f"C{k}", *rest])

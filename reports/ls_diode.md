@@ -183,14 +183,14 @@ Independent check of the sweep on the second extraction (klayout-pex 2.5D) (wave
 | LS_DIODE_X1 | 250 | works | no | yes | DIFFERS |
 | | | tplh_ns | - | 271.3 |  |
 | | | tphl_ns | - | 345.9 |  |
-| | | e_ls_fj | - | 55.99 |  |
+| | | e_ls_fj | - | 55.98 |  |
 | | | e_total_fj | - | 173.7 |  |
 | | | pstat_nw | - | 0.6126 |  |
 | LS_DIODE_X1 | 300 | works | yes | yes |  |
 | | | tplh_ns | 94.45 | 87.31 | +8.18 % |
-| | | tphl_ns | 173.8 | 136.5 | +27.32 % |
+| | | tphl_ns | 173.8 | 136.5 | +27.34 % |
 | | | e_ls_fj | 38.38 | 28.82 | +33.18 % |
-| | | e_total_fj | 103.6 | 86.42 | +19.84 % |
+| | | e_total_fj | 103.6 | 86.42 | +19.83 % |
 | | | pstat_nw | 0.6168 | 0.6144 | +0.39 % |
 | LS_DIODE_X1 | 400 | works | yes | yes |  |
 | | | tplh_ns | 19.38 | 18.37 | +5.50 % |
