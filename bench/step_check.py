@@ -15,7 +15,12 @@ over the figures each bench reports:
   lsresim the level-shifter Liberty's re-simulation bench (verify/ls_resim.py) at the 0.40 V file's
           corner and capacitance points: its TMAX with the deck's charge tolerance against the uniform
           0.05 ns step it used before (itself within 1 % of a 0.02 ns step); figures: delays,
-          transitions, supply and input charges.
+          transitions, supply and input charges;
+  resim   the row cells' Liberty re-simulation bench (verify/resim.py) at the points the build's gate
+          compares (the four table corners, the middle point, the capacitance point) on one arc of
+          each row cell: its steps (resim.WINDOW_STEPS, MAX_STEP, STEP_OPTIONS) and the steps it used
+          before issue 15 (window / 2000, at most 10 ps, no charge tolerance) against a reference ten
+          times finer than those; figures: every Liberty figure of the point.
 Writes only build/bench/steps/.
 """
 from __future__ import annotations
@@ -158,7 +163,46 @@ def part_lsresim(jobs: int) -> list[dict]:
                  judge)
 
 
-PARTS = {"bench": part_bench, "indep": part_indep, "lsresim": part_lsresim}
+RESIM_ARCS = [("INV_X1", "A", "Y", ()), ("XOR2_X1", "A", "Y", (("B", 0),)),
+              ("FA_X1", "A", "S", (("B", 0), ("CI", 0))), ("FA_X1", "CI", "CO", (("A", 1), ("B", 0)))]
+
+
+def part_resim(jobs: int) -> list[dict]:
+    from itera_guard.char import nldm, spice
+    from itera_guard.char.logic import load_cell
+    from itera_guard.verify import resim as R
+    S, L = nldm.SLEWS, nldm.LOADS
+    pts = sorted({(S[0], L[0]), (S[0], L[-1]), (S[-1], L[0]), (S[-1], L[-1]), (S[len(S) // 2], L[len(L) // 2]),
+                  R.CAP_POINT})
+    ways = {"resim": (R.WINDOW_STEPS, R.MAX_STEP, R.STEP_OPTIONS), "before issue 15": (2000, 0.01, ""),
+            "reference": (20000, 0.001, "")}
+    points = [(a, p) for a in RESIM_ARCS for p in pts]
+
+    def one(job):
+        ((cell, pin, out, side), (s, l)), way = job
+        net = spice.read_subckt(BUILD / "pex" / cell / f"{cell}.pex.spice", cell)
+        spec = load_cell(cell)
+        t0 = time.monotonic()
+        r = R.simulate_arc(net, spec, pin, out, dict(side), s, l, OUT / "resim" / way.replace(" ", "_") / cell,
+                          steps=ways[way])
+        return r, time.monotonic() - t0
+
+    ref = "reference"
+    res = _simulate(points, ways, one, jobs, ref)
+
+    def judge(r, g):
+        keys = [k for k in r[0] if k != "sense"]
+        d, key = _worst(r[0], g[0], keys)
+        return d, key, r[0]["sense"] == g[0]["sense"], g[1]
+
+    def label(p):
+        (cell, pin, out, side), (s, l) = p
+        cond = "".join(f"{k}{v}" for k, v in side)
+        return f"{cell} {pin}->{out} {cond} slew {s:g} load {l:g}"
+    return _rows("resim", points, ways, res, ref, label, judge)
+
+
+PARTS = {"bench": part_bench, "indep": part_indep, "lsresim": part_lsresim, "resim": part_resim}
 
 
 def main(argv=None) -> int:

@@ -228,7 +228,7 @@ def _cap(kit, cell, pin, edge):
     return float(re.search(rf"^\s*{edge}_capacitance : ([0-9.eE+-]+);", blk, re.M).group(1))
 
 
-# the arcs' kit paths stated by hand: (cell, pin, out, when, unate sign, fan-out pins or None = the load)
+# the arcs' kit paths written out in this test (not derived from the report code): (cell, pin, out, when, unate sign, fan-out pins or None = the load)
 HAND_PATHS = {
     ("INV_X1", "A->Y"): [("sg13g2_inv_1", "A", "Y", "", -1, None)],
     ("XOR2_X1", "A->Y (B=0)"): [("sg13g2_xor2_1", "A", "X", "!B", +1, None)],

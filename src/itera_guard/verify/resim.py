@@ -55,7 +55,14 @@ KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transiti
         "capacitance": "capacitance", "leakage": "leakage"}
 TABLES = nldm.TABLES
 RAMP_POINTS = 50          # PWL segments per input ramp in the bench deck
-WINDOW_STEPS = 2000       # largest bench time step = window / this (finer than the generator's)
+# Time steps: the largest step is window / WINDOW_STEPS, at most MAX_STEP ns; inside it the solver's
+# truncation-error control places the points (STEP_OPTIONS: a charge tolerance below these femtofarad
+# nodes' charge, so that the control acts; dense on the edges, sparse while the output settles).
+# Before issue 15: window / 2000, at most 10 ps, no charge tolerance. `make bench-steps` (part resim)
+# runs both ways against a reference ten times finer than the old one (README: its figures and run).
+WINDOW_STEPS = 500
+MAX_STEP = 0.05
+STEP_OPTIONS = "chgtol=1e-18 trtol=1"
 RANGE_REL = 1e-9          # max_capacitance / max_transition: at the largest index passes, past fails
 
 
@@ -111,8 +118,11 @@ def states_of(spec: CellSpec, pin: str, out: str) -> list[dict]:
 
 
 def simulate_arc(net: CellNetlist, spec: CellSpec, pin: str, out: str, side: dict, slew: float,
-                 load: float, run_dir: Path, corner: str = "tt") -> dict:
-    """One arc at one point: every Liberty figure of that point, and the observed sense."""
+                 load: float, run_dir: Path, corner: str = "tt",
+                 steps: tuple = (WINDOW_STEPS, MAX_STEP, STEP_OPTIONS)) -> dict:
+    """One arc at one point: every Liberty figure of that point, and the observed sense.
+    steps: (window / largest step, largest step ns, solver options): the module's (a benchmark
+    compares other ways of stepping)."""
     section, vdd, temp = spice.CORNERS[corner]
     ramp = slew / 0.6                     # 20-80 % of a linear ramp is 60 % of it
     window = ramp + 1.0 + 60.0 * load      # ns, longer than the generator's
@@ -129,7 +139,7 @@ def simulate_arc(net: CellNetlist, spec: CellSpec, pin: str, out: str, side: dic
     deck = _fill("arc_check.sp", MODELS=spice.model_line(section), NETLIST=net.path, TEMP=temp,
                  VDD=vdd, RAMP=_ramp(t1, t2, ramp, vdd), T1=t1, T1R=t1 + ramp, T2=t2, T2R=t2 + ramp,
                  TSTOP=tstop, TEND=tstop - 0.01, E1=t1 + energy_window, E2=t2 + energy_window,
-                 TMAX=f"{min(window / WINDOW_STEPS, 0.01):.6g}",
+                 TMAX=f"{min(window / steps[0], steps[1]):.6g}", STEP_OPTIONS=steps[2],
                  LOAD=load, SIDES=sides, INSTANCE=net.instance("chk", conn), VMID=vdd / 2,
                  V20=0.2 * vdd, V80=0.8 * vdd)
     state = "".join(f"{k}{v}" for k, v in sorted(side.items()))

@@ -7,7 +7,7 @@
 ${MODELS}
 .include ${NETLIST}
 .temp ${TEMP}
-.options reltol=1e-4 abstol=1e-14 vntol=1e-7
+.options reltol=1e-4 abstol=1e-14 vntol=1e-7 ${STEP_OPTIONS}
 Vdd vdd 0 ${VDD}
 Vss vss 0 0
 Vin in 0 PWL(${RAMP})
