@@ -12,6 +12,18 @@ from itera_guard.kit import NoKit, kit_root
 BUILD = ROOT / "build"
 
 
+# Modules whose one-worker chains (a module fixture that builds or simulates, then its tests) are the
+# longest of the run (`make bench-ci`, slowest tests): collected first, so that pytest-xdist starts them
+# first and the other tests fill the other workers meanwhile. Only the order changes; every test runs.
+START_FIRST = ("test_template.py", "test_ls_liberty.py", "test_char_kit_report.py", "test_flow_block.py",
+               "test_char_independent.py", "test_shifters_indep.py", "test_ls_layout.py")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    rank = {m: k for k, m in enumerate(START_FIRST)}
+    items.sort(key=lambda it: rank.get(it.path.name, len(rank)))
+
+
 def pytest_sessionstart(session):
     """An unknown or missing kit stops the whole run with one clear message."""
     try:

@@ -24,7 +24,7 @@ from itera_guard.flow.pathsim import read_path, simulate
 from itera_guard.views.lef import read_lef
 from test_flow_function import mismatches, simulate as simulate_block
 
-pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("flow_block")]
+pytestmark = pytest.mark.slow   # the fixture copies the build's run into each worker's own folder
 SPEC = load_spec()
 
 
@@ -167,9 +167,9 @@ def test_timing_planted(block, worker_dir):
 
 
 # ------------------------------------------------------------------ the worst paths in ngspice
-def test_path_limits_and_planted(block, worker_dir):
+def test_path_limits(block):
     """The clean paths pass; at the limits (stage and path) just inside passes and just past fails;
-    the STA delay halved, the edges swapped, and the fastest states simulated for the max path fail."""
+    the STA delay halved fails."""
     v, flow, _, _ = block
     g = v["gates"]["path_max"]
     rpt, path, sim, late = flow / "sta_path_max.txt", g["path"], g["sim"], SPEC["derate"]["late"]
@@ -185,18 +185,33 @@ def test_path_limits_and_planted(block, worker_dir):
     # the STA's delay halved (arrival moved), stage delays kept
     half = dict(path, arrival=path["input_delay"] + (path["arrival"] - path["input_delay"]) / 2)
     assert any("max path" in f for f in compare_path(rpt, half, sim, late)[0])
-    nets = {c: read_subckt(ROOT / "build" / "pex" / c / f"{c}.pex.spice", c) for c in ("INV_X1", "XOR2_X1", "FA_X1")}
-    # min for max: the max path simulated with each stage's fastest state
-    fast = simulate(path, nets, worker_dir / "path_fast", "min")
+    assert (PATH_TOL, PATH_FLOOR) == (0.05, 0.002)
+
+
+def _path_nets():
+    return {c: read_subckt(ROOT / "build" / "pex" / c / f"{c}.pex.spice", c) for c in ("INV_X1", "XOR2_X1", "FA_X1")}
+
+
+def test_path_min_for_max_fails(block, worker_dir):
+    """The max path simulated with each stage's fastest state (min for max) fails the path check."""
+    v, flow, _, _ = block
+    g = v["gates"]["path_max"]
+    rpt, path, late = flow / "sta_path_max.txt", g["path"], SPEC["derate"]["late"]
+    fast = simulate(path, _path_nets(), worker_dir / "path_fast", "min")
     assert compare_path(rpt, path, fast, late)[0]
-    # every edge swapped (rise for fall) in the STA report
+
+
+def test_path_edges_swapped_fails(block, worker_dir):
+    """Every edge swapped (rise for fall) in the STA report: the simulation of that path fails."""
+    v, flow, _, _ = block
+    g = v["gates"]["path_max"]
+    rpt, path, late = flow / "sta_path_max.txt", g["path"], SPEC["derate"]["late"]
     swapped = worker_dir / "sta_path_swapped.txt"
     swapped.write_text(re.sub(r"(\d) ([v^]) ", lambda m: f"{m.group(1)} {'^' if m.group(2) == 'v' else 'v'} ",
                               rpt.read_text()))
     sw = read_path(swapped)
     assert [s["edge_out"] for s in sw["stages"]] != [s["edge_out"] for s in path["stages"]]
-    assert compare_path(swapped, path, simulate(sw, nets, worker_dir / "path_swapped"), late)[0]
-    assert (PATH_TOL, PATH_FLOOR) == (0.05, 0.002)
+    assert compare_path(swapped, path, simulate(sw, _path_nets(), worker_dir / "path_swapped"), late)[0]
 
 
 # ------------------------------------------------------------------ kit DRC and LVS

@@ -1,8 +1,6 @@
 """The template in numbers, and every generated cell judged against it (with planted faults)."""
 from __future__ import annotations
 
-import shutil
-
 import klayout.db as db
 import pytest
 import yaml
@@ -10,8 +8,6 @@ import yaml
 from itera_guard.layout import build
 from itera_guard.layout.check import check_cell
 from itera_guard.template import TEMPLATE_FILE, TemplateError, load
-
-pytestmark = pytest.mark.xdist_group("template")   # one worker: its module fixture runs once
 
 T = load()
 
@@ -54,10 +50,10 @@ def test_bad_template_is_refused_naming_the_file(tmp_path, edit, word):
 
 
 @pytest.fixture(scope="module")
-def gds(worker_dir):
-    out = worker_dir / "template_gds"
-    shutil.rmtree(out, ignore_errors=True)
-    return {n: build.write_cell(n, out) for n in build.cell_names()}
+def gds(real_gds):
+    """The library build's cells (`make lib`, stage layout; copied). test_build_is_deterministic shows
+    that a rebuild from source in this process gives the same bytes."""
+    return {n: real_gds / f"{n}.gds" for n in build.cell_names()}
 
 
 def _load(path):
@@ -72,13 +68,15 @@ def test_cell_conforms_to_template(gds, name):
     assert template_faults(gds[name], name) == []
 
 
-def test_build_is_deterministic(gds):
-    """This test's build and the library build (`make lib`, another process) are byte-identical."""
+@pytest.mark.parametrize("name", build.cell_names())
+def test_build_is_deterministic(name, tmp_path):
+    """This test's rebuild of the cell from its source and the library build's (`make lib`, another
+    process) are byte-identical."""
     from itera_guard import ROOT
-    for name, p in gds.items():
-        made = ROOT / "build" / "gds" / f"{name}.gds"
-        assert made.is_file(), f"{made} missing: run `make lib` first"
-        assert made.read_bytes() == p.read_bytes(), f"{name}: rebuild differs from {made}"
+    made = ROOT / "build" / "gds" / f"{name}.gds"
+    assert made.is_file(), f"{made} missing: run `make lib` first"
+    p = build.write_cell(name, tmp_path / "rebuild")
+    assert made.read_bytes() == p.read_bytes(), f"{name}: rebuild differs from {made}"
 
 
 def _shift(ly, c, layer, dx=0, dy=0, keep=None):

@@ -1,7 +1,8 @@
 """Build the library on its default configuration: generate every cell, sign it off, write its views,
 route the block. `make lib` runs this; results land in build/ (outputs) and lib/, reports/ (committed).
 
-Stages (each reads the previous one's files):
+Stages (each reads files of the ones before it; lef and block, which read only layout's, cdl's and
+char's, run in a process of their own beside lslib and verify):
   layout   cells/*/ -> build/gds/<cell>.gds, build/gds/ig13.gds
   cdl      cells/*/*.cdl -> build/lib/ig13.cdl
   signoff  kit DRC/LVS, extraction (Magic for figures, klayout-pex the second path) and the gate
@@ -168,6 +169,48 @@ def stage_block(jobs: int) -> dict:
     return {"pass": bool(v.get("ok")), "verdict": str(BUILD / "flow" / "verdict.json")}
 
 
+BRANCH = ("lef", "block")   # stages that may run beside lslib and verify (after char)
+
+
+def _run_stage(s: str, jobs: int) -> dict:
+    t0 = time.time()
+    os.environ["IG_COST_STAGE"] = s  # the tool-cost ledger's stage (itera_guard.cost; IG_COST_LOG)
+    print(f"[build] {s} ...", flush=True)
+    r = globals()[f"stage_{s}"](jobs)
+    r["seconds"] = round(time.time() - t0, 1)
+    print(f"[build] {s} done in {r['seconds']} s", flush=True)
+    return r
+
+
+def _branch_main(stages, jobs, out):
+    res = {s: _run_stage(s, jobs) for s in stages}   # a crash ends the process without `out`: a fault
+    Path(out).write_text(json.dumps(res, default=str))
+
+
+def _start_branch(stages, jobs):
+    """The stages `stages` (in order) in a process of their own; _join_branch collects their results."""
+    import multiprocessing as mp
+    out = BUILD / ".branch.json"
+    out.unlink(missing_ok=True)
+    proc = mp.get_context("fork").Process(target=_branch_main, args=(list(stages), jobs, str(out)))
+    proc.start()
+    return proc, out
+
+
+def _join_branch(side, stages) -> dict:
+    proc, out = side
+    proc.join()
+    try:
+        res = json.loads(out.read_text())
+    except (OSError, ValueError) as e:
+        res = {}
+        why = f"the branch process ended (exit code {proc.exitcode}) without its results in {out}: {e}"
+        for s in stages:
+            res[s] = {"pass": False, "faults": [why]}
+    out.unlink(missing_ok=True)
+    return res
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--jobs", type=int, default=2)
@@ -181,7 +224,7 @@ def main(argv=None) -> int:
         return 3
     if a.check_kit:
         return 0
-    # the build's stages run one after the other: its ngspice runs may take `jobs` slots (char/spice.py)
+    # the build's ngspice runs may take `jobs` slots machine-wide (char/spice.py)
     os.environ.setdefault("IG_NGSPICE_SLOTS", str(max(1, a.jobs)))
     want = [s.strip() for s in a.stages.split(",") if s.strip()]
     bad = [s for s in want if s not in STAGES]
@@ -190,15 +233,29 @@ def main(argv=None) -> int:
         return 2
     BUILD.mkdir(exist_ok=True)
     summary = {}
-    for s in STAGES:
-        if s not in want:
-            continue
-        t0 = time.time()
-        os.environ["IG_COST_STAGE"] = s  # the tool-cost ledger's stage (itera_guard.cost; IG_COST_LOG)
-        print(f"[build] {s} ...", flush=True)
-        summary[s] = globals()[f"stage_{s}"](a.jobs)
-        summary[s]["seconds"] = round(time.time() - t0, 1)
-        print(f"[build] {s} done in {summary[s]['seconds']} s", flush=True)
+    todo = [s for s in STAGES if s in want]
+    # lef and block read only layout's and char's outputs, and lslib and verify never theirs: after
+    # char, the block's chain runs in a process of its own beside lslib and verify (its flow is mostly
+    # one core for minutes; the ngspice runs of both take the machine-wide slots)
+    beside = [s for s in todo if STAGES.index(s) > STAGES.index("char") and s not in BRANCH]
+    branch = [s for s in todo if s in BRANCH] if beside else []
+    side = None
+    try:
+        for s in todo:
+            if s in branch:
+                continue
+            if branch and side is None and s in beside:
+                side = _start_branch(branch, a.jobs)
+            summary[s] = _run_stage(s, a.jobs)
+    except BaseException:
+        if side is not None:
+            side[0].terminate()
+        raise
+    if side is not None:
+        summary.update(_join_branch(side, branch))
+    else:
+        for s in branch:
+            summary[s] = _run_stage(s, a.jobs)
     (BUILD / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
     failed = [s for s, v in summary.items() if v.get("pass") is False]
     if failed:

@@ -73,6 +73,42 @@ class NetRoute:
     access: list = field(default_factory=list)   # (xi, yi) Via1 access spots kept free (pins)
 
 
+class Owners(defaultdict):
+    """element -> set of nets owning it (route_all's table), with the counts _cost needs kept as
+    elements are taken and given up: for each element e and net, how many of e's conflicting
+    elements that net owns (all, and of them access spots), and how many of its Via1 neighbours;
+    and the number of (element, owner) pairs among e's conflicting elements. _cost reads these
+    instead of walking e's conflict set; the cost is the same number either way."""
+
+    def __init__(self, conf, vconf):
+        super().__init__(set)
+        self.conf, self.vconf = conf, vconf
+        self.tot = defaultdict(int)                          # e -> pairs (f, owner) over f in conf[e]
+        self.near = defaultdict(lambda: defaultdict(int))    # e -> net -> f in conf[e] owned by net
+        self.near_acc = defaultdict(lambda: defaultdict(int))  # ... of them access spots
+        self.vnear = defaultdict(lambda: defaultdict(int))   # e -> net -> f in vconf[e] owned by net
+
+    def _count(self, f, net, k: int) -> None:
+        acc = f[0] == "acc"
+        for e in self.conf.get(f, ()):     # conf and vconf are symmetric
+            self.tot[e] += k
+            self.near[e][net] += k
+            if acc:
+                self.near_acc[e][net] += k
+        for e in self.vconf.get(f, ()):
+            self.vnear[e][net] += k
+
+    def take(self, e, net) -> None:
+        if net not in self[e]:
+            self[e].add(net)
+            self._count(e, net, 1)
+
+    def give_up(self, e, net) -> None:
+        if net in self.get(e, ()):
+            self[e].discard(net)
+            self._count(e, net, -1)
+
+
 class Router:
     """xs, ys: grid lines (nm); m2_x: the x of the Metal2 tracks; fixed: {net: [(layer, box)]} hard
     shapes; keepout: no signal Metal1 within this distance of the vertical edges x=0 and x=width."""
@@ -135,6 +171,15 @@ class Router:
     def _conflicts(self) -> None:
         """conf[e]: elements that may not belong to another net at once; hard[e]: fixed nets that e
         comes too close to (e is forbidden to every other net)."""
+        import numpy as np
+
+        def near(a, b, sp):
+            """Pairwise mask: box rows of a (n x 4) closer than sp to those of b (m x 4), euclidean
+            (touching or overlapping counts; integer nm, so the squares are exact)."""
+            dx = np.maximum(0, np.maximum(a[:, None, 0] - b[None, :, 2], b[None, :, 0] - a[:, None, 2]))
+            dy = np.maximum(0, np.maximum(a[:, None, 1] - b[None, :, 3], b[None, :, 1] - a[:, None, 3]))
+            return dx * dx + dy * dy < sp * sp
+
         grid = defaultdict(list)
         for e, boxes in self.shapes.items():
             for ln, b in boxes:
@@ -143,14 +188,14 @@ class Router:
                         grid[(ln, bx, by)].append((e, b))
         self.conf = defaultdict(set)
         for key, items in grid.items():
-            sp = SPACING[key[0]]
-            for a in range(len(items)):
-                ea, ba = items[a]
-                for b in range(a + 1, len(items)):
-                    eb, bb = items[b]
-                    if ea != eb and eb not in self.conf[ea] and _dist(ba, bb) < sp:
-                        self.conf[ea].add(eb)
-                        self.conf[eb].add(ea)
+            boxes = np.array([b for _, b in items], dtype=np.int64)
+            ids = [e for e, _ in items]
+            hit = near(boxes, boxes, SPACING[key[0]])
+            for a, b in zip(*np.nonzero(np.triu(hit, 1))):
+                ea, eb = ids[a], ids[b]
+                if ea != eb:
+                    self.conf[ea].add(eb)
+                    self.conf[eb].add(ea)
         # Via1 to Via1 holds within a net too (V1.b)
         self.vconf = defaultdict(set)
         for e in self.conf:
@@ -160,11 +205,15 @@ class Router:
                         self.vconf[e].add(f)
         self.hard = defaultdict(set)
         fixed = [(net, ln, b) for net, shapes in self.fixed.items() for ln, b in shapes] + self._edge_boxes()
-        for e, boxes in self.shapes.items():
-            for ln, b in boxes:
-                for net, fl, fb in fixed:
-                    if fl == ln and _dist(b, fb) < SPACING[ln]:
-                        self.hard[e].add(net)
+        for ln in sorted({ln for _, ln, _ in fixed}):
+            fl = [(net, b) for net, l2, b in fixed if l2 == ln]
+            mine = [(e, b) for e, boxes in self.shapes.items() for l2, b in boxes if l2 == ln]
+            if not mine:
+                continue
+            hit = near(np.array([b for _, b in mine], dtype=np.int64), np.array([b for _, b in fl], dtype=np.int64),
+                       SPACING[ln])
+            for a, b in zip(*np.nonzero(hit)):
+                self.hard[mine[a][0]].add(fl[b][0])
 
     def _edge_boxes(self) -> list:
         """The vertical-edge keep-out as fixed Metal1 of no net: kept at M1.b, so signal Metal1 stays
@@ -184,10 +233,22 @@ class Router:
         if h and (len(h) > 1 or net not in h):
             return None
         c = base + hist.get(e, 0.0)
+        own_keep = e[0] in ("m2", "via", "acc")
+        if isinstance(owners, Owners):           # the kept counts (route_all's table)
+            near = owners.near.get(e)
+            same = near.get(net, 0) if near else 0
+            n = owners.tot.get(e, 0) - same
+            if e[0] == "via":
+                vn = owners.vnear.get(e)
+                n += vn.get(net, 0) if vn else 0
+            if own_keep and same:
+                na = owners.near_acc.get(e)
+                same_acc = na.get(net, 0) if na else 0
+                n += same - same_acc if e[0] == "acc" else same_acc
+            return c + pres * n * (base + 200)
         n = 0
         if e[0] == "via":
             n += sum(1 for f in self.vconf.get(e, ()) if net in owners.get(f, ()))
-        own_keep = e[0] in ("m2", "via", "acc")
         for f in self.conf.get(e, ()):
             for o in owners.get(f, ()):
                 if o != net or (own_keep and (f[0] == "acc") != (e[0] == "acc")):
@@ -362,16 +423,16 @@ class Router:
     def route_all(self, terms: dict[str, list[Term]], order: list[str]) -> dict[str, NetRoute]:
         hist: dict = defaultdict(float)
         routes: dict[str, NetRoute] = {}
-        owners: dict = defaultdict(set)
+        owners = Owners(self.conf, self.vconf)
         pres = 0.5
         for rnd in range(ROUNDS):
             for net in order:
                 if net in routes:
                     for e in routes[net].elems:
-                        owners[e].discard(net)
+                        owners.give_up(e, net)
                 routes[net] = self.route_net(net, terms[net], owners, hist, pres)
                 for e in routes[net].elems:
-                    owners[e].add(net)
+                    owners.take(e, net)
             fights = self.fights(routes) or self.gaps(routes)
             if not fights:
                 return routes
