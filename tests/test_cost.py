@@ -6,6 +6,7 @@ from __future__ import annotations
 import io
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -112,3 +113,37 @@ def test_progress_counts_to_the_total():
     lines = out.getvalue().splitlines()
     assert lines[0].startswith("[sweep] points: 3 to run") and lines[-1].startswith("[sweep] points: 3/3 done, last p2")
     assert len(lines) == 2          # throttled: the first and the last
+
+
+def test_every_tool_call_has_a_time_out(monkeypatch):
+    """A hung tool is killed at its time-out and the call fails naming the command: by the caller's
+    limit, by the tool's entry in TIMEOUTS, or by DEFAULT_TIMEOUT for a tool not listed."""
+    import subprocess
+    t0 = time.monotonic()
+    with pytest.raises(subprocess.TimeoutExpired, match=r"sleep.*0.3 seconds"):
+        cost.run(["sleep", "30"], timeout=0.3)
+    monkeypatch.setitem(cost.TIMEOUTS, "sleep", 0.3)
+    with pytest.raises(subprocess.TimeoutExpired, match=r"sleep"):
+        cost.run(["sleep", "30"])
+    monkeypatch.delitem(cost.TIMEOUTS, "sleep")
+    monkeypatch.setattr(cost, "DEFAULT_TIMEOUT", 0.3)
+    with pytest.raises(subprocess.TimeoutExpired, match=r"sleep"):
+        cost.run(["sleep", "30"])
+    assert time.monotonic() - t0 < 10
+    assert cost.run(["true"]).returncode == 0          # a call inside its limit is untouched
+    assert cost.timeout_for(["/usr/bin/ngspice", "-b"]) == cost.TIMEOUTS["ngspice"]
+
+
+def test_no_tool_is_run_around_the_timed_runner():
+    """Every external tool of src/ goes through cost.run (so it has a time-out): no other subprocess
+    call in the library's code."""
+    import re
+    from itera_guard import ROOT
+    bad = []
+    for f in sorted((ROOT / "src").rglob("*.py")):
+        if f.name == "cost.py":
+            continue
+        for k, line in enumerate(f.read_text().splitlines(), 1):
+            if re.search(r"subprocess\.(run|Popen|call|check_call|check_output)\(|os\.system\(", line):
+                bad.append(f"{f.relative_to(ROOT)}:{k}")
+    assert bad == []

@@ -79,21 +79,39 @@ def _copy(src: Path, dst: Path, edit=None) -> Path:
 
 def test_route_faults(block, worker_dir):
     _, _, _, d = block
-    rpt, js = d["reports"] / "5_route_drc.rpt", d["logs"] / "5_2_route.json"
-    assert judge_route(rpt, js)["ok"]
+    rpt, js, log = d["reports"] / "5_route_drc.rpt", d["logs"] / "5_2_route.json", d["logs"] / "5_2_route.log"
+    assert judge_route(rpt, js, log)["ok"]
     bad_rpt = _copy(rpt, worker_dir / "route_bad.rpt",
                     lambda t: t + "violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 1 ) - ( 2, 2 ) on Layer Metal2\n")
-    v = judge_route(bad_rpt, js)
-    assert not v["ok"] and v["violations"] == 1
+    v = judge_route(bad_rpt, js, log)
+    assert not v["ok"] and v["violations"] == 1 and "route_bad.rpt" in v["faults"][0]
     m = json.loads(js.read_text())
-    m["detailedroute__route__drc_errors"] = 1
+    m["detailedroute__route__drc_errors"] = 2
     (worker_dir / "route_bad.json").write_text(json.dumps(m))
-    assert not judge_route(rpt, worker_dir / "route_bad.json")["ok"]
+    v = judge_route(rpt, worker_dir / "route_bad.json", log)
+    assert not v["ok"] and v["violations"] == 2 and len(v["faults"]) == 1
+    # unequal counts in both orders: the largest is reported
+    assert judge_route(bad_rpt, worker_dir / "route_bad.json", log)["violations"] == 2
+    bad_log = _copy(log, worker_dir / "route_bad.log",
+                    lambda t: t.replace("Number of violations = 0.", "Number of violations = 3."))
+    v = judge_route(bad_rpt, js, bad_log)
+    assert not v["ok"] and v["violations"] == 3 and len(v["faults"]) == 2
+    v = judge_route(rpt, js, bad_log)
+    assert not v["ok"] and v["violations"] == 3 and "final Number of violations = 3" in v["faults"][0]
     del m["detailedroute__route__drc_errors"]
     (worker_dir / "route_nokey.json").write_text(json.dumps(m))
-    v = judge_route(rpt, worker_dir / "route_nokey.json")
+    v = judge_route(rpt, worker_dir / "route_nokey.json", log)
     assert not v["ok"] and "drc_errors" in v["faults"][0]
-    assert not judge_route(worker_dir / "none.rpt", js)["ok"]
+    for missing in ((worker_dir / "none.rpt", js, log), (rpt, worker_dir / "none.json", log),
+                    (rpt, js, worker_dir / "none.log")):
+        v = judge_route(*missing)
+        assert not v["ok"] and "missing" in v["faults"][0]
+    # a route log cut before the router finished (an empty report and zero errors in the metrics)
+    cut = _copy(log, worker_dir / "route_cut.log", lambda t: t[:t.index("Complete detail routing.")])
+    v = judge_route(rpt, js, cut)
+    assert not v["ok"] and "did not finish" in v["faults"][0]
+    empty = _copy(log, worker_dir / "route_empty.log", lambda t: "")
+    assert not judge_route(rpt, js, empty)["ok"]
 
 
 def test_access_faults(block, worker_dir):
@@ -278,3 +296,18 @@ def test_lvs_planted_short_and_swap(block, worker_dir):
                                                [fa.group(5), fa.group(6), "VDD", "VSS", "FA_X1"]), 1))
     r = judge_lvs(gds, bad, DESIGN, worker_dir / "lvs_fa_swap")
     assert not r["ok"] and not r["match"]
+
+
+def test_lvs_ports_swapped_in_a_subckt_line_fails(block, worker_dir):
+    """INV_X1's input and output swapped in its .SUBCKT line of the block's LVS source: the cell's body
+    is unchanged (a cell-level LVS, which pairs pins by name, would still match) but every INV_X1
+    instance, which connects by position, now drives its input. Only the block's LVS reads this file."""
+    v, flow, work, d = block
+    cdl = flow / "lvs_src" / f"{DESIGN}.cdl"
+    text = cdl.read_text()
+    line = ".SUBCKT INV_X1 A Y VDD VSS"
+    assert text.count(line) == 1, "INV_X1's subcircuit line is not as this test expects"
+    bad = worker_dir / "lvs_port_swap.cdl"
+    bad.write_text(text.replace(line, ".SUBCKT INV_X1 Y A VDD VSS"))
+    r = judge_lvs(d["results"] / "6_final.gds", bad, DESIGN, worker_dir / "lvs_port_swap")
+    assert not r["ok"] and not r["match"], r

@@ -173,22 +173,28 @@ LIMITS = (("INV_X1", "Y", "max_capacitance"), ("XOR2_X1", "Y", "max_capacitance"
 @pytest.mark.parametrize("cell,pin,attr", LIMITS)
 def test_pin_limit_at_and_past_the_characterised_range(cell, pin, attr, tmp_path):
     """max_capacitance at the largest characterised load (max_transition at the largest input
-    transition) passes; just past it (1e-5 relative) and 10x fail."""
+    transition) passes; just past it or just short of it (1e-5 relative), 10x and half fail, this pin
+    alone named."""
     top = nldm.LOADS[-1] if attr == "max_capacitance" else nldm.SLEWS[-1]
-    for value, ok in ((f"{top:.6g}", True), (f"{top * (1 + 1e-5):.7g}", False), (f"{top * 10:g}", False)):
+    for value, ok in ((f"{top:.6g}", True), (f"{top * (1 + 1e-5):.7g}", False), (f"{top * 10:g}", False),
+                      (f"{top * (1 - 1e-5):.7g}", False), (f"{top / 2:g}", False)):
         p = tmp_path / "x.lib"
         p.write_text(_set_limit(LIB.read_text(), cell, attr, pin, value))
         faults = resim.range_faults(p)
         assert (faults == []) == ok, (value, faults)
-        assert ok or (f"{cell} pin {pin} {attr}" in faults[0] and "largest characterised" in faults[0])
+        assert ok or (len(faults) == 1 and f"{cell} pin {pin} {attr}" in faults[0]
+                      and "the largest characterised" in faults[0])
 
 
 def test_default_max_transition_past_the_range_fails(tmp_path):
     top = nldm.SLEWS[-1]
-    for value, ok in ((f"{top:.6g}", True), (f"{top * (1 + 1e-5):.7g}", False)):
+    for value, ok in ((f"{top:.6g}", True), (f"{top * (1 + 1e-5):.7g}", False), (f"{top * (1 - 1e-5):.7g}", False),
+                      (f"{top / 2:g}", False)):
         p = tmp_path / "x.lib"
         p.write_text(re.sub(r"(default_max_transition : )([0-9.eE-]+);", rf"\g<1>{value};", LIB.read_text()))
         assert (resim.range_faults(p) == []) == ok, value
+    p.write_text(re.sub(r"default_max_transition : [0-9.eE-]+;\n", "", LIB.read_text()))
+    assert resim.range_faults(p) == [f"{p}: no default_max_transition"]
 
 
 def test_missing_limit_is_a_fault(tmp_path):

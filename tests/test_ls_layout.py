@@ -15,7 +15,7 @@ from itera_guard.layout.check import check_ls_cell
 from itera_guard.layout.devices import gate_span, read_devices
 from itera_guard.layout.lcgen import LayoutError
 from itera_guard.layout.ls import make_ls
-from itera_guard.signoff import faults
+import damage as faults
 from itera_guard.template import load
 
 pytestmark = pytest.mark.xdist_group("ls_layout")   # one worker: its module fixture runs once

@@ -12,7 +12,7 @@ import pytest
 
 from itera_guard import ROOT
 from itera_guard.layout.build import write_cell
-from itera_guard.signoff import faults
+import damage as faults
 from itera_guard.signoff.arrays import ls_top, ls_top_name
 from itera_guard.signoff.drc import run_drc
 from itera_guard.signoff.lvs import run_lvs

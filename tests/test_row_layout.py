@@ -10,7 +10,7 @@ from itera_guard import ROOT
 from itera_guard.layout.devices import contact_centres
 from itera_guard.layout.lcgen import LayoutError
 from itera_guard.layout.row import RowCell
-from itera_guard.signoff import faults
+import damage as faults
 from itera_guard.signoff.lvs import run_lvs
 from itera_guard.template import load
 

@@ -8,6 +8,8 @@ reproduces identical numbers, another seed differs; N = 99 is refused; sizes com
 The stated batch is the build's (build/shifters/mc.json); the seed tests run it again here."""
 from __future__ import annotations
 
+import copy
+
 import json
 import math
 
@@ -52,7 +54,12 @@ def test_sigma_vth_matches_the_kit_pelgrom_term(result):
 
 @pytest.mark.slow
 def test_wrong_n_fails(result):
-    faults = mc.judge(result, n_scale=2.0)
+    """Every point's n doubled in a copy of the result (a wrong slope fit): each of the six fails."""
+    bad = copy.deepcopy(result)
+    for d in bad["devices"].values():
+        for p in d["points"]:
+            p["n"] *= 2
+    faults = mc.judge(bad)
     assert len(faults) == 6, faults
 
 
@@ -66,29 +73,67 @@ def test_same_seed_same_numbers_other_seed_differs(result, worker_dir):
             assert p["simulated"] != q["simulated"] and p["sigma_vth_v"] != q["sigma_vth_v"]
 
 
-def _synthetic(off: float) -> dict:
+def _synthetic(off: float = 0.0, where: tuple = ("M11", 0.2)) -> dict:
+    """A result with every bench point of mc._benches, each predicted exactly, except the point
+    `where` (device, Vgs) whose simulated sigma/mu is the prediction / (1 + off)."""
     sigma, n = 0.0035, 1.3
     pred = mc.predict(sigma, n, mc.VT)
-    pt = {"vgs_v": 0.1, "vds_v": 1.2, "sigma_vth_v": sigma, "n": n, "simulated": pred / (1 + off)}
-    return {"n_samples": mc.N_MIN, "vt_v": mc.VT, "devices": {"MX": {"points": [pt]}}}
+    devices = {}
+    for dev, _inst, vds, points in mc._benches():
+        for v in points:
+            o = off if (dev, v) == where else 0.0
+            devices.setdefault(dev, {"points": []})["points"].append(
+                {"vgs_v": v, "vds_v": vds, "sigma_vth_v": sigma, "n": n, "simulated": pred / (1 + o)})
+    return {"n_samples": mc.N_MIN, "vt_v": mc.VT, "devices": devices}
 
 
+def test_synthetic_result_covers_every_bench_point():
+    assert mc.judge(_synthetic()) == []
+    assert sum(len(d["points"]) for d in _synthetic()["devices"].values()) == 6
+
+
+@pytest.mark.parametrize("where", [("M1", 0.1), ("M11", 0.3)])
 @pytest.mark.parametrize("off", [0.199, -0.199])
-def test_judge_just_inside_passes(off):
-    assert mc.judge(_synthetic(off)) == []
+def test_judge_just_inside_passes(off, where):
+    assert mc.judge(_synthetic(off, where)) == []
 
 
+@pytest.mark.parametrize("where", [("M1", 0.1), ("M11", 0.3)])
 @pytest.mark.parametrize("off", [0.201, -0.201])
-def test_judge_just_past_fails(off):
-    faults = mc.judge(_synthetic(off))
-    assert len(faults) == 1 and "MX at Vgs=100 mV" in faults[0] and "20%" in faults[0]
+def test_judge_just_past_fails(off, where):
+    """One point past the limit, the five others exact: exactly that point is named."""
+    faults = mc.judge(_synthetic(off, where))
+    assert len(faults) == 1 and f"{where[0]} at Vgs={where[1] * 1000:.0f} mV" in faults[0] and "20%" in faults[0]
 
 
-def test_judge_wrong_n_and_small_batch():
-    assert mc.judge(_synthetic(0.0), n_scale=2.0)
-    small = _synthetic(0.0)
+def test_judge_small_batch():
+    small = _synthetic()
     small["n_samples"] = 99
     assert mc.judge(small) == [f"batch N=99 is below {mc.N_MIN}"]
+    small["n_samples"] = mc.N_MIN
+    assert mc.judge(small) == []
+
+
+def test_judge_empty_or_partial_result_fails():
+    """An empty result, a device or a point lost, a figure lost or garbled: each a named fault."""
+    assert mc.judge({})
+    assert any("no devices" in f for f in mc.judge({"n_samples": mc.N_MIN, "vt_v": mc.VT}))
+    assert any("batch size missing" in f for f in mc.judge({k: v for k, v in _synthetic().items() if k != "n_samples"}))
+    r = _synthetic()
+    del r["devices"]["M1"]
+    assert len(mc.judge(r)) == 3
+    r = _synthetic()
+    r["devices"]["M11"]["points"].pop(1)
+    f = mc.judge(r)
+    assert len(f) == 1 and "M11 at Vds=0.2 V, Vgs=200 mV: 0 points" in f[0], f
+    r = _synthetic()
+    r["devices"]["M11"]["points"].append(dict(r["devices"]["M11"]["points"][0]))
+    assert any("2 points" in x for x in mc.judge(r))
+    for key, val in (("simulated", None), ("n", float("nan")), ("sigma_vth_v", -0.001), ("n", "1.3")):
+        r = _synthetic()
+        r["devices"]["M1"]["points"][2][key] = val
+        f = mc.judge(r)
+        assert len(f) == 1 and key in f[0], (key, f)
 
 
 def test_n_below_min_refused(tmp_path):

@@ -80,7 +80,16 @@ def test_drc_gate_both_tops_clean(kit, tops, tmp_path, top):
 
 @pytest.mark.slow
 def test_drc_gate_catches_a_5nm_gap(kit, real_gds, tmp_path):
-    gds = row_top(real_gds, tmp_path / "gap.gds", gap=0.005)
+    """The row's right TAP moved 5 nm right in a copy of the row: a gap opens in the rails and rings."""
+    gds = row_top(real_gds, tmp_path / "row.gds")
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(ROW_TOP)
+    right = max(top.each_inst(), key=lambda i: i.trans.disp.x)
+    assert right.cell.name == "TAP"
+    right.transform(db.Trans(db.Vector(5, 0)))
+    gds = tmp_path / "gap.gds"
+    ly.write(str(gds))
     res = run_drc(gds, ROW_TOP, tmp_path / "run")
     assert not res.clean, res.summary()
     assert {"Act.b", "M1.b"} <= set(res.per_rule), res.summary()  # ring diffusion and rail gaps

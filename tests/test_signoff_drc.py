@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.signoff import faults
+import damage as faults
 from itera_guard.signoff.arrays import ROW_TOP, row_top
 from itera_guard.signoff.drc import DrcRunError, judge_run, read_lyrdb, run_drc
 

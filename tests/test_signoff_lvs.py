@@ -1,7 +1,7 @@
 """LVS judge (kit run_lvs.py, deep): match only when every cross-reference pair in the .lvsdb
 is Match AND the log says the netlists match. Just inside: our untouched INV_X1 (and the
 TAP|INV_X1|TAP row, where the device-less TAP is judged). Just past: planted faults built
-from our own INV_X1/TAP by faults.py, and a 2.7 % wrong W in the schematic."""
+from our own INV_X1/TAP by tests/damage.py, a 2.7 % wrong W in the schematic, and W and L at the LVS setup's tolerance."""
 from __future__ import annotations
 
 import shutil
@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.signoff import faults
+import damage as faults
 from itera_guard.signoff.arrays import ROW_TOP, row_top
 from itera_guard.signoff.lvs import (LvsInputError, cdl_has_devices, judge_lvsdb, run_lvs,
                                      run_row_lvs)
@@ -53,6 +53,31 @@ def test_wrong_width_in_schematic_fails(kit, real_gds, tmp_path):
     res = run_lvs(real_gds / "INV_X1.gds", tmp_path / "INV_X1.cdl", "INV_X1", tmp_path / "run")
     assert not res.match
     _both_halves_flag(res)
+
+
+# The kit LVS setup's tolerance on a MOS device's W and L: its deck (sg13g2.lvs and rule_decks/) sets
+# tolerances only for inductors (5 % on w, s, d) and diodes (1 % on A, P), so KLayout's default holds
+# for sg13_lv_nmos / sg13_lv_pmos: a relative difference of 1e-6. Found by running the kit LVS on
+# INV_X1 with W 0.74 and 1.12 um and L 0.13 um moved by +-0.95e-6 (match) and +-1.05e-6 (no match)
+# relative; these cases keep it so.
+LVS_REL_TOL = 1e-6
+
+
+@pytest.mark.parametrize("dev, par, val", [("MN0", "W", 0.74), ("MP0", "L", 0.13)])
+@pytest.mark.parametrize("step, ok", [(1.05, False), (-1.05, False), (0.95, True)])
+def test_one_device_size_at_the_lvs_tolerance(kit, real_gds, tmp_path, dev, par, val, step, ok):
+    """One device's W or L in the schematic moved by 1.05x the LVS setup's tolerance either way fails
+    LVS (each of its two judges on its own); 0.95x of it passes. Nothing but LVS looks at this
+    schematic, so LVS alone must catch it."""
+    text = CDL["INV_X1"].read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith(dev + " "))
+    new = f"{val * (1 + step * LVS_REL_TOL):.12g}"
+    assert f"{par}={val}u" in line and new != f"{val}"
+    (tmp_path / "INV_X1.cdl").write_text(text.replace(line, line.replace(f"{par}={val}u", f"{par}={new}u")))
+    res = run_lvs(real_gds / "INV_X1.gds", tmp_path / "INV_X1.cdl", "INV_X1", tmp_path / "run")
+    assert res.match is ok, (new, res.reasons)
+    if not ok:
+        _both_halves_flag(res)
 
 
 def test_missing_lvsdb_is_a_failure(kit, real_gds, tmp_path):

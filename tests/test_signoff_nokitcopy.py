@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.signoff import faults
+import damage as faults
 from itera_guard.signoff.nokitcopy import KIT_GDS, NoKitCopyError, check_no_kit_copy
 
 LIB = ROOT / "build" / "gds" / "ig13.gds"

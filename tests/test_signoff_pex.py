@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from itera_guard import ROOT
-from itera_guard.signoff import faults
+import damage as faults
 from itera_guard.signoff.pex import (PexError, cdl_pins, check_claim, coupling_faults, describe, ext_couplings,
                                      extract, read_claim, read_netlist)
 

@@ -12,6 +12,7 @@ import yaml
 
 from itera_guard.flow import (SDC_FILE, SETRC_FILE, SPEC_FILE, OVERRIDES, BLOCK_DIR, SpecError,
                               check_sdc, check_settings, judge_limits, load_spec, sdc_text, setrc_text)
+from itera_guard.flow.judges import worst_slacks
 from itera_guard.kit import flow_home
 
 SPEC = load_spec()
@@ -100,6 +101,48 @@ def test_flow_setting_off_the_spec_fails(worker_dir, edit):
     assert faults and any(name in x for x in faults), faults
 
 
+@pytest.mark.parametrize("extra, word", [
+    ("set_false_path -from [all_inputs]", "set_false_path"),
+    ("set_case_analysis 0 [get_ports {hit_n[0]}]", "set_case_analysis"),
+    ("create_clock -name other -period 9.0", "period set twice"),
+    ("set_multicycle_path 2 -setup -to [all_outputs]", "set_multicycle_path"),
+])
+def test_sdc_with_a_command_the_spec_does_not_write_fails(worker_dir, extra, word):
+    """A command outside the spec's list (a false path, a case analysis, a second clock ...) changes
+    what STA checks: check_sdc refuses it, naming the file, the line and the command."""
+    f = worker_dir / "spec_extra.sdc"
+    f.write_text(SDC_FILE.read_text() + extra + "\n")
+    faults = check_sdc(SPEC, f)
+    assert faults and f"{f}:" in faults[0] and word in faults[0], faults
+
+
+def _overrides(worker_dir, name, edit):
+    d = worker_dir / "spec_overrides"
+    if d.exists():
+        shutil.rmtree(d)
+    shutil.copytree(OVERRIDES, d)
+    (d / name).write_text(edit((d / name).read_text()))
+    return d
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal3", "Metal5"])
+def test_make_tracks_without_a_layer_fails(worker_dir, layer):
+    """One grid layer's make_tracks line removed (the rest kept): that layer is named."""
+    d = _overrides(worker_dir, "make_tracks.tcl",
+                   lambda t: "".join(ln for ln in t.splitlines(True) if not ln.startswith(f"make_tracks {layer} ")))
+    faults = check_settings(SPEC, overrides=d)
+    assert any("make_tracks.tcl" in x and layer in x for x in faults), faults
+
+
+def test_make_tracks_with_no_line_or_a_garbled_line_fails(worker_dir):
+    d = _overrides(worker_dir, "make_tracks.tcl", lambda t: "# no tracks\n")
+    faults = check_settings(SPEC, overrides=d)
+    assert any("no make_tracks line" in x for x in faults), faults
+    d = _overrides(worker_dir, "make_tracks.tcl", lambda t: t.replace("-y_pitch 0.42", "-y_pitch", 1))
+    faults = check_settings(SPEC, overrides=d)
+    assert any("not understood" in x for x in faults), faults
+
+
 def test_core_off_the_site_grid_fails(worker_dir):
     d = worker_dir / "spec_block"
     if d.exists():
@@ -139,22 +182,31 @@ def test_io_delays_just_inside_the_period_load(worker_dir):
 
 
 # ------------------------------------------------------------------ the limits judge
-CLEAN = {"outputs": 5, "setup_slack": 0.46, "hold_slack": 0.47, "max_slew_slack": 0.45,
+CLEAN = {"outputs": 5, "max_slew_slack": 0.45,
          "max_slew_limit": 0.5, "max_cap_slack": 0.04, "max_cap_limit": 0.05, "max_fanout_slack": 7.0,
-         "max_fanout_limit": 8.0, "slew_violations": 0, "cap_violations": 0, "fanout_violations": 0,
-         "unconstrained_endpoints": 0}
+         "max_fanout_limit": 8.0, "slew_violations": 0, "cap_violations": 0, "fanout_violations": 0}
+# (output, setup slack, hold slack) as run.run_sta writes them: unequal, the least not first
+ENDS = [("o0", 0.52, 0.70), ("o1", 0.46, 0.55), ("o2", 0.61, 0.47), ("o3", 0.49, 0.66), ("o4", 0.58, 0.52)]
 
 
-def _sta(worker_dir, **over) -> object:
+def _sta(worker_dir, ends=None, **over) -> object:
     v = dict(CLEAN, **over)
     f = worker_dir / "spec_sta.txt"
-    f.write_text("".join(f"{k} {x}\n" for k, x in v.items()))
+    f.write_text("".join(f"{k} {x}\n" for k, x in v.items())
+                 + "".join(f"endpoint {n} {a} {b}\n" for n, a, b in (ENDS if ends is None else ends)))
     return f
+
+
+def _ends(name, setup=None, hold=None):
+    """ENDS with one output's setup and/or hold slack replaced."""
+    return [(n, setup if n == name and setup is not None else a, hold if n == name and hold is not None else b)
+            for n, a, b in ENDS]
 
 
 def test_limits_clean_passes(worker_dir):
     v = judge_limits(_sta(worker_dir), SPEC)
     assert v["ok"], v["faults"]
+    assert (v["setup_slack"], v["hold_slack"]) == (0.46, 0.47)
 
 
 @pytest.mark.parametrize("field, inside, past", [
@@ -162,13 +214,66 @@ def test_limits_clean_passes(worker_dir):
     ("max_slew_slack", 0.0, -0.001),          # worst transition 0.500 passes, 0.501 fails
     ("max_cap_slack", 0.0, -0.0001),          # worst capacitance 0.0500 passes, 0.0501 fails
     ("max_fanout_slack", 0.0, -1.0),          # fanout 8 passes, 9 fails
-    ("setup_slack", 0.0, -0.001),             # at the spec period
-    ("hold_slack", 0.0, -0.001),
 ])
 def test_limit_just_inside_passes_just_past_fails(worker_dir, field, inside, past):
     assert judge_limits(_sta(worker_dir, **{field: inside}), SPEC)["ok"]
     v = judge_limits(_sta(worker_dir, **{field: past}), SPEC)
     assert not v["ok"] and v["faults"]
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("name", ["o0", "o4"])
+def test_one_output_at_the_slack_limit(worker_dir, kind, name):
+    """One output (first or last) at slack 0 passes, at -1 ps fails, the other outputs untouched."""
+    v = judge_limits(_sta(worker_dir, _ends(name, **{kind: 0.0})), SPEC)
+    assert v["ok"] and v[f"{kind}_slack"] == 0.0, v
+    v = judge_limits(_sta(worker_dir, _ends(name, **{kind: -0.001})), SPEC)
+    assert not v["ok"] and v[f"{kind}_slack"] == -0.001
+    assert [f for f in v["faults"] if f"{kind} slack -0.0010" in f], v["faults"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_slack_is_the_least_in_either_order(worker_dir, order):
+    """Unequal slacks in both orders: the reported and judged slack is the least (a max in its place
+    would report 0.61 / 0.70 and pass the negative one)."""
+    ends = [("a", 0.61, -0.002), ("b", -0.003, 0.70)][::order]
+    v = judge_limits(_sta(worker_dir, ends, outputs=2), SPEC)
+    assert (v["setup_slack"], v["hold_slack"]) == (-0.003, -0.002)
+    assert not v["ok"] and len([f for f in v["faults"] if "slack" in f]) == 2
+    w = worst_slacks(ends)
+    assert (w["setup_slack"], w["hold_slack"]) == (-0.003, -0.002)
+
+
+@pytest.mark.parametrize("kind, col", [("setup", 1), ("hold", 2)])
+@pytest.mark.parametrize("value", ["1e+30", "-1e+30", "nan", "inf"])
+def test_an_output_without_a_path_fails(worker_dir, kind, col, value):
+    """OpenSTA's slack of an output with no path of a kind (about 1e30), or not a number: that output
+    is named, never read as a slack; the others stay as they are."""
+    ends = [list(e) for e in ENDS]
+    ends[2][col] = float(value)
+    v = judge_limits(_sta(worker_dir, [tuple(e) for e in ends]), SPEC)
+    assert not v["ok"] and f"no {kind} path to o2" in " ".join(v["faults"]), v["faults"]
+
+
+@pytest.mark.parametrize("field", ["max_slew_limit", "max_cap_limit", "max_fanout_limit"])
+@pytest.mark.parametrize("value", [0.0, 1e30, float("inf"), float("nan")])
+def test_sta_without_a_limit_fails(worker_dir, field, value):
+    """STA with no limit (0, about 1e30, infinite) or a limit that is not a number fails by name."""
+    v = judge_limits(_sta(worker_dir, **{field: value}), SPEC)
+    assert not v["ok"] and any(field in f for f in v["faults"]), v["faults"]
+
+
+def test_a_slack_that_is_not_a_number_fails(worker_dir):
+    v = judge_limits(_sta(worker_dir, max_slew_slack=float("nan")), SPEC)
+    assert not v["ok"] and "max_slew_slack" in v["faults"][0]
+
+
+@pytest.mark.parametrize("drop", ["max_transition", "max_capacitance", "max_fanout"])
+def test_spec_without_a_limit_fails(worker_dir, drop):
+    spec = copy.deepcopy(SPEC)
+    del spec["limits"][drop]
+    v = judge_limits(_sta(worker_dir), spec)
+    assert not v["ok"] and drop in v["faults"][0]
 
 
 def test_limit_judged_against_the_spec_not_the_sdc(worker_dir):
@@ -179,7 +284,7 @@ def test_limit_judged_against_the_spec_not_the_sdc(worker_dir):
     assert not v["ok"] and any("transition" in x for x in v["faults"])
 
 
-@pytest.mark.parametrize("field", ["slew_violations", "cap_violations", "fanout_violations", "unconstrained_endpoints"])
+@pytest.mark.parametrize("field", ["slew_violations", "cap_violations", "fanout_violations"])
 def test_any_violation_count_fails(worker_dir, field):
     assert not judge_limits(_sta(worker_dir, **{field: 1}), SPEC)["ok"]
 
@@ -191,5 +296,11 @@ def test_unreadable_sta_result_fails(worker_dir):
     assert not v["ok"] and str(f) in v["faults"][0]
     v = judge_limits(worker_dir / "nothing.txt", SPEC)
     assert not v["ok"] and "missing" in v["faults"][0]
-    v = judge_limits(_sta(worker_dir, outputs=0, setup_slack=1e30, hold_slack=1e30), SPEC)
-    assert not v["ok"] and "no constrained path" in v["faults"][0]
+    v = judge_limits(_sta(worker_dir, [], outputs=0), SPEC)
+    assert not v["ok"] and any("no constrained path" in x for x in v["faults"])
+    v = judge_limits(_sta(worker_dir, ENDS[:4]), SPEC)          # one output's line lost
+    assert not v["ok"] and "4 output slack lines for 5 outputs" in v["faults"][0]
+    f = _sta(worker_dir)
+    f.write_text(f.read_text() + "endpoint o9 0.5\n")            # a garbled line
+    v = judge_limits(f, SPEC)
+    assert not v["ok"] and "not understood" in v["faults"][0]

@@ -1,6 +1,10 @@
 """What the tools cost: the runner every external tool goes through, and the CI budget's arithmetic.
 
-`run(cmd, ...)` is subprocess.run with the child's own rusage kept: when IG_COST_LOG names a file, one
+`run(cmd, ...)` is subprocess.run with a time-out on every call and the child's own rusage kept. The
+time-out (TIMEOUTS by the tool's name, else DEFAULT_TIMEOUT; a caller may pass its own) is a limit on
+a hung tool, many times any run measured here, never a pass mark: on expiry the tool is killed and
+subprocess.TimeoutExpired (which names the command and the seconds) is raised, so the gate calling it
+fails. When IG_COST_LOG names a file, one
 JSON line per tool run is appended to it (tool, cell, stage, CPU and wall seconds). The cell is the
 first path component of the run folder (or of an argument) that names a cell of cells/; runs that
 name none are the fixed cost. bench/ci_budget.py reads the ledger; nothing else does, and without
@@ -15,6 +19,18 @@ import time
 from pathlib import Path
 
 from itera_guard import ROOT
+
+
+# seconds per tool run; the longest measured on 2 cores: an ORFS block run (make) ~6 min, a kit DRC
+# run of the block ~2 min, an ngspice run of the shifters' Monte Carlo batch or a sweep row ~2 min
+TIMEOUTS = {"make": 3600, "openroad": 1800, "sta": 900, "ngspice": 1800, "magic": 900, "iverilog": 300,
+            "vvp": 900}
+DEFAULT_TIMEOUT = 3600       # python (the kit's run_drc.py, run_lvs.py; kpex), klayout and the rest
+
+
+def timeout_for(cmd) -> float:
+    args = [str(c) for c in cmd] if not isinstance(cmd, str) else cmd.split()
+    return TIMEOUTS.get(Path(args[0]).name, DEFAULT_TIMEOUT)
 
 
 class _Popen(subprocess.Popen):
@@ -58,7 +74,10 @@ def cell_of(*places) -> str:
 
 def run(cmd, *, cwd=None, env=None, input=None, timeout=None, capture_output=False, text=False,
         stdin=None, stdout=None, stderr=None, check=False, cell: str | None = None) -> subprocess.CompletedProcess:
-    """subprocess.run with the child's CPU seconds written to the ledger (IG_COST_LOG)."""
+    """subprocess.run with a time-out (timeout, else timeout_for(cmd)) and the child's CPU seconds
+    written to the ledger (IG_COST_LOG)."""
+    if timeout is None:
+        timeout = timeout_for(cmd)
     if capture_output:
         stdout = stderr = subprocess.PIPE
     t0 = time.monotonic()
@@ -69,7 +88,7 @@ def run(cmd, *, cwd=None, env=None, input=None, timeout=None, capture_output=Fal
         except subprocess.TimeoutExpired:
             p.kill()
             p.communicate()
-            raise
+            raise subprocess.TimeoutExpired(p.args, timeout) from None
         except BaseException:
             p.kill()
             raise

@@ -44,7 +44,8 @@ def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, re
     secs["flow"] = round(time.monotonic() - t0, 1)
     d = result_dirs(work)
     gates = {}
-    gates["route"] = judge_route(d["reports"] / "5_route_drc.rpt", d["logs"] / "5_2_route.json")
+    gates["route"] = judge_route(d["reports"] / "5_route_drc.rpt", d["logs"] / "5_2_route.json",
+                                 d["logs"] / "5_2_route.log")
     gates["access"] = judge_access([d["logs"] / "5_1_grt.log", d["logs"] / "5_2_route.log"])
     lef = read_lef(Path(lib["IG_LEF"]))
     gates["netlist"] = judge_netlist(d["results"] / "6_final.def", lef, block_instances(), row_cells())

@@ -8,28 +8,41 @@ from pathlib import Path
 
 from .run import NUM_CORES
 
-def judge_route(rpt: Path, route_json: Path) -> dict:
-    """Detailed routing: no 'violation type:' line in the DRC report and drc_errors == 0."""
-    rpt, route_json = Path(rpt), Path(route_json)
+def judge_route(rpt: Path, route_json: Path, route_log: Path) -> dict:
+    """Detailed routing, from three results that must agree on zero: no 'violation type:' line in
+    the DRC report (a clean run writes it empty, so an empty report alone proves nothing),
+    drc_errors == 0 in the metrics, and the route log's last 'Number of violations = N.' line
+    (the detailed router's final count, followed by its 'Complete detail routing.') with N == 0.
+    `violations` is the largest of the three counts."""
+    rpt, route_json, route_log = Path(rpt), Path(route_json), Path(route_log)
     v = {"gate": "route", "ok": False, "violations": None, "faults": []}
-    if not rpt.is_file():
-        v["faults"].append(f"{rpt}: route DRC report missing")
+    for f, what in ((rpt, "route DRC report"), (route_json, "route metrics"), (route_log, "route log")):
+        if not f.is_file():
+            v["faults"].append(f"{f}: {what} missing")
+    if v["faults"]:
         return v
     n_rpt = sum(1 for line in rpt.read_text(errors="replace").splitlines() if "violation type:" in line)
     try:
         metrics = json.loads(route_json.read_text())
         n_json = int(metrics["detailedroute__route__drc_errors"])
-    except FileNotFoundError:
-        v["faults"].append(f"{route_json}: route metrics missing")
-        return v
     except (ValueError, KeyError, TypeError) as e:
         v["faults"].append(f"{route_json}: no readable detailedroute__route__drc_errors ({e})")
         return v
-    v["violations"] = max(n_rpt, n_json)
+    log = route_log.read_text(errors="replace")
+    counts = [int(m.group(1)) for m in re.finditer(r"Number of violations = (\d+)\.", log)]
+    done = log.rfind("Complete detail routing.")
+    if not counts or done < 0 or log.rfind("Number of violations =") > done:
+        v["faults"].append(f"{route_log}: no final 'Number of violations' before 'Complete detail routing.' "
+                           f"(detailed routing did not finish)")
+        return v
+    n_log = counts[-1]
+    v["violations"] = max(n_rpt, n_json, n_log)
     if n_rpt:
         v["faults"].append(f"{rpt}: {n_rpt} 'violation type:' lines")
     if n_json:
         v["faults"].append(f"{route_json}: detailedroute__route__drc_errors = {n_json}")
+    if n_log:
+        v["faults"].append(f"{route_log}: final Number of violations = {n_log}")
     v["ok"] = not v["faults"]
     return v
 
@@ -122,42 +135,88 @@ def judge_netlist(def_file: Path, lef: dict, expected: dict, required=(), tap: s
     return v
 
 
+UNCONSTRAINED = 1e29   # OpenSTA's slack of an output without a path of that kind is about 1e30
+
+
+def worst_slacks(endpoints: list[tuple[str, float, float]]) -> dict:
+    """The worst (least) setup slack and the worst (least) hold slack over the outputs, from
+    (name, setup slack, hold slack) rows; an output with no path of a kind (slack above
+    UNCONSTRAINED, or not a number) is listed under that kind, never read as a slack."""
+    res = {"setup_slack": None, "hold_slack": None, "no_setup": [], "no_hold": []}
+    for name, smax, smin in endpoints:
+        for key, miss, x in (("setup_slack", "no_setup", smax), ("hold_slack", "no_hold", smin)):
+            if not (x == x) or abs(x) > UNCONSTRAINED:
+                res[miss].append(name)
+            elif res[key] is None or x < res[key]:
+                res[key] = x
+    return res
+
+
+def _read_sta(sta_txt: Path) -> tuple[dict, list]:
+    """sta.txt (run.run_sta) as {key: number} and [(output, setup slack, hold slack)]; ValueError
+    names a line that is not one of those."""
+    vals, ends = {}, []
+    for k, line in enumerate(sta_txt.read_text().splitlines(), 1):
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0] == "endpoint" and len(tok) == 4:
+            ends.append((tok[1], float(tok[2]), float(tok[3])))
+        elif len(tok) == 2 and tok[0] not in vals:
+            vals[tok[0]] = float(tok[1])
+        else:
+            raise ValueError(f"line {k} not understood: {line!r}")
+    return vals, ends
+
+
+LIMIT_KEYS = {"max_transition": "max_slew", "max_capacitance": "max_cap", "max_fanout": "max_fanout"}
+
+
 def judge_limits(sta_txt: Path, spec: dict) -> dict:
-    """Timing and electrical limits from our STA: setup/hold slack >= 0 at the spec period;
-    worst transition/capacitance/fanout (limit - slack) within the spec limits; no violations."""
+    """Timing and electrical limits from our STA: the worst setup and hold slack over the outputs
+    >= 0 at the spec period, every output with both paths; worst transition/capacitance/fanout
+    (STA limit - slack) within the spec limits, each STA limit a finite positive number; no
+    violations; nothing that is not a number."""
     sta_txt = Path(sta_txt)
     v = {"gate": "timing", "ok": False, "faults": []}
+    keys = ("outputs", "max_slew_slack", "max_slew_limit", "max_cap_slack", "max_cap_limit", "max_fanout_slack",
+            "max_fanout_limit", "slew_violations", "cap_violations", "fanout_violations")
     try:
-        s = dict(line.split(None, 1) for line in sta_txt.read_text().splitlines() if line.strip())
-        vals = {k: float(s[k]) for k in ("outputs", "setup_slack", "hold_slack", "max_slew_slack", "max_slew_limit",
-                                         "max_cap_slack", "max_cap_limit", "max_fanout_slack",
-                                         "max_fanout_limit", "slew_violations", "cap_violations",
-                                         "fanout_violations", "unconstrained_endpoints")}
+        s, ends = _read_sta(sta_txt)
+        vals = {k: s[k] for k in keys}
+        lim = {k: float(spec["limits"][k]) for k in LIMIT_KEYS}
     except FileNotFoundError:
         v["faults"].append(f"{sta_txt}: STA result missing")
         return v
     except (ValueError, KeyError, TypeError) as e:
-        v["faults"].append(f"{sta_txt}: unreadable STA result ({e})")
+        v["faults"].append(f"{sta_txt}: unreadable STA result or spec limits ({type(e).__name__}: {e})")
         return v
-    lim = spec["limits"]
-    seen = {
-        "max_transition": vals["max_slew_limit"] - vals["max_slew_slack"],
-        "max_capacitance": vals["max_cap_limit"] - vals["max_cap_slack"],
-        "max_fanout": vals["max_fanout_limit"] - vals["max_fanout_slack"],
-    }
-    v.update(wns=min(0.0, vals["setup_slack"]), setup_slack=vals["setup_slack"], hold_slack=vals["hold_slack"],
-             period=spec["clock"]["period"], **{f"worst_{k.split('_', 1)[1]}": round(x, 6) for k, x in seen.items()})
-    if not vals["outputs"] or not vals["setup_slack"] < 1e29:
-        v["faults"].append(f"{sta_txt}: no constrained path (setup slack {vals['setup_slack']})")
-    if vals["setup_slack"] < 0:
-        v["faults"].append(f"{sta_txt}: setup slack {vals['setup_slack']:.4f} ns < 0 at period {spec['clock']['period']}")
-    if vals["hold_slack"] < 0:
-        v["faults"].append(f"{sta_txt}: hold slack {vals['hold_slack']:.4f} ns < 0")
-    if vals["unconstrained_endpoints"]:
-        v["faults"].append(f"{sta_txt}: {int(vals['unconstrained_endpoints'])} unconstrained endpoints")
-    for k, x in seen.items():
-        if x > lim[k] + 1e-9:
-            v["faults"].append(f"{sta_txt}: worst {k.split('_', 1)[1]} {x:.4g} above spec {k} {lim[k]}")
+    nan = [k for k, x in vals.items() if not (x == x) or abs(x) == float("inf")]
+    if nan:
+        v["faults"].append(f"{sta_txt}: not a finite number: {', '.join(nan)}")
+        return v
+    w = worst_slacks(ends)
+    seen = {k: vals[f"{p}_limit"] - vals[f"{p}_slack"] for k, p in LIMIT_KEYS.items()}
+    v.update(wns=min(0.0, w["setup_slack"]) if w["setup_slack"] is not None else None,
+             setup_slack=w["setup_slack"], hold_slack=w["hold_slack"], period=spec["clock"]["period"],
+             **{f"worst_{k.split('_', 1)[1]}": round(x, 6) for k, x in seen.items()})
+    if not vals["outputs"] or len(ends) != vals["outputs"]:
+        v["faults"].append(f"{sta_txt}: {len(ends)} output slack lines for {vals['outputs']:g} outputs")
+    if w["setup_slack"] is None or w["hold_slack"] is None:
+        v["faults"].append(f"{sta_txt}: no constrained path (setup slack {w['setup_slack']}, hold slack "
+                           f"{w['hold_slack']})")
+    for kind in ("setup", "hold"):
+        if w[f"no_{kind}"]:
+            v["faults"].append(f"{sta_txt}: no {kind} path to {', '.join(w[f'no_{kind}'])}")
+        x = w[f"{kind}_slack"]
+        if x is not None and x < 0:
+            extra = f" at period {spec['clock']['period']}" if kind == "setup" else ""
+            v["faults"].append(f"{sta_txt}: {kind} slack {x:.4f} ns < 0{extra}")
+    for k, p in LIMIT_KEYS.items():
+        if not 0 < vals[f"{p}_limit"] < UNCONSTRAINED:
+            v["faults"].append(f"{sta_txt}: STA has no {k} ({p}_limit {vals[f'{p}_limit']:g})")
+        if seen[k] > lim[k] + 1e-9:
+            v["faults"].append(f"{sta_txt}: worst {k.split('_', 1)[1]} {seen[k]:.4g} above spec {k} {lim[k]}")
     for k in ("slew_violations", "cap_violations", "fanout_violations"):
         if vals[k]:
             v["faults"].append(f"{sta_txt}: {int(vals[k])} {k.replace('_', ' ')}")

@@ -97,20 +97,11 @@ read_liberty {lib}
 read_sdc {sdc}
 source {setrc}
 estimate_parasitics -global_routing
-set setup 1e30
-set hold 1e30
-set unconstrained 0
-foreach p [all_outputs] {{
-  set smax [get_property $p slack_max]
-  set smin [get_property $p slack_min]
-  if {{ ![string is double -strict $smax] || $smax > 1e29 }} {{ incr unconstrained; continue }}
-  set setup [expr {{ min($setup, $smax) }}]
-  set hold [expr {{ min($hold, $smin) }}]
-}}
 set f [open {out} w]
 puts $f "outputs [llength [all_outputs]]"
-puts $f "setup_slack $setup"
-puts $f "hold_slack $hold"
+foreach p [all_outputs] {{
+  puts $f "endpoint [get_full_name $p] [get_property $p slack_max] [get_property $p slack_min]"
+}}
 puts $f "max_slew_slack [sta::max_slew_check_slack]"
 puts $f "max_slew_limit [sta::max_slew_check_limit]"
 puts $f "max_cap_slack [sta::max_capacitance_check_slack]"
@@ -120,7 +111,6 @@ puts $f "max_fanout_limit [sta::max_fanout_check_limit]"
 puts $f "slew_violations [sta::max_slew_violation_count]"
 puts $f "cap_violations [sta::max_capacitance_violation_count]"
 puts $f "fanout_violations [sta::max_fanout_violation_count]"
-puts $f "unconstrained_endpoints $unconstrained"
 close $f
 foreach {{kind file}} {{max {path_max} min {path_min}}} {{
   sta::redirect_file_begin $file
@@ -131,7 +121,8 @@ foreach {{kind file}} {{max {path_max} min {path_min}}} {{
 
 
 def run_sta(work: Path, flow_dir: Path, lib: dict, sdc: Path = SDC_FILE) -> Path:
-    """Our STA on the routed block (spec SDC, spec RC): flow_dir/sta.txt (slacks, limits) and the
+    """Our STA on the routed block (spec SDC, spec RC): flow_dir/sta.txt (each output's setup and hold
+    slack as OpenSTA gives it, limits; judges.judge_limits takes the worst) and the
     worst max and min paths in flow_dir/sta_path_max.txt, sta_path_min.txt (read by pathsim)."""
     out = Path(flow_dir) / "sta.txt"
     paths = {k: Path(flow_dir) / f"sta_path_{k}.txt" for k in ("max", "min")}

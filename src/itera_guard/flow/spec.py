@@ -120,6 +120,8 @@ def setrc_text(spec: dict, name: str = "typ") -> str:
     return "\n".join(out) + "\n"
 
 
+GRID_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")   # tracks on tech/template.yaml's grid
+
 _SDC_PATTERNS = {
     "design": r"^current_design\s+(\S+)\s*$",
     "period": r"^create_clock\s+-name\s+(\S+)\s+-period\s+(\S+)\s*$",
@@ -164,6 +166,10 @@ def parse_sdc(path: Path) -> dict:
                 except ValueError:
                     raise SpecError(f"{path}:{n}: not a number in '{line}'") from None
                 break
+        else:
+            # a command the spec does not write (set_false_path, set_case_analysis, a second
+            # clock ...) would change what STA checks: refused, never passed over
+            raise SpecError(f"{path}:{n}: '{line}' is not a command the spec writes")
     return found
 
 
@@ -244,15 +250,24 @@ def check_settings(spec: dict, overrides: Path = OVERRIDES, block: Path = BLOCK_
     if not m or float(m.group(1)) != t["rails"]["width"]:
         faults.append(f"{overrides / 'pdn.tcl'}: Metal1 followpin width is not the rail width {t['rails']['width']}")
     tr = t["tracks"]
-    for line in (overrides / "make_tracks.tcl").read_text().splitlines():
-        m = re.match(r"make_tracks\s+(Metal[1-5])\s+-x_offset\s+(\S+)\s+-x_pitch\s+(\S+)\s+"
-                     r"-y_offset\s+(\S+)\s+-y_pitch\s+(\S+)", line)
-        if m:
+    mt = overrides / "make_tracks.tcl"
+    track_lines = [ln for ln in mt.read_text().splitlines() if ln.strip().startswith("make_tracks")]
+    layers = set()
+    for line in track_lines:
+        m = re.match(r"make_tracks\s+(\S+)\s+-x_offset\s+(\S+)\s+-x_pitch\s+(\S+)\s+"
+                     r"-y_offset\s+(\S+)\s+-y_pitch\s+(\S+)\s*$", line.strip())
+        if not m:
+            faults.append(f"{mt}: '{line.strip()}' not understood")
+            continue
+        layers.add(m.group(1))
+        if m.group(1) in GRID_LAYERS:        # the top metals keep the kit's own tracks
             xo, xp, yo, yp = map(float, m.groups()[1:])
             if (xo, xp) != (tr["vertical"]["offset"], tr["vertical"]["pitch"]) or \
                (yo, yp) != (tr["horizontal"]["offset"], tr["horizontal"]["pitch"]):
                 faults.append(f"{overrides / 'make_tracks.tcl'}: {m.group(1)} tracks {xo}/{xp} x, {yo}/{yp} y "
                               f"differ from tech/template.yaml tracks")
+    if not set(GRID_LAYERS) <= layers:
+        faults.append(f"{mt}: no make_tracks line for {sorted(set(GRID_LAYERS) - layers)} (tracks unchecked)")
     bc = _mk_vars(block / "config.mk")
     if bc.get("DESIGN_NAME") != spec["design"] or spec["design"] != DESIGN:
         faults.append(f"{block / 'config.mk'}: DESIGN_NAME {bc.get('DESIGN_NAME')!r}, spec design "

@@ -139,9 +139,9 @@ def simulate(run_dir: Path, sizes: dict, seed: int, n: int) -> tuple[np.ndarray,
     return data[:pts, 0], {inst: -data[:, 1 + k].reshape(n, pts) for k, (_, inst, _, _) in enumerate(benches)}
 
 
-def predict(sigma_vth: float, n: float, vt: float = VT, n_scale: float = 1.0) -> float:
-    """sigma/mu of Ion by the lognormal formula; n_scale plants a wrong n (the judge's test hook)."""
-    return math.sqrt(math.expm1((sigma_vth / (n * n_scale * vt)) ** 2))
+def predict(sigma_vth: float, n: float, vt: float = VT) -> float:
+    """sigma/mu of Ion by the lognormal formula."""
+    return math.sqrt(math.expm1((sigma_vth / (n * vt)) ** 2))
 
 
 def _point(vgs: np.ndarray, ids: np.ndarray, v: float, w_over_l: float, where: str) -> dict:
@@ -194,20 +194,45 @@ def run(build_dir: Path, cells_dir: Path = ROOT / "cells", seed: int = SEED,
     return res
 
 
-def judge(result: dict, tol: float = TOL, n_scale: float = 1.0) -> list[str]:
-    """Faults (empty = pass): batch below N_MIN, or a point whose predicted sigma/mu (recomputed from
-    its sigmaVth and n * n_scale) differs from the simulated one by more than tol (relative)."""
+def _number(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def judge(result: dict, tol: float = TOL) -> list[str]:
+    """Faults (empty = pass): batch below N_MIN; a device or a (Vds, Vgs) point of the benches
+    (_benches) missing, or a figure of a point missing or not a positive number; a point whose
+    predicted sigma/mu (recomputed here from its sigmaVth and n) differs from the simulated one by
+    more than tol (relative). An empty or partial result is a fault, never a pass."""
     faults = []
-    if result.get("n_samples", 0) < N_MIN:
-        faults.append(f"batch N={result.get('n_samples')} is below {N_MIN}")
-    vt = result.get("vt_v", VT)
-    for dev, d in result["devices"].items():
-        for p in d["points"]:
-            pred = predict(p["sigma_vth_v"], p["n"], vt, n_scale)
+    ns = result.get("n_samples")
+    if not _number(ns) or ns < N_MIN:
+        faults.append(f"batch N={ns} is below {N_MIN}" if _number(ns) else f"batch size missing ({ns!r})")
+    vt = result.get("vt_v")
+    if not _number(vt) or vt <= 0:
+        faults.append(f"vt_v missing or not positive ({vt!r})")
+        vt = VT
+    devices = result.get("devices")
+    if not isinstance(devices, dict):
+        return faults + [f"no devices in the result ({devices!r})"]
+    for dev, inst, vds, points in _benches():
+        pts = devices.get(dev, {}).get("points") if isinstance(devices.get(dev), dict) else None
+        for v in points:
+            got = [p for p in pts or () if isinstance(p, dict) and p.get("vds_v") == vds
+                   and _number(p.get("vgs_v")) and abs(p["vgs_v"] - v) < 1e-9]
+            if len(got) != 1:
+                faults.append(f"{dev} at Vds={vds:g} V, Vgs={v * 1e3:.0f} mV: {len(got)} points in the result, "
+                              f"expected 1")
+    for dev, d in devices.items():
+        for p in (d.get("points") or []) if isinstance(d, dict) else []:
+            bad = [k for k in ("sigma_vth_v", "n", "simulated", "vgs_v") if not _number(p.get(k)) or p[k] <= 0]
+            if bad:
+                faults.append(f"{dev} point {p.get('vgs_v')!r}: {', '.join(bad)} missing or not a positive number")
+                continue
+            pred = predict(p["sigma_vth_v"], p["n"], vt)
             diff = (pred - p["simulated"]) / p["simulated"]
             if not abs(diff) <= tol:
                 faults.append(f"{dev} at Vgs={p['vgs_v'] * 1e3:.0f} mV: predicted sigma/mu {pred:.4f} "
-                              f"(n={p['n'] * n_scale:.3f}) vs simulated {p['simulated']:.4f}: "
+                              f"(n={p['n']:.3f}) vs simulated {p['simulated']:.4f}: "
                               f"{diff:+.1%} beyond +-{tol:.0%}")
     return faults
 

@@ -78,16 +78,14 @@ class _Lib:
         return x + w
 
 
-def row_top(gds_dir, out: Path, inv: str = "INV_X1", tap: str = "TAP",
-            gap: float = 0.0) -> Path:
-    """TAP | INV | TAP in one N row. `gap` (um, planted faults only) opens a gap before the
-    right TAP."""
+def row_top(gds_dir, out: Path, inv: str = "INV_X1", tap: str = "TAP") -> Path:
+    """TAP | INV | TAP in one N row."""
     lib = _Lib(Path(gds_dir), [inv, tap])
     top = lib.ly.create_cell(ROW_TOP)
     x = lib.place(top, tap, "N", 0, 0)
     x0 = x
     x = lib.place(top, inv, "N", x, 0)
-    lib.place(top, tap, "N", x + um2dbu(gap), 0)
+    lib.place(top, tap, "N", x, 0)
     # the INV's Metal1 labels, raised to the top, name the row's nets for LVS in context
     li = lib.ly.layer(*load().layer("Metal1_label"))
     for s in lib.cells[inv].shapes(li).each():

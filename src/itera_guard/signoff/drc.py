@@ -105,6 +105,9 @@ def _check_logs(run_dir: Path, gds: Path, top: str, out_text: str) -> None:
 
 def run_drc(gds, top: str, run_dir, threads: int = 1) -> DrcResult:
     """Run the kit's full DRC deck on cell `top` of `gds`; return counts read from the .lyrdb.
+    The density rules are not run (--no_density; `threads` is only the kit's density-thread count,
+    unused then): cells and the block hold no fill, and the density rules judge a filled chip (the
+    absence is a row of GAPS.md).
 
     Raises DrcRunError when the run wrote no trustworthy result (never reported as clean).
     """

@@ -21,8 +21,8 @@ sets the other inputs from it and compares that arc with the simulation of that 
 must have exactly one conditional arc; the unconditional arc of the pair must hold, entry by entry,
 the largest simulated value over the states (and their common sense, else non_unate).
 
-range_faults: max_capacitance / max_transition may not exceed the characterised range (the largest
-load and input transition index of the tables they bound).
+range_faults: max_capacitance / max_transition are the ends of the characterised range (the largest
+load and input transition index of the tables they bound), neither past nor short of them.
 """
 from __future__ import annotations
 
@@ -414,10 +414,12 @@ def compare(lib_path: Path, cell: str, net: CellNetlist, spec: CellSpec, run_dir
 # ---------------------------------------------------------------- characterised range
 
 def range_faults(lib_path: Path) -> list[str]:
-    """max_capacitance of each output pin may not exceed the largest load (index_2) of any table of
-    the arcs into it, nor max_transition of an input pin (or the library's default_max_transition)
-    the largest input transition (index_1) of the tables of its arcs: past the characterised range
-    STA would extrapolate. A pin limit missing where the pin has tables is a fault too."""
+    """max_capacitance of each output pin is the largest load (index_2) of the tables of the arcs
+    into it, and max_transition of an input pin (and the library's default_max_transition) the
+    largest input transition (index_1) of the tables of its arcs, as the Liberty header states:
+    past it STA would extrapolate, short of it STA would flag loads and slews the tables hold (a
+    halved limit is a fault as much as a doubled one). A pin limit missing where the pin has tables
+    is a fault too."""
     from itera_guard.views.liberty import LibertyError, library_attributes, read_liberty
     try:
         lib = read_liberty(lib_path)
@@ -427,8 +429,13 @@ def range_faults(lib_path: Path) -> list[str]:
     faults = []
     top_slews = []
 
-    def past(v, top):
-        return v > top * (1 + RANGE_REL)
+    def off(v, top):
+        """'past' or 'short of' when v is not top (RANGE_REL relative), else None."""
+        if v > top * (1 + RANGE_REL):
+            return "past"
+        if v < top * (1 - RANGE_REL):
+            return "short of"
+        return None
 
     for name, c in sorted(lib.items()):
         arcs = list(c["arcs"].items()) + [(k[:2], a) for k, a in c["cond_arcs"].items()]
@@ -439,9 +446,9 @@ def range_faults(lib_path: Path) -> list[str]:
             top = min(float(t["index_2"].max()) for t in tabs)
             if "max_capacitance" not in lim:
                 faults.append(f"{lib_path}: {name} pin {o} has no max_capacitance")
-            elif past(lim["max_capacitance"], top):
+            elif off(lim["max_capacitance"], top):
                 faults.append(f"{lib_path}: {name} pin {o} max_capacitance {lim['max_capacitance']:g} pF "
-                              f"is past the largest characterised load {top:g} pF")
+                              f"is {off(lim['max_capacitance'], top)} the largest characterised load {top:g} pF")
         for p, lim in sorted(c["pins"].items()):
             tabs = [t for (frm, _o), a in arcs if frm == p for k, t in a.items() if k in TABLES]
             if not tabs:
@@ -450,10 +457,15 @@ def range_faults(lib_path: Path) -> list[str]:
             top_slews.append(top)
             if "max_transition" not in lim:
                 faults.append(f"{lib_path}: {name} pin {p} has no max_transition")
-            elif past(lim["max_transition"], top):
+            elif off(lim["max_transition"], top):
                 faults.append(f"{lib_path}: {name} pin {p} max_transition {lim['max_transition']:g} ns "
-                              f"is past the largest characterised input transition {top:g} ns")
-    if "default_max_transition" in attrs and top_slews and past(attrs["default_max_transition"], min(top_slews)):
-        faults.append(f"{lib_path}: default_max_transition {attrs['default_max_transition']:g} ns is past "
-                      f"the largest characterised input transition {min(top_slews):g} ns")
+                              f"is {off(lim['max_transition'], top)} the largest characterised input transition "
+                              f"{top:g} ns")
+    if top_slews:
+        d = attrs.get("default_max_transition")
+        if d is None:
+            faults.append(f"{lib_path}: no default_max_transition")
+        elif off(d, min(top_slews)):
+            faults.append(f"{lib_path}: default_max_transition {d:g} ns is {off(d, min(top_slews))} "
+                          f"the largest characterised input transition {min(top_slews):g} ns")
     return faults

@@ -1,4 +1,5 @@
-"""Planted faults: small, named mutations of our own layouts that each judge must catch.
+"""Damage helpers for the tests (not part of the library): small, named mutations of copies of our
+own layouts and netlists that each judge must catch.
 
 Every function reads a GDS, changes one thing in cell `cell`, writes a new GDS and returns a
 one-line description of what was changed (for test messages). Nothing here is committed
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..template import load, um2dbu
+from itera_guard.template import load, um2dbu
 
 
 class FaultError(RuntimeError):
