@@ -2,9 +2,9 @@
 
     make bench        # or: PYTHONPATH=src python bench/gen_seconds.py [CELL ...]
 
-Prints one line per cell (generator, width in sites, seconds) and the issue's targets beside them:
-at most 120 s per cell on one core, XOR2_X1 at most 10 sites wide, FA_X1 at most 20. A benchmark,
-not a test: it prints figures and writes only under build/bench/.
+Prints one line per cell (generator, width in sites, seconds) and the targets of library.yaml (goals:
+generation_seconds, width_sites) beside them, MISS where one is not met. A benchmark, not a test: it
+prints figures and writes only under build/bench/.
 """
 from __future__ import annotations
 
@@ -17,8 +17,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-TARGET_SECONDS = 120.0
-TARGET_SITES = {"XOR2_X1": 10, "FA_X1": 20}
+from itera_guard import libspec  # noqa: E402
+
+TARGET_SECONDS = float(libspec.load()["goals"]["generation_seconds"])
+TARGET_SITES = libspec.load()["goals"]["width_sites"]
 
 
 def one(cell: str, out: Path) -> tuple[float, int]:
@@ -48,7 +50,7 @@ def main(argv=None) -> int:
         worst |= miss
         print(f"{c:18s} {cell_spec(c)['layout']['generator']:10s} {sites:5d} {str(tgt or '-'):>6s} "
               f"{dt:8.1f} {TARGET_SECONDS:6.0f}{'  MISS' if miss else ''}", flush=True)
-    return 0
+    return 1 if worst else 0          # a miss of a target is this benchmark's failure
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from __future__ import annotations
 import klayout.db as db
 import pytest
 
-from itera_guard import ROOT
+from itera_guard import ROOT, libspec
 from itera_guard.layout.devices import contact_centres
 from itera_guard.layout.lcgen import LayoutError
 from itera_guard.layout.row import RowCell
@@ -15,7 +15,7 @@ from itera_guard.signoff.lvs import run_lvs
 from itera_guard.template import load
 
 CASES = ROOT / "tests" / "cases" / "row"
-WIDTH_SITES = {"XOR2_X1": 10, "FA_X1": 20}      # issue 6 targets (a miss is a GAPS.md row)
+WIDTH_SITES = libspec.load()["goals"]["width_sites"]     # library.yaml (a miss is a GAPS.md row)
 
 
 def _spec(n, p, inputs=("A",), outputs=None):

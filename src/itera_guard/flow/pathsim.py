@@ -24,7 +24,7 @@ PATH_RE = re.compile(r"^\s*((?:-?\d+\.\d+\s+){3,4})([v^])\s+(\S+)\s+\((\S+)\)\s*
 
 
 class PathError(ValueError):
-    """A path report we cannot read, or a stage no side state lets through: names the file."""
+    """A path report that cannot be read, or a stage no side state lets through: names the file."""
 
 
 def read_path(rpt: Path) -> dict:

@@ -67,7 +67,7 @@ def make_cell(ly: db.Layout, name: str, cdl: Path | None = None) -> db.Cell:
             shutil.copy(pinned, pf)
         _, _, shapes, lc = lcgen.place_and_route(cdl, name, pf)
         if pinned is not None and not pinned.is_file() and pf.is_file():
-            # a new cell's first placement goes to build/, never into cells/: the user commits it
+            # a new cell's first placement goes to build/, never into cells/: a commit copies it there
             fresh = ROOT / "build" / "placements" / f"{name}.json"
             fresh.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(pf, fresh)

@@ -2,7 +2,7 @@
 
 lclayout is driven, never copied; its defects met on SG13G2 are patched here from outside:
   * lccommon.net_util decides NMOS by a model name starting with 'n' (sg13_lv_nmos became PMOS):
-    we set the channel type from the kit device name after loading.
+    the channel type is set from the kit device name after loading.
   * its notch filler does `region += shape`, which klayout 0.30 refuses for shapes with properties:
     Region.__iadd__ is given a fallback that inserts the shape (in this process only).
   * it routes I/O nets to a virtual pin touching every node, so a split output passed as routed:

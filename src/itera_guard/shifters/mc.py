@@ -1,6 +1,6 @@
 """Monte Carlo on-current spread of the shifter's input NMOS against the lognormal formula.
 
-The 28 nm FDSOI paper (Discussion) explains the delay variability at low VddL by
+"An Ultra-Low Voltage and Low-Energy Level Shifter in 28 nm UTBB-FDSOI" (Sec. IV, Discussion) explains the delay variability at low VddL by
 sigma_Ion/mu_Ion = (exp((sigmaVth/(n Vt))^2) - 1)^0.5. This module checks that formula on the kit's
 mismatch models for the devices of cells/LS_DIODE_X1/LS_DIODE_X1.cdl (sizes parsed from the CDL):
 

@@ -2,7 +2,7 @@
 coupling, no R; issue 7, item 1).
 
 Every shifter (cells whose cell.yaml says kind: level_shifter) at every process corner of CORNERS
-(VddH 1.20 V, 27 C as the 28 nm FDSOI paper's sweep) and every VddL of GRID_MV (50 ... 500 mV in
+(VddH 1.20 V, 27 C as the sweep of "An Ultra-Low Voltage and Low-Energy Level Shifter in 28 nm UTBB-FDSOI", Sec. III-A, Fig. 5) and every VddL of GRID_MV (50 ... 500 mV in
 50 mV steps as the paper and the issue, then 550 and 600 mV: the shifter without top diodes works only
 from 0.60 V, and the two are compared where both work): one conversion transient of bench.py each (1 MHz 50 % square wave at A from 0 to VddL
 with 10 ns edges, after a 10 us hold in each input state; load: the extracted INV_X1 on a VddH supply
@@ -24,8 +24,9 @@ Written to <build>/shifters/ls_sweep.csv (and why each failing point fails to sw
 ran on; the build does not run the whole grid: it checks the committed table against the rebuilt cells
 and re-simulates a fixed list of its rows (recheck.py).
 
-GOALS are the issue's goal figures for the library's shifter; report.py prints them and GAPS.md must
-hold a row for each one not met (tests/test_shifters_sweep.py reads both).
+GOALS are the goal figures for the library's shifter, their numbers from library.yaml (goals.shifter);
+report.py prints them and GAPS.md must hold a row for each one not met (tests/test_shifters_sweep.py
+reads both).
 """
 from __future__ import annotations
 
@@ -34,6 +35,7 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from itera_guard import libspec
 from itera_guard.char import spice
 from itera_guard.progress import Progress
 
@@ -46,19 +48,22 @@ COLUMNS = ("cell", "corner", "vddl_mv", "works", "tplh_ns", "tphl_ns", "e_ls_fj"
 FIGURES = COLUMNS[4:]
 DIGEST_HEAD = ("make sweep: sha256 of what the sweep ran on (layouts, extracted netlists, the INV_X1 load, "
                "the bench, the kit's models; shifters/recheck.py)")
-GOAL_CELL = "LS_DIODE_X1"
+# the goals' numbers: library.yaml, goals.shifter (itera_guard.libspec)
+G = libspec.load()["goals"]["shifter"]
+GOAL_CELL = G["cell"]
 # (key, GAPS.md label, target text, check(rows) -> (met, measured text))
 GOALS = (
-    ("floor_tt", f"{GOAL_CELL} lowest working VddL at tt", "<= 100 mV",
-     lambda r: _le(lowest(r, GOAL_CELL, "tt"), 100, "mV")),
-    ("floor_corners", f"{GOAL_CELL} lowest working VddL at every corner", "<= 250 mV at tt, ss, ff, sf, fs",
-     lambda r: _corners(r)),
-    ("e_ls_300", f"{GOAL_CELL} energy per transition at 300 mV tt (shifter alone)", "<= 10 fJ",
-     lambda r: _le(figure(r, GOAL_CELL, "tt", 300, "e_ls_fj"), 10, "fJ")),
-    ("delay_300", f"{GOAL_CELL} delay at 300 mV tt (both edges)", "<= 30 ns",
+    ("floor_tt", f"{GOAL_CELL} lowest working VddL at tt", f"<= {G['floor_tt_mv']:g} mV",
+     lambda r: _le(lowest(r, GOAL_CELL, "tt"), G["floor_tt_mv"], "mV")),
+    ("floor_corners", f"{GOAL_CELL} lowest working VddL at every corner",
+     f"<= {G['floor_corners_mv']:g} mV at tt, ss, ff, sf, fs", lambda r: _corners(r)),
+    ("e_ls_300", f"{GOAL_CELL} energy per transition at 300 mV tt (shifter alone)", f"<= {G['e_ls_300_fj']:g} fJ",
+     lambda r: _le(figure(r, GOAL_CELL, "tt", 300, "e_ls_fj"), G["e_ls_300_fj"], "fJ")),
+    ("delay_300", f"{GOAL_CELL} delay at 300 mV tt (both edges)", f"<= {G['delay_300_ns']:g} ns",
      lambda r: _delays(r)),
-    ("pstat_300", f"{GOAL_CELL} static power at 300 mV tt", "<= 6.5 nW (the paper's figure at 0.2 V)",
-     lambda r: _le(figure(r, GOAL_CELL, "tt", 300, "pstat_nw"), 6.5, "nW")),
+    ("pstat_300", f"{GOAL_CELL} static power at 300 mV tt",
+     f"<= {G['pstat_300_nw']:g} nW (the paper's figure at 0.2 V)",
+     lambda r: _le(figure(r, GOAL_CELL, "tt", 300, "pstat_nw"), G["pstat_300_nw"], "nW")),
 )
 
 
@@ -196,7 +201,7 @@ def _le(v, limit, unit):
 
 def _corners(rows):
     low = {k: lowest(rows, GOAL_CELL, k) for k in CORNERS}
-    bad = [k for k, v in low.items() if v is None or v > 250]
+    bad = [k for k, v in low.items() if v is None or v > G["floor_corners_mv"]]
     return not bad, ", ".join(f"{k} {'-' if v is None else v}" for k, v in low.items()) + " mV"
 
 
@@ -204,7 +209,7 @@ def _delays(rows):
     d = [figure(rows, GOAL_CELL, "tt", 300, k) for k in ("tplh_ns", "tphl_ns")]
     if None in d:
         return False, "does not work"
-    return max(d) <= 30, f"tpLH {d[0]:.4g} / tpHL {d[1]:.4g} ns"
+    return max(d) <= G["delay_300_ns"], f"tpLH {d[0]:.4g} / tpHL {d[1]:.4g} ns"
 
 
 def goals(rows) -> list[dict]:

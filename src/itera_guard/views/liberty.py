@@ -1,7 +1,7 @@
 """Liberty view: write lib/ig13_typ_1p20V_25C.lib from characterisation results, and read it back.
 
 Writing is plain text from the dicts of itera_guard.char.nldm.characterize_cell. Reading uses the
-liberty-parser package (a separate code path), so a file we cannot read back is caught.
+liberty-parser package (a separate code path), so a file that cannot be read back is caught.
 
 A pair (input, output) with several sensitising states of the other inputs (XOR2 A->Y, FA A->S,
 FA A->CO) is written as an unconditional timing group (non_unate, or the common sense; every entry
@@ -277,7 +277,7 @@ def write_liberty(path: Path, chars: list[dict], physical: list[str], gds_dir: P
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty_text(chars, physical, gds_dir))
-    read_liberty(path)  # what we cannot read back we do not keep
+    read_liberty(path)  # a file that cannot be read back is not kept
     from itera_guard.verify.resim import range_faults
     faults = range_faults(path)
     if faults:
