@@ -18,6 +18,16 @@ from .spec import (DESIGN, SpecError, block_instances, check_sdc, check_settings
 REPORT_MD = ROOT / "reports" / "block.md"
 
 
+GATES = ("netlist", "route", "access", "timing", "path_max", "path_min", "drc", "lvs")
+
+
+def failing_gates(gates: dict) -> list[str]:
+    """The block's gates that do not pass, by name: a gate whose "ok" is anything but True, and a
+    gate of GATES missing. Empty: the block passes."""
+    bad = [g for g in GATES if g not in gates]
+    return bad + [g for g, r in gates.items() if not (isinstance(r, dict) and r.get("ok") is True)]
+
+
 def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, report: Path | None = REPORT_MD,
               gds_dir: Path | None = None, pex_dir: Path | None = None) -> dict:
     """Flow + every gate on the IG_SPINE block, in <build_dir>/flow, with the library GDS from
@@ -67,7 +77,7 @@ def run_block(build_dir: Path | str = ROOT / "build", cores: int = NUM_CORES, re
     secs["lvs"] = round(time.monotonic() - t1, 1)
     secs["total"] = round(time.monotonic() - t0, 1)
     verdict = {
-        "design": DESIGN, "ok": all(g["ok"] for g in gates.values()), "row_cells": row_cells(),
+        "design": DESIGN, "ok": not failing_gates(gates), "row_cells": row_cells(),
         "route_violations": gates["route"]["violations"],
         "pins_without_access": gates["access"]["pins_without_access"],
         "drc_count": gates["drc"]["count"], "lvs_match": gates["lvs"]["match"],

@@ -115,6 +115,33 @@ def write_extraction_report(build: Path, out: Path) -> Path:
     return out
 
 
+SECTIONS = ("drc", "lvs", "pex", "kpex", "extraction")   # {item: {"pass": ...}} each
+SINGLE = ("lvs_row", "nokitcopy")                        # {"pass": ...}
+
+
+def failing_parts(v: dict) -> list[str]:
+    """The parts of a sign-off verdict that do not pass, by name ("drc IG_ABUT", "template FA_X1",
+    "nokitcopy" ...): a part whose "pass" is anything but True, a cell with template faults, and a
+    section or part missing altogether. Empty: the verdict passes."""
+    bad = []
+    for sec in SECTIONS:
+        items = v.get(sec)
+        if not isinstance(items, dict) or not items:
+            bad.append(f"{sec} (missing)")
+            continue
+        bad += [f"{sec} {k}" for k, r in items.items() if not (isinstance(r, dict) and r.get("pass") is True)]
+    for sec in SINGLE:
+        r = v.get(sec)
+        if not (isinstance(r, dict) and r.get("pass") is True):
+            bad.append(sec)
+    t = v.get("template")
+    if not isinstance(t, dict) or not t:
+        bad.append("template (missing)")
+    else:
+        bad += [f"template {c}" for c, f in t.items() if f]
+    return bad
+
+
 def signoff_all(build_dir=None, cells=None, jobs: int = 2) -> dict:
     """The template judge of every cell; DRC of the row-cell array tops and of each shifter's context
     top; LVS and PEX of every cell; no-kit-copy of the library.
@@ -180,9 +207,7 @@ def signoff_all(build_dir=None, cells=None, jobs: int = 2) -> dict:
                               "closest": {c: list(b) for c, b in k.closest.items()}}
         except NoKitCopyError as e:
             v["nokitcopy"] = {"pass": False, "error": str(e)}
-        parts = [*v["drc"].values(), *v["lvs"].values(), v["lvs_row"], *v["pex"].values(),
-                 *v["kpex"].values(), *v["extraction"].values(), v["nokitcopy"]]
-        v["pass"] = all(p["pass"] for p in parts) and not any(v["template"].values())
+        v["pass"] = not failing_parts(v)
     v["seconds"] = round(time.monotonic() - t0, 1)
     (out_dir / "verdicts.json").write_text(json.dumps(v, indent=2, sort_keys=True) + "\n")
     return v
