@@ -171,6 +171,19 @@ ATTRIBUTE_FAULTS = {
 }
 
 
+# the words of the one fault each planted attribute fault must give
+ATTRIBUTE_WORDS = {
+    "input_signal_level VddH": "pin A input_signal_level is VddH", "is_level_shifter false": "is_level_shifter is false",
+    "is_level_shifter missing": "is_level_shifter is missing", "leakage VddL group dropped": "leakage_power groups",
+    "leakage related_pg_pin dropped": "('!A', None)", "level_shifter_data_pin missing": "level_shifter_data_pin is missing",
+    "level_shifter_type HL": "level_shifter_type is HL", "pg_pin VddL pg_type backup_power": "pg_pin VddL pg_type backup_power",
+    "pg_pin VddL voltage_name VddH": "pg_pin VddL voltage_name VddH",
+    "related_ground_pin missing on Y": "pin Y related_ground_pin is missing",
+    "related_power_pin VddH on A": "pin A related_power_pin is VddH", "related_power_pin VddL on Y": "pin Y related_power_pin is VddL",
+    "std_cell_main_rail on VddL": "std_cell_main_rail on ['VddL']", "voltage_map VddL 0.45": "voltage_map VddL 0.45 V",
+}
+
+
 @pytest.mark.parametrize("name", sorted(ATTRIBUTE_FAULTS))
 def test_attribute_faults_fail(name, tmp_path):
     text = committed(0.40).read_text()
@@ -178,7 +191,8 @@ def test_attribute_faults_fail(name, tmp_path):
     assert bad != text, name
     p = tmp_path / "bad.lib"
     p.write_text(bad)
-    assert level_shifter_faults(p, 0.40), name
+    faults = level_shifter_faults(p, 0.40)
+    assert len(faults) == 1 and ATTRIBUTE_WORDS[name] in faults[0], (name, faults)
 
 
 # ---------------------------------------------------------------- refusal where a cell does not convert
@@ -524,7 +538,11 @@ def test_planted_verilog_faults_fail(tmp_path, name):
     assert bad != text
     p = tmp_path / "bad.v"
     p.write_text(bad)
-    assert ls_specify_faults(p, sources()), name
+    faults = ls_specify_faults(p, sources())
+    word = {"rise/fall swapped": "specify rise 118.", "delays from the 0.30 V file": "specify rise 95.",
+            "supply ports outside ifdef": "supply ports [] under USE_POWER_PINS",
+            "VddL port missing": "supply ports ['VddH', 'VSS']"}[name]
+    assert faults and word in faults[0], (name, faults)
 
 
 def test_simulated_delays_follow_specify(specify_delays):

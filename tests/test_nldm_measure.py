@@ -76,3 +76,35 @@ def test_garbled_or_missing_file_is_refused(tmp_path, tm):
         nldm.measure_wave(w, tm, 0.005)
     with pytest.raises(SpiceError, match=r"none.txt: unreadable waveform"):
         nldm.measure_wave(tmp_path / "none.txt", tm, 0.005)
+
+
+# ------------------------------------------------------------------ the largest over arcs, both orders
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_is_the_largest_over_its_arcs(order):
+    """Unequal capacitances of pin A over three arcs, in both orders: the largest per edge (a min in
+    its place gives 1.1 / 1.0 fF)."""
+    entries = [("A", "rise", 1.1e-3), ("A", "fall", 1.4e-3), ("A", "rise", 1.6e-3), ("A", "fall", 1.0e-3),
+               ("A", "rise", 1.3e-3), ("A", "fall", 1.2e-3), ("B", "rise", 2e-3), ("B", "fall", 2.5e-3)][::order]
+    got = nldm.largest_caps(entries)
+    assert got == {"A": {"rise": 1.6e-3, "fall": 1.4e-3}, "B": {"rise": 2e-3, "fall": 2.5e-3}}
+
+
+def test_pin_capacitance_with_an_edge_missing_is_refused():
+    with pytest.raises(SpiceError, match=r"pin A: capacitance measured for \['rise'\] edges only"):
+        nldm.largest_caps([("A", "rise", 1e-3)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unconditional_arc_holds_the_largest_of_its_states(order):
+    """Two conditional arcs with tables that cross (each larger somewhere), in both orders: every
+    entry of the unconditional arc is the larger one; senses that differ give non_unate."""
+    def arc(v, sense, side):
+        return dict(related_pin="A", pin="S", sense=sense, when="x", sdf_cond="x", side=side,
+                    **{t: [[v, 2.0 - v], [0.5, 3.0 * v]] for t in nldm.TABLES})
+    a, b = arc(0.3, "positive_unate", {"B": 0}), arc(0.9, "negative_unate", {"B": 1})
+    w = nldm.worst_arc([a, b][::order])
+    assert w["cell_rise"] == [[0.9, 1.7], [0.5, 2.7]] and w["fall_power"] == [[0.9, 1.7], [0.5, 2.7]]
+    assert w["sense"] == "non_unate" and w["when"] is None
+    same = nldm.worst_arc([a, dict(b, sense="positive_unate")][::order])
+    assert same["sense"] == "positive_unate"

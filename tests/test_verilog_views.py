@@ -125,7 +125,12 @@ def test_planted_specify_faults_fail(tmp_path, name):
     assert bad != text
     p = tmp_path / "bad.v"
     p.write_text(bad)
-    assert specify_faults(p, LIB), name
+    faults = specify_faults(p, LIB)
+    word = {"conditions swapped": "if (B == 1'b0) A->Y specify rise", "condition of one path inverted":
+            "has no specify path if (B == 1'b0) (A => Y)", "ifnone dropped": "has no specify path ifnone (A => Y)",
+            "ifnone given a state's values": "ifnone A->Y specify rise", "extra path": "(A => Y) is no Liberty arc",
+            "rise/fall swapped": "if (B == 1'b1) A->Y specify rise"}[name]
+    assert any(word in f for f in faults), (name, faults)
 
 
 def _sim_delays(tmp_path, tb_body, ports):

@@ -243,6 +243,19 @@ def leakage(net: CellNetlist, spec: CellSpec, corner: str, run_dir: Path) -> lis
     return out
 
 
+def largest_caps(entries) -> dict:
+    """{pin: {"rise": pF, "fall": pF}}: per pin and input edge the largest capacitance over the pin's
+    arcs (every output and sensitising state), from (pin, "rise" | "fall", pF) entries."""
+    out: dict = {}
+    for pin, edge, cap in entries:
+        c = out.setdefault(pin, {})
+        c[edge] = max(c.get(edge, cap), cap)
+    for pin, c in out.items():
+        if set(c) != {"rise", "fall"}:
+            raise SpiceError(f"pin {pin}: capacitance measured for {sorted(c)} edges only")
+    return out
+
+
 def worst_arc(arcs: list[dict]) -> dict:
     """The unconditional arc of a pair with several conditional arcs: every table entry the largest
     of theirs; sense the common one, else non_unate."""
@@ -275,7 +288,7 @@ def characterize_cell(net: CellNetlist, spec: CellSpec, run_dir: Path, corner: s
     out = dict(cell=spec.name, corner=corner, voltage=vdd, temperature=temp,
                netlist=str(net.path), slews=list(SLEWS), loads=list(LOADS),
                functions=dict(spec.outputs), arcs=[], pins={}, leakage=[])
-    caps: dict = {}
+    caps: list = []
     groups: dict = {}
     refined = 0
     for k, arc in enumerate(arcs):
@@ -295,15 +308,13 @@ def characterize_cell(net: CellNetlist, spec: CellSpec, run_dir: Path, corner: s
                 tab[f"{r}_transition"][i, j] = e["trans"]
                 tab[f"{r}_power"][i, j] = e["energy"]
                 if (i, j) == CAP_POINT:
-                    c = caps.setdefault(pin, {"rise": 0.0, "fall": 0.0})
-                    d = "rise" if edge == "in_rise" else "fall"
-                    c[d] = max(c[d], e["cap"])
+                    caps.append((pin, "rise" if edge == "in_rise" else "fall", e["cap"]))
         groups.setdefault((pin, o), []).append(
             dict(related_pin=pin, pin=o, sense=arc.sense, when=arc.when, sdf_cond=arc.sdf_cond,
                  side=arc.side, **{key: v.tolist() for key, v in tab.items()}))
     for conds in groups.values():
         out["arcs"] += [worst_arc(conds), *conds] if conds[0]["when"] else conds
-    for p, c in caps.items():
+    for p, c in largest_caps(caps).items():
         out["pins"][p] = dict(rise_capacitance=c["rise"], fall_capacitance=c["fall"],
                               capacitance=(c["rise"] + c["fall"]) / 2)
     out["leakage"] = leakage(net, spec, corner, run_dir)
