@@ -16,9 +16,7 @@ with the measured figure.
 | LS_DIODE_X1 energy per transition at 300 mV tt (shifter alone) | <= 10 fJ | 38.38 fJ | 96 % of it is VddH energy (the acceptance point tt_claim_0.30, 25 C: 37.3 of 38.7 fJ, build/shifters/verdict.json): the 1.2 V latch and output inverter carry a crowbar current for as long as the slow sub-threshold pull-down (tpHL 174 ns) fights the pull-up; the paper's 5.2 fJ (at 0.2 V) leans on FDSOI back-gate bias, which shortens that fight. |
 | LS_DIODE_X1 delay at 300 mV tt (both edges) | <= 30 ns | tpLH 94.45 / tpHL 173.8 ns | both edges are set by the sub-threshold current of the VddL input inverters and the 1 um long pull-downs (M1/M2) at 300 mV, now against the latch nodes' coupling capacitance too; wider pull-downs load the input inverters and raise the floor (sizing notes in the CDL). |
 | level shifters' delays, transitions and energy against the second extraction (klayout-pex) | judged within a limit that would catch a lost coupling, as the row cells' (12 %, tech/extraction.yaml) | reported, not judged (tech/extraction.yaml `judged: false`): LS_DIODE_X1's 0.40 V Liberty up to 42 % (cell_fall), 17 % (transition), 51 % (internal energy) apart between the engines (build/verify/liberty_kpex.json); the sweep at 400 mV tt: tpHL 39 %, energy 36 % (reports/ls_diode.md) | a shifter's edge is a contention between a sub-threshold pull-down and the latch, and these figures move far more than the latch nodes' coupling, where the engines differ by ~2x (1.0 fF in Magic, 0.54 fF in klayout-pex); no field solver is installed here to say which is right. The same checks on the Magic netlist judge them within 5 %. |
-| `.ci/run` on 8 cores (clean clone, empty HOME) | <= 20 min (bench/budget.yaml, issue 15) | `make bench-ci` at f5f588c: 19.7 min for the build and the tests alone; the venvs' set-up (pip, ~2-3 min) comes on top in `.ci/run` (its time at the final commit is in issue 15's closing note) | the long poles do not shrink with cores: FA_X1's layout generation (~150 s in one process), the block stage (~170 s: the flow and its path simulations one after the other), FA_X1's characterisation arcs, and the venvs' set-up (~2-3 min of pip). |
-| `.ci/run` on 2 cores (`taskset -c 0,1`, JOBS=2) | <= 90 min (bench/budget.yaml, issue 15) | not measured by `.ci/run` at the final commit: the run at f11f000 took JOBS=1 (nproc read OMP_NUM_THREADS=1; fixed at 61315f5) and the run at 61315f5 was stopped for the kpex fix; `taskset -c 2,3 make bench-ci JOBS=2` at f11f000 took 49.6 min for the build and the tests (91.2 core-minutes), beside a 2-core run on cores 0 and 1 | no time was left in the session for a 2-core `.ci/run` (~55 min) after the last fix. |
-| CI at 30 row cells, 4 shifters, 3 corners (`make bench-ci` projection) | <= 60 min on 8 cores, <= 120 min on 2 (bench/budget.yaml) | 1238 core-minutes: ~264 min on 8 cores (f5f588c), ~681 min on 2 (f11f000) | the row cells' characterisation and its re-simulation grow with cells x corners: 9.9 core-minutes a row cell and corner on average today (f5f588c: 1790 s of tool CPU for three cells), FA_X1 alone 27.5; at 90 cell-corners that is ~900 core-minutes. The level-shifter work is no longer the cost (14.9 core-minutes a shifter). Needed: cheaper NLDM runs for the row cells (a coarser step moved the fastest-edge energies 1.5-3 %, so not taken), a re-simulation of fewer points per corner, and the tests' own runs (~1100 s of CPU that no cell's tools account for, scaled here with the cells). |
+| CI at 30 row cells, 4 shifters, 3 corners (`make bench-ci` projection) | <= 60 min on 8 cores, <= 120 min on 2 (bench/budget.yaml) | 1090 core-minutes (`make bench-ci` at 90dc00e): about 241 min on 8 cores, at least 545 on 2 | the row cells' characterisation and its re-simulation grow with cells x corners: 8.9 core-minutes a row cell and corner on average today, FA_X1 alone about 23 (959 s of NLDM runs and 400 s of Liberty re-simulation: the cost ledger of `IG_COST_LOG=... python -m itera_guard.build --jobs 8 --stages char`, then `--stages verify`, at 90dc00e); at 90 cell-corners that is ~800 core-minutes. Within the limits it would have to fall to about 2.8 core-minutes a cell and corner on 8 cores: every route left thins what CI holds (fewer conditional arcs than the kit's Liberty has, a table smaller than its 7 x 7, fewer re-simulated points, the second extraction's re-simulation out of CI), which issue 15 forbids, or needs a simulator faster than ngspice with the kit's PSP models. A decision on what CI holds at full size is needed. |
 
 ## Not built yet (library.yaml)
 
@@ -64,3 +62,21 @@ unbuilt in the committed views and the build.
 | fault compressor X1 and X4 swapped | issue 17 (COMP42_X1 and IG_HITSUM), not started |
 | fault split gates tied | the hardening deck (tech/) is not written yet; no issue yet |
 | fault sensitive node pair inside the spacing rule | the hardening deck (tech/) is not written yet; no issue yet |
+
+## Gate review findings not yet worked (the review of 2026-12-17, issue 16)
+
+Findings of the gate review that issue 16 has not fixed yet, by group, with where they stand. What was
+fixed is in issue 16's closing note.
+
+| finding | where | why not yet |
+|---|---|---|
+| density DRC not judged | signoff/drc.py (run_drc passes --no_density; `--density_thr` is the kit's density-thread count, not a threshold) | cells and the block hold no fill and the kit's density rules judge a filled chip: no layout here can pass them; a chip-level run with fill is needed |
+| the block's STA reads estimated (global-route) parasitics, not extracted ones | flow/run.py STA_TCL (`estimate_parasitics -global_routing`) | an extraction of the routed block (OpenRCX with the kit's rules) and its check against the spec's per-layer RC are not written yet |
+| gates missing a side or a kind of case | the review's list: DRC (enclosure, area kinds), the template judge's untested terms (height, origin, prBoundary count, rail width, Metal1 across an edge, VDD rail, ptap ring, ring contacts, NWell band, pSD bands, label not on a pin, pin outside Metal1), the shifter template judge's terms, template._check's grid terms, the row generator's self-check terms, the shifter check_nets 0.18 pair, post.py's self-checks, Liberty regeneration terms (fall_power, per-state leakage, shifter leakage_pg, voltage_map), the conversion bench's 'works' terms, netlist counts 'one fewer', check_sdc output_load and design, check_settings' remaining terms, the double-height check at -5 nm, no-kit-copy beyond exact copies | not reached in the session (the top ten came first) |
+| gates without a test that removes or garbles their input | judge_access (missing log), judge_netlist (missing DEF, UNITS, COMPONENTS), LVS (log without its match line, no cross-reference), DRC judge_run variants, no-kit-copy (dbu mismatch, missing cell), regress.compare_libs, compare_ls_views, check_settings (missing setRC.tcl, tapcell or pdn file: a crash, not a named fault), indep.read_raw, bench.convert, the functional check (compile failure, no vectors), nldm.leakage (wrong count), read_lef | not reached in the session; done: judge_route, mc.judge, measure_wave, judge_limits, parse_sdc, make_tracks |
+| paths that can read a failure as a pass, a zero or a skip | views/liberty.py (a missing cell_leakage_power, output_signal_level, cell.yaml or width read as a default), views/pinaccess.py (pins on higher layers skipped), flow/pathsim.py (unmatched lines dropped), views/lef.py (unknown statements ignored), layout/lcgen.py (Region.__iadd__ patched process-wide), kit.py (kit version unchecked) | not reached in the session |
+| a largest or least value without a both-orders test | resim.range_faults (the top as the least of the tables' ends), judge_access (worst over logs), flow/pathsim.py (pick of max or min state), the extraction gate's largest relative error | not reached in the session; done: STA worst slack, pin capacitance, the unconditional arc, judge_route's count |
+| checks over several items without a one-item case | the abutment-array and shifter-context DRC tops (a fault in one placement of the array), the two LVS verdict terms damaged one at a time, a function failure at ss only | not reached in the session; done: the sign-off verdict, the block's gates, the build's stages |
+| 'independent' without what it shares | benches called independent that share the generator's corner, step or stimulus code (verify/ls_resim.py and ls_nldm's CORNER/SLEWS/LOADS, flow/pathsim.py and the STA's slews, the row-layout test's contact_centres) | each needs its shared parts written beside the word; not reached |
+| tests that assert only "some fault" | tests/test_char_independent.py, tests/test_flow_block.py (access, netlist cases) | not reached; done: the level-shifter attribute and specify faults, the Verilog specify faults |
+

@@ -5,8 +5,8 @@ Cells for the digital side of a detector read-out ASIC on the open IHP SG13G2 ki
 `klayout.db`, signed off with the kit's own KLayout DRC and LVS, extracted with Magic (every coupling
 capacitance, cross-checked against klayout-pex), characterised
 with ngspice and routed in a real OpenROAD block. The library so far: `INV_X1`, `XOR2_X1`, `FA_X1`, `TAP`, and the
-double-height level shifters `LS_DIODE_X1` (the diode-limited up-converter of the 28 nm FDSOI paper)
-and `LS_DIODE_NOTD_X1` (the same without its top diodes, the paper's comparison).
+double-height level shifters `LS_DIODE_X1` (the diode-limited up-converter of "An Ultra-Low Voltage and Low-Energy Level Shifter in 28 nm UTBB-FDSOI", Sec. II)
+and `LS_DIODE_NOTD_X1` (the same without its top diodes, that paper's comparison, Sec. II-A, Fig. 3).
 
 ## Set-up and use (two commands on a fresh machine)
 
@@ -74,11 +74,21 @@ is set), the 20 slowest tests, each cell's tool time and a projection to 30 row 
 | before, 8 cores (other jobs on the machine during the stages after `shifters`) | 8f9d30e (a4b706c + the ledger) | 63.8 min | 316.1 | 1061 s | 1274 s |
 | after, 8 cores (2 tests failed there; fixed in the next commit) | f5f588c | 19.7 min | 92.1 | 76 s | 296 s |
 | after, 2 cores (`taskset -c 2,3 make bench-ci JOBS=2`, a 2-core CI run on cores 0 and 1 at the same time; 1 test failed there: kpex's net numbering, fixed two commits later) | f11f000 | 49.6 min | 91.2 | 203 s | 857 s |
+| 8 cores, the row cells' re-simulation stepped by truncation-error control | 90dc00e | 20.3 min | 92.0 | 85 s | 385 s |
 
-The cost of a cell after the changes below (`make bench-ci` at f5f588c, 8 cores): a row cell's tool
-runs 10.9 core-minutes on average (FA_X1 27.5 in characterisation and its re-simulation alone, INV_X1
-and XOR2_X1 a few), a shifter's 14.9 (its sweep rows, acceptance points, independent check, Liberty
-files and tests). The projection and the targets not met are rows of GAPS.md.
+`make bench-ci` runs the stages one at a time; the build itself runs lef and block beside lslib and
+verify (below), so `.ci/run` is shorter than the sum of the stages. `.ci/run` on a clean clone with an
+empty HOME (`env -i PATH="$PATH" HOME="$(mktemp -d)" PDK_ROOT="$PDK_ROOT" bash .ci/run`):
+15 min 32 s on 8 cores at b0a61b8 (962 tests passed; target 20 min, bench/budget.yaml) and 39 min 32 s
+under `taskset -c 0,1` (JOBS=2) at d5dd945 (864 tests passed; target 90 min), the venvs' set-up
+included.
+
+The cost of a cell (`make bench-ci` at 90dc00e, 8 cores): a row cell's tool runs 8.9 core-minutes on
+average (the row cells' characterisation 1021 s of CPU and their Liberty re-simulation 406 s,
+FA_X1 nearly all of both), a shifter's 16.2 (its sweep rows, acceptance points, independent check, Liberty files
+and tests). Projection to 30 row cells, 4 shifters and 3 corners: 1090 core-minutes (about 241 min on
+8 cores at that run's parallel use, at least 545 on 2). The projection and the targets not met are rows
+of GAPS.md.
 
 What moved the figures:
 - ngspice's truncation-error control. Its default charge tolerance (1e-14 C) is ~10x a node's whole
@@ -87,19 +97,36 @@ What moved the figures:
   (at f11f000) against uniform-step references: the conversion bench within 0.35 % of a 62.5 ps step at
   1/7 of the old 0.25 ns step's CPU (27 s against 182 s at four points), which was up to 5.4 % off; the
   level-shifter Liberty's re-simulation bench within 0.25 % of its old 0.05 ns step at 1/5 of its CPU.
-  The sweep's independent check within 0.16 % of a 62.5 ps step at 0.3 of its old step's CPU. The level-shifter NLDM runs once per input transition
-  (before: twice, the second with 0.25 ns breakpoints); its tables moved by at most 0.5 %.
+  The sweep's independent check within 0.16 % of a 62.5 ps step at 0.3 of its old step's CPU. The
+  level-shifter NLDM runs once per input transition (before: twice, the second with 0.25 ns
+  breakpoints); its tables moved by at most 0.5 %.
+- The row cells' Liberty re-simulation (verify/resim.py) the same way: largest step window/500, at
+  most 50 ps, chgtol 1e-18 C, trtol 1. `make bench-steps` part resim at 90dc00e, 24 points (six gate
+  points on each of four arcs of INV_X1, XOR2_X1 and FA_X1) against a reference ten times finer than
+  the old steps: every figure within 0.43 % (INV_X1's fall energy at 2 ns and 0.15 pF), 26 s of CPU;
+  the old steps (window/2000, at most 10 ps) within 0.17 % in 54 s. FA_X1's gate went from 870 to 400 s
+  of CPU. Its limits (3 % energy, 5 % delay) are unchanged.
+- The row cells' NLDM runs keep their steps: a trial of the same control on two of FA_X1's runs (a
+  script outside the repository, against a step ten times finer) moved the 20-80 % transitions by
+  1.6-5.5 % where the kept steps are within 0.8 %.
+- The column generator's router keeps its congestion counts as routes are taken and given up (and
+  builds its conflict table in numpy): the same bytes (tests/test_template.py rebuilds every cell and
+  compares), FA_X1 in 40 s on one core (`taskset -c 2 python -m itera_guard.layout.build --out
+  build/bench FA_X1` at d5dd945) instead of about 147 s; the layout stage no longer holds the build.
+- lef and block run in a process of their own beside lslib and verify (`python -m itera_guard.build
+  --jobs 8 --stages lslib,verify,lef,block` with d5dd945's build.py: 245 s against 367 s one after
+  the other).
 - kpex's internal nets numbered, and Magic's capacitors written, in one fixed order: both tools write
   the same netlist in an order that differs from run to run, which the time-step control turned into
   last-digit differences between builds (the committed reports are compared byte for byte).
 - The five-corner sweep moved to `make sweep` (digests; the build re-simulates a fixed list of its rows).
-- The tests read the build's block run, signoff verdicts and Monte Carlo batch instead of running them
-  again; module fixtures that rebuild (the template's layout rebuild, the shifters' checks) run on one
-  worker.
+- The tests read the build's block run, signoff verdicts, layouts and Monte Carlo batch instead of
+  running them again (the template test rebuilds each cell once, as a test of its own, to compare the
+  bytes); module fixtures that simulate run on one worker, and the modules with the longest such
+  chains are collected first (tests/conftest.py).
 - Not done: shared start-up of the kit DRC runs (the tests' kit DRC and LVS runs: 561 of their 1891 s
-  of CPU at f5f588c, each run's start-up a part of it), and
-  the row cells' characterisation and its re-simulation (FA_X1 alone 27.5 core-min a corner at f5f588c): a
-  coarser step there moved the fastest-edge energies by 1.5-3 %, so they stay as they were.
+  of CPU at f5f588c, each run's start-up a part of it), and cheaper characterisation of the row cells,
+  which is what the projection is made of (GAPS.md).
 
 ## Which generator makes which cell, and why
 
@@ -107,7 +134,7 @@ What moved the figures:
 |---|---|---|
 | INV_X1 | lclayout (`layout/lcgen.py` + `post.py`), pinned placement | the spine's path; lclayout places and routes a two-transistor cell on Metal1 in about a second |
 | TAP | klayout.db (`layout/tap.py`) | no devices: template frame plus a tie |
-| XOR2_X1, FA_X1 (and every multi-stage row cell to come) | klayout.db column generator (`layout/row.py` + router `layout/mroute.py`) | measured with lclayout 0.0.18 (issue 6): XOR2 routed only with its SMT placer at 14 sites, HA/FA were given up by its Metal1+poly router, its Euler placer never finished FA; the column generator makes XOR2_X1 in 8 sites (5 s) and FA_X1 in 18 sites (about 60 s) on one core (`make bench`) |
+| XOR2_X1, FA_X1 (and every multi-stage row cell to come) | klayout.db column generator (`layout/row.py` + router `layout/mroute.py`) | measured with lclayout 0.0.18 (issue 6): XOR2 routed only with its SMT placer at 14 sites, HA/FA were given up by its Metal1+poly router, its Euler placer never finished FA; the column generator makes XOR2_X1 in 8 sites (3 s) and FA_X1 in 19 sites (40 s) on one core (`taskset -c 2 python -m itera_guard.layout.build --out build/bench <cell>` at d5dd945; `make bench` prints the same on core 0) |
 | LS_DIODE_X1, LS_DIODE_NOTD_X1 | klayout.db double-height generator (`layout/ls.py`, `route.py`) | two supplies, two rows |
 
 The column generator reads the cell's CDL (every device and size) and a two-line recipe in `cell.yaml`:
@@ -259,6 +286,8 @@ every coupling capacitance, no R** (`signoff/pex.py` -> `build/pex/<cell>/<cell>
 
 ## What is where
 
+    library.yaml the library's specification: every cell, view, corner, analysis, block, planted fault and
+                 goal figure it is to have (GAPS.md lists each not built; src/itera_guard/libspec.py)
     tech/        template.yaml (the template in numbers), lclayout_sg13g2.py, README (rule table)
     cells/<c>/   cell.yaml (function, pins, generator) and the CDL schematic (a source, never derived from layout)
     src/itera_guard/
@@ -280,9 +309,12 @@ every coupling capacitance, no R** (`signoff/pex.py` -> `build/pex/<cell>/<cell>
     lib/         committed views: ig13.lef, ig13_typ_1p20V_25C.lib, ig13.v, ig13.cdl; the shifters'
                  ig13_ls_typ_1p20V_0p{40,30,60}V_25C.lib and ig13_ls.v
     reports/     short committed reports (cells_vs_kit.md, block.md, ls_diode.md + ls_diode.png, ls_sweep.csv)
-    tests/       test_*.py; cases/ (our inputs), fixtures/ (taken from elsewhere)
-    bench/       benchmarks (not tests): gen_seconds.py, generation seconds and widths per cell (make bench)
+    tests/       test_*.py; cases/ (our inputs); damage.py (the tests' damage helpers, not part of the library)
+    bench/       benchmarks (not tests): gen_seconds.py, generation seconds and widths per cell (make bench);
+                 ci_budget.py (make bench-ci), step_check.py (make bench-steps)
 
 Build outputs (GDS, DRC/LVS databases, extracted netlists, flow runs) go to `build/` and are never
 committed. Every sign-off judge reads the tool's result file (the kit tools exit 0 on failure) and is
-proved by a planted fault in the tests. Figures not yet met are listed in `GAPS.md` only.
+proved by a planted fault in the tests. `GAPS.md` is the one list of what is not met: the figures short
+of their targets, every item of `library.yaml` not built yet (a test keeps that table exact), and the
+gate review's findings not worked yet.
