@@ -130,6 +130,15 @@ def test_access_faults(block, worker_dir):
                 for x in logs]
     v = judge_access(stripped)
     assert not v["ok"] and "not run" in v["faults"][0]
+    # a log missing: named, even with the other log clean
+    v = judge_access([logs[0], worker_dir / "none.log"])
+    assert not v["ok"] and v["faults"] == [f"{worker_dir / 'none.log'}: log missing"]
+    # the worst count over the logs, unequal, in both orders (a least in its place reads 1)
+    three = _copy(logs[1], worker_dir / "route_noap3.log",
+                  lambda t: re.sub(r"#stdCellPinNoAp\s*=\s*0", "#stdCellPinNoAp        = 3", t))
+    for pair in ([bad, three], [three, bad]):
+        v = judge_access(pair)
+        assert not v["ok"] and v["pins_without_access"] == 3, v
 
 
 def test_netlist_faults(block, worker_dir):

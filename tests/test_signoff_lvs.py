@@ -12,8 +12,8 @@ import pytest
 from itera_guard import ROOT
 import damage as faults
 from itera_guard.signoff.arrays import ROW_TOP, row_top
-from itera_guard.signoff.lvs import (LvsInputError, cdl_has_devices, judge_lvsdb, run_lvs,
-                                     run_row_lvs)
+from itera_guard.signoff.lvs import (MATCH_LINE, LvsInputError, cdl_has_devices, judge_files, judge_lvsdb,
+                                     run_lvs, run_row_lvs)
 
 CELLS = ("INV_X1", "TAP")
 CDL = {c: ROOT / "cells" / c / f"{c}.cdl" for c in CELLS}
@@ -32,6 +32,25 @@ def test_inv_matches(kit, real_gds, tmp_path):
     res = run_lvs(real_gds / "INV_X1.gds", CDL["INV_X1"], "INV_X1", tmp_path / "run")
     assert res.match, res.summary()
     assert res.lvsdb.is_file() and not res.reasons
+
+
+def test_each_verdict_term_alone_fails(kit, real_gds, tmp_path):
+    """A clean run's files, then one term damaged at a time: the log without its match line (the
+    .lvsdb untouched), the .lvsdb's top pair marked as no match (the log untouched). Each alone fails,
+    and names its file."""
+    res = run_lvs(real_gds / "INV_X1.gds", CDL["INV_X1"], "INV_X1", tmp_path / "run")
+    assert res.match and judge_files(res.lvsdb, res.log, "INV_X1") == []
+    log = tmp_path / "nomatch.log"
+    log.write_text(res.log.read_text().replace(MATCH_LINE, "Netlists don't match."))
+    assert judge_files(res.lvsdb, log, "INV_X1") == [f"{log}: no '{MATCH_LINE}' line"]
+    # the cross-reference's status of the top pair (1: match) and of one device pair set to 0 (mismatch)
+    text = res.lvsdb.read_text()
+    db_bad = tmp_path / "nomatch.lvsdb"
+    bad = text.replace(" X(INV_X1 INV_X1 1\n", " X(INV_X1 INV_X1 0\n", 1).replace("   D(1 1 1)\n", "   D(1 1 0)\n", 1)
+    assert bad.count("\n") == text.count("\n") and bad != text, "the .lvsdb is not as this test expects"
+    db_bad.write_text(bad)
+    assert judge_files(db_bad, res.log, "INV_X1") == ["circuit INV_X1/INV_X1: Mismatch",
+                                                     "INV_X1/INV_X1 device layout $1 <-> schematic N0: Mismatch"]
 
 
 def test_output_contact_removed_fails(kit, real_gds, tmp_path):

@@ -125,6 +125,16 @@ def _overrides(worker_dir, name, edit):
     return d
 
 
+@pytest.mark.parametrize("name", ["setRC.tcl", "config.mk", "tapcell.tcl", "pdn.tcl", "make_tracks.tcl"])
+def test_a_missing_flow_setting_file_is_named(worker_dir, name):
+    d = worker_dir / "spec_overrides"
+    if d.exists():
+        shutil.rmtree(d)
+    shutil.copytree(OVERRIDES, d)
+    (d / name).unlink()
+    assert check_settings(SPEC, overrides=d) == [f"{d / name}: flow setting file missing"]
+
+
 @pytest.mark.parametrize("layer", ["Metal1", "Metal3", "Metal5"])
 def test_make_tracks_without_a_layer_fails(worker_dir, layer):
     """One grid layer's make_tracks line removed (the rest kept): that layer is named."""

@@ -214,12 +214,15 @@ def _mk_vars(path: Path) -> dict[str, str]:
 def check_settings(spec: dict, overrides: Path = OVERRIDES, block: Path = BLOCK_DIR) -> list[str]:
     """The committed flow settings agree with flow/spec.yaml and tech/template.yaml."""
     t = load_template()
-    faults = []
     overrides, block = Path(overrides), Path(block)
+    need = [overrides / f for f in ("setRC.tcl", "config.mk", "tapcell.tcl", "pdn.tcl", "make_tracks.tcl")]
+    faults = [f"{f}: flow setting file missing" for f in need + [block / "config.mk"] if not f.is_file()]
+    if faults:
+        return faults
     # RC: our setRC.tcl is the spec's typical corner, value for value
     rc = overrides / "setRC.tcl"
     want = setrc_text(spec, "typ").splitlines()
-    have = rc.read_text().splitlines() if rc.is_file() else []
+    have = rc.read_text().splitlines()
     cmd = lambda lines: [x.split() for x in lines if x.strip() and not x.startswith("#")]
     wc, hc = cmd(want), cmd(have)
     if len(wc) != len(hc):

@@ -87,6 +87,17 @@ def judge_lvsdb(lvsdb: Path, top: str) -> list[str]:
     return reasons
 
 
+def judge_files(lvsdb: Path, log: Path, top: str) -> list[str]:
+    """The two terms of the verdict, each on its own: every cross-reference pair of the .lvsdb
+    matches (judge_lvsdb), and the log holds MATCH_LINE. Empty: the netlists match."""
+    reasons = judge_lvsdb(lvsdb, top)
+    if not log.is_file():
+        reasons.append(f"{log}: LVS log missing")
+    elif MATCH_LINE not in log.read_text(errors="replace"):
+        reasons.append(f"{log}: no '{MATCH_LINE}' line")
+    return reasons
+
+
 def run_lvs(gds, cdl, top: str, run_dir) -> LvsResult:
     """Run the kit LVS of cell `top` in `gds` against the CDL netlist `cdl`."""
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
@@ -110,11 +121,7 @@ def run_lvs(gds, cdl, top: str, run_dir) -> LvsResult:
                                          + p.stdout + p.stderr)
     lvsdb = run_dir / f"{gds.stem}.lvsdb"
     log = run_dir / f"{gds.stem}.log"
-    reasons = judge_lvsdb(lvsdb, top)
-    if not log.is_file():
-        reasons.append(f"{log}: LVS log missing")
-    elif MATCH_LINE not in log.read_text(errors="replace"):
-        reasons.append(f"{log}: no '{MATCH_LINE}' line")
+    reasons = judge_files(lvsdb, log, top)
     return LvsResult(top, not reasons, reasons, lvsdb if lvsdb.is_file() else None,
                      log if log.is_file() else None, secs)
 
