@@ -35,6 +35,17 @@ def test_inverted_output_netlist_fails(kit, worker_dir):
     assert len(faults) == 2 * len(functional.vectors(load_cell(CELL)))  # every vector, both corners
 
 
+def test_a_failure_at_one_corner_alone_fails(kit, worker_dir):
+    """A netlist right at tt (25 C) and wrong at ss (125 C): only the ss vectors where Y should be 0
+    are named, and the check fails; tt alone passes."""
+    net = spice.read_subckt(CASES / "INV_X1_fails_hot.spice", CELL)
+    spec = load_cell(CELL)
+    assert functional.check(net, spec, VERILOG, worker_dir / "func_hot_tt", ("tt",)) == []
+    faults = functional.check(net, spec, VERILOG, worker_dir / "func_hot")
+    zeros = [v for v in functional.vectors(spec) if v["A"] == 1]
+    assert len(faults) == len(zeros) and all("(ss)" in f and "netlist {'Y': 1}" in f for f in faults), faults
+
+
 def test_buffer_model_fails(kit, worker_dir):
     net = netlist_for(CELL, default_netlists(ROOT / "build")[CELL], worker_dir)
     faults = functional.check(net, load_cell(CELL), CASES / "INV_X1_model_buffer.v",

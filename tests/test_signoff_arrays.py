@@ -3,6 +3,8 @@ abutment array (orientations N, FN, S, FS, rows sharing rails). Gate: zero kit-D
 violations on both; planted: a 5 nm gap in the row (just past) must fail."""
 from __future__ import annotations
 
+import re
+
 import shutil
 from collections import defaultdict
 from pathlib import Path
@@ -93,6 +95,34 @@ def test_drc_gate_catches_a_5nm_gap(kit, real_gds, tmp_path):
     res = run_drc(gds, ROW_TOP, tmp_path / "run")
     assert not res.clean, res.summary()
     assert {"Act.b", "M1.b"} <= set(res.per_rule), res.summary()  # ring diffusion and rail gaps
+
+
+@pytest.mark.slow
+def test_one_placement_of_the_abutment_array_moved_fails_there_alone(kit, tops, tmp_path):
+    """The right neighbour of one row of the every-pair array (XOR2_X1 beside FA_X1) moved 5 nm right
+    in a copy: DRC fails, and every marker lies in that row (the other rows, untouched, stay clean)."""
+    ly = db.Layout()
+    ly.read(str(tops[ABUT_TOP]))
+    top = ly.cell(ABUT_TOP)
+    rows = {}
+    for inst in top.each_inst():
+        rows.setdefault(inst.bbox().bottom, []).append(inst)
+    pick = None
+    for y, insts in sorted(rows.items()):
+        names = [i.cell.name for i in sorted(insts, key=lambda i: i.bbox().left)]
+        if names == ["FA_X1", "XOR2_X1", "FA_X1"]:
+            pick = y, max(insts, key=lambda i: i.bbox().left)
+            break
+    assert pick, "no XOR2_X1 row between FA_X1 cells in the array"
+    y, right = pick
+    h = right.bbox().height()
+    right.transform(db.Trans(db.Vector(5, 0)))
+    gds = tmp_path / "abut_moved.gds"
+    ly.write(str(gds))
+    res = run_drc(gds, ABUT_TOP, tmp_path / "run")
+    assert not res.clean, res.summary()
+    ys = [float(v) for _rule, _cell, geo in res.items for v in re.findall(r"[-0-9.]+,([-0-9.]+)", geo)]
+    assert ys and all(y / 1000 - 1.0 <= v <= (y + h) / 1000 + 1.0 for v in ys), (y, h, res.items[:5])
 
 
 def test_wrong_height_cell_is_refused(real_gds, tmp_path):

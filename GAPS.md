@@ -76,7 +76,7 @@ fixed is in issue 16's closing note.
 | gates without a test that removes or garbles their input | judge_netlist (missing DEF, UNITS, COMPONENTS), LVS (log without its match line, no cross-reference), DRC judge_run variants, no-kit-copy (dbu mismatch, missing cell), regress.compare_libs, compare_ls_views, indep.read_raw, bench.convert, the functional check (compile failure, no vectors), nldm.leakage (wrong count), read_lef | not reached in the session; done: judge_route, judge_access, mc.judge, measure_wave, judge_limits, parse_sdc, make_tracks, check_settings' files |
 | paths that can read a failure as a pass, a zero or a skip | views/liberty.py (a missing cell_leakage_power, output_signal_level, cell.yaml or width read as a default), views/pinaccess.py (pins on higher layers skipped), flow/pathsim.py (unmatched lines dropped), views/lef.py (unknown statements ignored), layout/lcgen.py (Region.__iadd__ patched process-wide), kit.py (kit version unchecked) | not reached in the session |
 | a largest or least value without a both-orders test | resim.range_faults (the top as the least of the tables' ends), flow/pathsim.py (pick of max or min state), the extraction gate's largest relative error | not reached in the session; done: STA worst slack, pin capacitance, the unconditional arc, judge_route's count, judge_access's worst |
-| checks over several items without a one-item case | the abutment-array and shifter-context DRC tops (a fault in one placement of the array), a function failure at ss only | not reached in the session; done: the sign-off verdict, the block's gates, the build's stages, the two LVS verdict terms one at a time |
+| checks over several items without a one-item case | the shifter-context DRC top (a fault in one of its placements) | not reached in the session; done: the sign-off verdict, the block's gates, the build's stages, the two LVS verdict terms one at a time, a function failure at ss alone, one placement of the abutment array |
 | 'independent' without what it shares | benches called independent that share the generator's corner, step or stimulus code (verify/ls_resim.py and ls_nldm's CORNER/SLEWS/LOADS, flow/pathsim.py and the STA's slews, the row-layout test's contact_centres) | each needs its shared parts written beside the word; not reached |
 | tests that assert only "some fault" | tests/test_char_independent.py, tests/test_flow_block.py (access, netlist cases) | not reached; done: the level-shifter attribute and specify faults, the Verilog specify faults |
 
