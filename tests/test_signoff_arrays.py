@@ -4,7 +4,6 @@ violations on both; planted: a 5 nm gap in the row (just past) must fail."""
 from __future__ import annotations
 
 import re
-
 import shutil
 from collections import defaultdict
 from pathlib import Path
