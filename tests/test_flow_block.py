@@ -158,6 +158,22 @@ def test_netlist_faults(block, worker_dir):
     v = judge_netlist(_copy(df, worker_dir / "notap.def",
                             lambda t: re.sub(r"- TAP_(\S+) TAP ", r"- TAPX_\1 INV_X1 ", t)), lef, want, rows)
     assert not v["ok"]
+    # one XOR2_X1 fewer, and one more (expected counts from the block's Verilog): named by count
+    for k, tag in ((-1, "fewer"), (1, "more")):
+        got = dict(want, XOR2_X1=want["XOR2_X1"] - k)
+        v = judge_netlist(df, lef, got, rows)
+        assert not v["ok"] and v["faults"] == [f"{df}: {want['XOR2_X1']} XOR2_X1, expected {got['XOR2_X1']}"], (tag, v)
+    # garbled or missing input: the DEF missing, its UNITS, its COMPONENTS count, an unplaced instance
+    assert judge_netlist(worker_dir / "none.def", lef, want, rows)["faults"] == [f"{worker_dir / 'none.def'}: routed DEF missing"]
+    for name, edit, word in (("units", lambda t: t.replace("UNITS DISTANCE MICRONS 1000", "UNITS DISTANCE MICRONS 2000"), "UNITS"),
+                             ("count", lambda t: re.sub(r"^COMPONENTS (\d+)", lambda m: f"COMPONENTS {int(m.group(1)) + 1}",
+                                                       t, count=1, flags=re.M), "COMPONENTS declares"),
+                             ("unplaced", lambda t: re.sub(r"(- \S+ INV_X1 .*?\+ )PLACED", r"\1UNPLACED", t, count=1, flags=re.S),
+                              "is UNPLACED")):
+        bad = _copy(df, worker_dir / f"garbled_{name}.def", edit)
+        assert bad.read_text() != df.read_text(), name
+        v = judge_netlist(bad, lef, want, rows)
+        assert not v["ok"] and any(word in f for f in v["faults"]), (name, v["faults"])
     # a block without FA_X1 (none in its Verilog either): only the row-cell rule names it
     no_fa = _copy(df, worker_dir / "no_fa.def", lambda t: re.sub(r"^\s*- \S+ FA_X1 .*\n", "", t, flags=re.M))
     fewer = {c: k for c, k in want.items() if c != "FA_X1"}
