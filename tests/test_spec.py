@@ -57,6 +57,20 @@ SDC_EDITS = [  # (what, pattern, replacement): each 1 ps / one step past the spe
     ("derate_late", r"-late 1\.0500", "-late 1.0510"),
     ("clock", r"-name vclk -period", "-name vclk2 -period"),
     ("input_delay", r"^set_input_delay.*\n", ""),
+    # the other side of each limit, and the settings not planted before
+    ("input_delay", r"set_input_delay 0\.2000", "set_input_delay 0.1990"),
+    ("output_delay", r"set_output_delay 0\.2000", "set_output_delay 0.2010"),
+    ("input_transition", r"set_input_transition 0\.0500", "set_input_transition 0.0490"),
+    ("output_load", r"set_load 0\.0050", "set_load 0.0051"),
+    ("output_load", r"set_load 0\.0050", "set_load 0.0049"),
+    ("output_load", r"^set_load.*\n", ""),
+    ("max_transition", r"set_max_transition 0\.5000", "set_max_transition 0.4990"),
+    ("max_capacitance", r"set_max_capacitance 0\.0500", "set_max_capacitance 0.0499"),
+    ("max_fanout", r"set_max_fanout 8", "set_max_fanout 7"),
+    ("derate_early", r"-early 0\.9500", "-early 0.9510"),
+    ("derate_late", r"-late 1\.0500", "-late 1.0490"),
+    ("design", r"current_design IG_SPINE", "current_design IG_OTHER"),
+    ("design", r"^current_design.*\n", ""),
 ]
 
 
