@@ -101,6 +101,15 @@ def test_sdc_duplicate_setting_is_an_error(worker_dir):
     ("config.mk", "export PLACE_SITE = IgCoreSite", "export PLACE_SITE = CoreSite"),
     ("config.mk", "export FILL_CELLS = TAP", "export FILL_CELLS = TAP INV_X1"),
     ("config.mk", "export GDS_LAYER_MAP = $(PLATFORM_DIR)/sg13g2.map", "export GDS_LAYER_MAP = sg13g2.map"),
+    ("config.mk", "export SC_LEF = $(IG_LEF)", "export SC_LEF = $(PLATFORM_DIR)/lef/sg13g2_stdcell.lef"),
+    ("config.mk", "export LIB_FILES = $(IG_LIB)", "export LIB_FILES = $(IG_LIB) $(IG_LIB)"),
+    ("config.mk", "export GDS_FILES = $(IG_GDS)", "export GDS_FILES ="),
+    ("config.mk", "export CDL_FILE = $(IG_CDL)", "export CDL_FILE = other.cdl"),
+    ("setRC.tcl", "set_wire_rc -signal -resistance 0.00207259", "set_wire_rc -signal -resistance 0.00207260"),
+    ("setRC.tcl", "set_wire_rc -clock -resistance 0.00248603 -capacitance 0.000144812",
+     "set_wire_rc -clock -resistance 0.00248603 -capacitance 0.000144813"),
+    ("setRC.tcl", "set_layer_rc -via Via2 -resistance 0.002", "set_layer_rc -via Via2 -resistance 0.0021"),
+    ("setRC.tcl", "set_layer_rc -via Via1 -resistance 0.002\n", ""),
 ])
 def test_flow_setting_off_the_spec_fails(worker_dir, edit):
     name, old, new = edit
@@ -167,15 +176,22 @@ def test_make_tracks_with_no_line_or_a_garbled_line_fails(worker_dir):
     assert any("not understood" in x for x in faults), faults
 
 
-def test_core_off_the_site_grid_fails(worker_dir):
+@pytest.mark.parametrize("old, new, word", [
+    ("CORE_AREA = 4.80 ", "CORE_AREA = 4.805 ", "CORE_AREA x0"),
+    ("CORE_AREA = 4.80 4.20 ", "CORE_AREA = 4.80 4.205 ", "CORE_AREA y0"),
+    ("export CORE_AREA = 4.80 4.20 27.84 29.40\n", "", "CORE_AREA missing"),
+    ("export DESIGN_NAME = IG_SPINE", "export DESIGN_NAME = IG_OTHER", "DESIGN_NAME"),
+])
+def test_block_setting_off_the_spec_fails(worker_dir, old, new, word):
     d = worker_dir / "spec_block"
     if d.exists():
         shutil.rmtree(d)
     shutil.copytree(BLOCK_DIR, d)
     cfg = (d / "config.mk").read_text()
-    (d / "config.mk").write_text(re.sub(r"CORE_AREA = 4\.80 ", "CORE_AREA = 4.805 ", cfg))
+    assert old in cfg, old
+    (d / "config.mk").write_text(cfg.replace(old, new, 1))
     faults = check_settings(SPEC, block=d)
-    assert any("CORE_AREA x0" in x for x in faults), faults
+    assert any(word in x for x in faults), faults
 
 
 @pytest.mark.parametrize("edit, word", [
