@@ -342,3 +342,25 @@ def test_figures_not_judged_are_a_gaps_row():
     assert len(rows) == (1 if not_judged else 0), (not_judged, rows)
     if not_judged:
         assert "reported, not judged" in rows[0]
+
+
+def test_a_missing_cell_leakage_power_is_named_not_read_as_zero(original, stored, tmp_path):
+    """XOR2_X1's cell_leakage_power removed (the other cells keep theirs): the Liberty reader gives
+    None, the gate names the missing value, the regeneration compare names it too."""
+    from itera_guard.verify.regen import compare_libs
+    from itera_guard.views.liberty import read_liberty
+    a = original.index("cell (XOR2_X1)")
+    b = original.index("cell_leakage_power", a)
+    end = original.index("\n", b) + 1
+    text = original[:original.rindex("\n", 0, b) + 1] + original[end:]
+    p = tmp_path / "x.lib"
+    p.write_text(text)
+    lib = read_liberty(p)
+    assert lib["XOR2_X1"]["cell_leakage"] is None and lib["FA_X1"]["cell_leakage"] is not None
+    faults = judge_copy(text, tmp_path / "gate", stored)
+    assert "LIB: XOR2_X1 has no cell_leakage_power" in faults, faults
+    assert not [f for f in faults if "cell_leakage_power" in f and "XOR2_X1" not in f]
+    committed = tmp_path / "committed.lib"
+    committed.write_text(original)
+    f = compare_libs(committed, p)
+    assert any("XOR2_X1 cell_leakage_power" in x and "one is missing" in x for x in f), f

@@ -34,6 +34,10 @@ def compare_libs(committed: Path, fresh: Path) -> list[str]:
     faults = []
 
     def num(what, va, vb, time=False):
+        if va is None or vb is None:
+            if va is not vb:
+                faults.append(f"{committed}: {what}: committed {va}, regenerated {vb} (one is missing)")
+            return
         if not within(vb, va, REL, ABS_TIME if time else ABS_OTHER):
             faults.append(f"{committed}: {what}: committed {va:.6g}, regenerated {vb:.6g}")
 

@@ -374,8 +374,11 @@ def judge(lib_path: Path, cell: str, sims: dict, records: list | None = None, to
     for key in leak:
         if key not in states:
             faults.append(f"{lib_path}: {cell} has no leakage_power for the state {dict(key)}")
-    check("leakage (cell_leakage_power, mean of states)", sum(leak.values()) / len(leak),
-          c["cell_leakage"], "leakage", figure="cell_leakage_power")
+    if c["cell_leakage"] is None:
+        faults.append(f"{lib_path}: {cell} has no cell_leakage_power")
+    else:
+        check("leakage (cell_leakage_power, mean of states)", sum(leak.values()) / len(leak),
+              c["cell_leakage"], "leakage", figure="cell_leakage_power")
     return faults
 
 

@@ -481,6 +481,8 @@ def level_shifter_faults(path: Path, vddl: float, vddh: float = 1.2, cells=None)
         if keys != want_keys:
             faults.append(f"{where}: leakage_power groups {keys}, expected one per state of A and supply "
                           f"{want_keys}")
+        elif c["cell_leakage"] is None:
+            faults.append(f"{where}: no cell_leakage_power")
         elif abs(c["cell_leakage"] - sum(c["leakage"].values()) / 2) > 1e-5 * max(1.0, abs(c["cell_leakage"])):
             faults.append(f"{where}: cell_leakage_power {c['cell_leakage']:g} is not the mean of the states "
                           f"{sum(c['leakage'].values()) / 2:g}")
@@ -514,7 +516,8 @@ def read_liberty(path: Path) -> dict:
     cells = {}
     for cg in lib.get_groups("cell"):
         name = str(cg.args[0]).strip('"')
-        c = dict(area=float(cg["area"]), cell_leakage=float(cg.get("cell_leakage_power", 0)),
+        lk = cg.get("cell_leakage_power")   # None when missing: judged as missing, never read as 0
+        c = dict(area=float(cg["area"]), cell_leakage=None if lk is None else float(lk),
                  leakage={}, pins={}, outputs={}, arcs={}, cond_arcs={}, functions={},
                  pg_pins=sorted(str(g.args[0]).strip('"') for g in cg.get_groups("pg_pin")))
         # multi-supply cells (level shifters): cell and pin attributes as text, pg_pin groups, and
