@@ -1,6 +1,9 @@
 """The block's worst path, as our STA times it, re-simulated in ngspice on the cells' extracted
-netlists: an independent check of the block's timing figure (a factor of 2, a swapped edge or
-sense, or a min path taken for the max one shows as a mismatch).
+netlists: a check of the block's timing figure by another engine (a factor of 2, a swapped edge or
+sense, or a min path taken for the max one shows as a mismatch). It shares with the STA the path
+itself, its input slews and its loads (read from the STA's report), and with the Liberty the
+thresholds and the linear ramp of its stated definitions; the cells' delays come from ngspice, not
+from the tables.
 
 The STA path (report_checks -fields {cap slew input_pins}, written by run.run_sta) gives, stage by
 stage, the instance, its input and output pins and edges, the input slew and the output net's

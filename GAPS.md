@@ -77,6 +77,6 @@ fixed is in issue 16's closing note.
 | paths that can read a failure as a pass, a zero or a skip | views/liberty.py (a missing output_signal_level, cell.yaml or width read as a default), views/pinaccess.py (pins on higher layers skipped), flow/pathsim.py (unmatched lines dropped), views/lef.py (unknown statements ignored), layout/lcgen.py (Region.__iadd__ patched process-wide), kit.py (kit version unchecked) | not reached in the session; done: a missing cell_leakage_power (named by the reader's users, never read as 0) |
 | a largest or least value without a both-orders test | resim.range_faults (the top as the least of the tables' ends), flow/pathsim.py (pick of max or min state), the extraction gate's largest relative error | not reached in the session; done: STA worst slack, pin capacitance, the unconditional arc, judge_route's count, judge_access's worst |
 | checks over several items without a one-item case | the shifter-context DRC top (a fault in one of its placements) | not reached in the session; done: the sign-off verdict, the block's gates, the build's stages, the two LVS verdict terms one at a time, a function failure at ss alone, one placement of the abutment array |
-| 'independent' without what it shares | benches called independent that share the generator's corner, step or stimulus code (verify/ls_resim.py and ls_nldm's CORNER/SLEWS/LOADS, flow/pathsim.py and the STA's slews, the row-layout test's contact_centres) | each needs its shared parts written beside the word; not reached |
+| 'independent' without what it shares | the row-layout test's use of the generator's own contact_centres (tests/test_row_layout.py) | not reached; done: verify/__init__.py's table says what each check shares with its generator, flow/pathsim.py says what it shares with the STA |
 | tests that assert only "some fault" | tests/test_char_independent.py, tests/test_flow_block.py (access, netlist cases) | not reached; done: the level-shifter attribute and specify faults, the Verilog specify faults |
 
