@@ -121,6 +121,38 @@ def _meas(log: str, name: str):
     return float(m.group(1)) if m else None
 
 
+RAIL = 0.1      # a rail sample passes within this fraction of VddH of its rail (inclusive)
+
+
+def judge_edges(need, checks, edges, vddh: float, trf: float, t_end: float) -> tuple[list[str], dict]:
+    """The 'works' terms of one run, from its measurements (need(name) -> value, raising when one is
+    missing): every rail sample (y<k>: settled A=0 before the first edge, each edge's sample after
+    it, and just before the next edge) within RAIL * VddH of the rail the edge leads to; each edge's
+    50 % crossing of Y (d<k>) in the right sense, after -trf/2 and before the next edge less 2 trf.
+    Returns (faults, delays in ns by edge kind)."""
+    faults, wrong_rail = [], 0
+    for k, (label, _, up) in enumerate(checks):
+        y = need(f"y{k}")
+        if (y >= (1 - RAIL) * vddh) if up else (y <= RAIL * vddh):
+            continue
+        opposite = y <= RAIL * vddh if up else y >= (1 - RAIL) * vddh
+        wrong_rail += opposite
+        what = f"stuck {'low' if up else 'high'}" if opposite else "not at a rail"
+        faults.append(f"{label}: Y={y:.3f} V, expected {'high' if up else 'low'} ({what})")
+    if wrong_rail == len(checks):
+        faults.insert(0, "every sample at the opposite rail: swapped sense (Y = not A)")
+    delays = {}
+    for k, (label, t, up) in enumerate(edges):
+        d = need(f"d{k}")
+        key = ("rise" if up else "fall") + ("_hold" if k < 2 else "_periodic")
+        nxt = edges[k + 1][1] if k + 1 < len(edges) else t_end
+        if not -trf / 2 < d < nxt - t - 2 * trf:
+            faults.append(f"{label}: no 50 % crossing of Y in the right sense")
+        else:
+            delays[key] = d * 1e9  # periodic entries end as the last cycle's
+    return faults, delays
+
+
 def load_netlist(path: Path = LOAD_PEX) -> CellNetlist:
     """The bench's load: the build's extracted INV_X1 (a clear error if the build has not made it)."""
     if not Path(path).is_file():
@@ -154,26 +186,7 @@ def convert(net: CellNetlist, run_dir: Path, section: str = "mos_tt", vddl: floa
             raise SpiceError(f"{logf}: measurement {key} missing")
         return v
 
-    faults, wrong_rail = [], 0
-    for k, (label, _, up) in enumerate(checks):
-        y = need(f"y{k}")
-        if (y >= 0.9 * vddh) if up else (y <= 0.1 * vddh):
-            continue
-        opposite = y <= 0.1 * vddh if up else y >= 0.9 * vddh
-        wrong_rail += opposite
-        what = f"stuck {'low' if up else 'high'}" if opposite else "not at a rail"
-        faults.append(f"{label}: Y={y:.3f} V, expected {'high' if up else 'low'} ({what})")
-    if wrong_rail == len(checks):
-        faults.insert(0, "every sample at the opposite rail: swapped sense (Y = not A)")
-    delays = {}
-    for k, (label, t, up) in enumerate(edges):
-        d = need(f"d{k}")
-        key = ("rise" if up else "fall") + ("_hold" if k < 2 else "_periodic")
-        nxt = edges[k + 1][1] if k + 1 < len(edges) else t_end
-        if not -trf / 2 < d < nxt - t - 2 * trf:
-            faults.append(f"{label}: no 50 % crossing of Y in the right sense")
-        else:
-            delays[key] = d * 1e9  # periodic entries end as the last cycle's
+    faults, delays = judge_edges(need, checks, edges, vddh, trf, t_end)
     per = 1e15 / (2 * ENERGY_PERIODS)   # J over the window -> fJ per transition
     energy = {"VddH": -need("q_vh") * vddh * per, "VddL": -need("q_vl") * vddl * per,
               "load": -need("q_vld") * vddh * per}
