@@ -124,9 +124,111 @@ def _mutate_psd(ly, c):        # pSD touches the ntap ring
     c.shapes(ly.find_layer(*T.layer("pSD"))).insert(db.Box(0, 4000, 300, 4060))
 
 
+def _boundary(ly, c):
+    li = ly.find_layer(*T.layer("prBoundary"))
+    return li, c.bbox_per_layer(li)
+
+
+def _mutate_height(ly, c):     # boundary 5 nm taller
+    li, b = _boundary(ly, c)
+    c.shapes(li).clear()
+    c.shapes(li).insert(db.Box(0, 0, b.width(), b.height() + 5))
+
+
+def _mutate_origin(ly, c):     # boundary moved 5 nm right (same size)
+    li, b = _boundary(ly, c)
+    c.shapes(li).clear()
+    c.shapes(li).insert(db.Box(5, 0, b.width() + 5, b.height()))
+
+
+def _mutate_two_boundaries(ly, c):   # a second prBoundary box, apart from the first
+    li, b = _boundary(ly, c)
+    c.shapes(li).insert(db.Box(-500, -500, -400, -400))
+
+
+def _mutate_rail_edge(ly, c):  # VSS rail 5 nm wider at the left edge only (abutment)
+    c.shapes(ly.find_layer(*T.layer("Metal1"))).insert(db.Box(0, -250, 50, -215))
+
+
+def _mutate_m1_across(ly, c):  # Metal1 across the left edge, on the VDD rail's band
+    yy = round(T["rails"]["VDD_y"] * 1000)
+    c.shapes(ly.find_layer(*T.layer("Metal1"))).insert(db.Box(-100, yy - 100, 10, yy + 100))
+
+
+def _mutate_vdd_rail(ly, c):   # VDD rail 5 nm narrower at its bottom edge
+    li = ly.find_layer(*T.layer("Metal1"))
+    yy, rw = round(T["rails"]["VDD_y"] * 1000), round(T["rails"]["width"] * 1000)
+    r = db.Region(c.shapes(li)) - db.Region(db.Box(-10, yy - rw // 2, 10**5, yy - rw // 2 + 5))
+    c.shapes(li).clear()
+    c.shapes(li).insert(r)
+
+
+def _mutate_ptap_ring(ly, c):  # ptap ring stops 5 nm short of the left edge
+    li = ly.find_layer(*T.layer("Activ"))
+    r = db.Region(c.shapes(li)) - db.Region(db.Box(-10, -200, 5, 200))
+    c.shapes(li).clear()
+    c.shapes(li).insert(r)
+
+
+def _mutate_ring_contacts(ly, c):   # every contact of the ntap ring removed
+    li = ly.find_layer(*T.layer("Cont"))
+    h = round(T.height * 1000)
+    for s in list(c.shapes(li).each()):
+        if s.bbox().center().y > h - 200:
+            s.delete()
+
+
+def _mutate_nwell_band(ly, c):  # NWell pulled 5 nm in from the right edge's extension
+    li, b = _boundary(ly, c)
+    nl = ly.find_layer(*T.layer("NWell"))
+    r = db.Region(c.shapes(nl)) - db.Region(db.Box(b.width() + 235, -10**5, 10**6, 10**5))
+    c.shapes(nl).clear()
+    c.shapes(nl).insert(r)
+
+
+def _mutate_psd_pmos(ly, c):   # pSD over the PMOS 5 nm short of its top
+    pl = ly.find_layer(*T.layer("pSD"))
+    top = round(T["wells"]["psd_top"] * 1000)
+    r = db.Region(c.shapes(pl)) - db.Region(db.Box(-10**5, top - 5, 10**5, top))
+    c.shapes(pl).clear()
+    c.shapes(pl).insert(r)
+
+
+def _mutate_psd_ptap(ly, c):   # pSD over the ptap ring 5 nm short at its bottom
+    pl = ly.find_layer(*T.layer("pSD"))
+    r = db.Region(c.shapes(pl)) - db.Region(db.Box(-10**5, -10**5, 10**5, -175))
+    c.shapes(pl).clear()
+    c.shapes(pl).insert(r)
+
+
+def _mutate_label_off_pin(ly, c):   # label A moved off every pin shape (left of the cell)
+    li = ly.find_layer(*T.layer("Metal1_label"))
+    for s in list(c.shapes(li).each()):
+        if s.is_text() and s.text.string == "A":
+            s.text = db.Text("A", db.Trans(db.Vector(-500, 2000)))
+
+
+def _mutate_label_on_another_pin(ly, c):   # label A moved onto the VSS rail's pin shape
+    li = ly.find_layer(*T.layer("Metal1_label"))
+    for s in list(c.shapes(li).each()):
+        if s.is_text() and s.text.string == "A":
+            s.text = db.Text("A", db.Trans(db.Vector(10, 10)))
+
+
+def _mutate_pin_outside(ly, c):   # a pin shape where there is no Metal1
+    c.shapes(ly.find_layer(*T.layer("Metal1_pin"))).insert(db.Box(-300, 1000, -200, 1100))
+
+
 @pytest.mark.parametrize("mutate, word", [
     (_mutate_rail, "VSS rail"), (_mutate_ring, "ntap ring"), (_mutate_nwell, "NWell below"),
     (_mutate_width, "site width"), (_mutate_label, "pin Y"), (_mutate_psd, "pSD over the ntap"),
+    (_mutate_height, "height 4.205"), (_mutate_origin, "origin"), (_mutate_two_boundaries, "must be one box"),
+    (_mutate_rail_edge, "VSS rail is 0.47 um wide at the edge x=0.0"), (_mutate_m1_across, "crosses a vertical edge off the VDD rail"),
+    (_mutate_vdd_rail, "VDD rail"), (_mutate_ptap_ring, "ptap ring Activ"), (_mutate_ring_contacts, "ntap ring has no contact"),
+    (_mutate_nwell_band, "NWell band"), (_mutate_psd_pmos, "pSD band over the PMOS"),
+    (_mutate_psd_ptap, "pSD band over the ptap ring"), (_mutate_label_off_pin, "label A is not on a pin shape"),
+    (_mutate_label_on_another_pin, "labels A and VSS on one pin shape"),
+    (_mutate_pin_outside, "outside Metal1"),
 ])
 def test_planted_template_fault_is_caught(gds, mutate, word):
     ly, c = _load(gds["INV_X1"])

@@ -105,6 +105,12 @@ def check_cell(ly: db.Layout, cell: db.Cell, t: Template, pins: list[str] | None
             f.append(f"{n}: label {p} is not on a pin shape (8/2)")
     if not (pin_r - m1).is_empty():
         f.append(f"{n}: pin shapes (8/2) outside Metal1 drawing")
+    # each pin shape carries one label: a label on another pin's shape (A on the VSS rail) is a fault
+    for poly in pin_r.each():
+        on = sorted(p for p in (pins or []) + ["VDD", "VSS"] if p in labels
+                    and db.Region(poly).interacting(db.Region(db.Box(labels[p], labels[p]).enlarged(1))).count())
+        if len(on) > 1:
+            f.append(f"{n}: labels {' and '.join(on)} on one pin shape (8/2)")
     return f
 
 
