@@ -1,7 +1,7 @@
 """DRC judge (kit run_drc.py, full deck): counts read from the merged .lyrdb, a run without
 a trustworthy result is an error, and the Metal1 spacing rule M1.b (0.18 um) is proved by
 planted cases just inside (0.180) and just past (0.175) on a tiny drawn structure and on
-our own TAP|INV_X1|TAP row."""
+our own TAP|INV_X1|TAP row; a width (M1.a), an area (M1.d) and an enclosure rule (V1.c1) likewise."""
 from __future__ import annotations
 
 import shutil
@@ -65,6 +65,40 @@ def test_metal1_near_rail_of_our_row(kit, real_gds, tmp_path, space, ok):
     else:
         assert res.per_rule.get("M1.b", 0) >= 1, f"{what}: not caught: {res.summary()}"
         assert not res.clean
+
+
+def _tiny(path: Path, kind: str, nm: int) -> Path:
+    """One drawn structure with one rule at stake (nm: the dimension that rule judges):
+      width     a Metal1 bar nm wide, 1 um long (M1.a, 0.16);
+      area      a Metal1 rectangle 300 x nm (M1.d, 0.09 um2);
+      enclosure a 0.19 Via1 at the end of a 0.21-wide, 1 um Metal1 bar, nm of Metal1 beyond it along
+                the bar (V1.c1, endcap 0.05; 0.01 at the sides), under a 0.5 um Metal2 square."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("TINY")
+    m1, v1, m2 = ly.layer(8, 0), ly.layer(19, 0), ly.layer(10, 0)
+    if kind == "width":
+        c.shapes(m1).insert(db.Box(0, 0, 1000, nm))
+    elif kind == "area":
+        c.shapes(m1).insert(db.Box(0, 0, 300, nm))
+    else:
+        c.shapes(m1).insert(db.Box(0, 0, 1000, 210))
+        x1 = 1000 - nm
+        c.shapes(v1).insert(db.Box(x1 - 190, 10, x1, 200))
+        c.shapes(m2).insert(db.Box(x1 - 345, -145, x1 + 155, 355))
+    ly.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("kind, rule, inside, past", [
+    ("width", "M1.a", 160, 155), ("area", "M1.d", 300, 295), ("enclosure", "V1.c1", 50, 45)])
+def test_other_kinds_of_rule_at_their_limit(kit, tmp_path, kind, rule, inside, past):
+    """A width, an area and an enclosure rule, each just inside (clean) and 5 nm past (that rule
+    alone, once)."""
+    res = run_drc(_tiny(tmp_path / "in.gds", kind, inside), "TINY", tmp_path / "in")
+    assert res.clean, (kind, res.summary(), res.items[:4])
+    res = run_drc(_tiny(tmp_path / "past.gds", kind, past), "TINY", tmp_path / "past")
+    assert res.per_rule == {rule: 1}, (kind, res.summary(), res.items[:4])
 
 
 def test_unknown_top_is_a_failed_run_not_zero(kit, tmp_path):
