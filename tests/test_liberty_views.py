@@ -239,3 +239,15 @@ def test_opensta_would_see_a_wrong_state(tmp_path):
     expect = {"rise": lookup(arc["cell_rise"], s, l), "fall": lookup(arc["cell_fall"], s, l)}
     log = sta.run_sta(LIB, CASES / "sta_cells.v", "sta_cells", "a", "y", s, l, tmp_path, {"b": 1})
     assert sta.judge(log, "XOR2_X1", expect, "wrong state")
+
+
+def test_area_without_its_layout_or_cell_yaml_is_refused(tmp_path):
+    """No layout: the area is not taken from a table of widths, the missing file is named; a cell
+    without cell.yaml has no known height (never read as one row)."""
+    from itera_guard.views.liberty import LibertyError, cell_box, expected_height
+    with pytest.raises(LibertyError, match=r"INV_X1.gds: layout missing"):
+        cell_box("INV_X1", tmp_path)
+    with pytest.raises(LibertyError, match=r"INV_X1: layout missing"):
+        cell_box("INV_X1", None)
+    with pytest.raises(LibertyError, match=r"NOPE_X1/cell.yaml: missing"):
+        expected_height("NOPE_X1")

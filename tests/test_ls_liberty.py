@@ -125,10 +125,10 @@ def test_area_is_the_double_height_boundary():
             assert h == pytest.approx(8.4) and lib[cell]["area"] == pytest.approx(w * h, abs=1e-6)
 
 
-@pytest.mark.parametrize("dh,ok", ((0.0, True), (0.005, False), (-4.2, False)))
+@pytest.mark.parametrize("dh,ok", ((0.0, True), (0.005, False), (-0.005, False), (-4.2, False)))
 def test_double_height_check(tmp_path, dh, ok):
-    """A shifter's prBoundary must be the level-shifter template's two rows: 8.40 passes, 8.405 and a
-    single row (4.20) fail (the check is not loosened to the row height)."""
+    """A shifter's prBoundary must be the level-shifter template's two rows: 8.40 passes, 8.405, 8.395
+    and a single row (4.20) fail (the check is not loosened to the row height)."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(BUILD / "gds" / "LS_DIODE_X1.gds"))
@@ -146,6 +146,7 @@ def test_double_height_check(tmp_path, dh, ok):
 
 
 ATTRIBUTE_FAULTS = {
+    "output_signal_level missing": lambda t: t.replace("      output_signal_level : VddH;\n", "", 1),
     "is_level_shifter missing": lambda t: t.replace("    is_level_shifter : true;\n", "", 1),
     "is_level_shifter false": lambda t: t.replace("is_level_shifter : true;", "is_level_shifter : false;", 1),
     "level_shifter_type HL": lambda t: t.replace("level_shifter_type : LH;", "level_shifter_type : HL;", 1),
@@ -181,6 +182,7 @@ ATTRIBUTE_WORDS = {
     "related_ground_pin missing on Y": "pin Y related_ground_pin is missing",
     "related_power_pin VddH on A": "pin A related_power_pin is VddH", "related_power_pin VddL on Y": "pin Y related_power_pin is VddL",
     "std_cell_main_rail on VddL": "std_cell_main_rail on ['VddL']", "voltage_map VddL 0.45": "voltage_map VddL 0.45 V",
+    "output_signal_level missing": "pin Y output_signal_level is missing",
 }
 
 

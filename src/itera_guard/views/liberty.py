@@ -19,7 +19,6 @@ from itera_guard.char import nldm
 from itera_guard.template import load as load_template
 
 LIB_NAME = "ig13_typ_1p20V_25C"
-EXPECTED_WIDTH = {"INV_X1": 1.44}  # um, used while build/gds/<cell>.gds is absent; TAP: template
 
 
 class LibertyError(ValueError):
@@ -32,14 +31,15 @@ def expected_height(cell: str) -> float:
     from itera_guard import read_yaml
     tpl = load_template()
     spec = ROOT / "cells" / cell / "cell.yaml"
-    kind = (read_yaml(spec, LibertyError) or {}).get("kind") if spec.is_file() else None
+    if not spec.is_file():
+        raise LibertyError(f"{spec}: missing (the cell's kind, so its height, is not known)")
+    kind = (read_yaml(spec, LibertyError) or {}).get("kind")
     return tpl["level_shifter"]["height"] if kind == "level_shifter" else tpl.height
 
 
 def cell_box(cell: str, gds_dir: Path | None) -> tuple[float, float, str]:
-    """(width, height, source) from the prBoundary (189/4) of build/gds/<cell>.gds when present, else
-    expected. The height must be the cell's template height (expected_height: one row, or two for a
-    level shifter)."""
+    """(width, height, source) from the prBoundary (189/4) of <gds_dir>/<cell>.gds, which must exist. The
+    height must be the cell's template height (expected_height: one row, or two for a level shifter)."""
     tpl = load_template()
     h = expected_height(cell)
     gds = Path(gds_dir) / f"{cell}.gds" if gds_dir else None
@@ -58,15 +58,11 @@ def cell_box(cell: str, gds_dir: Path | None) -> tuple[float, float, str]:
             what = "level-shifter template (two rows)" if h != tpl.height else "template"
             raise LibertyError(f"{gds}: prBoundary height {box.height()} != {what} {h}")
         return round(box.width(), 4), h, _rel(gds)
-    if cell == tpl["taps"]["cell"]:
-        return tpl["taps"]["width"], h, "template taps.width"
-    if cell not in EXPECTED_WIDTH:
-        raise LibertyError(f"{cell}: no GDS in {gds_dir} and no expected width")
-    return EXPECTED_WIDTH[cell], h, "expected width (no GDS yet)"
+    raise LibertyError(f"{gds or cell}: layout missing: the area comes from its prBoundary (run the layout stage)")
 
 
 def cell_width(cell: str, gds_dir: Path | None) -> tuple[float, str]:
-    """Width from the prBoundary (189/4) of build/gds/<cell>.gds when present, else expected."""
+    """Width from the prBoundary (189/4) of <gds_dir>/<cell>.gds (cell_box)."""
     w, _h, src = cell_box(cell, gds_dir)
     return w, src
 
@@ -422,7 +418,7 @@ def level_shifter_faults(path: Path, vddl: float, vddh: float = 1.2, cells=None)
     std_cell_main_rail) and VSS (primary_ground), each with its own voltage_name; is_level_shifter true,
     level_shifter_type LH; input A: level_shifter_data_pin true, input_signal_level VddL,
     related_power_pin VddL, related_ground_pin VSS; output Y: related_power_pin VddH, related_ground_pin
-    VSS (output_signal_level VddH if given); leakage_power per state of A and per supply (related_pg_pin
+    VSS, output_signal_level VddH; leakage_power per state of A and per supply (related_pg_pin
     VddL and VddH), cell_leakage_power the mean over the states of their sums. cells: judge only these
     (default: every cell of the file)."""
     names = None if cells is None else list(cells)
@@ -472,8 +468,9 @@ def level_shifter_faults(path: Path, vddl: float, vddh: float = 1.2, cells=None)
         for attr, v in (("related_power_pin", "VddH"), ("related_ground_pin", "VSS")):
             if y.get(attr) != v:
                 faults.append(f"{where}: pin Y {attr} is {y.get(attr, 'missing')}, expected {v}")
-        if y.get("output_signal_level", "VddH") != "VddH":
-            faults.append(f"{where}: pin Y output_signal_level is {y['output_signal_level']}, expected VddH")
+        if y.get("output_signal_level") != "VddH":
+            faults.append(f"{where}: pin Y output_signal_level is {y.get('output_signal_level', 'missing')}, "
+                          f"expected VddH")
         if c["functions"].get("Y") != "A":
             faults.append(f"{where}: Y function {c['functions'].get('Y')}, expected A")
         keys = sorted(c["leakage_pg"], key=str)
