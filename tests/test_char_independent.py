@@ -80,6 +80,17 @@ def test_independent_bench_agrees_closely(sims):
                 assert abs(lookup(arc[t], s, l) / sim[t] - 1) < 0.01, (t, s, l)
 
 
+def assert_named(name: str, faults: list[str]) -> None:
+    """The faults name what the mutation touched: its arc (A->Y, A->S ...) where the mutation's name
+    gives one, else the attribute its name starts with (cell_fall, leakage, rise_capacitance ...)."""
+    import re
+    arcs = re.findall(r"\b[A-Z]+->[A-Z]+\b", name)
+    word = arcs[0] if arcs else name.split()[0].split("/")[0]
+    if word == "rise" and "/" in name.split()[0]:          # rise/fall_x swapped: the table's name
+        word = "rise_" + name.split()[0].split("_", 1)[1]
+    assert any(word in f for f in faults), (name, word, faults[:3])
+
+
 @pytest.mark.parametrize("name", sorted(MUTATIONS))
 def test_mutated_liberty_fails(name, sims, tmp_path):
     text = LIB.read_text()
@@ -87,7 +98,9 @@ def test_mutated_liberty_fails(name, sims, tmp_path):
     assert bad != text, f"mutation '{name}' changed nothing"
     p = tmp_path / "mutated.lib"
     p.write_text(bad)
-    assert resim.judge(p, CELL, sims), f"planted fault '{name}' passed the independent check"
+    faults = resim.judge(p, CELL, sims)
+    assert faults, f"planted fault '{name}' passed the independent check"
+    assert_named(name, faults)
 
 
 @pytest.mark.parametrize("table", TABLES)
@@ -240,7 +253,9 @@ def test_mutated_conditional_arcs_fail(msims, cell, name, tmp_path):
     assert bad != text, f"mutation '{name}' changed nothing"
     p = tmp_path / "mutated.lib"
     p.write_text(bad)
-    assert resim.judge(p, cell, msims[cell]), f"planted fault '{name}' passed the independent check"
+    faults = resim.judge(p, cell, msims[cell])
+    assert faults, f"planted fault '{name}' passed the independent check"
+    assert_named(name, faults)
 
 
 @pytest.mark.parametrize("when", (None, "B"))

@@ -121,7 +121,8 @@ def test_access_faults(block, worker_dir):
     assert v["ok"] and v["pins_without_access"] == 0
     bad = _copy(logs[0], worker_dir / "grt_0073.log",
                 lambda t: t + "[ERROR DRT-0073] No access point for g\\[0\\].u0/A.\n")
-    assert not judge_access([bad, logs[1]])["ok"]
+    v = judge_access([bad, logs[1]])
+    assert not v["ok"] and len(v["faults"]) == 1 and "DRT-0073" in v["faults"][0], v["faults"]
     bad = _copy(logs[1], worker_dir / "route_noap.log",
                 lambda t: re.sub(r"#stdCellPinNoAp\s*=\s*0", "#stdCellPinNoAp        = 1", t))
     v = judge_access([logs[0], bad])
@@ -157,7 +158,7 @@ def test_netlist_faults(block, worker_dir):
     assert not v["ok"] and any("INV_X2" in f for f in v["faults"])
     v = judge_netlist(_copy(df, worker_dir / "notap.def",
                             lambda t: re.sub(r"- TAP_(\S+) TAP ", r"- TAPX_\1 INV_X1 ", t)), lef, want, rows)
-    assert not v["ok"]
+    assert not v["ok"] and any("no TAP placed by tapcell" in f for f in v["faults"]), v["faults"]
     # one XOR2_X1 fewer, and one more (expected counts from the block's Verilog): named by count
     for k, tag in ((-1, "fewer"), (1, "more")):
         got = dict(want, XOR2_X1=want["XOR2_X1"] - k)

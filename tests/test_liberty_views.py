@@ -251,3 +251,23 @@ def test_area_without_its_layout_or_cell_yaml_is_refused(tmp_path):
         cell_box("INV_X1", None)
     with pytest.raises(LibertyError, match=r"NOPE_X1/cell.yaml: missing"):
         expected_height("NOPE_X1")
+
+
+@pytest.mark.parametrize("which", ["cell_rise", "rise_transition"])
+def test_range_top_is_the_least_end_over_the_tables(tmp_path, which):
+    """INV_X1's tables into Y with unequal last loads (one table of the arc extended to 0.3 pF, the
+    others at 0.15), the extended one first or second: the characterised range is what every table
+    holds, 0.15 pF, so max_capacitance 0.15 passes and 0.3 fails (a max over the tables in place of
+    the min would read it the other way round)."""
+    text = LIB.read_text()
+    a = text.index("cell (INV_X1)")
+    t = text.index(f"{which} (delay_7x7)", a)
+    old = '          index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07, 0.15");'
+    i = text.index(old, t)
+    bad = text[:i] + old.replace("0.15\")", "0.3\")") + text[i + len(old):]
+    p = tmp_path / "x.lib"
+    p.write_text(bad)
+    assert resim.range_faults(p) == []
+    p.write_text(_set_limit(bad, "INV_X1", "max_capacitance", "Y", "0.3"))
+    f = resim.range_faults(p)
+    assert len(f) == 1 and "INV_X1 pin Y max_capacitance 0.3 pF is past the largest characterised load 0.15 pF" in f[0], f

@@ -7,7 +7,6 @@ import klayout.db as db
 import pytest
 
 from itera_guard import ROOT, libspec
-from itera_guard.layout.devices import contact_centres
 from itera_guard.layout.lcgen import LayoutError
 from itera_guard.layout.row import RowCell
 import damage as faults
@@ -96,10 +95,36 @@ def contact_shortfall(gds, cell) -> list[str]:
         probe = db.Region(db.Box(x - 1, 300, x + 1, h - 300))
         span = (core & probe).merged()
         piece = [q.bbox() for q in span.each() if q.bbox().overlaps(bs[0])][0]
-        want = len(contact_centres(piece.bottom, piece.top))
+        want = _contacts_that_fit(piece.top - piece.bottom)
         if len(bs) < want:
             out.append(f"{cell}: column x={x / 1000} has {len(bs)} contacts, {want} fit")
     return out
+
+
+def _kit_rules(*names) -> list[int]:
+    """Rule values (nm) from the kit's DRC rule table (sg13g2_tech_default.json), not from our code."""
+    import json
+
+    from itera_guard.kit import kit_root
+    found = {}
+
+    def walk(o):
+        if isinstance(o, dict):
+            for k, v in o.items():
+                if k in names and isinstance(v, (int, float)):
+                    found[k] = v
+                walk(v)
+    walk(json.loads((kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json").read_text()))
+    assert sorted(found) == sorted(names), found
+    return [round(found[n] * 1000) for n in names]
+
+
+def _contacts_that_fit(span: int) -> int:
+    """How many contacts a diffusion column `span` nm tall holds: Cnt.a squares Cnt.b apart, Cnt.c of
+    Activ beyond the outer two (counted here from the kit's numbers, not the generator's)."""
+    a, b, c = _kit_rules("Cnt_a", "Cnt_b", "Cnt_c")
+    room = span - 2 * c
+    return 0 if room < a else (room - a) // (a + b) + 1
 
 
 @pytest.mark.parametrize("cell", ["XOR2_X1", "FA_X1"])

@@ -75,8 +75,6 @@ fixed is in issue 16's closing note.
 | gates missing a side or a kind of case | the review's list: the shifter template judge's terms, template._check's grid terms, the row generator's self-check terms, the shifter check_nets 0.18 pair, post.py's self-checks, Liberty regeneration terms (fall_power, per-state leakage, shifter leakage_pg, voltage_map), the double-height check at -5 nm, no-kit-copy beyond exact copies | not reached in the session (the top ten came first) |
 | gates without a test that removes or garbles their input | LVS (no cross-reference), DRC judge_run variants, no-kit-copy (dbu mismatch, missing cell), regress.compare_libs, compare_ls_views, indep.read_raw, bench.convert, the functional check (compile failure, no vectors), nldm.leakage (wrong count), read_lef | not reached in the session; done: judge_route, judge_access, judge_netlist, the LVS log without its match line, mc.judge, measure_wave, judge_limits, parse_sdc, make_tracks, check_settings' files |
 | paths that can read a failure as a pass, a zero or a skip | views/pinaccess.py (pins on higher layers skipped), flow/pathsim.py (unmatched lines dropped), views/lef.py (unknown statements ignored), layout/lcgen.py (Region.__iadd__ patched process-wide), kit.py (kit version unchecked) | not reached in the session; done: in views/liberty.py a missing cell_leakage_power, output_signal_level, cell.yaml or layout (each named, never read as a default) |
-| a largest or least value without a both-orders test | resim.range_faults (the top as the least of the tables' ends), flow/pathsim.py (pick of max or min state), the extraction gate's largest relative error | not reached in the session; done: STA worst slack, pin capacitance, the unconditional arc, judge_route's count, judge_access's worst |
+| a largest or least value without a both-orders test | flow/pathsim.py (pick of max or min state), the extraction gate's largest relative error | not reached in the session; done: STA worst slack, pin capacitance, the unconditional arc, judge_route's count, judge_access's worst, range_faults' least end |
 | checks over several items without a one-item case | the shifter-context DRC top (a fault in one of its placements) | not reached in the session; done: the sign-off verdict, the block's gates, the build's stages, the two LVS verdict terms one at a time, a function failure at ss alone, one placement of the abutment array |
-| 'independent' without what it shares | the row-layout test's use of the generator's own contact_centres (tests/test_row_layout.py) | not reached; done: verify/__init__.py's table says what each check shares with its generator, flow/pathsim.py says what it shares with the STA |
-| tests that assert only "some fault" | tests/test_char_independent.py, tests/test_flow_block.py (access, netlist cases) | not reached; done: the level-shifter attribute and specify faults, the Verilog specify faults |
 
