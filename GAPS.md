@@ -1,7 +1,8 @@
 # GAPS: what is not met and not built
 
 No release is cut while this file holds a row. CI prints this file. The first table: figures short of
-their targets; the second: items of the specification (library.yaml) not built yet. The shifter rows are the goals of
+their targets; the second: items of the specification (library.yaml) not built yet; the third: findings
+of the gate review of 2026-12-17 not worked yet. The shifter rows are the goals of
 reports/ls_diode.md (acceptance sweep after extraction: Magic C-only netlists with every coupling,
 1 MHz, 10 ns edges, VddH 1.2 V, 27 C, INV_X1 load) and the acceptance points of
 cells/LS_DIODE_X1/cell.yaml (src/itera_guard/shifters/accept.py); tests/test_shifters_sweep.py and
