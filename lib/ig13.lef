@@ -1,5 +1,5 @@
 # ig13 (Itera-Guard) cell library, IHP SG13G2. Written by itera_guard.views.lef from
-# build/gds/<cell>.gds; do not edit by hand (the gate compares it byte for byte).
+# build/gds/<cell>.gds; an edit fails the gate (it compares this file byte for byte).
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -113,13 +113,8 @@ def test_sdc_duplicate_setting_is_an_error(worker_dir):
 ])
 def test_flow_setting_off_the_spec_fails(worker_dir, edit):
     name, old, new = edit
-    d = worker_dir / "spec_overrides"
-    if d.exists():
-        shutil.rmtree(d)
-    shutil.copytree(OVERRIDES, d)
-    text = (d / name).read_text()
-    assert old in text, f"{old!r} not in {name}"
-    (d / name).write_text(text.replace(old, new, 1))
+    assert old in (OVERRIDES / name).read_text(), f"{old!r} not in {name}"
+    d = _overrides(worker_dir, name, lambda t: t.replace(old, new, 1))
     faults = check_settings(SPEC, overrides=d)
     assert faults and any(name in x for x in faults), faults
 
@@ -150,10 +145,7 @@ def _overrides(worker_dir, name, edit):
 
 @pytest.mark.parametrize("name", ["setRC.tcl", "config.mk", "tapcell.tcl", "pdn.tcl", "make_tracks.tcl"])
 def test_a_missing_flow_setting_file_is_named(worker_dir, name):
-    d = worker_dir / "spec_overrides"
-    if d.exists():
-        shutil.rmtree(d)
-    shutil.copytree(OVERRIDES, d)
+    d = _overrides(worker_dir, name, lambda t: t)
     (d / name).unlink()
     assert check_settings(SPEC, overrides=d) == [f"{d / name}: flow setting file missing"]
 

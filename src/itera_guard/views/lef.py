@@ -201,7 +201,7 @@ def lef_text(gds_dir: Path = GDS_DIR, cells_dir: Path = CELLS_DIR) -> str:
     sw, sh = round(s["width"] * 1000), round(s["height"] * 1000)
     out = [
         "# ig13 (Itera-Guard) cell library, IHP SG13G2. Written by itera_guard.views.lef from",
-        "# build/gds/<cell>.gds; do not edit by hand (the gate compares it byte for byte).",
+        "# build/gds/<cell>.gds; an edit fails the gate (it compares this file byte for byte).",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
