@@ -11,7 +11,7 @@ and the CPU seconds (user + sys of the process tree, from getrusage of the child
   - the cost per row cell and per level shifter (core-minutes) from the per-cell ledger that the
     tool runners write when IG_COST_LOG is set (itera_guard.cost), plus the fixed cost;
   - a projection to 30 row cells, 4 shifters and 3 corners on the cores of the run (bench/budget.yaml
-    says how each stage grows; cost.summarise the arithmetic).
+    says how each stage grows; bench/budget_math.py the arithmetic).
 Writes build/bench/ci_budget.json, ci_budget.md and cost_ledger.jsonl; nothing committed is written.
 --again DIR prints the summary of a saved run again (after a change to bench/budget.yaml).
 """
@@ -29,6 +29,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import budget_math  # noqa: E402
 
 
 def _cpu() -> float:
@@ -70,11 +73,11 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     if a.again:
         old = json.loads((a.again / "ci_budget.json").read_text())
-        rows = {s: dict(r, ledger=cost.ledger_totals(a.again / "cost_ledger.jsonl", stage=s))
+        rows = {s: dict(r, ledger=budget_math.ledger_totals(a.again / "cost_ledger.jsonl", stage=s))
                 for s, r in old["runs"].items()}
-        res = cost.summarise(rows, a.again / "cost_ledger.jsonl", jobs=old["jobs"])
+        res = budget_math.summarise(rows, a.again / "cost_ledger.jsonl", jobs=old["jobs"])
         res.update(slowest_tests=old.get("slowest_tests", []), commit=old.get("commit"), dirty=old.get("dirty"))
-        print(cost.markdown(res))
+        print(budget_math.markdown(res))
         return 0
     out = ROOT / "build" / "bench"
     if not a.keep and (ROOT / "build").exists():
@@ -89,7 +92,7 @@ def main(argv=None) -> int:
     for s in STAGES:
         print(f"[bench] stage {s}", flush=True)
         rows[s] = timed([py, "-m", "itera_guard.build", "--jobs", str(a.jobs), "--stages", s], env, out / f"{s}.log")
-        rows[s]["ledger"] = cost.ledger_totals(ledger, stage=s)
+        rows[s]["ledger"] = budget_math.ledger_totals(ledger, stage=s)
         if rows[s]["rc"]:
             print(f"[bench] stage {s} exited {rows[s]['rc']} (see {out / (s + '.log')})", flush=True)
     if not a.no_tests:
@@ -97,8 +100,8 @@ def main(argv=None) -> int:
         env_t = dict(env, IG_COST_STAGE="tests")
         rows["tests"] = timed([py, "-m", "pytest", "-n", str(a.jobs), "-p", "xdist", "--dist", "loadgroup",
                                "--durations=20", "-q", "tests"], env_t, out / "tests.log")
-        rows["tests"]["ledger"] = cost.ledger_totals(ledger, stage="tests")
-    res = cost.summarise(rows, ledger, jobs=a.jobs)
+        rows["tests"]["ledger"] = budget_math.ledger_totals(ledger, stage="tests")
+    res = budget_math.summarise(rows, ledger, jobs=a.jobs)
     res["runs"] = {s: {k: r[k] for k in ("rc", "wall", "cpu")} for s, r in rows.items()}
     res["slowest_tests"] = slowest(out / "tests.log") if not a.no_tests else []
     res["commit"] = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -106,7 +109,7 @@ def main(argv=None) -> int:
     res["dirty"] = bool(subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                                        capture_output=True, text=True).stdout.strip())
     (out / "ci_budget.json").write_text(json.dumps(res, indent=1))
-    md = cost.markdown(res)
+    md = budget_math.markdown(res)
     (out / "ci_budget.md").write_text(md)
     print(md)
     return 0 if all(r["rc"] == 0 for r in rows.values()) else 1

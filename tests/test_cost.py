@@ -10,7 +10,10 @@ import time
 
 import pytest
 
-from itera_guard import cost
+from itera_guard import ROOT, cost
+
+sys.path.insert(0, str(ROOT / "bench"))
+import budget_math  # noqa: E402  (the CI budget's arithmetic, bench/budget_math.py)
 from itera_guard.progress import Progress
 
 
@@ -38,11 +41,11 @@ def test_ledger_keeps_the_childs_cpu_and_its_cell(tmp_path, monkeypatch):
     busy = "s = 0\nfor i in range(3_000_000): s += i"
     cost.run([sys.executable, "-c", busy], cwd=run_dir)
     cost.run([sys.executable, "-c", "pass"], cwd=tmp_path)
-    recs = cost.read_ledger(led)
+    recs = budget_math.read_ledger(led)
     assert [r["cell"] for r in recs] == ["FA_X1", ""] and all(r["stage"] == "char" for r in recs)
     assert recs[0]["cpu"] > 0.05 and recs[0]["cpu"] > 3 * recs[1]["cpu"]
-    assert cost.ledger_totals(led, "char")["FA_X1"] == pytest.approx(recs[0]["cpu"], abs=0.01)
-    assert cost.ledger_totals(led, "tests") == {}
+    assert budget_math.ledger_totals(led, "char")["FA_X1"] == pytest.approx(recs[0]["cpu"], abs=0.01)
+    assert budget_math.ledger_totals(led, "tests") == {}
 
 
 @pytest.mark.parametrize("place, cell", [
@@ -60,7 +63,7 @@ def test_bad_ledger_line_is_named(tmp_path):
     f = tmp_path / "l.jsonl"
     f.write_text('{"tool": "x", "cell": "", "stage": "a", "wall": 1, "cpu": 1}\nnot json\n')
     with pytest.raises(ValueError, match=f"{f}:2: not a ledger line"):
-        cost.read_ledger(f)
+        budget_math.read_ledger(f)
 
 
 def _budget(**scaling):
@@ -71,12 +74,12 @@ def _budget(**scaling):
 def test_projection_scales_each_part_by_its_unit(monkeypatch):
     """Today 3 row cells and 2 shifters (kinds), one corner: a row cell's char run grows x30/3 cells and
     x3 corners, a shifter's x4/2, the rest of a stage by its unit."""
-    monkeypatch.setattr(cost, "kinds", lambda: {"A": "row", "B": "row", "C": "row", "L": "shifter",
+    monkeypatch.setattr(budget_math, "kinds", lambda: {"A": "row", "B": "row", "C": "row", "L": "shifter",
                                                 "M": "shifter", "TAP": "fixed"})
     rows = {"char": {"wall": 10, "cpu": 100, "rc": 0, "ledger": {"A": 30, "B": 30, "C": 30}},
             "shifters": {"wall": 10, "cpu": 60, "rc": 0, "ledger": {"L": 20, "M": 20, "": 5}},
             "block": {"wall": 10, "cpu": 40, "rc": 0, "ledger": {}}}
-    res = cost.summarise(rows, None, jobs=8, budget=_budget(char="row_corner", shifters="shifter", block="fixed"))
+    res = budget_math.summarise(rows, None, jobs=8, budget=_budget(char="row_corner", shifters="shifter", block="fixed"))
     # char: 30 s x 30 cells x 3 corners + rest 10 x 90/3;  shifters: 20 x 4 + rest 20 x 4/2;  block 40
     want = 30 * 30 * 3 + 10 * 90 / 3 + 20 * 4 + 20 * 4 / 2 + 40
     assert res["projection"]["core_min"] == pytest.approx(want / 60, abs=0.05)
@@ -84,7 +87,7 @@ def test_projection_scales_each_part_by_its_unit(monkeypatch):
     assert res["per_shifter_core_min"] == pytest.approx(20 / 60, abs=0.005)
     # a row cell's cost counted as a shifter's (min for max of the kinds) would change the figure
     swapped = dict(rows, char=dict(rows["char"], ledger={"L": 45, "M": 45}))
-    other = cost.summarise(swapped, None, jobs=8, budget=_budget(char="row_corner", shifters="shifter",
+    other = budget_math.summarise(swapped, None, jobs=8, budget=_budget(char="row_corner", shifters="shifter",
                                                                   block="fixed"))
     assert other["projection"]["core_min"] != res["projection"]["core_min"]
 
@@ -93,14 +96,14 @@ def test_bad_budget_is_named(tmp_path):
     f = tmp_path / "b.yaml"
     f.write_text("targets: {8: 20}\nprojection: {}\nscaling: {char: per_cell}\n")
     with pytest.raises(ValueError, match=f"{f}: scaling .*per_cell"):
-        cost.load_budget(f)
+        budget_math.load_budget(f)
     f.write_text("targets: {8: 20}\n")
     with pytest.raises(ValueError, match="no 'projection' section"):
-        cost.load_budget(f)
+        budget_math.load_budget(f)
 
 
 def test_the_budget_holds_the_issue_targets():
-    b = cost.load_budget()
+    b = budget_math.load_budget()
     assert b["targets"] == {8: 20, 2: 90}
     assert b["projection"] == {"row_cells": 30, "shifters": 4, "corners": 3, "limit_min": {8: 60, 2: 120}}
 

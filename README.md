@@ -311,7 +311,7 @@ every coupling capacitance, no R** (`signoff/pex.py` -> `build/pex/<cell>/<cell>
     reports/     short committed reports (cells_vs_kit.md, block.md, ls_diode.md + ls_diode.png, ls_sweep.csv)
     tests/       test_*.py; cases/ (our inputs); damage.py (the tests' damage helpers, not part of the library)
     bench/       benchmarks (not tests): gen_seconds.py, generation seconds and widths per cell (make bench);
-                 ci_budget.py (make bench-ci), step_check.py (make bench-steps)
+                 ci_budget.py and budget_math.py (make bench-ci), step_check.py (make bench-steps)
 
 Build outputs (GDS, DRC/LVS databases, extracted netlists, flow runs) go to `build/` and are never
 committed. Every sign-off judge reads the tool's result file (the kit tools exit 0 on failure) and is
